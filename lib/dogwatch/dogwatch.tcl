@@ -1,0 +1,11 @@
+package require Tcl 8.6
+package provide dogwatch 0.1
+
+namespace eval dogwatch {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $libdir]]
+}
+
+foreach part {liberty table} {
+    source [file join $dogwatch::libdir $part.tcl]
+}

@@ -1,0 +1,1 @@
+package ifneeded dogwatch 0.1 [list source [file join $dir dogwatch.tcl]]
