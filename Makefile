@@ -1,0 +1,45 @@
+CORNER ?= tt_025C_1v80
+JOBS ?= $(shell nproc)
+TCLSH ?= tclsh
+DOGWATCH = $(TCLSH) bin/dogwatch
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
+TEAM_CELLS = dw_dfxtp_1
+KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
+CELLS = $(TEAM_CELLS) $(KIT_CELLS)
+
+.PHONY: check qa library extract characterise write test own-check kit-check signoff clean
+
+# FINDINGS ON THE KIT CELL
+qa: extract
+	$(DOGWATCH) characterise sky130_fd_sc_hd__dfxtp_1 -corner $(CORNER) -j $(JOBS)
+	$(DOGWATCH) write sky130_fd_sc_hd__dfxtp_1 -corner $(CORNER)
+	$(DOGWATCH) check $(KIT_LIB) -contours build/liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.contour.csv \
+		-report reports/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.md -j $(JOBS)
+
+# TESTS AND SIGN-OFF
+check:
+	bash tests/run.sh
+
+test:
+	$(TCLSH) tests/all.tcl
+
+extract:
+	signoff extract signoff/kit.toml
+
+characterise: extract
+	for cell in $(CELLS); do $(DOGWATCH) characterise $$cell -corner $(CORNER) -j $(JOBS) || exit 1; done
+
+write:
+	for cell in $(CELLS); do $(DOGWATCH) write $$cell -corner $(CORNER) || exit 1; done
+
+# WHOLE LIBRARY, COMMITTED
+library: characterise write
+	mkdir -p liberty/$(CORNER)
+	for cell in $(CELLS); do \
+		cp build/liberty/$(CORNER)/$$cell.lib build/liberty/$(CORNER)/$$cell.contour.csv liberty/$(CORNER)/ || exit 1; \
+	done
+	$(DOGWATCH) check $(KIT_LIB) -contours liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.contour.csv \
+		-report reports/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.md -j $(JOBS)
+
+clean:
+	rm -rf build

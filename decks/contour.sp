@@ -1,0 +1,467 @@
+* dog-watch contour @TITLE@
+@MODEL_LINES@
+.include "@NETLIST@"
+
+vsupply vpwr 0 @VDD@
+vclk clk 0 pwl(0 @CLK_BASE@ 1 @CLK_BASE@)
+vdata d 0 pwl(0 @D_BASE@ 1 @D_BASE@)
+@SIDE_SOURCES@
+@INSTANCE@
+cload q 0 @LOAD@
+
+.control
+
+* CONVENTIONS (times in ps)
+let vdd = @VDD@
+let clkbase = @CLK_BASE@
+let clkpeak = @CLK_PEAK@
+let kclk = @K_CLK@
+let tclk = @T_CLK@
+let dbase = @D_BASE@
+let dpeak = @D_PEAK@
+let kone = @K_ONE@
+let ktwo = @K_TWO@
+let tdat = @T_DATA@
+let qdir = @Q_DIR@
+let vqth = @VQ_TH@
+let band = 0.1 * vdd
+let vddband = vdd - band
+let push = @PUSH@
+let tstep = @T_STEP@
+let tol = @TOLERANCE@
+let storehold = @STORE_HOLD@
+let rel = @RELAXED@
+
+* SEARCH PLAN
+@PLAN@
+
+* STATE
+let cqprev = -1
+let doublings = 0
+let k = 0
+let point = 0
+let pphase = 0
+let mode = 0
+let done = 0
+let probes = 0
+let total = 0
+let count = 0
+let limit = 0
+let edir = 0
+let step = 0
+let lastside = 0
+let xl = 0
+let xh = 0
+let ml = 0
+let mh = 0
+let mlk = 0
+let mhk = 0
+let bs = 0
+let bh = 0
+let ds = 0
+let dh = 0
+let x = 0
+let s = 0
+let h = 0
+let cls = 0
+let margin = 0
+let cq = 0
+let wclk = vector(14)
+let wdat = vector(10)
+let wmid = vector(8)
+
+while done eq 0
+
+  * NEXT POINT
+  if phase eq 0
+    let s = rel
+    let h = rel
+  end
+  if phase eq 2
+    let s = ps[point]
+    let h = ph[point]
+  end
+  if phase eq 1
+    if mode eq 0
+      let angle = ang[k]
+      if angle eq 0
+        let bs = 0
+        let bh = rel
+        let ds = 1
+        let dh = 0
+        let xl = -rel
+        let xh = rel
+        let mh = -push * cqref
+        let mhk = 1
+        let g = seedval[k]
+      else
+        if angle eq 90
+          let bs = rel
+          let bh = 0
+          let ds = 0
+          let dh = 1
+          let xl = -rel
+          let xh = rel
+          let mh = -push * cqref
+          let mhk = 1
+          let g = seedval[k]
+        else
+          let arad = angle * pi / 180
+          let bs = s0
+          let bh = h0
+          let ds = cos(arad)
+          let dh = sin(arad)
+          let xl = 0
+          let xh = (rel - s0) / ds
+          if (rel - h0) / dh lt xh
+            let xh = (rel - h0) / dh
+          end
+          let mhk = 0
+          let cseed = seedval[k]
+          let source = seedfrom[k]
+          if source gt 0
+            let cseed = cr[source - 1]
+          end
+          let g = -1e9
+          if cseed gt 0
+            let g = sqrt(cseed / (ds * dh))
+          end
+        end
+      end
+      let mlk = 0
+      let lastside = 0
+      let probes = 0
+      let edir = 0
+      let step = 5
+      if angle gt 0 and angle lt 90
+        let step = 0.05 * g
+        if step lt 2
+          let step = 2
+        end
+      end
+      if g gt xl + tol and g lt xh - tol
+        let mode = 1
+        let x = g
+      else
+        let mode = 2
+        let count = 0
+        let limit = ceil(log10((xh - xl) / tol) / log10(2)) + 4
+      end
+    end
+    if mode eq 2
+      if xh - xl le tol
+        let mode = 3
+      else
+        if count ge limit
+          let mode = 4
+        else
+          let x = (xl + xh) / 2
+          if mlk eq 1 and mhk eq 1
+            let x = xl + ml * (xh - xl) / (ml - mh)
+          end
+          if x lt xl + 0.4 * tol
+            let x = xl + 0.4 * tol
+          end
+          if x gt xh - 0.4 * tol
+            let x = xh - 0.4 * tol
+          end
+          let count = count + 1
+        end
+      end
+    end
+    let s = bs + x * ds
+    let h = bh + x * dh
+  end
+
+  * SEARCH RESULT
+  if mode eq 3
+    let rs = bs + xh * ds
+    let rh = bh + xh * dh
+    echo "DW result k=$&k angle=$&angle s=$&rs h=$&rh xl=$&xl xh=$&xh probes=$&probes"
+    if angle eq 0
+      let s0 = rs
+    end
+    if angle eq 90
+      let h0 = rh
+    end
+    if angle gt 0 and angle lt 90
+      let cr[k] = xh * xh * ds * dh
+    end
+    let k = k + 1
+    let mode = 0
+    if k ge nsearch
+      let phase = 2
+      if npoint eq 0
+        let done = 1
+      end
+    end
+  end
+  if mode eq 4
+    echo "DW fail k=$&k angle=$&angle reason=limit xl=$&xl xh=$&xh probes=$&probes"
+    let done = 2
+  end
+
+  * PROBE
+  let doprobe = 0
+  if done eq 0
+    if phase eq 0 or phase eq 2
+      let doprobe = 1
+    end
+    if phase eq 1
+      if mode eq 1 or mode eq 2
+        let doprobe = 1
+      end
+    end
+  end
+  if doprobe eq 1
+    let pphase = phase
+
+    * layout
+    let ti0 = 50
+    let ti1 = ti0 + tclk
+    let tf0 = ti1 + storehold
+    let tf1 = tf0 + tclk
+    let tc = tf1 + 500 + kclk * tclk
+    let dfree = ti1 + storehold
+    if dfree + rel + kone * tdat gt tc
+      let tc = dfree + rel + kone * tdat
+    end
+    let settle = 2000
+    if cqref gt 0
+      let settle = 1000 + 4 * cqref
+    end
+    let tstop = tc + rel + tdat + settle
+    let tfin = tstop - 10
+
+    * clock
+    let tc0 = tc - kclk * tclk
+    let wclk[0] = 0
+    let wclk[1] = clkbase
+    let wclk[2] = ti0 * 1e-12
+    let wclk[3] = clkbase
+    let wclk[4] = ti1 * 1e-12
+    let wclk[5] = clkpeak
+    let wclk[6] = tf0 * 1e-12
+    let wclk[7] = clkpeak
+    let wclk[8] = tf1 * 1e-12
+    let wclk[9] = clkbase
+    let wclk[10] = tc0 * 1e-12
+    let wclk[11] = clkbase
+    let wclk[12] = (tc0 + tclk) * 1e-12
+    let wclk[13] = clkpeak
+    alter @vclk[pwl] = wclk
+
+    * data pulse, the pointwise extreme of its two ramps
+    let a1 = tc - s - kone * tdat
+    let a2 = a1 + tdat
+    let b1 = tc + h - (1 - ktwo) * tdat
+    let b2 = b1 + tdat
+    if a2 lt b1
+      let wdat[0] = 0
+      let wdat[1] = dbase
+      let wdat[2] = a1 * 1e-12
+      let wdat[3] = dbase
+      let wdat[4] = a2 * 1e-12
+      let wdat[5] = dpeak
+      let wdat[6] = b1 * 1e-12
+      let wdat[7] = dpeak
+      let wdat[8] = b2 * 1e-12
+      let wdat[9] = dbase
+      alter @vdata[pwl] = wdat
+    else
+      let tm = (tdat + a1 + b1) / 2
+      let um = (tm - a1) / tdat
+      let wmid[0] = 0
+      let wmid[1] = dbase
+      let wmid[2] = a1 * 1e-12
+      let wmid[3] = dbase
+      let wmid[4] = tm * 1e-12
+      let wmid[5] = dbase + um * (dpeak - dbase)
+      let wmid[6] = b2 * 1e-12
+      let wmid[7] = dbase
+      alter @vdata[pwl] = wmid
+    end
+
+    let tcs = tc * 1e-12
+    let tfs = tfin * 1e-12
+    let tss = tstop * 1e-12
+    let tsteps = tstep * 1e-12
+    let cls = 2
+    let margin = 0
+    let sim = 0
+    if s + h gt 0
+      let sim = 1
+    end
+
+    if sim eq 1
+      tran $&tsteps $&tss 0 $&tsteps
+      meas tran qmax max v(q) from=$&tcs to=$&tfs
+      meas tran qmin min v(q) from=$&tcs to=$&tfs
+      meas tran vfin find v(q) at=$&tfs
+      meas tran vstart find v(q) at=$&tcs
+      let cls = 2
+      if vfin gt band and vfin lt vdd - band
+        let cls = 3
+      else
+        if qdir gt 0
+          if qmax ge vdd - band and vstart le band
+            meas tran tset when v(q)=$&vddband rise=1 td=$&tcs
+            let tlow = tset + 1e-12
+            meas tran qlow min v(q) from=$&tlow to=$&tfs
+            if qlow ge vdd - band
+              meas tran tq when v(q)=$&vqth rise=1 td=$&tcs
+              let cls = 0
+            end
+          end
+        else
+          if qmin le band and vstart ge vdd - band
+            meas tran tset when v(q)=$&band fall=1 td=$&tcs
+            let tlow = tset + 1e-12
+            meas tran qhigh max v(q) from=$&tlow to=$&tfs
+            if qhigh le band
+              meas tran tq when v(q)=$&vqth fall=1 td=$&tcs
+              let cls = 0
+            end
+          end
+        end
+      end
+      set clsv = "$&cls"
+      set cqv = "0"
+      if cls eq 0
+        let cqn = (tq - tcs) * 1e12
+        set cqv = "$&cqn"
+      end
+      destroy all
+      let cls = $clsv
+      let cq = $cqv
+    end
+
+    if cls eq 0 and pphase gt 0
+      let margin = cq - (1 + push) * cqref
+      if margin gt 0
+        let cls = 1
+      end
+    end
+    let total = total + 1
+    if pphase eq 2
+      echo "DW direct i=$&point s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin"
+    else
+      echo "DW probe k=$&k phase=$&phase s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin"
+    end
+
+    * REFERENCE UPDATE
+    if pphase eq 0
+      if cls ne 0
+        echo "DW fail k=-1 reason=relaxed-capture rel=$&rel"
+        let done = 2
+      else
+        if cqprev lt 0
+          let cqprev = cq
+          let rel = 2 * rel
+          let doublings = 1
+        else
+          if abs(cq - cqprev) lt 0.001 * cq
+            let rel = rel / 2
+            let cqref = cqprev
+            echo "DW ref cq=$&cqref relaxed=$&rel doublings=$&doublings"
+            let phase = 1
+            if nsearch eq 0
+              let phase = 2
+              if npoint eq 0
+                let done = 1
+              end
+            end
+          else
+            if doublings ge 3
+              echo "DW fail k=-1 reason=relaxed-limit rel=$&rel"
+              let done = 2
+            else
+              let cqprev = cq
+              let rel = 2 * rel
+              let doublings = doublings + 1
+            end
+          end
+        end
+      end
+    end
+    if pphase eq 2
+      let point = point + 1
+      if point ge npoint
+        let done = 1
+      end
+    end
+    if pphase eq 1
+
+      * BRACKET UPDATE
+      let probes = probes + 1
+      if mode eq 1
+        if cls eq 0
+          let xh = x
+          let mh = margin
+          let mhk = 1
+          if edir eq 0
+            let edir = -1
+          end
+          if edir lt 0
+            let x = x - step
+            let step = 2 * step
+            if x le xl + 0.4 * tol
+              let mode = 2
+            end
+          else
+            let mode = 2
+          end
+        else
+          let xl = x
+          let mlk = 0
+          if cls eq 1
+            let ml = margin
+            let mlk = 1
+          end
+          if edir eq 0
+            let edir = 1
+          end
+          if edir gt 0
+            let x = x + step
+            let step = 2 * step
+            if x ge xh - 0.4 * tol
+              let mode = 2
+            end
+          else
+            let mode = 2
+          end
+        end
+        if mode eq 2
+          let count = 0
+          let limit = ceil(log10((xh - xl) / tol) / log10(2)) + 4
+        end
+      else
+        if cls eq 0
+          let xh = x
+          let mh = margin
+          let mhk = 1
+          if lastside gt 0
+            let ml = ml / 2
+          end
+          let lastside = 1
+        else
+          let xl = x
+          if cls eq 1
+            let ml = margin
+            let mlk = 1
+            if lastside lt 0
+              let mh = mh / 2
+            end
+          else
+            let mlk = 0
+          end
+          let lastside = -1
+        end
+      end
+    end
+  end
+end
+
+echo "DW end status=$&done probes=$&total"
+.endc
+.end

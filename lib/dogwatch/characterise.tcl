@@ -1,0 +1,391 @@
+namespace eval dogwatch::characterise {
+    variable guard_extra 0.5    ;# ps added to the worst unseen-point error
+    variable tight_extra 2.0    ;# ps past the guard where the cell must fail
+}
+
+# CONFIGURATION
+
+proc dogwatch::characterise::load_config {} {
+    set cells [dict create]
+    set corners [dict create]
+    foreach path [lsort [glob -nocomplain -directory [file join $dogwatch::root config] *.tcl]] {
+        if {[file tail $path] eq "corners.tcl"} {
+            source $path
+        } else {
+            set description {}
+            source $path
+        }
+    }
+    return [list $cells $corners]
+}
+
+proc dogwatch::characterise::cell_config {name} {
+    lassign [load_config] cells
+    if {![dict exists $cells $name]} {
+        error "unknown cell '$name' (known: [join [dict keys $cells] {, }])"
+    }
+    return [dict get $cells $name]
+}
+
+proc dogwatch::characterise::corner_config {name} {
+    lassign [load_config] cells corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc dogwatch::characterise::header_path {} {
+    return [file join $dogwatch::root liberty header.lib]
+}
+
+proc dogwatch::characterise::model_lines {corner} {
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        error "device models not found at $models"
+    }
+    return ".lib \"$models\" [dict get $corner process]\n.temp [dict get $corner temp]"
+}
+
+proc dogwatch::characterise::netlist_path {cell} {
+    set path [file join $dogwatch::root [dict get $cell netlist]]
+    if {![file readable $path]} {
+        error "netlist [dict get $cell netlist] not found"
+    }
+    return [file normalize $path]
+}
+
+# Base of every contour job of one cell at one corner
+proc dogwatch::characterise::base_job {name cell corner conventions} {
+    set index_2 [dict get $cell delay_index_2]
+    return [dict create cell $name netlist [netlist_path $cell] ports [dict get $cell ports] \
+        supplies [dict get $cell supplies] clock [dict get $cell clock] output [dict get $cell output] \
+        model_lines [model_lines $corner] vdd [dict get $corner vdd] \
+        load [expr {[lindex $index_2 1] * 1e-12}] conventions $conventions]
+}
+
+# CONTOUR JOBS
+
+proc dogwatch::characterise::contour_key {pin edges side i j} {
+    return [join [list $pin $edges [expr {$side eq "" ? "none" : [join $side _]}] $i $j] .]
+}
+
+proc dogwatch::characterise::contour_jobs {name cell corner conventions} {
+    set base [base_job $name $cell $corner $conventions]
+    set index [dict get $cell constraint_index]
+    set jobs {}
+    dict for {pin arc} [dict get $cell constrained] {
+        foreach edges [dict get $arc edges] {
+            foreach side [dict get $arc sides] {
+                for {set i 0} {$i < [llength $index]} {incr i} {
+                    for {set j 0} {$j < [llength $index]} {incr j} {
+                        set key [contour_key $pin $edges $side $i $j]
+                        set neighbour {}
+                        if {$j > 0} {
+                            set neighbour [contour_key $pin $edges $side $i [expr {$j - 1}]]
+                        } elseif {$i > 0} {
+                            set neighbour [contour_key $pin $edges $side [expr {$i - 1}] $j]
+                        }
+                        set job [dict merge $base [dict create \
+                            title "$name $pin $edges [lindex $index $i] [lindex $index $j]" \
+                            key $key data $pin related [dict get $arc related] edges $edges side $side \
+                            clock_slew [expr {[lindex $index $i] * 1000.0}] \
+                            data_slew [expr {[lindex $index $j] * 1000.0}] \
+                            clock_index $i data_index $j neighbour $neighbour]]
+                        lappend jobs $job
+                    }
+                }
+            }
+        }
+    }
+    return $jobs
+}
+
+# Seeds from a finished neighbour: its s0, h0 and 45 degree product
+proc dogwatch::characterise::seed_from {result} {
+    set s0 {}
+    set h0 {}
+    set c {}
+    foreach search [dict get $result searches] {
+        switch -- [expr {double([dict get $search angle])}] {
+            0.0 {set s0 [dict get $search s]}
+            90.0 {set h0 [dict get $search h]}
+            45.0 {set c [expr {[dict get $search xh] * [dict get $search xh] / 2.0}]}
+        }
+    }
+    return [list $s0 $h0 $c]
+}
+
+proc dogwatch::characterise::run_contour {job folder results} {
+    set seed {}
+    set neighbour [dict get $job neighbour]
+    if {$neighbour ne ""} {
+        set path [file join $results $neighbour.result]
+        if {![file readable $path]} {
+            error "seed contour $neighbour has no result"
+        }
+        set seed [seed_from [read_dict $path]]
+    }
+    dict set job plan [dogwatch::contour::full_plan $seed]
+    set started [clock milliseconds]
+    set result [retry_finer $job $folder [dict get $job key]]
+    dict set result seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict set result job [dict remove $job model_lines plan]
+    write_dict [file join $results [dict get $job key].result] $result
+    return $result
+}
+
+# ngspice can abort a transient at a PWL corner with "timestep too small" after an
+# earlier transient of the same process. The failed deck is kept, and the trace is
+# repeated once in a new deck at half the time step.
+proc dogwatch::characterise::retry_finer {job folder name} {
+    if {![catch {dogwatch::contour::run $job $folder $name} result options]} {
+        return $result
+    }
+    if {![regexp -nocase {timestep too small} $result]} {
+        return -options $options $result
+    }
+    set step $dogwatch::contour::time_step
+    if {[dict exists $job time_step]} {
+        set step [dict get $job time_step]
+    }
+    dict set job time_step [expr {$step / 2.0}]
+    set result [dogwatch::contour::run $job $folder $name.fine]
+    dict set result retried [list [expr {$step / 2.0}] [file join $folder $name.log]]
+    return $result
+}
+
+# FIT AND WRITTEN PAIR
+
+# A contour's fit, its unseen-point errors and the pair written for it
+proc dogwatch::characterise::summarise {result} {
+    variable guard_extra
+    set s0 {}
+    set h0 {}
+    set rays {}
+    set unseen {}
+    foreach search [dict get $result searches] {
+        set angle [expr {double([dict get $search angle])}]
+        if {$angle == 0} {
+            set s0 [dict get $search s]
+        } elseif {$angle == 90} {
+            set h0 [dict get $search h]
+        } elseif {[dogwatch::contour::is_unseen $angle]} {
+            lappend unseen [list $angle [dict get $search xh]]
+        } else {
+            lappend rays [list $angle [dict get $search xh]]
+        }
+    }
+    if {$s0 eq "" || $h0 eq "" || [llength $unseen] == 0} {
+        error "contour is incomplete: s0 '$s0', h0 '$h0', [llength $unseen] unseen rays"
+    }
+    set model [dogwatch::fit::fit $s0 $h0 $rays]
+    set worst 0.0
+    set errors {}
+    foreach point $unseen {
+        lassign $point angle radius
+        set miss [expr {abs($radius - [dogwatch::fit::radius $model $angle])}]
+        lappend errors $angle $miss
+        if {$miss > $worst} {
+            set worst $miss
+        }
+    }
+    lassign [dogwatch::fit::knee $model] setup hold angle
+    set guard [expr {$worst + $guard_extra}]
+    set shift [expr {$guard * sqrt(0.5)}]
+    return [dict create model $model unseen_errors $errors worst_error $worst guard $guard \
+        knee [list $setup $hold $angle] setup [expr {$setup + $shift}] hold [expr {$hold + $shift}]]
+}
+
+# RECORD FILES
+
+proc dogwatch::characterise::write_dict {path value} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts $channel $value
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc dogwatch::characterise::read_dict {path} {
+    if {![file readable $path]} {
+        error "record $path not found"
+    }
+    set channel [open $path r]
+    set value [string trim [read $channel]]
+    close $channel
+    if {[catch {dict size $value}]} {
+        error "record $path is not a dictionary"
+    }
+    return $value
+}
+
+proc dogwatch::characterise::record_path {name corner} {
+    return [file join $dogwatch::root build records $corner $name.tcl]
+}
+
+# RUN
+
+proc dogwatch::characterise::run {name corner_name workers pushout} {
+    variable tight_extra
+    set cell [cell_config $name]
+    set corner [corner_config $corner_name]
+    set header [dogwatch::liberty::read [header_path]]
+    set conventions [dogwatch::contour::conventions [dict get $header header] $pushout]
+    set folder [file join $dogwatch::root build char $corner_name $name]
+    set results [file join $folder results]
+    set runs [file join $dogwatch::root build runs $corner_name $name]
+    file delete -force $folder $runs
+    file mkdir $results
+    set started [clock milliseconds]
+
+    # contours and clock-to-Q
+    set jobs {}
+    foreach work [contour_jobs $name $cell $corner $conventions] {
+        set job [dict create id [dict get $work key] kind contour work $work runs $runs results $results]
+        if {[dict get $work neighbour] ne ""} {
+            dict set job after [list [dict get $work neighbour]]
+        }
+        lappend jobs $job
+    }
+    set delay [dict merge [base_job $name $cell $corner $conventions] [dict create \
+        title "$name clock to Q" index_1 [dict get $cell delay_index_1] index_2 [dict get $cell delay_index_2] \
+        internal_nodes [expr {[dict get $cell set] eq "team"}]]]
+    lappend jobs [dict create id delay kind delay work $delay runs $runs results $results]
+    set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
+
+    # fits and written pairs
+    set summaries [dict create]
+    set failures [dict create]
+    set rows {}
+    set netlist [dict get $cell netlist]
+    set probes 0
+    set decks 0
+    set seconds 0.0
+    foreach job $jobs {
+        set id [dict get $job id]
+        if {[dict get $job kind] ne "contour"} {
+            continue
+        }
+        if {[dict get $outcome $id status] ne "ok"} {
+            dict set failures $id [last_line [dict get $outcome $id output]]
+            continue
+        }
+        set result [read_dict [file join $results $id.result]]
+        incr decks
+        incr probes [dict get $result probes]
+        set seconds [expr {$seconds + [dict get $result seconds]}]
+        if {[catch {summarise $result} summary]} {
+            dict set failures $id $summary
+            continue
+        }
+        dict set summary result $result
+        dict set summaries $id $summary
+        lappend rows {*}[dogwatch::contours::rows $result $corner_name $netlist]
+    }
+
+    # tightness: pass at the written pair, fail inside it by the guard plus 2 ps
+    set tight_jobs {}
+    dict for {id summary} $summaries {
+        set result [dict get $summary result]
+        set inward [expr {([dict get $summary guard] + $tight_extra) * sqrt(0.5)}]
+        set setup [dict get $summary setup]
+        set hold [dict get $summary hold]
+        set work [dict merge [dict get $result job] [dict create model_lines [model_lines $corner] \
+            title "[dict get $result job title] tightness" cqref [dict get $result cqref] \
+            relaxed [dict get $result relaxed] plan {} \
+            points [list [list $setup $hold] [list [expr {$setup - $inward}] [expr {$hold - $inward}]]]]]
+        lappend tight_jobs [dict create id $id.tight kind direct work $work runs $runs results $results]
+    }
+    set tight_outcome [dogwatch::commands::run_jobs $tight_jobs $workers $folder]
+    dict for {id summary} $summaries {
+        if {[dict get $tight_outcome $id.tight status] ne "ok"} {
+            dict set failures $id "tightness run failed: [last_line [dict get $tight_outcome $id.tight output]]"
+            continue
+        }
+        set direct [dict get [read_dict [file join $results $id.tight.result]] direct]
+        lassign $direct at inside
+        dict set summaries $id tight [list [dict get $at class] [dict get $at margin] [dict get $inside class] [dict get $inside margin]]
+        if {[dict get $at class] != 0} {
+            dict set failures $id "fails at its written pair (class [dict get $at class], margin [dict get $at margin] ps)"
+        } elseif {[dict get $inside class] == 0} {
+            dict set failures $id "passes [format %.2f [expr {[dict get $summaries $id guard] + $tight_extra}]] ps inside its written pair, so the pair is not tight"
+        }
+    }
+
+    if {[dict get $outcome delay status] ne "ok"} {
+        error "$name: clock-to-Q characterisation failed: [last_line [dict get $outcome delay output]]"
+    }
+    set delay_result [read_dict [file join $results delay.result]]
+    set record [dict create cell $name corner $corner_name netlist $netlist vdd [dict get $corner vdd] \
+        temp [dict get $corner temp] area [dict get $cell area] state [dict get $cell state] \
+        clock [dict get $cell clock] next_state [dict get $cell next_state] output [dict get $cell output] \
+        pg_pins [dict get $cell pg_pins] conventions $conventions \
+        delay [dict get $delay_result tables] capacitance [dict get $delay_result capacitance] \
+        max_capacitance [dict get $delay_result max_capacitance] max_transition [dict get $delay_result max_transition] \
+        constraints [arcs $cell $summaries $failures] contour_rows $rows \
+        failures $failures contours [dict map {id summary} $summaries {dict remove $summary result model}] \
+        statistics [dict create decks $decks probes $probes contour_seconds $seconds \
+            wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}] workers $workers]]
+    if {[dict exists $delay_result internal_slews]} {
+        dict set record internal_slews [dict get $delay_result internal_slews]
+    }
+    set path [record_path $name $corner_name]
+    write_dict $path $record
+    dict set record path $path
+    return $record
+}
+
+proc dogwatch::characterise::last_line {text} {
+    set lines [lsearch -all -inline -not -exact [split [string trim $text] \n] {}]
+    return [lindex $lines end]
+}
+
+# Setup and hold tables of every constrained pin. An arc whose contours did not all
+# trace, fit and pass the tightness run is left out with the reason.
+proc dogwatch::characterise::arcs {cell summaries failures} {
+    set index [dict get $cell constraint_index]
+    set arcs {}
+    dict for {pin arc} [dict get $cell constrained] {
+        set related [dict get $arc related]
+        foreach edges [dict get $arc edges] {
+            foreach {role kind} [dict get $dogwatch::check::edge_tables $edges] {
+                set values {}
+                set reasons {}
+                for {set i 0} {$i < [llength $index]} {incr i} {
+                    set row {}
+                    for {set j 0} {$j < [llength $index]} {incr j} {
+                        set worst {}
+                        foreach side [dict get $arc sides] {
+                            set key [contour_key $pin $edges $side $i $j]
+                            if {[dict exists $failures $key]} {
+                                lappend reasons "$key: [dict get $failures $key]"
+                                continue
+                            }
+                            if {![dict exists $summaries $key]} {
+                                lappend reasons "$key: not traced"
+                                continue
+                            }
+                            set value [expr {[dict get $summaries $key $role] / 1000.0}]
+                            if {$worst eq "" || $value > $worst} {
+                                set worst $value
+                            }
+                        }
+                        lappend row $worst
+                    }
+                    lappend values $row
+                }
+                set entry [dict create pin $pin related $related timing_type ${role}_rising kind $kind edges $edges]
+                if {[llength $reasons] > 0} {
+                    dict set entry status left_out
+                    dict set entry reason [join $reasons "; "]
+                } else {
+                    dict set entry status written
+                    dict set entry table [dogwatch::table::make $index $index $values]
+                }
+                lappend arcs $entry
+            }
+        }
+    }
+    return $arcs
+}

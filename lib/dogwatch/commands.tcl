@@ -1,0 +1,215 @@
+
+namespace eval dogwatch::commands {
+    variable exit_status 0
+    variable usage {usage: dogwatch COMMAND ...
+  characterise CELL [-corner NAME] [-j N] [-pushout PCT]
+  write CELL [-corner NAME] [-out FOLDER]
+  check LIBRARY -contours FILE [-contours FILE ...] [-report FILE] [-own] [-record FILE] [-pushout PCT] [-j N]
+  validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
+  job FILE WORKER}
+}
+
+proc dogwatch::commands::status {} {
+    variable exit_status
+    return $exit_status
+}
+
+proc dogwatch::commands::usage {{message {}}} {
+    variable usage
+    set text $usage
+    if {$message ne ""} {
+        set text "dogwatch: $message\n$usage"
+    }
+    return -code error -errorcode {DOGWATCH USAGE} $text
+}
+
+proc dogwatch::commands::options {arguments spec} {
+    set values [dict create]
+    set positional {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {[string match -* $word] && ![string is double -strict $word]} {
+            set name [string range $word 1 end]
+            if {![dict exists $spec $name]} {
+                usage "unknown option $word"
+            }
+            if {[dict get $spec $name] eq "flag"} {
+                dict set values $name 1
+                continue
+            }
+            if {[llength $arguments] == 0} {
+                usage "option $word needs a value"
+            }
+            set arguments [lassign $arguments value]
+            if {[dict get $spec $name] eq "list"} {
+                dict lappend values $name $value
+            } else {
+                dict set values $name $value
+            }
+        } else {
+            lappend positional $word
+        }
+    }
+    return [list $values $positional]
+}
+
+proc dogwatch::commands::option {values name default} {
+    if {[dict exists $values $name]} {
+        return [dict get $values $name]
+    }
+    return $default
+}
+
+proc dogwatch::commands::workers {values} {
+    set workers [option $values j [dogwatch::pool::cores]]
+    if {![string is integer -strict $workers] || $workers < 1} {
+        usage "-j takes a positive whole number"
+    }
+    return $workers
+}
+
+proc dogwatch::commands::main {argv} {
+    set arguments [lassign $argv command]
+    switch -- $command {
+        characterise {characterise $arguments}
+        write {write $arguments}
+        check {check $arguments}
+        validate {validate $arguments}
+        job {job $arguments}
+        default {usage}
+    }
+}
+
+proc dogwatch::commands::say {text} {
+    puts $text
+    flush stdout
+}
+
+# JOBS
+
+proc dogwatch::commands::run_jobs {jobs workers folder} {
+    set script [file join $dogwatch::root bin dogwatch]
+    set pool {}
+    foreach job $jobs {
+        set path [file join $folder jobs [dict get $job id].job]
+        dogwatch::characterise::write_dict $path $job
+        set after {}
+        if {[dict exists $job after]} {
+            set after [dict get $job after]
+        }
+        lappend pool [dict create id [dict get $job id] after $after \
+            command [list [info nameofexecutable] $script job $path %worker%]]
+    }
+    return [dogwatch::pool::run $pool $workers dogwatch::commands::progress]
+}
+
+proc dogwatch::commands::progress {id status} {
+    say "  $id $status"
+}
+
+proc dogwatch::commands::job {arguments} {
+    if {[llength $arguments] != 2} {
+        usage "job takes a job file and a worker number"
+    }
+    lassign $arguments path worker
+    set job [dogwatch::characterise::read_dict $path]
+    set folder [file join [dict get $job runs] w$worker]
+    switch -- [dict get $job kind] {
+        contour {
+            dogwatch::characterise::run_contour [dict get $job work] $folder [dict get $job results]
+        }
+        direct {
+            set result [dogwatch::characterise::retry_finer [dict get $job work] $folder [dict get $job id]]
+            dogwatch::characterise::write_dict [file join [dict get $job results] [dict get $job id].result] $result
+        }
+        delay {
+            set result [dogwatch::delay::characterise [dict get $job work] $folder]
+            dogwatch::characterise::write_dict [file join [dict get $job results] [dict get $job id].result] $result
+        }
+        default {
+            error "$path: unknown job kind '[dict get $job kind]'"
+        }
+    }
+}
+
+# CHARACTERISE
+
+proc dogwatch::commands::characterise {arguments} {
+    lassign [options $arguments {corner value j value pushout value}] values positional
+    if {[llength $positional] != 1} {
+        usage "characterise takes one cell"
+    }
+    set name [lindex $positional 0]
+    set corner_name [option $values corner tt_025C_1v80]
+    set record [dogwatch::characterise::run $name $corner_name [workers $values] [option $values pushout 10]]
+    say "record [dict get $record path]"
+    foreach arc [dict get $record constraints] {
+        if {[dict get $arc status] ne "written"} {
+            say "left out: $name [dict get $arc pin] [dict get $arc timing_type] [dict get $arc kind]: [dict get $arc reason]"
+        }
+    }
+}
+
+# WRITE
+
+proc dogwatch::commands::write {arguments} {
+    lassign [options $arguments {corner value out value}] values positional
+    if {[llength $positional] != 1} {
+        usage "write takes one cell"
+    }
+    set name [lindex $positional 0]
+    set corner [option $values corner tt_025C_1v80]
+    set out [option $values out [file join build liberty]]
+    set record [dogwatch::characterise::read_dict [dogwatch::characterise::record_path $name $corner]]
+    set folder [file join $out $corner]
+    set library [dogwatch::writer::library $record [dogwatch::characterise::header_path] [file join $folder $name.lib]]
+    dogwatch::contours::write [file join $folder $name.contour.csv] "dogwatch write $name -corner $corner" \
+        [dict get $record contour_rows]
+    say "wrote $library"
+    foreach arc [dict get $record constraints] {
+        if {[dict get $arc status] ne "written"} {
+            say "left out: $name [dict get $arc pin] [dict get $arc timing_type] [dict get $arc kind]: [dict get $arc reason]"
+        }
+    }
+}
+
+# CHECK
+
+proc dogwatch::commands::check {arguments} {
+    variable exit_status
+    lassign [options $arguments {contours list report value own flag record value pushout value j value}] values positional
+    if {[llength $positional] != 1} {
+        usage "check takes one Liberty file"
+    }
+    if {![dict exists $values contours]} {
+        usage "check needs -contours"
+    }
+    set path [lindex $positional 0]
+    set findings [dogwatch::findings::run $path [dict get $values contours] \
+        [option $values pushout 10] [workers $values] [option $values record {}] \
+        [option $values report {}] [option $values own 0]]
+    set count [llength $findings]
+    say "$count finding[expr {$count == 1 ? {} : {s}}] in $path"
+    foreach finding $findings {
+        say "  [dict get $finding rule]: [dict get $finding cell] [dict get $finding text]"
+    }
+    if {[option $values own 0] && $count > 0} {
+        set exit_status 1
+    }
+}
+
+# VALIDATE
+
+proc dogwatch::commands::validate {arguments} {
+    variable exit_status
+    lassign [options $arguments {cell value corner value contours value j value}] values positional
+    if {![dict exists $values cell] || [llength $positional] > 0} {
+        usage "validate takes -cell"
+    }
+    set cell [dict get $values cell]
+    set corner [option $values corner [option [array get ::env] SIGNOFF_CORNER tt_025C_1v80]]
+    set contours [option $values contours [file join $dogwatch::root liberty $corner $cell.contour.csv]]
+    lassign [dogwatch::validate::run $cell $corner $contours [workers $values]] worst count
+    say "worst_error_ps = [format %.3f $worst]"
+    say "unseen_points = $count"
+}

@@ -1,0 +1,325 @@
+namespace eval dogwatch::contour {
+    variable tolerance 0.25     ;# search stop, ps
+    variable store_hold 1000.0  ;# data held after the storing clock edge, ps
+    variable time_step 10.0     ;# ps
+    variable unseen {27 62}
+    variable traced {0 90 45 35 55 20 70 10 80}
+}
+
+# CONVENTIONS
+
+# Thresholds in percent, the slew derate and the push-out limit of one Liberty header
+proc dogwatch::contour::conventions {header {pushout {}}} {
+    set conventions [dict create]
+    foreach {key attribute} {
+        input_rise input_threshold_pct_rise input_fall input_threshold_pct_fall
+        output_rise output_threshold_pct_rise output_fall output_threshold_pct_fall
+        lower_rise slew_lower_threshold_pct_rise upper_rise slew_upper_threshold_pct_rise
+        lower_fall slew_lower_threshold_pct_fall upper_fall slew_upper_threshold_pct_fall
+        derate slew_derate_from_library
+    } {
+        if {![dict exists $header $attribute]} {
+            error "header has no $attribute"
+        }
+        set value [dict get $header $attribute]
+        if {![string is double -strict $value]} {
+            error "header $attribute is not a number: '$value'"
+        }
+        dict set conventions $key [expr {double($value)}]
+    }
+    if {[dict exists $header violation_delay_degrade_pct]} {
+        set pushout [dict get $header violation_delay_degrade_pct]
+    }
+    if {![string is double -strict $pushout] || $pushout <= 0} {
+        error "push-out limit must be a positive percentage, got '$pushout'"
+    }
+    dict set conventions pushout [expr {double($pushout)}]
+    if {[dict get $conventions lower_rise] != [dict get $conventions lower_fall]
+            || [dict get $conventions upper_rise] != [dict get $conventions upper_fall]} {
+        error "rise and fall slew thresholds differ, which the pulse builder does not support"
+    }
+    foreach key {derate} {
+        if {[dict get $conventions $key] <= 0} {
+            error "slew_derate_from_library must be positive"
+        }
+    }
+    return $conventions
+}
+
+# Full swing time of a straight ramp whose measured slew is the table value
+proc dogwatch::contour::ramp {conventions slew {direction rise}} {
+    set lower [dict get $conventions lower_$direction]
+    set upper [dict get $conventions upper_$direction]
+    if {$upper <= $lower} {
+        error "slew thresholds $lower and $upper are not increasing"
+    }
+    return [expr {$slew * [dict get $conventions derate] / (($upper - $lower) / 100.0)}]
+}
+
+# Conventions that must match before two traces can be compared
+proc dogwatch::contour::same_conventions {left right} {
+    foreach key {input_rise input_fall output_rise output_fall lower_rise upper_rise lower_fall upper_fall derate pushout} {
+        if {abs([dict get $left $key] - [dict get $right $key]) > 1e-9} {
+            return $key
+        }
+    }
+    return {}
+}
+
+proc dogwatch::contour::is_unseen {angle} {
+    variable unseen
+    foreach value $unseen {
+        if {$angle == $value} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# DECKS
+
+# Edge pair rise_fall is a high pulse on the data pin (setup rise, hold fall) that must
+# store a 1. fall_rise is the low pulse that must store a 0.
+proc dogwatch::contour::edge_settings {conventions edges vdd} {
+    set in_rise [expr {[dict get $conventions input_rise] / 100.0}]
+    set in_fall [expr {[dict get $conventions input_fall] / 100.0}]
+    switch -- $edges {
+        rise_fall {
+            return [dict create D_BASE 0 D_PEAK $vdd K_ONE $in_rise K_TWO $in_fall Q_DIR 1 \
+                VQ_TH [expr {$vdd * [dict get $conventions output_rise] / 100.0}]]
+        }
+        fall_rise {
+            return [dict create D_BASE $vdd D_PEAK 0 K_ONE [expr {1.0 - $in_fall}] K_TWO [expr {1.0 - $in_rise}] Q_DIR -1 \
+                VQ_TH [expr {$vdd * [dict get $conventions output_fall] / 100.0}]]
+        }
+        default {
+            error "unknown edge pair '$edges'"
+        }
+    }
+}
+
+proc dogwatch::contour::instance {job} {
+    set nodes {}
+    set clock [dict get $job clock]
+    set data [dict get $job data]
+    set output [dict get $job output]
+    set supplies [dict get $job supplies]
+    set side {}
+    if {[dict exists $job side]} {
+        set side [dict get $job side]
+    }
+    foreach port [dict get $job ports] {
+        if {$port eq $clock} {
+            lappend nodes clk
+        } elseif {$port eq $data} {
+            lappend nodes d
+        } elseif {$port eq $output} {
+            lappend nodes q
+        } elseif {[dict exists $supplies $port]} {
+            lappend nodes [expr {[dict get $supplies $port] eq "vdd" ? "vpwr" : "0"}]
+        } elseif {[dict exists $side $port]} {
+            lappend nodes side_[string tolower $port]
+        } else {
+            error "port $port of [dict get $job cell] has no connection"
+        }
+    }
+    return "xdut $nodes [dict get $job cell]"
+}
+
+proc dogwatch::contour::side_sources {job} {
+    set lines {}
+    if {[dict exists $job side]} {
+        dict for {pin level} [dict get $job side] {
+            set node side_[string tolower $pin]
+            lappend lines "vside_[string tolower $pin] $node 0 [expr {$level ? [dict get $job vdd] : 0}]"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc dogwatch::contour::plan_lines {job} {
+    set plan {}
+    if {[dict exists $job plan]} {
+        set plan [dict get $job plan]
+    }
+    set points {}
+    if {[dict exists $job points]} {
+        set points [dict get $job points]
+    }
+    set count [llength $plan]
+    set size [expr {max($count, 1)}]
+    set lines [list "let nsearch = $count" "let ang = vector($size)" "let seedval = vector($size)" \
+        "let seedfrom = vector($size)" "let cr = vector($size)" "let cr = 0 * cr"]
+    set index 0
+    set angles {}
+    foreach search $plan {
+        set angle [dict get $search angle]
+        set seed -1e9
+        if {[dict exists $search seed] && [dict get $search seed] ne ""} {
+            set seed [dict get $search seed]
+        }
+        set from 0
+        if {[dict exists $search from]} {
+            set position [lsearch -exact $angles [dict get $search from]]
+            if {$position < 0} {
+                error "search at $angle degrees is seeded from [dict get $search from], which is not traced before it"
+            }
+            set from [expr {$position + 1}]
+        }
+        lappend lines "let ang\[$index\] = [dogwatch::spice::number $angle]" \
+            "let seedval\[$index\] = [dogwatch::spice::number $seed]" "let seedfrom\[$index\] = $from"
+        lappend angles $angle
+        incr index
+    }
+    set rays 0
+    foreach angle $angles {
+        if {$angle != 0 && $angle != 90} {
+            set rays 1
+        }
+    }
+    if {$rays && (0 ni $angles || 90 ni $angles)} {
+        if {![dict exists $job s0] || ![dict exists $job h0]} {
+            error "rays without a traced corner need s0 and h0"
+        }
+    }
+    foreach key {s0 h0} {
+        set value 0
+        if {[dict exists $job $key]} {
+            set value [dict get $job $key]
+        }
+        lappend lines "let $key = [dogwatch::spice::number $value]"
+    }
+    set count [llength $points]
+    set size [expr {max($count, 1)}]
+    lappend lines "let npoint = $count" "let ps = vector($size)" "let ph = vector($size)"
+    set index 0
+    foreach point $points {
+        lassign $point setup hold
+        lappend lines "let ps\[$index\] = [dogwatch::spice::number $setup]" "let ph\[$index\] = [dogwatch::spice::number $hold]"
+        incr index
+    }
+    if {[dict exists $job cqref]} {
+        set phase [expr {[llength $plan] > 0 ? 1 : 2}]
+        lappend lines "let cqref = [dogwatch::spice::number [dict get $job cqref]]" "let phase = $phase"
+    } else {
+        lappend lines "let cqref = -1" "let phase = 0"
+    }
+    return [join $lines \n]
+}
+
+proc dogwatch::contour::deck {job} {
+    variable tolerance
+    variable store_hold
+    variable time_step
+    set conventions [dict get $job conventions]
+    set vdd [dict get $job vdd]
+    set clock_ramp [ramp $conventions [dict get $job clock_slew] rise]
+    set data_ramp [ramp $conventions [dict get $job data_slew] rise]
+    if {[dict exists $job relaxed]} {
+        set relaxed [dict get $job relaxed]
+    } else {
+        set relaxed [expr {$data_ramp + 1000.0}]
+    }
+    set step $time_step
+    if {[dict exists $job time_step]} {
+        set step [dict get $job time_step]
+    }
+    set map [dict create \
+        TITLE [dict get $job title] \
+        MODEL_LINES [dict get $job model_lines] \
+        NETLIST [dict get $job netlist] \
+        VDD [dogwatch::spice::number $vdd] \
+        CLK_BASE 0 CLK_PEAK [dogwatch::spice::number $vdd] \
+        K_CLK [dogwatch::spice::number [expr {[dict get $conventions input_rise] / 100.0}]] \
+        T_CLK [dogwatch::spice::number $clock_ramp] \
+        T_DATA [dogwatch::spice::number $data_ramp] \
+        SIDE_SOURCES [side_sources $job] \
+        INSTANCE [instance $job] \
+        LOAD [dogwatch::spice::number [dict get $job load]] \
+        PUSH [dogwatch::spice::number [expr {[dict get $conventions pushout] / 100.0}]] \
+        T_STEP [dogwatch::spice::number $step] \
+        TOLERANCE [dogwatch::spice::number $tolerance] \
+        STORE_HOLD [dogwatch::spice::number $store_hold] \
+        RELAXED [dogwatch::spice::number $relaxed] \
+        PLAN [plan_lines $job]]
+    dict for {key value} [edge_settings $conventions [dict get $job edges] $vdd] {
+        dict set map $key [dogwatch::spice::number $value]
+    }
+    return [dogwatch::spice::fill [dogwatch::spice::template contour] $map]
+}
+
+# TRACING
+
+# Runs one deck and returns its reference, search results and direct points. A failed
+# search or reference stops with the name of what failed.
+proc dogwatch::contour::run {job folder name} {
+    set text [dogwatch::spice::run [deck $job] $folder $name]
+    set source [file join $folder $name.log]
+    set end [dogwatch::spice::record $text end $source]
+    set failures [dogwatch::spice::records $text fail $source]
+    if {[llength $failures] > 0 || [dict get $end status] != 1} {
+        set failure [lindex $failures 0]
+        set what "deck did not finish"
+        if {$failure ne ""} {
+            set what "[dict get $failure reason] at search [dict get $failure k]"
+        }
+        error "$source: [dict get $job title]: $what"
+    }
+    set result [dict create probes [dict get $end probes] log $source deck [file join $folder $name.sp]]
+    if {[dict exists $job cqref]} {
+        dict set result cqref [dict get $job cqref]
+        dict set result relaxed [dict get $job relaxed]
+    } else {
+        set reference [dogwatch::spice::record $text ref $source]
+        dict set result cqref [dict get $reference cq]
+        dict set result relaxed [dict get $reference relaxed]
+        dict set result doublings [dict get $reference doublings]
+    }
+    set searches [dogwatch::spice::records $text result $source]
+    set plan {}
+    if {[dict exists $job plan]} {
+        set plan [dict get $job plan]
+    }
+    if {[llength $searches] != [llength $plan]} {
+        error "$source: expected [llength $plan] search results, found [llength $searches]"
+    }
+    foreach search $searches expected $plan {
+        if {abs([dict get $search angle] - [dict get $expected angle]) > 1e-9} {
+            error "$source: search [dict get $search k] traced [dict get $search angle] degrees, expected [dict get $expected angle]"
+        }
+    }
+    dict set result searches $searches
+    set points {}
+    if {[dict exists $job points]} {
+        set points [dict get $job points]
+    }
+    set direct [dogwatch::spice::records $text direct $source]
+    if {[llength $direct] != [llength $points]} {
+        error "$source: expected [llength $points] direct runs, found [llength $direct]"
+    }
+    dict set result direct $direct
+    dict set result probe_lines [llength [dogwatch::spice::records $text probe $source]]
+    return $result
+}
+
+# The searches of a full trace, seeded from a neighbouring contour where one is given
+proc dogwatch::contour::full_plan {{seed {}}} {
+    set s0 {}
+    set h0 {}
+    set c {}
+    if {$seed ne ""} {
+        lassign $seed s0 h0 c
+    }
+    return [list \
+        [dict create angle 0 seed $s0] \
+        [dict create angle 90 seed $h0] \
+        [dict create angle 45 seed $c] \
+        [dict create angle 35 from 45] \
+        [dict create angle 55 from 45] \
+        [dict create angle 20 from 35] \
+        [dict create angle 70 from 55] \
+        [dict create angle 10 from 20] \
+        [dict create angle 80 from 70] \
+        [dict create angle 27 from 20] \
+        [dict create angle 62 from 55]]
+}

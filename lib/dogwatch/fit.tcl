@@ -1,0 +1,201 @@
+package require math::interpolate
+
+namespace eval dogwatch::fit {
+    variable pi [expr {acos(-1.0)}]
+    variable hyperbola_ps 0.5   ;# largest ray miss that still counts as a hyperbola
+}
+
+# A contour is held as its corner (s0, h0) and its radius r along each traced ray.
+# Where one product c = (s - s0)(h - h0) fits every ray the contour is a rectangular
+# hyperbola. Otherwise 1/r is interpolated in angle by a natural cubic spline: 1/r is
+# a sum of sin and cos along a straight contour and smooth along a hyperbola, so it
+# bends far less than r or c between rays.
+proc dogwatch::fit::fit {s0 h0 rays} {
+    variable pi
+    variable hyperbola_ps
+    if {[llength $rays] < 3} {
+        error "a contour fit needs at least three rays, got [llength $rays]"
+    }
+    foreach value [list $s0 $h0] {
+        if {![string is double -strict $value]} {
+            error "contour corner is not a number: '$value'"
+        }
+    }
+    set points {}
+    foreach ray $rays {
+        lassign $ray angle radius
+        if {![string is double -strict $angle] || ![string is double -strict $radius]} {
+            error "ray is not a pair of numbers: '$ray'"
+        }
+        if {$angle <= 0 || $angle >= 90} {
+            error "ray angle $angle is outside 0 to 90 degrees"
+        }
+        if {$radius <= 0} {
+            error "ray at $angle degrees has no positive radius ($radius)"
+        }
+        set angle [expr {double($angle)}]
+        set radians [expr {$angle * $pi / 180.0}]
+        lappend points [list $angle $radius [expr {$radius * $radius * cos($radians) * sin($radians)}]]
+    }
+    set points [lsort -real -index 0 $points]
+    set angles {}
+    set radii {}
+    set products {}
+    foreach point $points {
+        lassign $point angle radius product
+        if {$angle in $angles} {
+            error "ray angle $angle is traced twice"
+        }
+        lappend angles $angle
+        lappend radii $radius
+        lappend products $product
+    }
+    set model [dict create s0 $s0 h0 $h0 angles $angles radii $radii products $products]
+
+    # hyperbola test
+    set mean [expr {[tcl::mathop::+ {*}$products] / [llength $products]}]
+    set worst 0.0
+    foreach angle $angles radius $radii {
+        set miss [expr {abs([hyperbola $mean $angle] - $radius)}]
+        if {$miss > $worst} {
+            set worst $miss
+        }
+    }
+    if {$worst <= $hyperbola_ps} {
+        dict set model form hyperbola
+        dict set model c $mean
+    } else {
+        dict set model form spline
+        dict set model spline [math::interpolate::prepare-cubic-splines $angles [lmap radius $radii {expr {1.0 / $radius}}]]
+    }
+    return $model
+}
+
+proc dogwatch::fit::hyperbola {product angle} {
+    variable pi
+    set radians [expr {$angle * $pi / 180.0}]
+    return [expr {sqrt(max($product, 0.0) / (cos($radians) * sin($radians)))}]
+}
+
+# Distance from (s0, h0) to the fitted contour along a ray. Past the outer rays the
+# contour follows the hyperbola of the outer ray towards its asymptote.
+proc dogwatch::fit::radius {model angle} {
+    if {![string is double -strict $angle] || $angle <= 0 || $angle >= 90} {
+        error "no finite contour radius at '$angle' degrees"
+    }
+    if {[dict get $model form] eq "hyperbola"} {
+        return [hyperbola [dict get $model c] $angle]
+    }
+    set angles [dict get $model angles]
+    set minimum [lindex $angles 0]
+    set maximum [lindex $angles end]
+    if {$angle < $minimum} {
+        return [hyperbola [lindex [dict get $model products] 0] $angle]
+    }
+    if {$angle > $maximum} {
+        return [hyperbola [lindex [dict get $model products] end] $angle]
+    }
+    set inverse [math::interpolate::interp-cubic-splines [dict get $model spline] $angle]
+    if {$inverse <= 0} {
+        error "contour fit has no positive radius at $angle degrees"
+    }
+    return [expr {1.0 / $inverse}]
+}
+
+proc dogwatch::fit::product {model angle} {
+    variable pi
+    set radius [radius $model $angle]
+    set radians [expr {$angle * $pi / 180.0}]
+    return [expr {$radius * $radius * cos($radians) * sin($radians)}]
+}
+
+proc dogwatch::fit::point {model angle} {
+    variable pi
+    set r [radius $model $angle]
+    set radians [expr {$angle * $pi / 180.0}]
+    return [list [expr {[dict get $model s0] + $r * cos($radians)}] [expr {[dict get $model h0] + $r * sin($radians)}]]
+}
+
+# PASS REGION
+
+proc dogwatch::fit::inside {model setup hold} {
+    variable pi
+    set ds [expr {$setup - [dict get $model s0]}]
+    set dh [expr {$hold - [dict get $model h0]}]
+    if {$ds <= 0 || $dh <= 0} {
+        return 0
+    }
+    set angle [expr {atan2($dh, $ds) * 180.0 / $pi}]
+    return [expr {hypot($ds, $dh) >= [radius $model $angle]}]
+}
+
+# Signed distance along 45 degrees from a pair to the contour: positive outside the pass region
+proc dogwatch::fit::distance {model setup hold} {
+    set step [expr {sqrt(0.5)}]
+    set low -5000.0
+    set high 5000.0
+    if {[inside $model [expr {$setup + $high * $step}] [expr {$hold + $high * $step}]] == 0} {
+        error "contour not reached within 5 ns along 45 degrees from ($setup, $hold)"
+    }
+    if {[inside $model [expr {$setup + $low * $step}] [expr {$hold + $low * $step}]]} {
+        return $low
+    }
+    while {$high - $low > 0.001} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[inside $model [expr {$setup + $middle * $step}] [expr {$hold + $middle * $step}]]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# Hold the contour needs at a setup, or empty where no hold is enough
+proc dogwatch::fit::hold_at {model setup} {
+    if {$setup <= [dict get $model s0]} {
+        return {}
+    }
+    set low 1e-6
+    set high [expr {90 - 1e-6}]
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[lindex [point $model $middle] 0] > $setup} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [lindex [point $model [expr {($low + $high) / 2.0}]] 1]
+}
+
+proc dogwatch::fit::setup_at {model hold} {
+    if {$hold <= [dict get $model h0]} {
+        return {}
+    }
+    set low 1e-6
+    set high [expr {90 - 1e-6}]
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[lindex [point $model $middle] 1] < $hold} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [lindex [point $model [expr {($low + $high) / 2.0}]] 0]
+}
+
+# The contour pair with the least setup plus hold
+proc dogwatch::fit::knee {model} {
+    set best {}
+    for {set tenth 5} {$tenth <= 895} {incr tenth} {
+        set angle [expr {$tenth / 10.0}]
+        lassign [point $model $angle] setup hold
+        set window [expr {$setup + $hold}]
+        if {$best eq "" || $window < [lindex $best 0]} {
+            set best [list $window $setup $hold $angle]
+        }
+    }
+    return [lrange $best 1 3]
+}

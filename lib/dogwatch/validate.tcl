@@ -1,0 +1,77 @@
+namespace eval dogwatch::validate {}
+
+# Direct searches along every unseen ray of every committed contour, on the netlist and
+# device models that the environment names (signoff sets SIGNOFF_HEADER and
+# SIGNOFF_NETLIST). Returns the worst distance to the fit along the ray and the count.
+proc dogwatch::validate::run {cell_name corner_name path workers} {
+    set corner [dogwatch::characterise::corner_config $corner_name]
+    set cell [dogwatch::characterise::cell_config $cell_name]
+    set contours [dogwatch::contours::read $path]
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set model_lines ".include \"$::env(SIGNOFF_HEADER)\""
+    } else {
+        set model_lines [dogwatch::characterise::model_lines $corner]
+    }
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    } else {
+        set netlist [dogwatch::characterise::netlist_path $cell]
+    }
+    if {[info exists ::env(SIGNOFF_VDD)]} {
+        dict set corner vdd $::env(SIGNOFF_VDD)
+    }
+    set folder [file join $dogwatch::root build validate $corner_name $cell_name]
+    file delete -force $folder
+    set jobs {}
+    set models [dict create]
+    set index 0
+    dict for {key rows} $contours {
+        set first [lindex $rows 0]
+        if {[dict get $first cell] ne $cell_name} {
+            error "$path:[dict get $first line]: contour of [dict get $first cell] in the file of $cell_name"
+        }
+        if {[dict get $first corner] ne $corner_name} {
+            error "$path:[dict get $first line]: contour traced at [dict get $first corner], not $corner_name"
+        }
+        lassign [dogwatch::contours::model $rows] model unseen
+        if {[llength $unseen] == 0} {
+            error "$path: contour $key has no unseen point"
+        }
+        set plan {}
+        foreach point $unseen {
+            set angle [lindex $point 0]
+            lappend plan [dict create angle $angle seed [dogwatch::fit::product $model $angle]]
+        }
+        set conventions [dogwatch::contours::conventions_of $rows]
+        set base [dogwatch::characterise::base_job $cell_name $cell $corner $conventions]
+        set work [dict merge $base [dict create title "$cell_name unseen rays $key" netlist $netlist \
+            model_lines $model_lines data [dict get $first pin] related [dict get $first related] \
+            edges [dict get $first edges] side {} clock_slew [expr {[dict get $first clock_slew_ns] * 1000.0}] \
+            data_slew [expr {[dict get $first data_slew_ns] * 1000.0}] load [expr {[dict get $first load_pf] * 1e-12}] \
+            s0 [dict get $model s0] h0 [dict get $model h0] plan $plan]]
+        incr index
+        set id contour$index
+        dict set models $id [list $key $model]
+        lappend jobs [dict create id $id kind direct work $work runs [file join $folder runs] results [file join $folder results]]
+    }
+    set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
+    set worst 0.0
+    set count 0
+    dict for {id entry} $models {
+        lassign $entry key model
+        if {[dict get $outcome $id status] ne "ok"} {
+            error "unseen search of contour $key failed: [dogwatch::characterise::last_line [dict get $outcome $id output]]"
+        }
+        set result [dogwatch::characterise::read_dict [file join $folder results $id.result]]
+        foreach search [dict get $result searches] {
+            set angle [dict get $search angle]
+            set miss [expr {abs([dict get $search xh] - [dogwatch::fit::radius $model $angle])}]
+            dogwatch::commands::say "  $key at $angle degrees: direct [format %.2f [dict get $search xh]] ps, fit [format %.2f [dogwatch::fit::radius $model $angle]] ps"
+            if {$miss > $worst} {
+                set worst $miss
+            }
+            incr count
+        }
+    }
+    return [list $worst $count]
+}
