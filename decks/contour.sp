@@ -56,6 +56,8 @@ let ml = 0
 let mh = 0
 let mlk = 0
 let mhk = 0
+let lprobed = 0
+let hprobed = 0
 let bs = 0
 let bh = 0
 let ds = 0
@@ -129,6 +131,11 @@ while done eq 0
         end
       end
       let mlk = 0
+      let lprobed = 0
+      let hprobed = 0
+      if angle eq 0 or angle eq 90
+        let hprobed = 1
+      end
       let lastside = 0
       let probes = 0
       let edir = 0
@@ -174,6 +181,16 @@ while done eq 0
   end
 
   * SEARCH RESULT
+  if mode eq 3 and lprobed eq 0
+    echo "DW fail k=$&k angle=$&angle reason=no-failing-point xl=$&xl xh=$&xh probes=$&probes"
+    let done = 2
+    let mode = 5
+  end
+  if mode eq 3 and hprobed eq 0
+    echo "DW fail k=$&k angle=$&angle reason=no-passing-point xl=$&xl xh=$&xh probes=$&probes"
+    let done = 2
+    let mode = 5
+  end
   if mode eq 3
     let rs = bs + xh * ds
     let rh = bh + xh * dh
@@ -282,6 +299,25 @@ while done eq 0
       alter @vdata[pwl] = wmid
     end
 
+    * times must increase in both sources
+    let order = 1
+    if ti0 le 0 or tf0 le ti1 or tc0 le tf1 or tc0 + tclk ge tfin or a1 le 0
+      let order = 0
+    end
+    if a2 lt b1
+      if b2 ge tfin
+        let order = 0
+      end
+    else
+      if tm le a1 or b2 le tm or b2 ge tfin
+        let order = 0
+      end
+    end
+    if order eq 0
+      echo "DW fail k=$&k reason=pwl-order s=$&s h=$&h"
+      let done = 2
+    end
+
     let tcs = tc * 1e-12
     let tfs = tfin * 1e-12
     let tss = tstop * 1e-12
@@ -289,9 +325,10 @@ while done eq 0
     let cls = 2
     let margin = 0
     let sim = 0
-    if s + h gt 0
+    if s + h gt 0 and order eq 1
       let sim = 1
     end
+    set pulsetext = "pulse=0"
 
     if sim eq 1
       tran $&tsteps $&tss 0 $&tsteps
@@ -299,6 +336,22 @@ while done eq 0
       meas tran qmin min v(q) from=$&tcs to=$&tfs
       meas tran vfin find v(q) at=$&tfs
       meas tran vstart find v(q) at=$&tcs
+      meas tran dmax max v(d)
+      meas tran dmin min v(d)
+      if dpeak gt dbase
+        let reached = dmax - 0.001 gt dbase + kone * (dpeak - dbase) and dmax - 0.001 gt dbase + ktwo * (dpeak - dbase)
+      else
+        let reached = dmin + 0.001 lt dbase + kone * (dpeak - dbase) and dmin + 0.001 lt dbase + ktwo * (dpeak - dbase)
+      end
+      if reached
+        let vone = dbase + kone * (dpeak - dbase)
+        let vtwo = dbase + ktwo * (dpeak - dbase)
+        meas tran tone when v(d)=$&vone cross=1
+        meas tran ttwo when v(d)=$&vtwo cross=last
+        let sx = (tcs - tone) * 1e12
+        let hx = (ttwo - tcs) * 1e12
+        set pulsetext = "pulse=1 sx=$&sx hx=$&hx"
+      end
       let cls = 2
       if vfin gt band and vfin lt vdd - band
         let cls = 3
@@ -344,9 +397,9 @@ while done eq 0
     end
     let total = total + 1
     if pphase eq 2
-      echo "DW direct i=$&point s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin"
+      echo "DW direct i=$&point s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin $pulsetext"
     else
-      echo "DW probe k=$&k phase=$&phase s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin"
+      echo "DW probe k=$&k phase=$&pphase s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin $pulsetext"
     end
 
     * REFERENCE UPDATE
@@ -394,6 +447,11 @@ while done eq 0
 
       * BRACKET UPDATE
       let probes = probes + 1
+      if cls eq 0
+        let hprobed = 1
+      else
+        let lprobed = 1
+      end
       if mode eq 1
         if cls eq 0
           let xh = x

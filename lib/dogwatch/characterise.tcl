@@ -250,6 +250,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     }
     set delay [dict merge [base_job $name $cell $corner $conventions] [dict create \
         title "$name clock to Q" index_1 [dict get $cell delay_index_1] index_2 [dict get $cell delay_index_2] \
+        data [lindex [dict keys [dict get $cell constrained]] 0] workers [expr {min(4, $workers)}] \
         internal_nodes [expr {[dict get $cell set] eq "team"}]]]
     lappend jobs [dict create id delay kind delay work $delay runs $runs results $results]
     set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]

@@ -4,6 +4,7 @@ namespace eval dogwatch::contour {
     variable time_step 10.0     ;# ps
     variable unseen {27 62}
     variable traced {0 90 45 35 55 20 70 10 80}
+    variable pulse_tolerance 0.01   ;# ps, data crossing against its target
 }
 
 # CONVENTIONS
@@ -147,7 +148,7 @@ proc dogwatch::contour::plan_lines {job} {
         set points [dict get $job points]
     }
     set count [llength $plan]
-    set size [expr {max($count, 1)}]
+    set size [expr {max($count, 2)}]
     set lines [list "let nsearch = $count" "let ang = vector($size)" "let seedval = vector($size)" \
         "let seedfrom = vector($size)" "let cr = vector($size)" "let cr = 0 * cr"]
     set index 0
@@ -190,7 +191,7 @@ proc dogwatch::contour::plan_lines {job} {
         lappend lines "let $key = [dogwatch::spice::number $value]"
     }
     set count [llength $points]
-    set size [expr {max($count, 1)}]
+    set size [expr {max($count, 2)}]
     lappend lines "let npoint = $count" "let ps = vector($size)" "let ph = vector($size)"
     set index 0
     foreach point $points {
@@ -298,8 +299,41 @@ proc dogwatch::contour::run {job folder name} {
         error "$source: expected [llength $points] direct runs, found [llength $direct]"
     }
     dict set result direct $direct
-    dict set result probe_lines [llength [dogwatch::spice::records $text probe $source]]
+    set probes [dogwatch::spice::records $text probe $source]
+    foreach record [concat $probes $direct] {
+        check_probe $record $source
+    }
+    dict set result probe_lines [llength $probes]
     return $result
+}
+
+# Each simulated point must carry a known class, a clock-to-Q where it captured, and a
+# data pulse that crossed its thresholds exactly at t_c - s and t_c + h.
+proc dogwatch::contour::check_probe {record source} {
+    variable pulse_tolerance
+    set where "$source:[dict get $record line]"
+    foreach key {s h sim class cq margin pulse} {
+        if {![dict exists $record $key]} {
+            error "$where: probe line has no $key"
+        }
+    }
+    set class [dict get $record class]
+    if {$class ni {0 1 2 3}} {
+        error "$where: unknown point class '$class'"
+    }
+    if {$class <= 1 && [dict get $record cq] <= 0} {
+        error "$where: point captured with no clock-to-Q ([dict get $record cq])"
+    }
+    if {[dict get $record sim] == 0 && $class != 2} {
+        error "$where: a point that was not simulated cannot pass"
+    }
+    if {[dict get $record pulse] == 1} {
+        foreach {measured wanted} {sx s hx h} {
+            if {abs([dict get $record $measured] - [dict get $record $wanted]) > $pulse_tolerance} {
+                error "$where: data pulse crosses at $measured [dict get $record $measured] ps, not [dict get $record $wanted] ps"
+            }
+        }
+    }
 }
 
 # The searches of a full trace, seeded from a neighbouring contour where one is given

@@ -34,7 +34,7 @@ proc dogwatch::pool::run {jobs workers {report {}}} {
         }
         lappend state(waiting) $job
     }
-    foreach job $jobs {
+    foreach job $state(waiting) {
         foreach prerequisite [dict get $job after] {
             if {$prerequisite ni $ids} {
                 error "job [dict get $job id] waits for unknown job $prerequisite"
