@@ -80,7 +80,7 @@ proc dogwatch::contours::read {path} {
         }
         set fields [csv::split $line]
         if {$header eq ""} {
-            if {$fields ne $columns} {
+            if {[join $fields] ne [join $columns]} {
                 error "$path:$number: unexpected columns"
             }
             set header $fields

@@ -18,7 +18,7 @@ proc dogwatch::report::write {path library corner conventions pairs findings} {
             derate "slew_derate_from_library" pushout "clock-to-Q push-out limit (%)"} {
         lappend lines "| $label | [dict get $conventions $key] |"
     }
-    lappend lines "" "$optimistic of [llength $pairs] pairs at the grid points are optimistic. Margin is the distance to the contour along 45 degrees, negative outside it." ""
+    lappend lines "" "$optimistic of [llength $pairs] pairs at the grid points are optimistic. Margin is the distance to the contour along 45 degrees, negative outside it. A pair whose setup plus hold is not positive is optimistic by definition and is not simulated. Each direct run names its deck, which this check writes under build/check/ and which runs by hand with `ngspice -b` in its own folder." ""
     lappend lines "| edges | CLK slew (ns) | D slew (ns) | setup (ps) | hold (ps) | verdict | margin (ps) | hold needed at this setup (ps) | setup needed at this hold (ps) | direct run |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach pair $pairs {

@@ -1,0 +1,102 @@
+#!/usr/bin/env bash
+# make check: unit tests, the CI sample, the checks on every library and sign-off.
+set -u
+cd "$(dirname "$0")/.."
+corner=tt_025C_1v80
+jobs=$(nproc)
+kit_lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib"
+passed=0
+failed=0
+started=$(date +%s)
+mkdir -p build
+: > build/steps.txt
+
+step() {
+    local name=$1
+    shift
+    local begin=$(date +%s)
+    echo "=== $name"
+    if "$@"; then
+        passed=$((passed + 1))
+        echo "=== $name: passed in $(( $(date +%s) - begin )) s" | tee -a build/steps.txt
+    else
+        failed=$((failed + 1))
+        echo "=== $name: FAILED in $(( $(date +%s) - begin )) s" | tee -a build/steps.txt
+    fi
+}
+
+tools() {
+    local tool
+    for tool in tclsh ngspice signoff magic sta yosys; do
+        command -v "$tool" >/dev/null || { echo "missing tool: $tool"; return 1; }
+    done
+    [ -r "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "missing sky130A device models"; return 1; }
+    [ -r "$kit_lib" ] || { echo "missing $kit_lib"; return 1; }
+    echo 'package require csv; package require math::interpolate; package require tcltest' | tclsh
+}
+
+# Accuracy rows must never stand on the pending list.
+pending_clean() {
+    if grep -E '^[^#]*:(reference|spec:contour_error|spec:contour_points)' signoff/pending; then
+        echo "an accuracy row stands on signoff/pending"
+        return 1
+    fi
+}
+
+sample() {
+    local cell
+    for cell in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
+        tclsh bin/dogwatch characterise $cell -corner $corner -j "$jobs" || return 1
+        tclsh bin/dogwatch write $cell -corner $corner || return 1
+    done
+}
+
+own_rebuilt() {
+    local cell
+    for cell in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
+        tclsh bin/dogwatch check build/liberty/$corner/$cell.lib -contours build/liberty/$corner/$cell.contour.csv \
+            -own -j "$jobs" || return 1
+    done
+}
+
+own_committed() {
+    local library
+    for library in liberty/*/*.lib; do
+        tclsh bin/dogwatch check "$library" -contours "${library%.lib}.contour.csv" -own -j "$jobs" || return 1
+    done
+}
+
+kit_report() {
+    tclsh bin/dogwatch check "$kit_lib" -contours build/liberty/$corner/sky130_fd_sc_hd__dfxtp_1.contour.csv \
+        -report build/reports/$corner/sky130_fd_sc_hd__dfxtp_1.md -j "$jobs"
+}
+
+signoff_run() {
+    local config=$1 last
+    signoff run "signoff/$config.toml" -j "$jobs" > "build/signoff_$config.txt" 2>&1
+    cat "build/signoff_$config.txt"
+    last=$(grep -E '^SIGNOFF ' "build/signoff_$config.txt" | tail -n 1)
+    case "$last" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) return 0 ;;
+        *) return 1 ;;
+    esac
+}
+
+step "tools present" tools
+step "pending list holds no accuracy row" pending_clean
+step "unit tests" tclsh tests/all.tcl
+step "signoff extract" signoff extract signoff/kit.toml
+step "characterise the CI sample" sample
+step "check the rebuilt sample" own_rebuilt
+step "check every committed library" own_committed
+step "check the kit Liberty" kit_report
+step "signoff run team" signoff_run team
+step "signoff run kit" signoff_run kit
+
+echo "=== signoff/pending"
+cat signoff/pending
+echo "=== step times"
+cat build/steps.txt
+echo "whole run: $(( $(date +%s) - started )) s on $jobs cores"
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
