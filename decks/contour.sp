@@ -331,7 +331,11 @@ while done eq 0
     set pulsetext = "pulse=0"
 
     if sim eq 1
-      tran $&tsteps $&tss 0 $&tsteps
+      * The largest step is kept off round numbers. In quiet stretches ngspice steps by
+      * exactly this amount, and a PWL corner that lands on that grid aborts the run with
+      * "timestep too small".
+      let tmaxs = tsteps * 0.987654321
+      tran $&tsteps $&tss 0 $&tmaxs
       meas tran qmax max v(q) from=$&tcs to=$&tfs
       meas tran qmin min v(q) from=$&tcs to=$&tfs
       meas tran vfin find v(q) at=$&tfs

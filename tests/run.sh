@@ -55,7 +55,7 @@ own_rebuilt() {
     local cell
     for cell in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
         tclsh bin/dogwatch check build/liberty/$corner/$cell.lib -contours build/liberty/$corner/$cell.contour.csv \
-            -own -j "$jobs" || return 1
+            -record build/records/$corner/$cell.tcl -own -j "$jobs" || return 1
     done
 }
 

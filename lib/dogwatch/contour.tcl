@@ -1,7 +1,7 @@
 namespace eval dogwatch::contour {
     variable tolerance 0.25     ;# search stop, ps
     variable store_hold 1000.0  ;# data held after the storing clock edge, ps
-    variable time_step 10.0     ;# ps
+    variable time_step 2.5      ;# largest step, ps
     variable unseen {27 62}
     variable traced {0 90 45 35 55 20 70 10 80}
     variable pulse_tolerance 0.01   ;# ps, data crossing against its target
