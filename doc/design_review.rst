@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed for faults in ordinary operation, in limits, errors and mode
+changes, and in budgets. Each finding below is fixed in the design, and the table
+names the test or run in this project that covers it. Findings whose part is not
+built yet are marked so and stand on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 42 42
+
+   * - id
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - high
+     - The data pulse is the pointwise minimum or maximum of its two ramps with
+       strictly increasing PWL times, so both crossings stay at t_c - s and t_c + h. A
+       pair with s + h <= 0 fails without simulation. The deck checks the order of every
+       PWL time and measures each pulse back, and any ngspice warning fails the deck.
+     - ``tests/deck.test``: direct runs at the kit pairs (620.7, -185.8) ps and
+       (243.5, -517.8) ps, crossings checked to 0.01 ps, the second not simulated.
+       ``tests/spice.test``: a log with a warning, an error or "timestep too small"
+       fails.
+   * - DR-2
+     - high
+     - Final level from ``meas find at=``, which cannot fail. Each point is classed in
+       the deck, no crossing is a failing class, and Tcl reads every number with
+       ``string is double -strict``. A passing class without a positive clock-to-Q is
+       refused.
+     - ``tests/spice.test``: records with an empty value, the word ``failed``, and
+       ``class=0 cq=-1`` fail. ``tests/deck.test``: a run at setup 20 ps classes as
+       wrong.
+   * - DR-3
+     - high
+     - Stop at 0.25 ps, limit ceil(log2(W0 / 0.25 ps)) + 4 narrowing probes, seeds from
+       the neighbouring slew pair and ray, secant on the margin with bisection where a
+       point is wrong. A search whose failing end was never simulated fails by name.
+     - ``tests/deck.test``: a synthetic cell with its setup boundary at 37.3 ps
+       converges from the full bracket, and one that always captures fails with
+       ``no-failing-point``.
+   * - DR-4
+     - high
+     - The whole trace of a contour runs in the deck's ``.control`` loop, one ngspice
+       process per contour.
+     - The timing record of the CI sample in ``doc/method.rst``.
+   * - DR-5
+     - high
+     - Contours are keyed by pin, edge pair and side state, and the setup edge selects
+       the table. Select pins are not built yet.
+     - ``tests/deck.test``: ``rise_fall`` maps to setup ``rise_constraint`` and hold
+       ``fall_constraint``. The DE cases wait for edfxtp (pending).
+   * - DR-6
+     - medium
+     - Relaxed time from the slews (full data ramp plus 1 ns, doubled until clock-to-Q
+       moves under 0.1%, three doublings at most), transient length from the slews.
+     - ``tests/deck.test``: the relaxed time at a 5 ns data slew. The ss corner run
+       waits for the next release (pending).
+   * - DR-7
+     - high
+     - Between-point check and grid refinement in the writer.
+     - Not built yet (pending row ``dog-watch:rule:between_points``).
+   * - DR-8
+     - high
+     - ``[models] differs`` for setup and hold with the reason. Each written pair must
+       pass in a direct run and fail 2 ps plus the guard inside it, else the arc is left
+       out.
+     - The tightness decks of every characterisation, in CI on the sample.
+   * - DR-9
+     - medium
+     - Yosys mapping and timed paths in the second issue, with not-built rows until then.
+     - ``signoff/pending``: ``dog-watch:check:yosys_mapping`` and
+       ``dog-watch:check:timed_paths``.
+   * - DR-10
+     - medium
+     - Output transitions are judged at loads up to max_capacitance, and the writer
+       states max_capacitance.
+     - ``tests/check.test``: an entry past max_transition beyond max_capacitance is not
+       flagged, one within it is, and the value interpolated at max_capacitance is
+       judged.
+   * - DR-11
+     - medium
+     - Budget with the model load, contours counted per pin, edge pair, side state and
+       slew pair, writer faults rebuilt from ``build/`` records.
+     - The step times that CI prints, kept in ``doc/method.rst`` with the run that made
+       them.
+
+Second review
+-------------
+
+These cases came from a second reading of the plan. Each is entered with what was
+done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 12 38
+
+   * - case
+     - what the case showed
+     - state
+     - where
+   * - 1
+     - Writing the knee of the "worse" select-pin contour can give a pair that fails in
+       the other side state once the two contours cross.
+     - not built yet
+     - The writer already takes the larger setup and the larger hold over the side
+       states, a pair inside both pass regions. Select pins and the check against both
+       states are pending (``dog-watch:rule:select_pins``).
+   * - 2
+     - A glitch of almost half the supply on Q, where Q must stay or has already
+       switched, passes a rule of "never crosses back".
+     - fixed for the flops built, not built for the rest
+     - The pass rule fails a point whose Q leaves its new rail by more than 10% of VDD
+       after reaching it. The "Q must stay" rule of select pins and latches waits for
+       those cells (pending).
+   * - 3
+     - Five points per axis cannot remove a 20 ps loss in the last interval.
+     - not built yet
+     - Part of the between-point work (``dog-watch:rule:between_points``).
+   * - 4
+     - Cell centres of a table are never checked, where the losses of both axes add.
+     - not built yet
+     - Part of the between-point work (``dog-watch:rule:between_points``).
+   * - 5
+     - CI never held six of the eight committed libraries against their contours.
+     - fixed
+     - CI runs ``dogwatch check -own`` on every committed library against its
+       committed contours, with no new simulation for safe pairs. The check refuses a
+       library that names another netlist than its contours or other conventions.
