@@ -163,7 +163,8 @@ while done eq 0
           let mode = 4
         else
           let x = (xl + xh) / 2
-          if mlk eq 1 and mhk eq 1
+          * secant only where it lands in the middle half, else bisection
+          if mlk eq 1 and mhk eq 1 and 3 * ml gt -mh and ml lt -3 * mh
             let x = xl + ml * (xh - xl) / (ml - mh)
           end
           if x lt xl + 0.4 * tol

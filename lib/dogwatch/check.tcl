@@ -65,6 +65,19 @@ proc dogwatch::check::arc_table {library cell pin related type kind} {
     return [dict get $arc tables $kind]
 }
 
+# A constraint table read along the axes its template names
+proc dogwatch::check::constraint_at {table clock_slew data_slew} {
+    set first related_pin_transition
+    if {[dict exists $table variable_1]} {
+        set first [dict get $table variable_1]
+    }
+    switch -- $first {
+        related_pin_transition {return [dogwatch::table::lookup $table $clock_slew $data_slew]}
+        constrained_pin_transition {return [dogwatch::table::lookup $table $data_slew $clock_slew]}
+        default {error "constraint table with variable_1 '$first' is not supported"}
+    }
+}
+
 # Holds every (setup, hold) pair of a library against the contours of its cells.
 # Returns the list of findings, each a dict with rule, cell and what was seen.
 proc dogwatch::check::pairs {library cell contours time_scale} {
@@ -102,8 +115,8 @@ proc dogwatch::check::pairs {library cell contours time_scale} {
         }
         set clock_slew [dict get $first clock_slew_ns]
         set data_slew [dict get $first data_slew_ns]
-        set setup [expr {[dogwatch::table::lookup [dict get $tables setup] $clock_slew $data_slew] * $time_scale}]
-        set hold [expr {[dogwatch::table::lookup [dict get $tables hold] $clock_slew $data_slew] * $time_scale}]
+        set setup [expr {[constraint_at [dict get $tables setup] $clock_slew $data_slew] * $time_scale}]
+        set hold [expr {[constraint_at [dict get $tables hold] $clock_slew $data_slew] * $time_scale}]
         lassign [dogwatch::contours::model $rows] model
         set distance [dogwatch::fit::distance $model $setup $hold]
         set pair [dict create key $key cell $cell pin $pin related $related edges $edges \
@@ -194,7 +207,7 @@ proc dogwatch::check::slow_entries {table limit max_load} {
                 lappend found [list $slew $load $value]
             }
         }
-        if {$max_load ne "" && $max_load ni $loads && $max_load < [lindex $loads end]} {
+        if {$max_load ne "" && [lsearch -real -exact $loads $max_load] < 0 && $max_load < [lindex $loads end]} {
             set value [dogwatch::table::lookup $table $slew $max_load]
             if {$value > $limit} {
                 lappend found [list $slew $max_load $value]

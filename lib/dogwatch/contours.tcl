@@ -91,7 +91,7 @@ proc dogwatch::contours::read {path} {
         }
         set row [dict create line $number]
         foreach key $columns value $fields {
-            if {$key in $numeric && ![string is double -strict $value]} {
+            if {$key in $numeric && ![dogwatch::spice::is_number $value]} {
                 error "$path:$number: $key is not a number: '$value'"
             }
             dict set row $key $value

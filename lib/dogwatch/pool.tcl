@@ -48,6 +48,10 @@ proc dogwatch::pool::run {jobs workers {report {}}} {
     }
     launch
     while {$state(running) > 0 || [llength $state(waiting)] > 0} {
+        if {$state(running) == 0} {
+            skip_blocked
+            break
+        }
         vwait dogwatch::pool::state(event)
         launch
         if {$state(running) == 0 && [llength $state(waiting)] > 0} {

@@ -88,6 +88,12 @@ proc dogwatch::spice::check_log {text source} {
 
 # LOG RECORDS
 
+# A decimal number as ngspice prints it. string is double alone also takes nan, inf and hex.
+proc dogwatch::spice::is_number {value} {
+    return [expr {[string is double -strict $value]
+        && [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]}]
+}
+
 proc dogwatch::spice::records {text tag source} {
     variable text_keys
     set found {}
@@ -105,7 +111,7 @@ proc dogwatch::spice::records {text tag source} {
             if {![regexp {^([a-z0-9_]+)=(.*)$} $field -> key value]} {
                 error "$source:$number: unparsed field '$field'"
             }
-            if {$key ni $text_keys && ![string is double -strict $value]} {
+            if {$key ni $text_keys && ![is_number $value]} {
                 error "$source:$number: $key is not a number: '$value'"
             }
             dict set record $key $value

@@ -1,0 +1,147 @@
+package require tcltest 2
+namespace import ::tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require dogwatch
+
+set scratch [file join [file dirname $here] build tests contours]
+file delete -force $scratch
+file mkdir $scratch
+
+proc case {name} {
+    return [file join $::here cases contours_$name.csv]
+}
+
+# ROWS
+# A hyperbolic contour (s - s0)(h - h0) = c traced along every angle of a full plan
+proc contour_rows {cell edges s0 h0 c} {
+    set pi [expr {acos(-1.0)}]
+    set relaxed 1016.67
+    set base [dict create cell $cell corner tt_025C_1v80 netlist cells/$cell.spice pin D related CLK \
+        edges $edges side none clock_slew_ns 0.01 data_slew_ns 0.5 load_pf 0.00131045 \
+        input_rise 50 input_fall 50 output_rise 50 output_fall 50 lower_rise 20 upper_rise 80 \
+        lower_fall 20 upper_fall 80 derate 1 pushout 10 cqref_ps 279.4 relaxed_ps $relaxed]
+    set rows [list \
+        [dict merge $base [dict create angle 0 role traced setup_ps $s0 hold_ps $relaxed low_ps [expr {$s0 - 0.2}] high_ps $s0 probes 13]] \
+        [dict merge $base [dict create angle 90 role traced setup_ps $relaxed hold_ps $h0 low_ps [expr {$h0 - 0.2}] high_ps $h0 probes 12]]]
+    foreach angle {45 35 55 20 70 10 80 27 62} {
+        set a [expr {$angle * $pi / 180.0}]
+        set radius [expr {sqrt($c / (cos($a) * sin($a)))}]
+        set role [expr {$angle in {27 62} ? "unseen" : "traced"}]
+        lappend rows [dict merge $base [dict create angle $angle role $role \
+            setup_ps [format %.9g [expr {$s0 + $radius * cos($a)}]] hold_ps [format %.9g [expr {$h0 + $radius * sin($a)}]] \
+            low_ps [format %.9g [expr {$radius - 0.2}]] high_ps [format %.9g $radius] probes 8]]
+    }
+    return [lmap row $rows {lmap column $dogwatch::contours::columns {dict get $row $column}}]
+}
+
+set rows [concat [contour_rows contours_flop rise_fall 70 -30 900] [contour_rows contours_flop fall_rise 65 -20 400]]
+set round [file join $scratch round.csv]
+dogwatch::contours::write $round "contours.test" $rows
+
+# Rows of one contour as read back, by edge pair
+proc read_contour {path edges} {
+    dict for {key rows} [dogwatch::contours::read $path] {
+        if {[dict get [lindex $rows 0] edges] eq $edges} {
+            return $rows
+        }
+    }
+    error "no $edges contour in $path"
+}
+
+# ROUND TRIP
+
+test round-keys {each contour comes back under its own key} -body {
+    dict keys [dogwatch::contours::read $round]
+} -result {contours_flop|D|CLK|rise_fall|none|0.01|0.5 contours_flop|D|CLK|fall_rise|none|0.01|0.5}
+
+test round-fields {every field comes back as written} -body {
+    set back {}
+    dict for {key contour} [dogwatch::contours::read $round] {
+        foreach row $contour {
+            lappend back [lmap column $dogwatch::contours::columns {dict get $row $column}]
+        }
+    }
+    expr {$back eq $rows}
+} -result 1
+
+test round-lines {rows carry their line in the file} -body {
+    lmap row [read_contour $round fall_rise] {dict get $row line}
+} -result {14 15 16 17 18 19 20 21 22 23 24}
+
+test round-model {the model of a read contour is its hyperbola} -body {
+    lassign [dogwatch::contours::model [read_contour $round rise_fall]] model unseen
+    list [dict get $model form] [format %.3f [dict get $model c]] [dict get $model s0] [dict get $model h0] \
+        [lmap point $unseen {lindex $point 0}]
+} -result {hyperbola 900.000 70 -30 {27.0 62.0}}
+
+test round-conventions {conventions of one contour} -body {
+    dogwatch::contours::conventions_of [read_contour $round rise_fall]
+} -result {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0 lower_rise 20.0 upper_rise 80.0 lower_fall 20.0 upper_fall 80.0 derate 1.0 pushout 10.0}
+
+# GARBLED FILES
+
+test read-short-row {a short row fails with its line} -body {
+    dogwatch::contours::read [case short_row]
+} -returnCodes error -match glob -result {*contours_short_row.csv:4: 28 fields, expected 29}
+
+test read-bad-number {a setup that is no number fails with its line} -body {
+    dogwatch::contours::read [case bad_number]
+} -returnCodes error -match glob -result {*contours_bad_number.csv:3: setup_ps is not a number: '72.2ps'}
+
+test read-bad-role {an unknown role fails with its line} -body {
+    dogwatch::contours::read [case bad_role]
+} -returnCodes error -match glob -result {*contours_bad_role.csv:5: unknown role 'guessed'}
+
+test read-bad-header {columns in another order fail at the header line} -body {
+    dogwatch::contours::read [case bad_header]
+} -returnCodes error -match glob -result {*contours_bad_header.csv:2: unexpected columns}
+
+test read-no-rows {a header without rows fails} -body {
+    dogwatch::contours::read [case no_rows]
+} -returnCodes error -match glob -result {*contours_no_rows.csv: no contour rows}
+
+test read-no-header {a file of comments fails} -body {
+    dogwatch::contours::read [case no_header]
+} -returnCodes error -match glob -result {*contours_no_header.csv: no header line}
+
+test read-missing {a missing file fails by name} -body {
+    dogwatch::contours::read [case absent]
+} -returnCodes error -match glob -result {contour file *contours_absent.csv not found}
+
+# CONVENTIONS AND MODEL
+
+test conventions-disagree {rows of one contour that disagree on a threshold fail} -body {
+    set contour [read_contour $round rise_fall]
+    lset contour 3 [dict replace [lindex $contour 3] lower_rise 20.000000002]
+    dogwatch::contours::conventions_of $contour
+} -returnCodes error -match glob -result {contour rows at lines 3 and 6 disagree on lower_rise}
+
+test conventions-close {rows that differ by less than 1e-9 agree} -body {
+    set contour [read_contour $round rise_fall]
+    lset contour 3 [dict replace [lindex $contour 3] lower_rise 20.0000000005]
+    dict get [dogwatch::contours::conventions_of $contour] lower_rise
+} -result 20.0
+
+test conventions-first {a disagreeing first row fails too} -body {
+    set contour [read_contour $round rise_fall]
+    lset contour 0 [dict replace [lindex $contour 0] pushout 5]
+    dogwatch::contours::conventions_of $contour
+} -returnCodes error -match glob -result {*lines 3 and 4 disagree on pushout}
+
+test model-no-s0 {a contour without its s0 row fails} -body {
+    dogwatch::contours::model [lrange [read_contour $round rise_fall] 1 end]
+} -returnCodes error -match glob -result {contour at line 4 has no s0 or h0 row}
+
+test model-no-h0 {a contour without its h0 row fails} -body {
+    set contour [read_contour $round rise_fall]
+    dogwatch::contours::model [lreplace $contour 1 1]
+} -returnCodes error -match glob -result {contour at line 3 has no s0 or h0 row}
+
+# tcltest resets its counters in cleanupTests, so the count is taken first
+set failed $::tcltest::numTests(Failed)
+tcltest::cleanupTests
+if {$failed > 0} {
+    exit 1
+}

@@ -1,0 +1,255 @@
+package require tcltest 2
+namespace import ::tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require dogwatch
+
+set root [file dirname $here]
+set team_netlist [file join $root cells dw_dfxtp_1.spice]
+set simulator [expr {[auto_execok ngspice] ne ""}]
+tcltest::testConstraint ngspice [expr {$simulator && [file exists $team_netlist]}]
+tcltest::testConstraint synthetic $simulator
+
+proc within {tolerance expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $want]} {
+            if {$want ne $got} {
+                return 0
+            }
+        } elseif {![string is double -strict $got] || abs($want - $got) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+proc near {expected actual} {within 1e-6 $expected $actual}
+tcltest::customMatch near near
+
+set scratch [file join $root build tests deck]
+file delete -force $scratch
+
+# CONVENTIONS
+set header [dict get [dogwatch::liberty::read [file join $root liberty header.lib]] header]
+set conventions [dogwatch::contour::conventions $header 10]
+
+# Thresholds of 40% rising and 60% falling at the input, 45% and 55% at the output
+set skewed [dict merge $conventions {input_rise 40.0 input_fall 60.0 output_rise 45.0 output_fall 55.0}]
+
+set job [dict create title "dw_dfxtp_1 D rise_fall 0.01 0.01" cell dw_dfxtp_1 netlist $team_netlist \
+    ports {CLK D VGND VNB VPB VPWR Q} supplies {VGND 0 VNB 0 VPB vdd VPWR vdd} clock CLK data D output Q \
+    model_lines ".lib \"[file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : {}}] sky130A libs.tech combined sky130.lib.spice]\" tt\n.temp 25" \
+    vdd 1.8 load 1.31045e-15 conventions $conventions edges rise_fall clock_slew 10 data_slew 10 \
+    plan [dogwatch::contour::full_plan]]
+
+# Value of one `let NAME = VALUE` line of a deck
+proc deck_value {deck name} {
+    if {![regexp -line "^let $name = (\\S+)\$" $deck -> value]} {
+        error "deck has no value for $name"
+    }
+    return $value
+}
+
+# DECK TEXT
+
+test deck-filled {the contour deck has no placeholder left} -body {
+    regexp {@[A-Z0-9_]+@} [dogwatch::contour::deck $job]
+} -result 0
+
+test deck-instance {the cell is placed with its ports on the deck nodes} -body {
+    regexp -line -inline {^xdut .*$} [dogwatch::contour::deck $job]
+} -result {{xdut clk d 0 0 vpwr vpwr q dw_dfxtp_1}}
+
+# DR-6, a 5 ns data slew at 20-80 thresholds is a full ramp of 5000 / 0.6 ps
+test deck-relaxed {the relaxed time is the full data ramp plus 1 ns} -body {
+    set deck [dogwatch::contour::deck [dict merge $job {clock_slew 10 data_slew 5000}]]
+    list [deck_value $deck tdat] [deck_value $deck rel]
+} -match near -result [list [expr {5000 / 0.6}] [expr {5000 / 0.6 + 1000}]]
+
+test deck-relaxed-given {a relaxed time carried by the job is used as it is} -body {
+    deck_value [dogwatch::contour::deck [dict merge $job {relaxed 2033.33}]] rel
+} -result 2033.33
+
+test deck-clock-ramp {the clock ramp follows the clock slew} -body {
+    deck_value [dogwatch::contour::deck [dict merge $job {clock_slew 1500}]] tclk
+} -match near -result 2500
+
+test ramp-derate {a derate of 0.5 at 10-90 thresholds halves the ramp of 80%} -body {
+    set wide [dict merge $conventions {lower_rise 10.0 upper_rise 90.0 lower_fall 10.0 upper_fall 90.0 derate 0.5}]
+    list [dogwatch::contour::ramp $wide 100 rise] [dogwatch::contour::ramp $wide 100 fall]
+} -match near -result {62.5 62.5}
+
+test ramp-plain {no derate at 20-80 thresholds} -body {
+    dogwatch::contour::ramp $conventions 100
+} -match near -result [expr {100 / 0.6}]
+
+test ramp-reversed {thresholds that do not increase are refused} -body {
+    dogwatch::contour::ramp [dict merge $conventions {lower_rise 80.0 upper_rise 20.0}] 100
+} -returnCodes error -match glob -result {slew thresholds 80.0 and 20.0 are not increasing}
+
+# CONVENTIONS FROM A HEADER
+
+test conventions-header {thresholds, derate and push-out of the header} -body {
+    set conventions
+} -result {input_rise 50.0 input_fall 50.0 output_rise 50.0 output_fall 50.0 lower_rise 20.0 upper_rise 80.0 lower_fall 20.0 upper_fall 80.0 derate 1.0 pushout 10.0}
+
+test conventions-missing {a header without a threshold is refused} -body {
+    dogwatch::contour::conventions [dict remove $header output_threshold_pct_fall] 10
+} -returnCodes error -match glob -result {header has no output_threshold_pct_fall}
+
+test conventions-garbled {a threshold that is no number is refused} -body {
+    dogwatch::contour::conventions [dict replace $header input_threshold_pct_rise 50%] 10
+} -returnCodes error -match glob -result {header input_threshold_pct_rise is not a number: '50%'}
+
+test conventions-unequal {unequal rise and fall slew thresholds are refused} -body {
+    dogwatch::contour::conventions [dict replace $header slew_lower_threshold_pct_fall 10.0] 10
+} -returnCodes error -match glob -result {rise and fall slew thresholds differ*}
+
+test conventions-unequal-upper {unequal upper slew thresholds are refused} -body {
+    dogwatch::contour::conventions [dict replace $header slew_upper_threshold_pct_rise 90.0] 10
+} -returnCodes error -match glob -result {rise and fall slew thresholds differ*}
+
+test pushout-zero {a push-out of 0 is refused} -body {
+    dogwatch::contour::conventions $header 0
+} -returnCodes error -match glob -result {push-out limit must be a positive percentage, got '0'}
+
+test pushout-negative {a negative push-out is refused} -body {
+    dogwatch::contour::conventions $header -5
+} -returnCodes error -match glob -result {*got '-5'}
+
+test pushout-empty {no push-out at all is refused} -body {
+    dogwatch::contour::conventions $header
+} -returnCodes error -match glob -result {*got ''}
+
+test pushout-small {a small positive push-out is taken} -body {
+    dict get [dogwatch::contour::conventions $header 0.001] pushout
+} -result 0.001
+
+test pushout-header {the header's own push-out replaces the one given, even when it is refused} -body {
+    dogwatch::contour::conventions [dict replace $header violation_delay_degrade_pct 0] 10
+} -returnCodes error -match glob -result {*got '0'}
+
+test derate-zero {a derate of 0 is refused} -body {
+    dogwatch::contour::conventions [dict replace $header slew_derate_from_library 0.0] 10
+} -returnCodes error -match glob -result {slew_derate_from_library must be positive}
+
+# EDGES (DR-5)
+
+test edges-rise-fall {rise_fall is a high pulse that must store 1} -body {
+    dogwatch::contour::edge_settings $skewed rise_fall 1.8
+} -match near -result {D_BASE 0 D_PEAK 1.8 K_ONE 0.4 K_TWO 0.6 Q_DIR 1 VQ_TH 0.81}
+
+test edges-fall-rise {fall_rise is a low pulse that must store 0} -body {
+    dogwatch::contour::edge_settings $skewed fall_rise 1.8
+} -match near -result {D_BASE 1.8 D_PEAK 0 K_ONE 0.4 K_TWO 0.6 Q_DIR -1 VQ_TH 0.99}
+
+# The deck puts the setup crossing at D_BASE + K_ONE (D_PEAK - D_BASE) and the hold
+# crossing at D_BASE + K_TWO (D_PEAK - D_BASE).
+test edges-crossings {each edge crosses at its own input threshold} -body {
+    set levels {}
+    foreach edges {rise_fall fall_rise} {
+        set settings [dogwatch::contour::edge_settings $skewed $edges 1.8]
+        dict with settings {
+            lappend levels [expr {$D_BASE + $K_ONE * ($D_PEAK - $D_BASE)}] [expr {$D_BASE + $K_TWO * ($D_PEAK - $D_BASE)}]
+        }
+    }
+    set levels
+} -match near -result {0.72 1.08 1.08 0.72}
+
+test edges-unknown {an unknown edge pair is refused} -body {
+    dogwatch::contour::edge_settings $conventions rise_rise 1.8
+} -returnCodes error -match glob -result {unknown edge pair 'rise_rise'}
+
+test edges-tables {the setup edge selects the table of each edge pair} -body {
+    list [dict get $dogwatch::check::edge_tables rise_fall] [dict get $dogwatch::check::edge_tables fall_rise]
+} -result {{setup rise_constraint hold fall_constraint} {setup fall_constraint hold rise_constraint}}
+
+# SEARCH PLAN
+
+test plan-unseeded {a seed from an angle not traced before is refused} -body {
+    dogwatch::contour::plan_lines [dict create plan {{angle 0} {angle 90} {angle 35 from 45} {angle 45}}]
+} -returnCodes error -match glob -result {search at 35 degrees is seeded from 45, which is not traced before it}
+
+test plan-seeded {a seed from an angle traced before points at its search} -body {
+    set lines [split [dogwatch::contour::plan_lines [dict create plan {{angle 0} {angle 90} {angle 45} {angle 35 from 45}}]] \n]
+    lsearch -all -inline -glob $lines {let seedfrom\[*}
+} -result {{let seedfrom[0] = 0} {let seedfrom[1] = 0} {let seedfrom[2] = 0} {let seedfrom[3] = 3}}
+
+test plan-full {every seed of the full plan is traced before it is used} -body {
+    deck_value [dogwatch::contour::plan_lines [dict create plan [dogwatch::contour::full_plan]]] nsearch
+} -result 11
+
+test plan-no-corner {rays without a traced corner need s0 and h0} -body {
+    dogwatch::contour::plan_lines [dict create plan {{angle 45}}]
+} -returnCodes error -match glob -result {rays without a traced corner need s0 and h0}
+
+test plan-points {direct points go to the deck in full precision} -body {
+    set lines [split [dogwatch::contour::plan_lines [dict create plan {} points {{620.7 -185.8} {243.5 -517.8}}]] \n]
+    lsearch -all -inline -regexp $lines {^let (npoint|ps\[|ph\[|phase)}
+} -result {{let npoint = 2} {let ps[0] = 620.7} {let ph[0] = -185.8} {let ps[1] = 243.5} {let ph[1] = -517.8} {let phase = 0}}
+
+test plan-garbled-point {a point that is no number is refused} -body {
+    dogwatch::contour::plan_lines [dict create plan {} points {{620.7ps -185.8}}]
+} -returnCodes error -match glob -result {not a number: '620.7ps'}
+
+# NGSPICE ON THE TEAM'S FLOP
+
+set direct [dict merge $job {plan {}}]
+
+# DR-1, the kit's pair at capture 0 with CLK 10 ps and D 1.5 ns, whose data ramps overlap.
+# The second pair has s + h <= 0 and is never simulated.
+test direct-pulse {a direct run crosses exactly at the pair, and s + h <= 0 is not simulated} -constraints ngspice -body {
+    set work [dict merge $direct {title "dw_dfxtp_1 D fall_rise direct" edges fall_rise clock_slew 10 data_slew 1500
+        points {{620.7 -185.8} {243.5 -517.8}}}]
+    lassign [dict get [dogwatch::contour::run $work $scratch pulse] direct] overlap empty
+    list [dict get $overlap sim] [dict get $overlap pulse] \
+        [expr {abs([dict get $overlap sx] - 620.7) <= 0.01}] [expr {abs([dict get $overlap hx] + 185.8) <= 0.01}] \
+        [dict get $empty sim] [dict get $empty class]
+} -result {1 1 1 1 0 2}
+
+# DR-2, data 20 ps before the clock is far too late to be stored
+test direct-wrong {a setup of 20 ps with relaxed hold captures the wrong value} -constraints ngspice -body {
+    set work [dict merge $direct {title "dw_dfxtp_1 D rise_fall direct" points {{20 1000}}}]
+    set run [lindex [dict get [dogwatch::contour::run $work $scratch wrong] direct] 0]
+    list [dict get $run sim] [dict get $run class]
+} -result {1 2}
+
+# NGSPICE ON SYNTHETIC FLOPS (DR-3)
+# Ideal cells from tests/cases, with no device models. A time step of 0.5 ps resolves
+# their B-source thresholds.
+
+proc synthetic {name} {
+    return [dict merge $::job [dict create title "$name s0" cell $name model_lines "" load 1e-15 \
+        netlist [file join $::here cases $name.spice] time_step 0.5 plan [list [dict create angle 0]]]]
+}
+
+test synthetic-s0 {the s0 search converges on a boundary at 37.3 ps from the full bracket} -constraints synthetic -body {
+    set result [dogwatch::contour::run [synthetic deck_synthetic_flop] $scratch synthetic]
+    set search [lindex [dict get $result searches] 0]
+    list [dict get $search angle] [expr {abs([dict get $search s] - 37.3) <= 0.5}] \
+        [expr {[dict get $search xl] < -1000}] [dict get $result relaxed]
+} -cleanup {
+    unset -nocomplain result search
+} -result {0 1 0 1016.67}
+
+test synthetic-always {a cell that always captures fails the s0 search by name} -constraints synthetic -body {
+    dogwatch::contour::run [synthetic deck_synthetic_always] $scratch always
+} -returnCodes error -match glob -result {*always.log: deck_synthetic_always s0: no-failing-point at search 0}
+
+# A late capture has a margin far larger than a pass, so the secant lands next to the
+# passing end again and again. The search must still end within its probe limit.
+test synthetic-late {the s0 search converges where late data is captured late} -constraints synthetic -body {
+    set result [dogwatch::contour::run [dict merge [synthetic deck_synthetic_late] {time_step 0.2}] $scratch late]
+    set search [lindex [dict get $result searches] 0]
+    expr {abs([dict get $search s] - (37.3 - 0.1 * [dict get $result cqref])) <= 0.5}
+} -result 1
+
+# tcltest resets its counters in cleanupTests, so the count is taken first
+set failed $::tcltest::numTests(Failed)
+tcltest::cleanupTests
+if {$failed > 0} {
+    exit 1
+}
