@@ -4,7 +4,7 @@ set -u
 cd "$(dirname "$0")/.."
 corner=tt_025C_1v80
 jobs=$(nproc)
-kit_lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib"
+kit_lib="${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib"
 passed=0
 failed=0
 started=$(date +%s)
@@ -27,6 +27,7 @@ step() {
 
 tools() {
     local tool
+    [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT is not set"; return 1; }
     for tool in tclsh ngspice signoff magic sta yosys; do
         command -v "$tool" >/dev/null || { echo "missing tool: $tool"; return 1; }
     done
