@@ -122,7 +122,7 @@ proc dogwatch::check::pairs {library cell contours time_scale} {
         set pair [dict create key $key cell $cell pin $pin related $related edges $edges \
             side [dict get $first side] clock_slew $clock_slew data_slew $data_slew setup $setup hold $hold \
             distance $distance hold_needed [dogwatch::fit::hold_at $model $setup] \
-            setup_needed [dogwatch::fit::setup_at $model $hold] rows $rows]
+            setup_needed [dogwatch::fit::setup_at $model $hold] relaxed [dict get $first relaxed_ps] rows $rows]
         if {$setup + $hold <= 0} {
             dict set pair verdict optimistic
             dict set pair why "setup plus hold is not positive"

@@ -7,6 +7,15 @@ proc dogwatch::report::value {number {digits 1}} {
     return [format %.${digits}f $number]
 }
 
+# A needed setup or hold past the relaxed time lies beyond the traced rays, where only
+# the relaxed point itself is known to pass.
+proc dogwatch::report::needed {value relaxed} {
+    if {$value ne "" && $value > $relaxed} {
+        return "past the traced rays, at most [format %.1f $relaxed]"
+    }
+    return [value $value]
+}
+
 proc dogwatch::report::write {path library corner conventions pairs findings} {
     set optimistic [llength [lsearch -all -exact [lmap pair $pairs {dict get $pair verdict}] optimistic]]
     set lines [list "# Setup and hold findings: [file tail $library] at $corner" ""]
@@ -22,7 +31,7 @@ proc dogwatch::report::write {path library corner conventions pairs findings} {
     lappend lines "| edges | CLK slew (ns) | D slew (ns) | setup (ps) | hold (ps) | verdict | margin (ps) | hold needed at this setup (ps) | setup needed at this hold (ps) | direct run |"
     lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach pair $pairs {
-        lappend lines "| [dict get $pair edges] | [dict get $pair clock_slew] | [dict get $pair data_slew] | [value [dict get $pair setup]] | [value [dict get $pair hold]] | [dict get $pair verdict] | [value [expr {-[dict get $pair distance]}] 2] | [value [dict get $pair hold_needed]] | [value [dict get $pair setup_needed]] | [string map {| /} [dict get $pair run]] |"
+        lappend lines "| [dict get $pair edges] | [dict get $pair clock_slew] | [dict get $pair data_slew] | [value [dict get $pair setup]] | [value [dict get $pair hold]] | [dict get $pair verdict] | [value [expr {-[dict get $pair distance]}] 2] | [needed [dict get $pair hold_needed] [dict get $pair relaxed]] | [needed [dict get $pair setup_needed] [dict get $pair relaxed]] | [string map {| /} [dict get $pair run]] |"
     }
     set others [lsearch -all -inline -not -exact [lmap finding $findings {
         expr {[dict get $finding rule] eq "optimistic pair" ? "" : "- [dict get $finding rule]: [dict get $finding cell] [dict get $finding text]"}
