@@ -160,26 +160,11 @@ proc dogwatch::characterise::retry_finer {job folder name} {
 # A contour's fit, its unseen-point errors and the pair written for it
 proc dogwatch::characterise::summarise {result} {
     variable guard_extra
-    set s0 {}
-    set h0 {}
-    set rays {}
-    set unseen {}
-    foreach search [dict get $result searches] {
-        set angle [expr {double([dict get $search angle])}]
-        if {$angle == 0} {
-            set s0 [dict get $search s]
-        } elseif {$angle == 90} {
-            set h0 [dict get $search h]
-        } elseif {[dogwatch::contour::is_unseen $angle]} {
-            lappend unseen [list $angle [dict get $search xh]]
-        } else {
-            lappend rays [list $angle [dict get $search xh]]
-        }
+    set rows [lmap row [dogwatch::contours::rows $result {} {}] {dogwatch::contours::as_dict $row}]
+    lassign [dogwatch::contours::model $rows] model unseen
+    if {[llength $unseen] == 0} {
+        error "contour has no unseen ray"
     }
-    if {$s0 eq "" || $h0 eq "" || [llength $unseen] == 0} {
-        error "contour is incomplete: s0 '$s0', h0 '$h0', [llength $unseen] unseen rays"
-    }
-    set model [dogwatch::fit::fit $s0 $h0 $rays]
     set worst 0.0
     set errors {}
     foreach point $unseen {

@@ -110,6 +110,15 @@ proc dogwatch::contours::read {path} {
     return $contours
 }
 
+proc dogwatch::contours::as_dict {row} {
+    variable columns
+    set result [dict create line 0]
+    foreach key $columns value $row {
+        dict set result $key $value
+    }
+    return $result
+}
+
 proc dogwatch::contours::key {row} {
     return [join [list [dict get $row cell] [dict get $row pin] [dict get $row related] [dict get $row edges] \
         [dict get $row side] [dict get $row clock_slew_ns] [dict get $row data_slew_ns]] |]

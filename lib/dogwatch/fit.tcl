@@ -151,39 +151,32 @@ proc dogwatch::fit::distance {model setup hold} {
     return $high
 }
 
-# Hold the contour needs at a setup, or empty where no hold is enough
-proc dogwatch::fit::hold_at {model setup} {
-    if {$setup <= [dict get $model s0]} {
+# Point of the contour where one coordinate (0 setup, 1 hold) reaches a value. Returns
+# the other coordinate, or empty where the value lies at or below the corner.
+proc dogwatch::fit::along {model coordinate value} {
+    if {$value <= [dict get $model [lindex {s0 h0} $coordinate]]} {
         return {}
     }
     set low 1e-6
     set high [expr {90 - 1e-6}]
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[lindex [point $model $middle] 0] > $setup} {
+        set reached [lindex [point $model $middle] $coordinate]
+        if {$coordinate == 0 ? $reached > $value : $reached < $value} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    return [lindex [point $model [expr {($low + $high) / 2.0}]] 1]
+    return [lindex [point $model [expr {($low + $high) / 2.0}]] [expr {1 - $coordinate}]]
+}
+
+proc dogwatch::fit::hold_at {model setup} {
+    return [along $model 0 $setup]
 }
 
 proc dogwatch::fit::setup_at {model hold} {
-    if {$hold <= [dict get $model h0]} {
-        return {}
-    }
-    set low 1e-6
-    set high [expr {90 - 1e-6}]
-    for {set i 0} {$i < 60} {incr i} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[lindex [point $model $middle] 1] < $hold} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [lindex [point $model [expr {($low + $high) / 2.0}]] 0]
+    return [along $model 1 $hold]
 }
 
 # The contour pair with the least setup plus hold
