@@ -85,8 +85,8 @@ signoff_run() {
 
 step "tools present" tools
 step "pending list holds no accuracy row" pending_clean
-step "unit tests" tclsh tests/all.tcl
 step "signoff extract" signoff extract signoff/kit.toml
+step "unit tests" tclsh tests/all.tcl
 step "characterise the CI sample" sample
 step "check the rebuilt sample" own_rebuilt
 step "check every committed library" own_committed
