@@ -71,6 +71,9 @@ First review
        pass in a direct run and fail 2 ps plus the guard inside it, else the arc is left
        out.
      - The tightness decks of every characterisation, in CI on the sample.
+       ``tests/characterise.test``: the inward pair lies exactly the guard plus 2 ps
+       inside, a pair late by 0.01 ps is not written, and a pair that still passes
+       inside is not tight.
    * - DR-9
      - medium
      - Yosys mapping and timed paths in the second issue, with not-built rows until then.

@@ -142,3 +142,67 @@ the cell must pass at the written pair and fail at the pair moved inwards along 
 degrees by the guard plus 2 ps. An arc any of whose contours fails to trace, to fit or
 this run is left out of the written library with the reason, and ``dogwatch write``
 names it.
+
+Time step
+---------
+
+The largest time step must be small enough that halving it moves no contour point by
+more than 0.2 ps. ``tests/timestep.tcl`` traces chosen contours at the step and at half
+of it and prints every move. On the kit cell, with CLK and D slews of 10 ps and 1.5 ns
+and both edge pairs (44 points):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - largest move at half the step
+     - points past 0.2 ps
+   * - 10 ps
+     - 1.280 ps (rise_fall, 10 ps slews, 20 degrees)
+     - most points of the 10 ps contours
+   * - 2.5 ps
+     - 0.266 ps (rise_fall, 1.5 ns slews, 10 degrees)
+     - 3 of 44
+
+At 10 ps the fast contours move by more than a picosecond, so the step is 2.5 ps. The
+remaining misses lie on the contour with the slowest slews, where the search stop of
+0.25 ps is of the same size as the move. The figure is not met and stands on
+``signoff/pending``.
+
+Runs
+----
+
+The committed libraries were made by ``dogwatch characterise`` with eight workers on an
+eight-core machine that other runs shared, on 2026-12-20, with the code of the commit
+that added them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contour decks
+     - probes
+     - probes per contour point
+     - CPU seconds per contour
+     - wall seconds
+     - worst unseen-point error
+   * - dw_dfxtp_1
+     - 18 (+18 tightness, 4 clock-to-Q)
+     - 1965
+     - 9.9
+     - 127
+     - 688
+     - 0.56 ps
+   * - sky130_fd_sc_hd__dfxtp_1
+     - 18 (+18 tightness, 4 clock-to-Q)
+     - 2114
+     - 10.7
+     - 140
+     - 694
+     - 1.32 ps
+
+A contour point costs ten probes on average, where the plan assumed eight, because the
+searches for s0 and h0 start from a bracket of twice the relaxed time and narrow it by
+bisection while the lower end captures a wrong value. At the 2.5 ps step one probe
+takes about 1.2 s of CPU, so a contour takes about two minutes on one core and the CI
+sample about 45 CPU-minutes per cell.

@@ -274,13 +274,10 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     set tight_jobs {}
     dict for {id summary} $summaries {
         set result [dict get $summary result]
-        set inward [expr {([dict get $summary guard] + $tight_extra) * sqrt(0.5)}]
-        set setup [dict get $summary setup]
-        set hold [dict get $summary hold]
         set work [dict merge [dict get $result job] [dict create model_lines [model_lines $corner] \
             title "[dict get $result job title] tightness" cqref [dict get $result cqref] \
             relaxed [dict get $result relaxed] plan {} \
-            points [list [list $setup $hold] [list [expr {$setup - $inward}] [expr {$hold - $inward}]]]]]
+            points [tight_points [dict get $summary setup] [dict get $summary hold] [dict get $summary guard]]]]
         lappend tight_jobs [dict create id $id.tight kind direct work $work runs $runs results $results]
     }
     set tight_outcome [dogwatch::commands::run_jobs $tight_jobs $workers $folder]
@@ -292,10 +289,9 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
         set direct [dict get [read_dict [file join $results $id.tight.result]] direct]
         lassign $direct at inside
         dict set summaries $id tight [list [dict get $at class] [dict get $at margin] [dict get $inside class] [dict get $inside margin]]
-        if {[dict get $at class] != 0} {
-            dict set failures $id "fails at its written pair (class [dict get $at class], margin [dict get $at margin] ps)"
-        } elseif {[dict get $inside class] == 0} {
-            dict set failures $id "passes [format %.2f [expr {[dict get $summaries $id guard] + $tight_extra}]] ps inside its written pair, so the pair is not tight"
+        set verdict [tight_verdict $direct [dict get $summary guard]]
+        if {$verdict ne ""} {
+            dict set failures $id $verdict
         }
     }
 
@@ -320,6 +316,34 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     write_dict $path $record
     dict set record path $path
     return $record
+}
+
+# The written pair, and the pair moved inwards along 45 degrees by the guard plus 2 ps
+proc dogwatch::characterise::tight_points {setup hold guard} {
+    variable tight_extra
+    foreach value [list $setup $hold $guard] {
+        if {![string is double -strict $value]} {
+            error "tightness pair is not a number: '$value'"
+        }
+    }
+    set inward [expr {($guard + $tight_extra) * sqrt(0.5)}]
+    return [list [list $setup $hold] [list [expr {$setup - $inward}] [expr {$hold - $inward}]]]
+}
+
+# Empty when the cell passes at the written pair and fails at the inward one
+proc dogwatch::characterise::tight_verdict {direct guard} {
+    variable tight_extra
+    if {[llength $direct] != 2} {
+        error "tightness run gave [llength $direct] points, expected 2"
+    }
+    lassign $direct at inside
+    if {[dict get $at class] != 0} {
+        return "fails at its written pair (class [dict get $at class], margin [dict get $at margin] ps)"
+    }
+    if {[dict get $inside class] == 0} {
+        return "passes [format %.2f [expr {$guard + $tight_extra}]] ps inside its written pair, so the pair is not tight"
+    }
+    return {}
 }
 
 proc dogwatch::characterise::last_line {text} {
