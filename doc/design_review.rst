@@ -119,8 +119,9 @@ done.
        switched, passes a rule of "never crosses back".
      - fixed for the flops built, not built for the rest
      - The pass rule fails a point whose Q leaves its new rail by more than 10% of VDD
-       after reaching it. The "Q must stay" rule of select pins and latches waits for
-       those cells (pending).
+       after reaching it. ``tests/deck.test`` plants a dip to 67% of VDD after the
+       capture in a synthetic cell and gets a wrong point. The "Q must stay" rule of
+       select pins and latches waits for those cells (pending).
    * - 3
      - Five points per axis cannot remove a 20 ps loss in the last interval.
      - not built yet

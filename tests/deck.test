@@ -239,6 +239,20 @@ test synthetic-always {a cell that always captures fails the s0 search by name} 
     dogwatch::contour::run [synthetic deck_synthetic_always] $scratch always
 } -returnCodes error -match glob -result {*always.log: deck_synthetic_always s0: no-failing-point at search 0}
 
+# Case 2 of the second review: Q that dips to about 67% after it was stored never
+# crosses back, but it leaves its new rail by more than 10% and must not pass.
+test synthetic-glitch {a glitch on Q after the capture is a wrong point} -constraints synthetic -body {
+    set clean [dict merge [synthetic deck_synthetic_flop] {plan {} points {{200 300}}}]
+    set result [dogwatch::contour::run $clean $scratch clean]
+    set first [lindex [dict get $result direct] 0]
+    set glitch [dict merge [synthetic deck_synthetic_glitch] [dict create plan {} points {{200 300}} \
+        cqref [dict get $result cqref] relaxed [dict get $result relaxed]]]
+    set second [lindex [dict get [dogwatch::contour::run $glitch $scratch glitch] direct] 0]
+    list [dict get $first class] [dict get $second class]
+} -cleanup {
+    unset -nocomplain clean result glitch first second
+} -result {0 2}
+
 # A late capture has a margin far larger than a pass, so the secant lands next to the
 # passing end again and again. The search must still end within its probe limit.
 test synthetic-late {the s0 search converges where late data is captured late} -constraints synthetic -body {
