@@ -203,6 +203,36 @@ that added them.
 
 A contour point costs ten probes on average, where the plan assumed eight, because the
 searches for s0 and h0 start from a bracket of twice the relaxed time and narrow it by
-bisection while the lower end captures a wrong value. At the 2.5 ps step one probe
-takes about 1.2 s of CPU, so a contour takes about two minutes on one core and the CI
-sample about 45 CPU-minutes per cell.
+bisection while the lower end captures a wrong value.
+
+CI
+--
+
+The clean-clone run of ``.ci/run`` on commit 9be4e3e (2026-12-20, eight cores, empty
+HOME) rebuilt both libraries byte for byte equal to the committed ones. Its sample
+traced the same decks and probes as the table above, at 88 CPU seconds per contour for
+dw_dfxtp_1 and 100 for the kit cell (466 and 495 s wall with eight workers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - tools, pending list, ``signoff extract``
+     - 2
+   * - unit tests
+     - 38
+   * - characterise the CI sample (both cells)
+     - 961
+   * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit
+     - 13
+   * - ``signoff run signoff/team.toml``
+     - 326
+   * - ``signoff run signoff/kit.toml`` (three faults)
+     - 668
+   * - whole run
+     - 2008
+
+The run used 87 CPU-minutes, so on two cores it cannot end within the 60 minutes that
+the plan sets. The contour bench of that run found a worst unseen-point error of
+1.142 ps on the kit cell and 0.664 ps on the team's, over 36 unseen points each.
