@@ -1,6 +1,7 @@
 * dog-watch contour @TITLE@
 @MODEL_LINES@
 .include "@NETLIST@"
+@OPTIONS@
 
 vsupply vpwr 0 @VDD@
 vclk clk 0 pwl(0 @CLK_BASE@ 1 @CLK_BASE@)
@@ -17,6 +18,7 @@ let clkbase = @CLK_BASE@
 let clkpeak = @CLK_PEAK@
 let kclk = @K_CLK@
 let tclk = @T_CLK@
+let tstore = @T_STORE@
 let dbase = @D_BASE@
 let dpeak = @D_PEAK@
 let kone = @K_ONE@
@@ -30,7 +32,12 @@ let push = @PUSH@
 let tstep = @T_STEP@
 let tol = @TOLERANCE@
 let storehold = @STORE_HOLD@
+let gap = @GAP@
 let rel = @RELAXED@
+let pad = 0
+let settlebase = @SETTLE_BASE@
+let settlecq = @SETTLE_CQ@
+let pair = @PAIR@
 
 * SEARCH PLAN
 @PLAN@
@@ -72,16 +79,13 @@ let wclk = vector(14)
 let wdat = vector(10)
 let wmid = vector(8)
 
+save v(q) v(d)
 while done eq 0
 
   * NEXT POINT
   if phase eq 0
     let s = rel
     let h = rel
-  end
-  if phase eq 2
-    let s = ps[point]
-    let h = ph[point]
   end
   if phase eq 1
     if mode eq 0
@@ -196,6 +200,7 @@ while done eq 0
     let rs = bs + xh * ds
     let rh = bh + xh * dh
     echo "DW result k=$&k angle=$&angle s=$&rs h=$&rh xl=$&xl xh=$&xh probes=$&probes"
+    echo "DW result k=$&k angle=$&angle s=$&rs h=$&rh xl=$&xl xh=$&xh probes=$&probes" >> @SEARCHES@
     if angle eq 0
       let s0 = rs
     end
@@ -209,6 +214,34 @@ while done eq 0
     let mode = 0
     if k ge nsearch
       let phase = 2
+
+      * TIGHTNESS PAIR
+      * The fit and the written pair come from the Tcl package, which reads the search
+      * lines from the side file because the log is not flushed yet.
+      if pair eq 1
+        shell @PAIR_COMMAND@
+        load @PAIR_FILE@
+        let pairv = pairok[0]
+        set pairokv = "$&pairv"
+        let pairv = pairs[0]
+        set pairs0 = "$&pairv"
+        let pairv = pairh[0]
+        set pairh0 = "$&pairv"
+        let pairv = pairs[1]
+        set pairs1 = "$&pairv"
+        let pairv = pairh[1]
+        set pairh1 = "$&pairv"
+        destroy all
+        let npoint = 0
+        if $pairokv eq 1
+          let npoint = 2
+          let ps[0] = $pairs0
+          let ph[0] = $pairh0
+          let ps[1] = $pairs1
+          let ph[1] = $pairh1
+        end
+        echo "DW pair ok=$pairokv points=$&npoint"
+      end
       if npoint eq 0
         let done = 1
       end
@@ -233,22 +266,41 @@ while done eq 0
   end
   if doprobe eq 1
     let pphase = phase
+    if phase eq 2
+      let s = ps[point]
+      let h = ph[point]
+      let pad = ppad[point]
+    end
 
     * layout
+    * The capture edge sits as early as the store edge and this probe's setup allow, and
+    * the run ends once the latest data edge and the push-out limit have settled, so a
+    * search near the knee never pays for the relaxed time.
     let ti0 = 50
-    let ti1 = ti0 + tclk
+    let ti1 = ti0 + tstore
     let tf0 = ti1 + storehold
-    let tf1 = tf0 + tclk
-    let tc = tf1 + 500 + kclk * tclk
+    let tf1 = tf0 + tstore
+    let tc = tf1 + gap + kclk * tclk
     let dfree = ti1 + storehold
-    if dfree + rel + kone * tdat gt tc
-      let tc = dfree + rel + kone * tdat
+    let lead = s
+    if lead lt 0
+      let lead = 0
     end
+    if dfree + pad + lead + kone * tdat gt tc
+      let tc = dfree + pad + lead + kone * tdat
+    end
+    let tlast = tc + h + ktwo * tdat
     let settle = 2000
     if cqref gt 0
-      let settle = 1000 + 4 * cqref
+      let settle = settlebase + settlecq * cqref
+      if tc + (1 + push) * cqref gt tlast
+        let tlast = tc + (1 + push) * cqref
+      end
     end
-    let tstop = tc + rel + tdat + settle
+    if tc + (1 - kclk) * tclk gt tlast
+      let tlast = tc + (1 - kclk) * tclk
+    end
+    let tstop = tlast + settle + pad
     let tfin = tstop - 10
 
     * clock

@@ -136,3 +136,51 @@ done.
      - CI runs ``dogwatch check -own`` on every committed library against its
        committed contours, with no new simulation for safe pairs. The check refuses a
        library that names another netlist than its contours or other conventions.
+
+Review of the changes after the first landing
+---------------------------------------------
+
+A second review read the plan again after the first cells landed and reported five
+findings, DR-12 to DR-16. Those whose part is not built yet stand on
+``signoff/pending`` under the rule they change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 42 42
+
+   * - id
+     - severity
+     - fix
+     - covered by
+   * - DR-12
+     - high
+     - max_capacitance where the written transition tables, read by the checker's own
+       interpolation, stay at or below max_transition less 1 ps.
+     - Not built yet (pending row ``dog-watch:rule:output_limits``).
+   * - DR-13
+     - high
+     - A preload for every side state, the glitch window after it, and the must-stay
+       relaxed-time rule.
+     - Not built yet, it comes with the enable flop (pending rows of the cells with
+       select pins).
+   * - DR-14
+     - high
+     - The sign-off record holds every input checksum and the verdict of each library,
+       and CI recomputes them.
+     - Not built yet (pending row ``dog-watch:check:release_signoff``).
+   * - DR-15
+     - medium
+     - Unseen rays outside each outer ray, between each outer ray and its neighbour,
+       and one interior ray in turn.
+     - Not built yet (pending row ``dog-watch:rule:unseen_intervals``).
+   * - DR-16
+     - medium
+     - The tightness pair runs in the contour's own deck. After its searches the deck
+       calls ``dogwatch pair`` through the ngspice shell, loads the written and the
+       inward pair of its own fit, and runs them as two direct points, so the model
+       load is paid once a contour.
+     - ``tests/deck.test`` (``pair-in-deck``): one ngspice process traces a contour
+       and runs the pair, which Tcl matches against its own fit.
+       ``tests/characterise.test``: a pair 0.01 ps off the fit's is refused, and a
+       missing or garbled search file gives no pair. The characterisation of the CI
+       sample in every CI run, with its decks counted in ``doc/method.rst``.

@@ -76,9 +76,33 @@ limit. It is stricter than "never crosses back", which would pass a dip to 51%.
 
 The reference clock-to-Q is taken with setup and hold both relaxed to the full data
 ramp plus 1 ns. The relaxed time is doubled until clock-to-Q moves less than 0.1%
-against twice the value, three doublings at most, else the contour fails by name. The
-transient runs from the store edge through both data ramps and the relaxed time to
-the output settling time (1 ns plus four reference clock-to-Q times).
+against twice the value, three doublings at most, else the contour fails by name.
+
+Each probe simulates only what decides its class. The storing clock pulse has 10 ps
+edges whatever the table slews and stays high for 1 ns, because it only has to store
+the old value. The capture edge starts 1 ns after the pulse, or later where the probe's
+own setup and data ramp need the room, so a probe near the knee never waits out the
+relaxed time. The run ends 200 ps plus twice the reference clock-to-Q after the latest
+of the hold edge, the end of the capture ramp and the push-out limit. The reference
+runs and the s0 and h0 searches still carry the relaxed time of the other pin, which
+places their hold edge or setup edge far out.
+
+Both cells keep settling long after the storing pulse, so the time between that pulse
+and the capture edge is a convention of the stimulus, and the 1 ns above is ours.
+``tests/settling.tcl`` prints the clock-to-Q of one point against the pulse's high time
+and against a pad that delays the capture edge. On dw_dfxtp_1 (D rise_fall, 10 ps
+slews, setup 105.9 ps and hold 4.2 ps) clock-to-Q grows by about 0.15 ps for each
+doubling of the high time past 1 ns. A low time of 200 ps instead of 1 ns shortens it
+by 0.5 ps, and on the kit cell near its setup boundary by 38 ps, so the capture edge
+never comes sooner than 1 ns after the pulse. Past that, the pad moves clock-to-Q of
+dw_dfxtp_1 by less than 0.02 ps and of the kit cell by about 0.1 ps for each doubling.
+The drift is the same with trap and gear integration, reltol from 1e-3 to 1e-5 and a
+0.5 ps step, so it belongs to the cells and not to the simulator.
+
+``tests/deck.test`` holds the short window against a long one at 10 ps and at 1.5 ns
+slews. The long window moves the capture edge and the end of the run out by the
+relaxed time plus the full data ramp. At points 0.2 ps outside both ends of the
+committed s0 and 45 degree brackets of dw_dfxtp_1, every point classes alike in both.
 
 Search
 ------
@@ -106,7 +130,7 @@ search whose failing end was never simulated (the bracket closed on its assumed 
 fails as well. The contour point is the passing end of the bracket.
 
 ngspice can abort a transient at a PWL corner with "timestep too small". The largest
-time step is therefore set slightly off a round value (2.5 ps x 0.987654321), so that
+time step is therefore set slightly off a round value (0.987654321 of the step), so that
 no corner lands on the grid that ngspice steps along in quiet stretches. A deck that
 still aborts is kept, and the trace is repeated once in a new deck at half the time
 step. The record of the contour names the retried deck.
@@ -137,37 +161,42 @@ the worst unseen-point error of that contour plus 0.5 ps. Every pair inside the 
 region is safe for an analyser that checks setup and hold independently, and the knee
 gives the narrowest data window of those pairs.
 
-The written pair must be tight. Each contour gets a second deck with two direct runs:
-the cell must pass at the written pair and fail at the pair moved inwards along 45
-degrees by the guard plus 2 ps. An arc any of whose contours fails to trace, to fit or
-this run is left out of the written library with the reason, and ``dogwatch write``
-names it.
+The written pair must be tight. The cell must pass at the written pair and fail at the
+pair moved inwards along 45 degrees by the guard plus 2 ps. Both runs take place in
+the contour's own deck, so they pay no second model load. Once its searches are done
+the deck calls ``dogwatch pair`` through the ngspice shell. That command reads the
+search lines, which the deck also appends to a side file because its log is not
+flushed yet, fits the contour and writes both pairs as an ngspice raw file. The deck
+loads the file and runs the two pairs as direct points. After the run, Tcl fits the
+contour again from the log and refuses a deck whose pairs differ from its own by more
+than 1e-5 of their value. An arc any of whose contours fails to trace, to fit or this
+run is left out of the written library with the reason, and ``dogwatch write`` names
+it.
 
 Time step
 ---------
 
 The largest time step must be small enough that halving it moves no contour point by
-more than 0.2 ps. ``tests/timestep.tcl`` traces chosen contours at the step and at half
-of it and prints every move. On the kit cell, with CLK and D slews of 10 ps and 1.5 ns
-and both edge pairs (44 points):
+more than 0.2 ps. ``tests/timestep.tcl`` traces chosen contours at a step and at half
+of it, with the same simulator options, and prints every move and the CPU time of the
+decks. The candidates below were traced on the four contours of each CI sample cell
+with the fastest and the slowest slews (D rise_fall and fall_rise, CLK and D both at
+10 ps and both at 1.5 ns), 88 points in all. For the s0 and h0 searches only the
+searched time counts, because the other time is the relaxed one.
 
-.. list-table::
-   :header-rows: 1
+@SETTINGS_TABLE@
 
-   * - step
-     - largest move at half the step
-     - points past 0.2 ps
-   * - 10 ps
-     - 1.280 ps (rise_fall, 10 ps slews, 20 degrees)
-     - most points of the 10 ps contours
-   * - 2.5 ps
-     - 0.266 ps (rise_fall, 1.5 ns slews, 10 degrees)
-     - 3 of 44
+The step is therefore 2.5 ps, halved while it exceeds a tenth of the shortest input
+ramp, so a contour with a 10 ps slew on either pin runs at 1.25 ps, with reltol 1e-4 and
+trtol 1. Halving 2.5 ps with the default tolerances moved points of the fast contours,
+whose 16.7 ps ramps take only seven steps, and of the slow kit contour at its outer
+rays. A larger step with tight tolerances is cheaper but moves points of the slow
+contours by a picosecond or more, because the long ramps let ngspice take the largest
+step through the window where the master decides.
 
-At 10 ps the fast contours move by more than a picosecond, so the step is 2.5 ps. The
-remaining misses lie on the contour with the slowest slews, where the search stop of
-0.25 ps is of the same size as the move. The figure is not met and stands on
-``signoff/pending``.
+Against a reference trace at 0.625 ps with the same tolerances, the chosen setting is
+@REFERENCE_FIGURE@. ``tests/timestep.tcl`` without ``-step`` checks the chosen setting
+and exits non-zero when a point moves by more than 0.2 ps.
 
 Runs
 ----

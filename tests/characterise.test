@@ -50,6 +50,129 @@ test tight-verdict-missing {a run with one point is refused} -body {
     dogwatch::characterise::tight_verdict [list [run 0 -1.0]] 1.0
 } -returnCodes error -match glob -result {*1 points, expected 2*}
 
+# TIGHTNESS PAIR OF A RUNNING DECK
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [file dirname $here] build tests characterise]
+file delete -force $scratch
+file mkdir $scratch
+set searches_case [file join $here cases pair_searches.txt]
+set searches [dogwatch::spice::records [dogwatch::spice::readfile $searches_case] result $searches_case]
+
+# Values of an ngspice ASCII raw file, by vector name
+proc raw_values {path} {
+    set lines [split [dogwatch::spice::readfile $path] \n]
+    set names {}
+    set values [dict create]
+    set section head
+    set column 0
+    foreach line $lines {
+        switch -- $section {
+            head {
+                if {$line eq "Variables:"} {
+                    set section variables
+                }
+            }
+            variables {
+                if {$line eq "Values:"} {
+                    set section values
+                } else {
+                    lappend names [lindex $line 1]
+                }
+            }
+            values {
+                if {[string trim $line] eq ""} {
+                    continue
+                }
+                set fields [split [string trim $line] \t]
+                if {[llength $fields] == 2} {
+                    set column 0
+                    set value [lindex $fields 1]
+                } else {
+                    set value [lindex $fields 0]
+                }
+                dict lappend values [lindex $names $column] $value
+                incr column
+            }
+        }
+    }
+    return $values
+}
+
+test pair-file {the raw file carries the written pair and the inward pair of the fit} -body {
+    dogwatch::commands::pair [list $searches_case [file join $scratch good.raw]]
+    set values [raw_values [file join $scratch good.raw]]
+    set summary [dogwatch::characterise::summarise $searches]
+    lassign [dogwatch::characterise::tight_points [dict get $summary setup] [dict get $summary hold] [dict get $summary guard]] at inside
+    list [dict get $values pairok] \
+        [expr {abs([lindex [dict get $values pairs] 0] - [lindex $at 0]) < 1e-9}] \
+        [expr {abs([lindex [dict get $values pairh] 0] - [lindex $at 1]) < 1e-9}] \
+        [expr {abs([lindex [dict get $values pairs] 1] - [lindex $inside 0]) < 1e-9}] \
+        [expr {abs([lindex [dict get $values pairh] 1] - [lindex $inside 1]) < 1e-9}]
+} -result {{1 1} 1 1 1 1}
+
+test pair-file-knee {the written pair of the case lies near its 45 degree point} -body {
+    set summary [dogwatch::characterise::summarise $searches]
+    list [expr {abs([dict get $summary setup] - 104.41) < 0.05}] [expr {abs([dict get $summary hold] - 6.17) < 0.05}]
+} -result {1 1}
+
+test pair-file-missing {a missing search file gives no pair} -body {
+    dogwatch::commands::pair [list [file join $scratch none.txt] [file join $scratch missing.raw]]
+    dict get [raw_values [file join $scratch missing.raw]] pairok
+} -result {0 0}
+
+test pair-file-garbled {a garbled search line gives no pair} -body {
+    set channel [open [file join $scratch garbled.txt] w]
+    puts $channel [string map {xh=60.4634 xh=60.46ps} [dogwatch::spice::readfile $searches_case]]
+    close $channel
+    dogwatch::commands::pair [list [file join $scratch garbled.txt] [file join $scratch garbled.raw]]
+    dict get [raw_values [file join $scratch garbled.raw]] pairok
+} -result {0 0}
+
+test pair-file-no-fit {searches with two rays give no pair} -body {
+    set channel [open [file join $scratch short.txt] w]
+    foreach record [lrange $searches 0 3] {
+        puts $channel "DW result [join [lmap key {k angle s h xl xh probes} {string cat $key = [dict get $record $key]}]]"
+    }
+    close $channel
+    dogwatch::commands::pair [list [file join $scratch short.txt] [file join $scratch short.raw]]
+    dict get [raw_values [file join $scratch short.raw]] pairok
+} -result {0 0}
+
+test pair-usage {the command takes two files} -body {
+    dogwatch::commands::pair [list $searches_case]
+} -returnCodes error -match glob -result {*pair takes a search file and a raw file*}
+
+# The deck ran its pair from its own fit, and Tcl checks it against the summary.
+proc ran {setup hold class} {
+    return [dict create s $setup h $hold class $class margin 0]
+}
+set summary [dogwatch::characterise::summarise $searches]
+set wanted [dogwatch::characterise::tight_points [dict get $summary setup] [dict get $summary hold] [dict get $summary guard]]
+
+test tight-direct-same {the pair that the deck ran is the fit's} -body {
+    lassign $wanted at inside
+    dogwatch::characterise::tight_direct [list [ran {*}$at 0] [ran {*}$inside 1]] $summary
+} -result {}
+
+test tight-direct-setup-off {a setup 0.01 ps off the fit's is refused} -body {
+    lassign $wanted at inside
+    dogwatch::characterise::tight_direct [list [ran [expr {[lindex $at 0] + 0.01}] [lindex $at 1] 0] [ran {*}$inside 1]] $summary
+} -returnCodes error -match glob -result {deck ran s = * ps, the fit gives * ps}
+
+test tight-direct-hold-off {an inward hold 0.01 ps off the fit's is refused} -body {
+    lassign $wanted at inside
+    dogwatch::characterise::tight_direct [list [ran {*}$at 0] [ran [lindex $inside 0] [expr {[lindex $inside 1] - 0.01}] 1]] $summary
+} -returnCodes error -match glob -result {deck ran h = * ps, the fit gives * ps}
+
+test tight-direct-none {a deck that ran no pair is refused} -body {
+    dogwatch::characterise::tight_direct {} $summary
+} -returnCodes error -result {deck ran 0 tightness points, expected 2}
+
+test tight-direct-verdict {a pair that passes inside is reported} -body {
+    lassign $wanted at inside
+    dogwatch::characterise::tight_direct [list [ran {*}$at 0] [ran {*}$inside 0]] $summary
+} -match glob -result {passes * ps inside its written pair, so the pair is not tight}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$failed > 0} {

@@ -7,9 +7,6 @@ package require dogwatch
 
 set root [file dirname $here]
 set team_netlist [file join $root cells dw_dfxtp_1.spice]
-set simulator [expr {[auto_execok ngspice] ne ""}]
-tcltest::testConstraint ngspice [expr {$simulator && [file exists $team_netlist]}]
-tcltest::testConstraint synthetic $simulator
 
 proc within {tolerance expected actual} {
     if {[llength $expected] != [llength $actual]} {
@@ -81,6 +78,35 @@ test ramp-derate {a derate of 0.5 at 10-90 thresholds halves the ramp of 80%} -b
     set wide [dict merge $conventions {lower_rise 10.0 upper_rise 90.0 lower_fall 10.0 upper_fall 90.0 derate 0.5}]
     list [dogwatch::contour::ramp $wide 100 rise] [dogwatch::contour::ramp $wide 100 fall]
 } -match near -result {62.5 62.5}
+
+# LARGEST STEP
+# A 15 ps slew is a 25 ps ramp, whose tenth is exactly 2.5 ps.
+test step-fast {a 10 ps slew on either pin halves the step to 1.25 ps} -body {
+    list [dogwatch::contour::largest_step [dict merge $job {clock_slew 10 data_slew 1500}]] \
+        [dogwatch::contour::largest_step [dict merge $job {clock_slew 1500 data_slew 10}]]
+} -result {1.25 1.25}
+
+test step-slow {slews of 500 ps and 1.5 ns keep 2.5 ps} -body {
+    dogwatch::contour::largest_step [dict merge $job {clock_slew 500 data_slew 1500}]
+} -result 2.5
+
+test step-limit {a ramp of exactly ten steps keeps the step, one just shorter halves it} -body {
+    list [dogwatch::contour::largest_step [dict merge $job {clock_slew 15 data_slew 1500}]] \
+        [dogwatch::contour::largest_step [dict merge $job {clock_slew 1500 data_slew 14.99}]]
+} -result {2.5 1.25}
+
+test step-given {a step carried by the job is used as it is} -body {
+    dogwatch::contour::largest_step [dict merge $job {time_step 0.5}]
+} -result 0.5
+
+test step-no-ramp {a zero slew leaves no step} -body {
+    dogwatch::contour::largest_step [dict merge $job {clock_slew 0}]
+} -returnCodes error -result {input ramp of 0 ps leaves no time step}
+
+test step-deck {the deck carries the step and the simulator options} -body {
+    set text [dogwatch::contour::deck $job]
+    list [deck_value $text tstep] [regexp -line -inline {^\.options .*$} $text]
+} -result {1.25 {{.options reltol=1e-4 trtol=1}}}
 
 test ramp-plain {no derate at 20-80 thresholds} -body {
     dogwatch::contour::ramp $conventions 100
@@ -201,7 +227,7 @@ set direct [dict merge $job {plan {}}]
 
 # DR-1, the kit's pair at capture 0 with CLK 10 ps and D 1.5 ns, whose data ramps overlap.
 # The second pair has s + h <= 0 and is never simulated.
-test direct-pulse {a direct run crosses exactly at the pair, and s + h <= 0 is not simulated} -constraints ngspice -body {
+test direct-pulse {a direct run crosses exactly at the pair, and s + h <= 0 is not simulated} -body {
     set work [dict merge $direct {title "dw_dfxtp_1 D fall_rise direct" edges fall_rise clock_slew 10 data_slew 1500
         points {{620.7 -185.8} {243.5 -517.8}}}]
     lassign [dict get [dogwatch::contour::run $work $scratch pulse] direct] overlap empty
@@ -211,11 +237,101 @@ test direct-pulse {a direct run crosses exactly at the pair, and s + h <= 0 is n
 } -result {1 1 1 1 0 2}
 
 # DR-2, data 20 ps before the clock is far too late to be stored
-test direct-wrong {a setup of 20 ps with relaxed hold captures the wrong value} -constraints ngspice -body {
+test direct-wrong {a setup of 20 ps with relaxed hold captures the wrong value} -body {
     set work [dict merge $direct {title "dw_dfxtp_1 D rise_fall direct" points {{20 1000}}}]
     set run [lindex [dict get [dogwatch::contour::run $work $scratch wrong] direct] 0]
     list [dict get $run sim] [dict get $run class]
 } -result {1 2}
+
+# WINDOW LENGTH
+# A probe ends once its latest event has settled. The same points with the capture edge
+# and the end each moved out by the relaxed time plus the data ramp must class alike.
+# The points lie 0.2 ps, the time-step rule's own bound, outside both ends of the
+# committed s0 and 45 degree brackets of the team's flop, so the short window must also
+# agree with the committed contour.
+
+set committed [dogwatch::contours::read [file join $root liberty tt_025C_1v80 dw_dfxtp_1.contour.csv]]
+
+proc bracket_points {slew} {
+    set rows [dict get $::committed "dw_dfxtp_1|D|CLK|rise_fall|none|$slew|$slew"]
+    lassign [dogwatch::contours::model $rows] model
+    set first [lindex $rows 0]
+    set relaxed [dict get $first relaxed_ps]
+    set pad [expr {$relaxed + [dogwatch::contour::ramp $::conventions [expr {$slew * 1000.0}]]}]
+    set points {}
+    foreach row $rows {
+        set angle [dict get $row angle]
+        if {$angle != 0 && $angle != 45} {
+            continue
+        }
+        foreach end {high_ps low_ps} step {0.2 -0.2} {
+            set radius [expr {[dict get $row $end] + $step}]
+            if {$angle == 0} {
+                set point [list $radius $relaxed]
+            } else {
+                set point [list [expr {[dict get $model s0] + $radius * sqrt(0.5)}] [expr {[dict get $model h0] + $radius * sqrt(0.5)}]]
+            }
+            lappend points [concat $point 0] [concat $point $pad]
+        }
+    }
+    return [list [dict get $first cqref_ps] $relaxed $points]
+}
+
+proc window_classes {slew} {
+    lassign [bracket_points $slew] cqref relaxed points
+    set picoseconds [expr {$slew * 1000.0}]
+    set work [dict merge $::direct [dict create title "dw_dfxtp_1 D rise_fall window $slew" \
+        clock_slew $picoseconds data_slew $picoseconds cqref $cqref relaxed $relaxed points $points]]
+    set classes {}
+    foreach {short long} [dict get [dogwatch::contour::run $work $::scratch window$slew] direct] {
+        lappend classes [expr {[dict get $short class] == 0 ? "pass" : "fail"}] \
+            [expr {[dict get $short class] == [dict get $long class]}]
+    }
+    return $classes
+}
+
+test window-fast {near the boundary at 10 ps slews the short and the long window class alike} -body {
+    window_classes 0.01
+} -result {pass 1 fail 1 pass 1 fail 1}
+
+test window-slow {near the boundary at 1.5 ns slews the short and the long window class alike} -body {
+    window_classes 1.5
+} -result {pass 1 fail 1 pass 1 fail 1}
+
+# TIGHTNESS PAIR IN THE CONTOUR DECK
+# The corner, three traced rays and one unseen ray, seeded from the committed contour,
+# then the pair of their fit in the same ngspice process.
+test pair-in-deck {the contour deck runs the written and the inward pair of its own fit} -body {
+    set rows [dict get $committed "dw_dfxtp_1|D|CLK|rise_fall|none|0.01|0.01"]
+    lassign [dogwatch::contours::model $rows] model
+    set plan {}
+    lappend plan [dict create angle 0 seed [dict get $model s0]] [dict create angle 90 seed [dict get $model h0]]
+    foreach angle {45 35 55 27} {
+        lappend plan [dict create angle $angle seed [dogwatch::fit::product $model $angle]]
+    }
+    set work [dict merge $job [dict create title "dw_dfxtp_1 D rise_fall pair" plan $plan pair 1 \
+        cqref [dict get [lindex $rows 0] cqref_ps] relaxed [dict get [lindex $rows 0] relaxed_ps]]]
+    set result [dogwatch::contour::run $work $scratch pair]
+    set summary [dogwatch::characterise::summarise [dict get $result searches]]
+    set log [dogwatch::spice::readfile [dict get $result log]]
+    list [llength [dict get $result direct]] [catch {dogwatch::characterise::tight_direct [dict get $result direct] $summary}] \
+        [regexp -all {DW pair ok=1 points=2} $log] [regexp -all {Circuit: } $log]
+} -cleanup {
+    unset -nocomplain rows model plan work result summary log
+} -result {2 0 1 1}
+
+test pair-command-path {a command word with a blank cannot pass through the ngspice shell} -body {
+    set saved $dogwatch::root
+    set dogwatch::root "/no such/root"
+    catch {dogwatch::contour::pair_command deck} message
+    set dogwatch::root $saved
+    set message
+} -result {the tightness command cannot carry '/no such/root/bin/dogwatch' through the ngspice shell}
+
+test pair-deck-lines {a deck without the pair runs no shell command} -body {
+    set text [dogwatch::contour::deck $job]
+    list [regexp -line {^let pair = 0$} $text] [regexp -line {^\s+shell true$} $text]
+} -result {1 1}
 
 # NGSPICE ON SYNTHETIC FLOPS (DR-3)
 # Ideal cells from tests/cases, with no device models. A time step of 0.5 ps resolves
@@ -226,7 +342,7 @@ proc synthetic {name} {
         netlist [file join $::here cases $name.spice] time_step 0.5 plan [list [dict create angle 0]]]]
 }
 
-test synthetic-s0 {the s0 search converges on a boundary at 37.3 ps from the full bracket} -constraints synthetic -body {
+test synthetic-s0 {the s0 search converges on a boundary at 37.3 ps from the full bracket} -body {
     set result [dogwatch::contour::run [synthetic deck_synthetic_flop] $scratch synthetic]
     set search [lindex [dict get $result searches] 0]
     list [dict get $search angle] [expr {abs([dict get $search s] - 37.3) <= 0.5}] \
@@ -235,13 +351,13 @@ test synthetic-s0 {the s0 search converges on a boundary at 37.3 ps from the ful
     unset -nocomplain result search
 } -result {0 1 0 1016.67}
 
-test synthetic-always {a cell that always captures fails the s0 search by name} -constraints synthetic -body {
+test synthetic-always {a cell that always captures fails the s0 search by name} -body {
     dogwatch::contour::run [synthetic deck_synthetic_always] $scratch always
 } -returnCodes error -match glob -result {*always.log: deck_synthetic_always s0: no-failing-point at search 0}
 
 # Case 2 of the second review: Q that dips to about 67% after it was stored never
 # crosses back, but it leaves its new rail by more than 10% and must not pass.
-test synthetic-glitch {a glitch on Q after the capture is a wrong point} -constraints synthetic -body {
+test synthetic-glitch {a glitch on Q after the capture is a wrong point} -body {
     set clean [dict merge [synthetic deck_synthetic_flop] {plan {} points {{200 300}}}]
     set result [dogwatch::contour::run $clean $scratch clean]
     set first [lindex [dict get $result direct] 0]
@@ -255,7 +371,7 @@ test synthetic-glitch {a glitch on Q after the capture is a wrong point} -constr
 
 # A late capture has a margin far larger than a pass, so the secant lands next to the
 # passing end again and again. The search must still end within its probe limit.
-test synthetic-late {the s0 search converges where late data is captured late} -constraints synthetic -body {
+test synthetic-late {the s0 search converges where late data is captured late} -body {
     set result [dogwatch::contour::run [dict merge [synthetic deck_synthetic_late] {time_step 0.2}] $scratch late]
     set search [lindex [dict get $result searches] 0]
     expr {abs([dict get $search s] - (37.3 - 0.1 * [dict get $result cqref])) <= 0.5}

@@ -44,12 +44,20 @@ pending_clean() {
     fi
 }
 
+# Both cells at once, because each cell's neighbour seeds keep some workers idle
 sample() {
-    local cell
+    local cell status=0
     for cell in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
-        tclsh bin/dogwatch characterise $cell -corner $corner -j "$jobs" || return 1
-        tclsh bin/dogwatch write $cell -corner $corner || return 1
+        tclsh bin/dogwatch characterise $cell -corner $corner -j "$jobs" > build/characterise_$cell.txt 2>&1 &
     done
+    wait -n || status=1
+    wait -n || status=1
+    for cell in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
+        cat build/characterise_$cell.txt
+        [ "$status" -eq 0 ] || continue
+        tclsh bin/dogwatch write $cell -corner $corner || status=1
+    done
+    return $status
 }
 
 own_rebuilt() {

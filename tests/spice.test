@@ -161,6 +161,48 @@ test pulse-hold-close {a hold crossing 0.009 ps off passes} -body {
     dogwatch::contour::check_probe [probe "k=0 s=100 h=-185.8 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100 hx=-185.791"] run.log
 } -result {}
 
+# CPU TIME OF A RUN
+# A child reads its own CPU time from the kernel as it ends, which the parent's count of
+# ended children must repeat.
+test cpu-child {the CPU time of an ended child is the time the child counted itself} -body {
+    set before [dogwatch::spice::children_cpu]
+    set own [exec [info nameofexecutable] << {
+        set end [expr {[clock milliseconds] + 400}]
+        while {[clock milliseconds] < $end} {}
+        set channel [open /proc/self/stat r]
+        set text [read $channel]
+        close $channel
+        set fields [split [string trim [string range $text [string last ")" $text]+1 end]]]
+        puts [expr {[lindex $fields 11] + [lindex $fields 12]}]
+    }]
+    set cpu [expr {[dogwatch::spice::children_cpu] - $before}]
+    set ticks [exec getconf CLK_TCK]
+    list [expr {$cpu > 0.05}] [expr {abs($cpu - double($own) / $ticks) <= 2.0 / $ticks}]
+} -result {1 1}
+
+test cpu-idle {a child that sleeps uses almost no CPU time} -body {
+    set before [dogwatch::spice::children_cpu]
+    exec [info nameofexecutable] << {after 400}
+    expr {[dogwatch::spice::children_cpu] - $before < 0.1}
+} -result 1
+
+# SIMULATOR OPTIONS
+test options-none {no options leave the simulator defaults} -body {
+    dogwatch::contour::option_line {}
+} -result {* simulator defaults}
+
+test options-line {options become one .options line} -body {
+    dogwatch::contour::option_line {reltol 1e-4 trtol 1 method gear}
+} -result {.options reltol=1e-4 trtol=1 method=gear}
+
+test options-blank {a value with a blank is refused} -body {
+    dogwatch::contour::option_line {reltol {1e-4 trtol=7}}
+} -returnCodes error -result {simulator option 'reltol=1e-4 trtol=7' is not a plain word}
+
+test options-key {a key that is no plain word is refused} -body {
+    dogwatch::contour::option_line {reltol=1 1}
+} -returnCodes error -match glob -result {simulator option * is not a plain word}
+
 # tcltest resets its counters in cleanupTests, so the count is taken first
 set failed $::tcltest::numTests(Failed)
 tcltest::cleanupTests

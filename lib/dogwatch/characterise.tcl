@@ -127,6 +127,7 @@ proc dogwatch::characterise::run_contour {job folder results} {
         set seed [seed_from [read_dict $path]]
     }
     dict set job plan [dogwatch::contour::full_plan $seed]
+    dict set job pair 1
     set started [clock milliseconds]
     set result [retry_finer $job $folder [dict get $job key]]
     dict set result seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -145,10 +146,7 @@ proc dogwatch::characterise::retry_finer {job folder name} {
     if {![regexp -nocase {timestep too small} $result]} {
         return -options $options $result
     }
-    set step $dogwatch::contour::time_step
-    if {[dict exists $job time_step]} {
-        set step [dict get $job time_step]
-    }
+    set step [dogwatch::contour::largest_step $job]
     dict set job time_step [expr {$step / 2.0}]
     set result [dogwatch::contour::run $job $folder $name.fine]
     dict set result retried [list [expr {$step / 2.0}] [file join $folder $name.log]]
@@ -157,10 +155,20 @@ proc dogwatch::characterise::retry_finer {job folder name} {
 
 # FIT AND WRITTEN PAIR
 
-# A contour's fit, its unseen-point errors and the pair written for it
-proc dogwatch::characterise::summarise {result} {
+# A contour's fit, its unseen-point errors and the pair written for it. The search
+# results pass through the rounding of the contour file, so that a fit made from the
+# committed file is the same.
+proc dogwatch::characterise::summarise {searches} {
     variable guard_extra
-    set rows [lmap row [dogwatch::contours::rows $result {} {}] {dogwatch::contours::as_dict $row}]
+    set rows {}
+    foreach search $searches {
+        set angle [dict get $search angle]
+        lappend rows [dict create line 0 angle [dogwatch::contours::fmt $angle] \
+            role [expr {[dogwatch::contour::is_unseen $angle] ? "unseen" : "traced"}] \
+            setup_ps [dogwatch::contours::fmt [dict get $search s]] \
+            hold_ps [dogwatch::contours::fmt [dict get $search h]] \
+            high_ps [dogwatch::contours::fmt [dict get $search xh]]]
+    }
     lassign [dogwatch::contours::model $rows] model unseen
     if {[llength $unseen] == 0} {
         error "contour has no unseen ray"
@@ -240,7 +248,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     lappend jobs [dict create id delay kind delay work $delay runs $runs results $results]
     set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
 
-    # fits and written pairs
+    # fits, written pairs and their tightness runs
     set summaries [dict create]
     set failures [dict create]
     set rows {}
@@ -248,6 +256,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     set probes 0
     set decks 0
     set seconds 0.0
+    set cpu 0.0
     foreach job $jobs {
         set id [dict get $job id]
         if {[dict get $job kind] ne "contour"} {
@@ -261,35 +270,20 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
         incr decks
         incr probes [dict get $result probes]
         set seconds [expr {$seconds + [dict get $result seconds]}]
-        if {[catch {summarise $result} summary]} {
+        set cpu [expr {$cpu + [dict get $result cpu_seconds]}]
+        if {[catch {summarise [dict get $result searches]} summary]} {
             dict set failures $id $summary
             continue
         }
-        dict set summary result $result
-        dict set summaries $id $summary
         lappend rows {*}[dogwatch::contours::rows $result $corner_name $netlist]
-    }
-
-    # tightness: pass at the written pair, fail inside it by the guard plus 2 ps
-    set tight_jobs {}
-    dict for {id summary} $summaries {
-        set result [dict get $summary result]
-        set work [dict merge [dict get $result job] [dict create model_lines [model_lines $corner] \
-            title "[dict get $result job title] tightness" cqref [dict get $result cqref] \
-            relaxed [dict get $result relaxed] plan {} \
-            points [tight_points [dict get $summary setup] [dict get $summary hold] [dict get $summary guard]]]]
-        lappend tight_jobs [dict create id $id.tight kind direct work $work runs $runs results $results]
-    }
-    set tight_outcome [dogwatch::commands::run_jobs $tight_jobs $workers $folder]
-    dict for {id summary} $summaries {
-        if {[dict get $tight_outcome $id.tight status] ne "ok"} {
-            dict set failures $id "tightness run failed: [last_line [dict get $tight_outcome $id.tight output]]"
+        set direct [dict get $result direct]
+        if {[catch {tight_direct $direct $summary} verdict]} {
+            dict set failures $id "tightness run: $verdict"
             continue
         }
-        set direct [dict get [read_dict [file join $results $id.tight.result]] direct]
         lassign $direct at inside
-        dict set summaries $id tight [list [dict get $at class] [dict get $at margin] [dict get $inside class] [dict get $inside margin]]
-        set verdict [tight_verdict $direct [dict get $summary guard]]
+        dict set summary tight [list [dict get $at class] [dict get $at margin] [dict get $inside class] [dict get $inside margin]]
+        dict set summaries $id $summary
         if {$verdict ne ""} {
             dict set failures $id $verdict
         }
@@ -306,8 +300,8 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
         delay [dict get $delay_result tables] capacitance [dict get $delay_result capacitance] \
         max_capacitance [dict get $delay_result max_capacitance] max_transition [dict get $delay_result max_transition] \
         constraints [arcs $cell $summaries $failures] contour_rows $rows \
-        failures $failures contours [dict map {id summary} $summaries {dict remove $summary result model}] \
-        statistics [dict create decks $decks probes $probes contour_seconds $seconds \
+        failures $failures contours [dict map {id summary} $summaries {dict remove $summary model}] \
+        statistics [dict create decks $decks probes $probes contour_seconds $seconds contour_cpu_seconds $cpu \
             wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}] workers $workers]]
     if {[dict exists $delay_result internal_slews]} {
         dict set record internal_slews [dict get $delay_result internal_slews]
@@ -328,6 +322,24 @@ proc dogwatch::characterise::tight_points {setup hold guard} {
     }
     set inward [expr {($guard + $tight_extra) * sqrt(0.5)}]
     return [list [list $setup $hold] [list [expr {$setup - $inward}] [expr {$hold - $inward}]]]
+}
+
+# The deck ran its tightness pair from its own fit. The pair must be the one that the
+# summary writes, else the verdict would judge another pair.
+proc dogwatch::characterise::tight_direct {direct summary} {
+    set wanted [tight_points [dict get $summary setup] [dict get $summary hold] [dict get $summary guard]]
+    if {[llength $direct] != 2} {
+        error "deck ran [llength $direct] tightness points, expected 2"
+    }
+    foreach record $direct point $wanted {
+        foreach key {s h} value $point {
+            set ran [dict get $record $key]
+            if {abs($ran - $value) > 1e-5 * max(1.0, abs($value))} {
+                error "deck ran $key = $ran ps, the fit gives [format %.6g $value] ps"
+            }
+        }
+    }
+    return [tight_verdict $direct [dict get $summary guard]]
 }
 
 # Empty when the cell passes at the written pair and fails at the inward one

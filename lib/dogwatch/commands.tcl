@@ -6,7 +6,8 @@ namespace eval dogwatch::commands {
   write CELL [-corner NAME] [-out FOLDER]
   check LIBRARY -contours FILE [-contours FILE ...] [-report FILE] [-own] [-record FILE] [-pushout PCT] [-j N]
   validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
-  job FILE WORKER}
+  job FILE WORKER
+  pair SEARCHES RAWFILE}
 }
 
 proc dogwatch::commands::status {} {
@@ -76,6 +77,7 @@ proc dogwatch::commands::main {argv} {
         check {check $arguments}
         validate {validate $arguments}
         job {job $arguments}
+        pair {pair $arguments}
         default {usage}
     }
 }
@@ -132,6 +134,39 @@ proc dogwatch::commands::job {arguments} {
     }
 }
 
+# TIGHTNESS PAIR FOR A RUNNING DECK
+
+# Called by a contour deck's shell once its searches are done. It writes the written
+# pair and the inward pair as an ngspice raw file, with pairok 0 where the contour has
+# no fit, and prints nothing, because its output lands in the deck's log.
+proc dogwatch::commands::pair {arguments} {
+    if {[llength $arguments] != 2} {
+        usage "pair takes a search file and a raw file"
+    }
+    lassign $arguments source target
+    set ok 1
+    set points {{0 0} {0 0}}
+    if {[catch {
+        set searches [dogwatch::spice::records [dogwatch::spice::readfile $source] result $source]
+        set summary [dogwatch::characterise::summarise $searches]
+        set points [dogwatch::characterise::tight_points [dict get $summary setup] [dict get $summary hold] \
+            [dict get $summary guard]]
+    }]} {
+        set ok 0
+        set points {{0 0} {0 0}}
+    }
+    set lines [list "Title: tightness pair" "Date: none" "Plotname: pair" "Flags: real" \
+        "No. Variables: 4" "No. Points: 2" "Variables:" "\t0\tindex\tnotype" "\t1\tpairok\tnotype" \
+        "\t2\tpairs\tnotype" "\t3\tpairh\tnotype" "Values:"]
+    set index 0
+    foreach point $points {
+        lassign $point setup hold
+        lappend lines " $index\t$index" "\t$ok" "\t[format %.15e $setup]" "\t[format %.15e $hold]" ""
+        incr index
+    }
+    dogwatch::characterise::write_dict $target [join $lines \n]
+}
+
 # CHARACTERISE
 
 proc dogwatch::commands::characterise {arguments} {
@@ -143,6 +178,11 @@ proc dogwatch::commands::characterise {arguments} {
     set corner_name [option $values corner tt_025C_1v80]
     set record [dogwatch::characterise::run $name $corner_name [workers $values] [option $values pushout 10]]
     say "record [dict get $record path]"
+    dict with record statistics {
+        say [format "%s: %d contour decks, %d probes, %.1f CPU seconds a contour, %.3f a probe, %.0f s wall with %d workers" \
+            $name $decks $probes [expr {$contour_cpu_seconds / max(1, $decks)}] \
+            [expr {$contour_cpu_seconds / max(1, $probes)}] $wall_seconds $workers]
+    }
     foreach arc [dict get $record constraints] {
         if {[dict get $arc status] ne "written"} {
             say "left out: $name [dict get $arc pin] [dict get $arc timing_type] [dict get $arc kind]: [dict get $arc reason]"

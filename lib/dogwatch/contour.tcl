@@ -1,7 +1,13 @@
 namespace eval dogwatch::contour {
     variable tolerance 0.25     ;# search stop, ps
     variable store_hold 1000.0  ;# data held after the storing clock edge, ps
-    variable time_step 2.5      ;# largest step, ps
+    variable store_slew 10.0    ;# ps, both edges of the storing clock pulse
+    variable gap 1000.0         ;# clock low before the capture edge, ps
+    variable settle_base 200.0  ;# ps after the latest event of a probe
+    variable settle_cq 2.0      ;# reference clock-to-Q times added to it
+    variable time_step 2.5      ;# largest step, ps, before the ramp rule
+    variable ramp_share 0.1     ;# largest step against the shortest input ramp
+    variable options {reltol 1e-4 trtol 1}
     variable unseen {27 62}
     variable traced {0 90 45 35 55 20 70 10 80}
     variable pulse_tolerance 0.01   ;# ps, data crossing against its target
@@ -192,11 +198,15 @@ proc dogwatch::contour::plan_lines {job} {
     }
     set count [llength $points]
     set size [expr {max($count, 2)}]
-    lappend lines "let npoint = $count" "let ps = vector($size)" "let ph = vector($size)"
+    lappend lines "let npoint = $count" "let ps = vector($size)" "let ph = vector($size)" \
+        "let ppad = vector($size)" "let ppad = 0 * ppad"
     set index 0
     foreach point $points {
-        lassign $point setup hold
+        lassign $point setup hold pad
         lappend lines "let ps\[$index\] = [dogwatch::spice::number $setup]" "let ph\[$index\] = [dogwatch::spice::number $hold]"
+        if {$pad ne ""} {
+            lappend lines "let ppad\[$index\] = [dogwatch::spice::number $pad]"
+        }
         incr index
     }
     if {[dict exists $job cqref]} {
@@ -208,10 +218,14 @@ proc dogwatch::contour::plan_lines {job} {
     return [join $lines \n]
 }
 
-proc dogwatch::contour::deck {job} {
+proc dogwatch::contour::deck {job {name deck}} {
     variable tolerance
     variable store_hold
-    variable time_step
+    variable store_slew
+    variable gap
+    variable settle_base
+    variable settle_cq
+    variable options
     set conventions [dict get $job conventions]
     set vdd [dict get $job vdd]
     set clock_ramp [ramp $conventions [dict get $job clock_slew] rise]
@@ -221,18 +235,31 @@ proc dogwatch::contour::deck {job} {
     } else {
         set relaxed [expr {$data_ramp + 1000.0}]
     }
-    set step $time_step
-    if {[dict exists $job time_step]} {
-        set step [dict get $job time_step]
+    set step [largest_step $job]
+    set simulator $options
+    if {[dict exists $job options]} {
+        set simulator [dict get $job options]
+    }
+    set high $store_hold
+    if {[dict exists $job store_hold]} {
+        set high [dict get $job store_hold]
+    }
+    set pair 0
+    set pair_command true
+    if {[dict exists $job pair] && [dict get $job pair]} {
+        set pair 1
+        set pair_command [pair_command $name]
     }
     set map [dict create \
         TITLE [dict get $job title] \
         MODEL_LINES [dict get $job model_lines] \
         NETLIST [dict get $job netlist] \
+        OPTIONS [option_line $simulator] \
         VDD [dogwatch::spice::number $vdd] \
         CLK_BASE 0 CLK_PEAK [dogwatch::spice::number $vdd] \
         K_CLK [dogwatch::spice::number [expr {[dict get $conventions input_rise] / 100.0}]] \
         T_CLK [dogwatch::spice::number $clock_ramp] \
+        T_STORE [dogwatch::spice::number [ramp $conventions $store_slew rise]] \
         T_DATA [dogwatch::spice::number $data_ramp] \
         SIDE_SOURCES [side_sources $job] \
         INSTANCE [instance $job] \
@@ -240,8 +267,12 @@ proc dogwatch::contour::deck {job} {
         PUSH [dogwatch::spice::number [expr {[dict get $conventions pushout] / 100.0}]] \
         T_STEP [dogwatch::spice::number $step] \
         TOLERANCE [dogwatch::spice::number $tolerance] \
-        STORE_HOLD [dogwatch::spice::number $store_hold] \
+        STORE_HOLD [dogwatch::spice::number $high] \
+        GAP [dogwatch::spice::number $gap] \
+        SETTLE_BASE [dogwatch::spice::number $settle_base] \
+        SETTLE_CQ [dogwatch::spice::number $settle_cq] \
         RELAXED [dogwatch::spice::number $relaxed] \
+        PAIR $pair PAIR_COMMAND $pair_command PAIR_FILE $name.pair.raw SEARCHES $name.searches \
         PLAN [plan_lines $job]]
     dict for {key value} [edge_settings $conventions [dict get $job edges] $vdd] {
         dict set map $key [dogwatch::spice::number $value]
@@ -249,12 +280,61 @@ proc dogwatch::contour::deck {job} {
     return [dogwatch::spice::fill [dogwatch::spice::template contour] $map]
 }
 
+# The job's own step, else 2.5 ps halved until it is no more than a tenth of the
+# shortest input ramp. A 10 ps slew has a 16.7 ps ramp at 20-80 thresholds, where 2.5 ps
+# moved contour points by more than the time-step rule allows.
+proc dogwatch::contour::largest_step {job} {
+    variable time_step
+    variable ramp_share
+    if {[dict exists $job time_step]} {
+        return [dict get $job time_step]
+    }
+    set conventions [dict get $job conventions]
+    set shortest [expr {min([ramp $conventions [dict get $job clock_slew] rise], [ramp $conventions [dict get $job data_slew] rise])}]
+    if {$shortest <= 0} {
+        error "input ramp of [format %g $shortest] ps leaves no time step"
+    }
+    set step $time_step
+    while {$step > $ramp_share * $shortest} {
+        set step [expr {$step / 2.0}]
+    }
+    return $step
+}
+
+# One .options line from a dict of simulator options
+proc dogwatch::contour::option_line {options} {
+    if {[dict size $options] == 0} {
+        return "* simulator defaults"
+    }
+    set words {}
+    dict for {key value} $options {
+        if {![regexp {^[a-z]+$} $key] || ![regexp {^[A-Za-z0-9.+-]+$} $value]} {
+            error "simulator option '$key=$value' is not a plain word"
+        }
+        lappend words $key=$value
+    }
+    return ".options [join $words]"
+}
+
+# The command that the deck's shell runs for its tightness pair. ngspice splits the
+# line at blanks and takes no quoting, so every word must be plain.
+proc dogwatch::contour::pair_command {name} {
+    set words [list [info nameofexecutable] [file join $dogwatch::root bin dogwatch] pair $name.searches $name.pair.raw]
+    foreach word $words {
+        if {![regexp {^[A-Za-z0-9_./+-]+$} $word]} {
+            error "the tightness command cannot carry '$word' through the ngspice shell"
+        }
+    }
+    return [join $words]
+}
+
 # TRACING
 
 # Runs one deck and returns its reference, search results and direct points. A failed
 # search or reference stops with the name of what failed.
 proc dogwatch::contour::run {job folder name} {
-    set text [dogwatch::spice::run [deck $job] $folder $name]
+    file delete [file join $folder $name.searches] [file join $folder $name.pair.raw]
+    set text [dogwatch::spice::run [deck $job $name] $folder $name]
     set source [file join $folder $name.log]
     set end [dogwatch::spice::record $text end $source]
     set failures [dogwatch::spice::records $text fail $source]
@@ -266,7 +346,8 @@ proc dogwatch::contour::run {job folder name} {
         }
         error "$source: [dict get $job title]: $what"
     }
-    set result [dict create probes [dict get $end probes] log $source deck [file join $folder $name.sp]]
+    set result [dict create probes [dict get $end probes] log $source deck [file join $folder $name.sp] \
+        cpu_seconds $dogwatch::spice::cpu_seconds]
     if {[dict exists $job cqref]} {
         dict set result cqref [dict get $job cqref]
         dict set result relaxed [dict get $job relaxed]
@@ -295,6 +376,10 @@ proc dogwatch::contour::run {job folder name} {
         set points [dict get $job points]
     }
     set direct [dogwatch::spice::records $text direct $source]
+    if {[dict exists $job pair] && [dict get $job pair]} {
+        set pair [dogwatch::spice::record $text pair $source]
+        set points [lrepeat [dict get $pair points] {}]
+    }
     if {[llength $direct] != [llength $points]} {
         error "$source: expected [llength $points] direct runs, found [llength $direct]"
     }

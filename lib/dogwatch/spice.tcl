@@ -1,6 +1,8 @@
 namespace eval dogwatch::spice {
     variable ngspice ngspice
     variable text_keys {reason cell pin edges}
+    variable cpu_seconds 0.0    ;# of the last run, ngspice and what its shell started
+    variable ticks {}
 }
 
 # TEMPLATES
@@ -52,7 +54,9 @@ proc dogwatch::spice::run {deck folder name} {
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
+    set before [children_cpu]
     set status [catch {exec $ngspice -b $name.sp >& $name.log} result]
+    variable cpu_seconds [expr {[children_cpu] - $before}]
     cd $here
     if {![file exists $log]} {
         error "$deckpath: ngspice left no log"
@@ -63,6 +67,23 @@ proc dogwatch::spice::run {deck folder name} {
         error "$log: ngspice failed: [lindex [split $result \n] 0]"
     }
     return $text
+}
+
+# CPU seconds of every child process that has ended, from the kernel's own count
+proc dogwatch::spice::children_cpu {} {
+    variable ticks
+    if {$ticks eq ""} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks] || $ticks <= 0} {
+            error "clock ticks per second unknown: $ticks"
+        }
+    }
+    set text [readfile /proc/self/stat]
+    set fields [split [string trim [string range $text [string last ")" $text]+1 end]]]
+    lassign [lrange $fields 13 14] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "/proc/self/stat has no child CPU times"
+    }
+    return [expr {double($user + $system) / $ticks}]
 }
 
 proc dogwatch::spice::readfile {path} {
