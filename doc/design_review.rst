@@ -70,7 +70,8 @@ First review
      - ``[models] differs`` for setup and hold with the reason. Each written pair must
        pass in a direct run and fail 2 ps plus the guard inside it, else the arc is left
        out.
-     - The tightness decks of every characterisation, in CI on the sample.
+     - The tightness pair of every contour deck of every characterisation, in CI on
+       the sample.
        ``tests/characterise.test``: the inward pair lies exactly the guard plus 2 ps
        inside, a pair late by 0.01 ps is not written, and a pair that still passes
        inside is not tight.

@@ -89,15 +89,32 @@ places their hold edge or setup edge far out.
 
 Both cells keep settling long after the storing pulse, so the time between that pulse
 and the capture edge is a convention of the stimulus, and the 1 ns above is ours.
-``tests/settling.tcl`` prints the clock-to-Q of one point against the pulse's high time
-and against a pad that delays the capture edge. On dw_dfxtp_1 (D rise_fall, 10 ps
-slews, setup 105.9 ps and hold 4.2 ps) clock-to-Q grows by about 0.15 ps for each
-doubling of the high time past 1 ns. A low time of 200 ps instead of 1 ns shortens it
-by 0.5 ps, and on the kit cell near its setup boundary by 38 ps, so the capture edge
-never comes sooner than 1 ns after the pulse. Past that, the pad moves clock-to-Q of
-dw_dfxtp_1 by less than 0.02 ps and of the kit cell by about 0.1 ps for each doubling.
-The drift is the same with trap and gear integration, reltol from 1e-3 to 1e-5 and a
-0.5 ps step, so it belongs to the cells and not to the simulator.
+``tests/settling.tcl`` prints the clock-to-Q of one point against the pulse's high time,
+the clock's low time before the capture edge and a pad that delays the capture edge
+further. At the written pair of D rise_fall at 10 ps slews (run of 2026-12-20 on the
+committed contours):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - high time 0.5 to 8 ns
+     - low time 0.2 ns against 1 ns
+     - pad of 1, 3, 6 and 12 ns
+   * - dw_dfxtp_1
+     - +0.66 ps, about 0.16 ps for each doubling
+     - -0.56 ps
+     - +0.003 to +0.025 ps
+   * - sky130_fd_sc_hd__dfxtp_1
+     - +0.08 ps
+     - +40.4 ps
+     - +0.019 to +0.35 ps
+
+A low time of 200 ps leaves the kit cell far from settled, so the capture edge never
+comes sooner than 1 ns after the pulse. The slow drift that remains is the same within
+0.02 ps on the kit cell with reltol 1e-3 and trtol 7, with reltol 1e-5, with gear
+integration and with a 0.5 ps step (the same script with ``-options`` and ``-step``),
+so it belongs to the cells and not to the simulator.
 
 ``tests/deck.test`` holds the short window against a long one at 10 ps and at 1.5 ns
 slews. The long window moves the capture edge and the end of the run out by the
@@ -184,7 +201,57 @@ with the fastest and the slowest slews (D rise_fall and fall_rise, CLK and D bot
 10 ps and both at 1.5 ns), 88 points in all. For the s0 and h0 searches only the
 searched time counts, because the other time is the relaxed one.
 
-@SETTINGS_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - largest step
+     - options
+     - largest move at half the step
+     - points past 0.2 ps
+     - CPU seconds per contour
+     - CPU seconds per probe
+   * - 2.5 ps
+     - defaults (trap, reltol 1e-3, trtol 7)
+     - 0.346 ps (dw_dfxtp_1 fall_rise, 10 ps slews, 10 degrees)
+     - 5 of 88
+     - 54.6
+     - 0.490
+   * - 2.5 ps
+     - reltol 1e-4, trtol 1
+     - 0.384 ps (dw_dfxtp_1 fall_rise, 10 ps slews, 10 degrees)
+     - 3 of 88
+     - 64.9
+     - 0.583
+   * - 5 ps
+     - reltol 1e-4, trtol 1
+     - 0.585 ps (kit fall_rise, 10 ps slews, 10 degrees)
+     - 16 of 88
+     - 43.8
+     - 0.395
+   * - 5 ps
+     - reltol 1e-4, trtol 1, gear
+     - 0.478 ps (kit fall_rise, 10 ps slews, 10 degrees)
+     - 30 of 88
+     - 41.0
+     - 0.367
+   * - 10 ps
+     - defaults
+     - 1.802 ps (dw_dfxtp_1 fall_rise, 10 ps slews, 10 degrees)
+     - 62 of 88
+     - 28.2
+     - 0.255
+   * - 20 ps
+     - reltol 1e-4, trtol 1
+     - 1.129 ps (dw_dfxtp_1 rise_fall, 1.5 ns slews, 80 degrees)
+     - 61 of 88
+     - 22.0
+     - 0.199
+   * - 2.5 ps halved to a tenth of the shortest ramp (1.25 ps at 10 ps slews)
+     - reltol 1e-4, trtol 1
+     - 0.192 ps (kit rise_fall, 1.5 ns slews, 80 degrees)
+     - 0 of 88
+     - 72.5
+     - 0.649
 
 The step is therefore 2.5 ps, halved while it exceeds a tenth of the shortest input
 ramp, so a contour with a 10 ps slew on either pin runs at 1.25 ps, with reltol 1e-4 and
@@ -194,45 +261,133 @@ rays. A larger step with tight tolerances is cheaper but moves points of the slo
 contours by a picosecond or more, because the long ramps let ngspice take the largest
 step through the window where the master decides.
 
-Against a reference trace at 0.625 ps with the same tolerances, the chosen setting is
-@REFERENCE_FIGURE@. ``tests/timestep.tcl`` without ``-step`` checks the chosen setting
-and exits non-zero when a point moves by more than 0.2 ps.
+Against a reference trace at 0.625 ps with the same tolerances, no point of the chosen
+setting lay further off than 0.168 ps on dw_dfxtp_1 and 0.205 ps on the kit cell.
+``tests/timestep.tcl`` without ``-step`` checks the chosen setting and exits non-zero
+when a point moves by more than 0.2 ps.
+
+The rows were made on 2026-12-20 by ``tests/timestep.tcl CELL tt_025C_1v80 -step STEP
+-options OPTIONS -j 8`` on both cells, one row at a time with no other run on the
+eight-core machine, with the code of the commit that added this note. The reference
+distances come from a run of the chosen setting with ``-reference "0.625 {reltol 1e-4
+trtol 1}"`` that shared the machine with the sign-off runs, so its CPU times are not in
+the table.
 
 Runs
 ----
 
-The committed libraries were made by ``dogwatch characterise`` with eight workers on an
-eight-core machine that other runs shared, on 2026-12-20, with the code of the commit
-that added them.
+The committed libraries were made by ``dogwatch characterise`` on 2026-12-20 on an
+eight-core machine, both cells at once with eight workers each, with the code of the
+commit that added them. The figures before the change come from the same machine on
+the same day. They were made with the code of commit 9d0d754, to which only the CPU
+count of the current ``lib/dogwatch/spice.tcl`` was added, with four workers while
+other runs shared the machine, and they rebuilt the libraries of that commit byte for
+byte. CPU seconds are those of the ngspice processes that the kernel counts for each
+deck, model load included. Before the change each contour had a second deck for its
+tightness pair, whose CPU time is counted with its contour.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
+     - code
      - contour decks
      - probes
      - probes per contour point
      - CPU seconds per contour
-     - wall seconds
+     - CPU seconds per probe
      - worst unseen-point error
    * - dw_dfxtp_1
-     - 18 (+18 tightness, 4 clock-to-Q)
+     - before
+     - 18 (+18 tightness)
      - 1965
      - 9.9
-     - 127
-     - 688
+     - 131.4
+     - 1.11
      - 0.56 ps
+   * - dw_dfxtp_1
+     - after
+     - 18
+     - 1999
+     - 9.9
+     - 86.9
+     - 0.78
+     - 0.57 ps
    * - sky130_fd_sc_hd__dfxtp_1
-     - 18 (+18 tightness, 4 clock-to-Q)
+     - before
+     - 18 (+18 tightness)
      - 2114
      - 10.7
-     - 140
-     - 694
+     - 125.8
+     - 0.98
      - 1.32 ps
+   * - sky130_fd_sc_hd__dfxtp_1
+     - after
+     - 18
+     - 2141
+     - 10.6
+     - 83.7
+     - 0.70
+     - 1.26 ps
 
-A contour point costs ten probes on average, where the plan assumed eight, because the
-searches for s0 and h0 start from a bracket of twice the relaxed time and narrow it by
-bisection while the lower end captures a wrong value.
+Probes per contour point are the probes of a deck, the reference runs included and the
+two tightness runs left out, over its eleven searches. A contour point still costs ten
+probes, because the searches for s0 and h0 start from a bracket of twice the relaxed
+time and narrow it by bisection while the lower end captures a wrong value.
+
+The cost per contour fell by a third, not to the 30 CPU seconds that the plan sets. The
+model load alone takes about 9 CPU seconds a deck on this machine. The time-step rule
+needs 1.25 ps on the contours with a 10 ps slew and 2.5 ps elsewhere, which costs
+0.5 to 0.7 CPU seconds a probe. The s0 and h0 searches and the reference runs keep the
+relaxed time of the other pin in their window. The measured figure stands on
+``signoff/pending``.
+
+The knee moved along the contour on several arcs when the libraries were retraced,
+because a fit through the same rays at slightly other radii finds its least s + h a
+little further along the contour. Five written pairs moved by more than the guard of
+the earlier trace, each with setup and hold moving in opposite senses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - edges
+     - CLK, D slew (ns)
+     - before (ps)
+     - after (ps)
+     - earlier guard (ps)
+   * - dw_dfxtp_1
+     - rise_fall
+     - 1.5, 0.01
+     - (-18.37, 115.95)
+     - (-19.31, 116.68)
+     - 0.65
+   * - dw_dfxtp_1
+     - fall_rise
+     - 0.01, 0.5
+     - (295.15, 22.01)
+     - (296.46, 20.62)
+     - 0.79
+   * - sky130_fd_sc_hd__dfxtp_1
+     - rise_fall
+     - 0.5, 0.5
+     - (213.06, 7.26)
+     - (211.18, 9.22)
+     - 0.78
+   * - sky130_fd_sc_hd__dfxtp_1
+     - rise_fall
+     - 0.5, 1.5
+     - (389.37, -144.80)
+     - (390.59, -146.23)
+     - 1.14
+   * - sky130_fd_sc_hd__dfxtp_1
+     - rise_fall
+     - 1.5, 0.5
+     - (181.04, 44.29)
+     - (182.64, 43.06)
+     - 0.66
+
+Every written pair passed its tightness run after the retrace.
 
 CI
 --

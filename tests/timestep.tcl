@@ -23,15 +23,11 @@ if {[dict exists $values reference]} {
     dict set variants reference [dict get $values reference]
 }
 
-set cell [dogwatch::characterise::cell_config $name]
-set corner [dogwatch::characterise::corner_config $corner_name]
-set header [dogwatch::liberty::read [dogwatch::characterise::header_path]]
-set conventions [dogwatch::contour::conventions [dict get $header header] 10]
 set folder [file join $dogwatch::root build timestep $corner_name $name]
 file delete -force $folder
 
 set jobs {}
-foreach work [dogwatch::characterise::contour_jobs $name $cell $corner $conventions] {
+foreach work [dogwatch::characterise::cell_jobs $name $corner_name] {
     set key [dict get $work key]
     if {$key ni $keys} {
         continue

@@ -101,6 +101,13 @@ proc dogwatch::characterise::contour_jobs {name cell corner conventions} {
     return $jobs
 }
 
+# Every contour job of a cell at a corner under the team's conventions
+proc dogwatch::characterise::cell_jobs {name corner_name {pushout 10}} {
+    set header [dogwatch::liberty::read [header_path]]
+    set conventions [dogwatch::contour::conventions [dict get $header header] $pushout]
+    return [contour_jobs $name [cell_config $name] [corner_config $corner_name] $conventions]
+}
+
 # Seeds from a finished neighbour: its s0, h0 and 45 degree product
 proc dogwatch::characterise::seed_from {result} {
     set s0 {}

@@ -244,6 +244,10 @@ proc dogwatch::contour::deck {job {name deck}} {
     if {[dict exists $job store_hold]} {
         set high [dict get $job store_hold]
     }
+    set low $gap
+    if {[dict exists $job gap]} {
+        set low [dict get $job gap]
+    }
     set pair 0
     set pair_command true
     if {[dict exists $job pair] && [dict get $job pair]} {
@@ -268,7 +272,7 @@ proc dogwatch::contour::deck {job {name deck}} {
         T_STEP [dogwatch::spice::number $step] \
         TOLERANCE [dogwatch::spice::number $tolerance] \
         STORE_HOLD [dogwatch::spice::number $high] \
-        GAP [dogwatch::spice::number $gap] \
+        GAP [dogwatch::spice::number $low] \
         SETTLE_BASE [dogwatch::spice::number $settle_base] \
         SETTLE_CQ [dogwatch::spice::number $settle_cq] \
         RELAXED [dogwatch::spice::number $relaxed] \
