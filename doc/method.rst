@@ -278,64 +278,75 @@ Runs
 
 The committed libraries were made by ``dogwatch characterise`` on 2026-12-20 on an
 eight-core machine, both cells at once with eight workers each, with the code of the
-commit that added them. The figures before the change come from the same machine on
-the same day. They were made with the code of commit 9d0d754, to which only the CPU
-count of the current ``lib/dogwatch/spice.tcl`` was added, with four workers while
-other runs shared the machine, and they rebuilt the libraries of that commit byte for
-byte. CPU seconds are those of the ngspice processes that the kernel counts for each
-deck, model load included. Before the change each contour had a second deck for its
-tightness pair, whose CPU time is counted with its contour.
+commit that added them. The clean-clone CI run of commit 8a54136 rebuilt them byte for
+byte in the same way. The figures before the change come from the same machine on the
+same day, both cells at once with eight workers each and no other run. They were made
+with the code of commit 9d0d754, to which only the CPU count of the current
+``lib/dogwatch/spice.tcl`` was added, and they rebuilt the libraries of that commit byte
+for byte. CPU seconds are those of the ngspice processes that the kernel counts for
+each deck, model load included. Before the change each contour had a second deck for
+its tightness pair, whose CPU time is counted with its contour. The same decks took up
+to a third more CPU time while other runs loaded the machine, so only runs made alike
+are compared.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - code
+     - run
      - contour decks
      - probes
      - probes per contour point
      - CPU seconds per contour
      - CPU seconds per probe
+     - wall seconds
      - worst unseen-point error
    * - dw_dfxtp_1
      - before
      - 18 (+18 tightness)
      - 1965
      - 9.9
-     - 131.4
-     - 1.11
+     - 127.0
+     - 1.16
+     - 709
      - 0.56 ps
    * - dw_dfxtp_1
-     - after
+     - CI of 8a54136
      - 18
      - 1999
      - 9.9
-     - 86.9
-     - 0.78
+     - 95.1
+     - 0.86
+     - 616
      - 0.57 ps
    * - sky130_fd_sc_hd__dfxtp_1
      - before
      - 18 (+18 tightness)
      - 2114
      - 10.7
-     - 125.8
-     - 0.98
+     - 131.7
+     - 1.12
+     - 703
      - 1.32 ps
    * - sky130_fd_sc_hd__dfxtp_1
-     - after
+     - CI of 8a54136
      - 18
      - 2141
      - 10.6
-     - 83.7
-     - 0.70
+     - 92.9
+     - 0.78
+     - 547
      - 1.26 ps
+
+The run that made the committed libraries, with part of the unit tests beside it,
+counted 86.9 and 83.7 CPU seconds per contour.
 
 Probes per contour point are the probes of a deck, the reference runs included and the
 two tightness runs left out, over its eleven searches. A contour point still costs ten
 probes, because the searches for s0 and h0 start from a bracket of twice the relaxed
 time and narrow it by bisection while the lower end captures a wrong value.
 
-The cost per contour fell by a third, not to the 30 CPU seconds that the plan sets. The
+The cost per contour fell by a quarter, not to the 30 CPU seconds that the plan sets. The
 model load alone takes about 9 CPU seconds a deck on this machine. The time-step rule
 needs 1.25 ps on the contours with a 10 ps slew and 2.5 ps elsewhere, which costs
 0.5 to 0.7 CPU seconds a probe. The s0 and h0 searches and the reference runs keep the
@@ -392,31 +403,42 @@ Every written pair passed its tightness run after the retrace.
 CI
 --
 
-The clean-clone run of ``.ci/run`` on commit 9be4e3e (2026-12-20, eight cores, empty
-HOME) rebuilt both libraries byte for byte equal to the committed ones. Its sample
-traced the same decks and probes as the table above, at 88 CPU seconds per contour for
-dw_dfxtp_1 and 100 for the kit cell (466 and 495 s wall with eight workers).
+The clean-clone run of ``.ci/run`` on commit 8a54136 (2026-12-20, eight cores, empty
+HOME) rebuilt both libraries byte for byte equal to the committed ones, with the
+characterisation of both cells at once. Its steps took:
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - seconds
+     - seconds, before (9be4e3e)
+     - seconds, 8a54136
    * - tools, pending list, ``signoff extract``
      - 2
+     - 3
    * - unit tests
      - 38
+     - 111
    * - characterise the CI sample (both cells)
      - 961
+     - 615
    * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit
      - 13
+     - 24
    * - ``signoff run signoff/team.toml``
      - 326
+     - 369
    * - ``signoff run signoff/kit.toml`` (three faults)
      - 668
+     - 587
    * - whole run
      - 2008
+     - 1709
 
-The run used 87 CPU-minutes, so on two cores it cannot end within the 60 minutes that
-the plan sets. The contour bench of that run found a worst unseen-point error of
-1.142 ps on the kit cell and 0.664 ps on the team's, over 36 unseen points each.
+The whole run of 8a54136 used 88 CPU-minutes by the kernel's count of every process
+under ``.ci/run``. The unit tests grew with the window, step and tightness cases, which
+simulate, and now run one file a core. ``signoff run signoff/team.toml`` ended SIGNOFF
+OPEN with its one open item on the pending list (the Verilog model's specify block),
+and ``signoff run signoff/kit.toml`` ended SIGNOFF PASS. The contour bench found a
+worst unseen-point error of 0.665 ps on dw_dfxtp_1 and 1.301 ps on the kit cell, over
+36 unseen points each.
