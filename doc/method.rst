@@ -405,38 +405,56 @@ CI
 
 The clean-clone run of ``.ci/run`` on commit 8a54136 (2026-12-20, eight cores, empty
 HOME) rebuilt both libraries byte for byte equal to the committed ones, with the
-characterisation of both cells at once. Its steps took:
+characterisation of both cells at once. A second clean-clone run, of commit d3cca84,
+was held to two of the eight cores by ``taskset -c 0,1``, so that ``nproc`` and every
+step saw two cores while the other six stayed idle. Their steps took:
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - seconds, before (9be4e3e)
-     - seconds, 8a54136
+     - seconds, before (9be4e3e, eight cores)
+     - seconds, 8a54136, eight cores
+     - seconds, d3cca84, two cores
+     - budget on two cores
    * - tools, pending list, ``signoff extract``
      - 2
      - 3
+     - 2
+     - 70
    * - unit tests
      - 38
      - 111
+     - 79
+     - 120
    * - characterise the CI sample (both cells)
      - 961
      - 615
+     - 2102
+     - 600
    * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit
      - 13
      - 24
-   * - ``signoff run signoff/team.toml``
-     - 326
-     - 369
-   * - ``signoff run signoff/kit.toml`` (three faults)
-     - 668
-     - 587
+     - 63
+     - 180
+   * - ``signoff run signoff/team.toml`` and ``signoff/kit.toml`` (five faults)
+     - 994
+     - 956
+     - 961
+     - 1500
    * - whole run
      - 2008
      - 1709
+     - 3207
+     - 2770
 
-The whole run of 8a54136 used 88 CPU-minutes by the kernel's count of every process
-under ``.ci/run``. The unit tests grew with the window, step and tightness cases, which
+The two-core budget of the whole run adds up the steps, 300 s of it for the mapping and
+timed-path step that is not built yet. On two cores the run took 53 minutes against
+those 46, because the characterisation of the sample took 35 minutes against its 10,
+which stands on ``signoff/pending``.
+
+The whole run of 8a54136 used 88 CPU-minutes and the two-core run 92, by the kernel's
+count of every process under ``.ci/run``. The unit tests grew with the window, step and tightness cases, which
 simulate, and now run one file a core. ``signoff run signoff/team.toml`` ended SIGNOFF
 OPEN with its one open item on the pending list (the Verilog model's specify block),
 and ``signoff run signoff/kit.toml`` ended SIGNOFF PASS. The contour bench found a
