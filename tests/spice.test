@@ -162,22 +162,30 @@ test pulse-hold-close {a hold crossing 0.009 ps off passes} -body {
 } -result {}
 
 # CPU TIME OF A RUN
-# A child reads its own CPU time from the kernel as it ends, which the parent's count of
-# ended children must repeat.
+# A child spins until the kernel has counted 30 ticks of its own CPU time, reads its count
+# and ends; the parent's count of ended children must repeat it. The child's reading
+# and the parent's count are each cut to whole ticks, and the child goes on running for
+# its exit after it reads, so they may differ by a few ticks: 5 ticks of 30 or more
+# still tells a factor of 2 or a missing user or system part. The child counts CPU
+# time, not wall time, so a loaded machine slows it down but does not change the count.
 test cpu-child {the CPU time of an ended child is the time the child counted itself} -body {
+    set ticks [exec getconf CLK_TCK]
     set before [dogwatch::spice::children_cpu]
     set own [exec [info nameofexecutable] << {
-        set end [expr {[clock milliseconds] + 400}]
-        while {[clock milliseconds] < $end} {}
-        set channel [open /proc/self/stat r]
-        set text [read $channel]
-        close $channel
-        set fields [split [string trim [string range $text [string last ")" $text]+1 end]]]
-        puts [expr {[lindex $fields 11] + [lindex $fields 12]}]
+        proc own {} {
+            set channel [open /proc/self/stat r]
+            set text [read $channel]
+            close $channel
+            set fields [split [string trim [string range $text [string last ")" $text]+1 end]]]
+            expr {[lindex $fields 11] + [lindex $fields 12]}
+        }
+        while {[own] < 30} {
+            for {set i 0} {$i < 10000} {incr i} {}
+        }
+        puts [own]
     }]
-    set cpu [expr {[dogwatch::spice::children_cpu] - $before}]
-    set ticks [exec getconf CLK_TCK]
-    list [expr {$cpu > 0.05}] [expr {abs($cpu - double($own) / $ticks) <= 2.0 / $ticks}]
+    set counted [expr {round(([dogwatch::spice::children_cpu] - $before) * $ticks)}]
+    list [expr {$own >= 30}] [expr {abs($counted - $own) <= 5}]
 } -result {1 1}
 
 test cpu-idle {a child that sleeps uses almost no CPU time} -body {
