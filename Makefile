@@ -14,6 +14,7 @@ qa: extract
 	$(DOGWATCH) characterise sky130_fd_sc_hd__dfxtp_1 -corner $(CORNER) -j $(JOBS)
 	$(DOGWATCH) write sky130_fd_sc_hd__dfxtp_1 -corner $(CORNER)
 	$(DOGWATCH) check $(KIT_LIB) -contours build/liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.contour.csv \
+		-record build/records/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.tcl \
 		-report reports/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.md -j $(JOBS)
 
 # TESTS AND SIGN-OFF
@@ -39,6 +40,7 @@ library: characterise write
 		cp build/liberty/$(CORNER)/$$cell.lib build/liberty/$(CORNER)/$$cell.contour.csv liberty/$(CORNER)/ || exit 1; \
 	done
 	$(DOGWATCH) check $(KIT_LIB) -contours liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.contour.csv \
+		-record build/records/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.tcl \
 		-report reports/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.md -j $(JOBS)
 
 clean:

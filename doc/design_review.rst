@@ -155,9 +155,17 @@ findings, DR-12 to DR-16. Those whose part is not built yet stand on
      - covered by
    * - DR-12
      - high
-     - max_capacitance where the written transition tables, read by the checker's own
-       interpolation, stay at or below max_transition less 1 ps.
-     - Not built yet (pending row ``dog-watch:rule:output_limits``).
+     - max_transition on Q from the header's default_max_transition, and
+       max_capacitance where the written transition tables, read by the checker's own
+       interpolation, stay at or below max_transition less 1 ps, rounded down to
+       0.01 fF and confirmed by one more transient at that load.
+     - ``tests/writer.test``: the load search on tables that cross 1.499 ns in their
+       last interval and on tables that never reach it, one step above the load
+       breaking the rule, and a confirm run past the limit, off the table by a factor
+       of 2, missing or garbled, each refused. ``tests/delay.test``
+       (``spice-confirm``): the confirm transient repeats the table value. The
+       characterisation of the CI sample in every CI run, whose two libraries
+       ``dogwatch check -own -record`` then finds free of dog nodes.
    * - DR-13
      - high
      - A preload for every side state, the glitch window after it, and the must-stay
@@ -171,9 +179,16 @@ findings, DR-12 to DR-16. Those whose part is not built yet stand on
      - Not built yet (pending row ``dog-watch:check:release_signoff``).
    * - DR-15
      - medium
-     - Unseen rays outside each outer ray, between each outer ray and its neighbour,
-       and one interior ray in turn.
-     - Not built yet (pending row ``dog-watch:rule:unseen_intervals``).
+     - Unseen rays outside each outer ray (4.5 and 85.5 degrees), between each outer
+       ray and its neighbour (7.5 and 82.5 degrees), and one interior ray in turn from
+       15, 27, 40, 50, 62 and 75 degrees. The fit became a spline of r in ln tan a and
+       gained traced rays at 5 and 85 degrees, where direct searches showed the old
+       form up to 161 ps off.
+     - ``tests/deck.test`` (``plan-unseen``, ``plan-turn``): the plan of every contour.
+       ``tests/fit.test`` (``outer-ramp-low``, ``outer-ramp-high``, ``outer-turning``):
+       the continuation past the outer rays. The contour bench of ``signoff`` in every
+       CI run, over five unseen points a contour, and the per-angle figures in
+       ``doc/method.rst``.
    * - DR-16
      - medium
      - The tightness pair runs in the contour's own deck. After its searches the deck

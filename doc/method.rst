@@ -131,11 +131,16 @@ failing and a passing point.
 
 - s0 is the least setup that passes with relaxed hold, and h0 the least hold that
   passes with relaxed setup.
-- The boundary is then searched along seven rays from (s0, h0) at 45, 35, 55, 20, 70,
-  10 and 80 degrees, a ray point being (s0 + r cos a, h0 + r sin a). The upper end of
-  each ray bracket is where either coordinate reaches its relaxed value, which passes
-  because the pass region is closed towards larger s and h.
-- Two more searches, at 27 and 62 degrees, are never used by the fit.
+- The boundary is then searched along nine rays from (s0, h0) at 45, 35, 55, 20, 70,
+  10, 80, 5 and 85 degrees, a ray point being (s0 + r cos a, h0 + r sin a). The upper
+  end of each ray bracket is where either coordinate reaches its relaxed value, which
+  passes because the pass region is closed towards larger s and h.
+- Five more searches are never used by the fit. One lies outside each outer ray (4.5
+  and 85.5 degrees), one between each outer ray and its neighbour (7.5 and 82.5
+  degrees), and one inside, taken in turn from 15, 27, 40, 50, 62 and 75 degrees, one
+  for each interval between the inner rays. The turn counts the contours of a pin and
+  edge pair from the slowest data slew, so on a 3 x 3 grid the contours of the two
+  slower data slews validate every inner interval.
 
 A search starts from a seed where one exists: s0 and h0 from the neighbouring slew
 pair, each ray from the product (s - s0)(h - h0) of the nearest ray already traced.
@@ -156,18 +161,98 @@ Fit
 ---
 
 Where one product c = (s - s0)(h - h0) meets every traced ray within 0.5 ps, the
-contour is the rectangular hyperbola with the mean c. Otherwise 1/r is interpolated in
-angle by a natural cubic spline through the seven rays, and past the outer rays the
-contour follows the hyperbola of the outer ray towards its asymptote. Along a straight
-contour 1/r is a sum of sin a and cos a, and along a hyperbola it is smooth, so it bends
-far less between rays than r or c do.
+contour is the rectangular hyperbola with the mean c. Otherwise r is interpolated by a
+natural cubic spline in x = ln tan a through the nine rays, and past the outer rays it
+goes on straight in x with the spline's end slope. An end slope that would bring the
+contour inwards is held flat. The traced angles are nearly evenly spaced in x, and
+towards an axis a contour whose hold (or setup) need dies away grows roughly linearly
+in x, where a hyperbola grows as the square root of cosh x.
 
-The form was chosen by comparing candidates on the 36 unseen points of the kit cell's
-first trace at a 10 ps time step: a monotone (Fritsch-Carlson) interpolation of c
-missed by up to 2.09 ps, of ln r by 2.18 ps, a natural spline of c by 2.98 ps and a
-natural spline of 1/r by 1.19 ps. Those unseen points were therefore used to choose the
-form. The contour bench of ``signoff`` searches the unseen rays again on its own
-netlist and models.
+The form and the ray set were chosen from direct searches at angles that no trace had
+used. ``dogwatch validate`` searched 18 extra rays (2.5 to 87.5 degrees) on every committed
+contour of commit 5f3bec3 (18 a cell), on copies of the contour files that
+``tests/rays.tcl add`` wrote with the extra rays as unseen rows. ``tests/rays.tcl
+errors`` then fitted each contour from its committed traced rows, with the direct
+points at 5 and 85 degrees as traced rays in the last column. At 27 and 62 degrees the
+direct points are the committed unseen rows, from the characterisation's own
+searches, and the first column was made the same way with the fit code of 5f3bec3. The first form, a natural spline of 1/r in angle that
+followed the hyperbola of the outer ray past it, met 27 and 62 degrees but missed
+elsewhere. The table gives the worst distance from each fit to the direct point, over
+both cells, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - angle (degrees)
+     - 1/r in a, rays 10 to 80
+     - r in x, rays 10 to 80
+     - r in x, rays 5 to 85
+   * - 2.5
+     - 407.35
+     - 48.16
+     - 20.70
+   * - 4
+     - 212.22
+     - 22.42
+     - 3.63
+   * - 5
+     - 144.09
+     - 13.66
+     - traced
+   * - 7.5
+     - 48.22
+     - 3.67
+     - 1.04
+   * - 15
+     - 2.07
+     - 2.06
+     - 1.25
+   * - 27
+     - 1.26
+     - 1.44
+     - 1.25
+   * - 40
+     - 0.79
+     - 0.69
+     - 0.67
+   * - 50
+     - 0.42
+     - 0.38
+     - 0.39
+   * - 62
+     - 1.00
+     - 0.42
+     - 0.51
+   * - 75
+     - 2.45
+     - 0.43
+     - 0.21
+   * - 82.5
+     - 54.34
+     - 1.62
+     - 0.57
+   * - 85
+     - 161.27
+     - 6.77
+     - traced
+   * - 86
+     - 237.43
+     - 10.82
+     - 1.93
+   * - 87.5
+     - 446.04
+     - 22.31
+     - 10.90
+
+The spline of r in x fits the inner intervals, and with the rays at 5 and 85 degrees
+every angle from 5 to 85 degrees is within 2 ps. Past the outer rays no continuation held: straight in x, straight
+in a, and parabolas through the last three rays in a, x or 1/r all missed by more than
+2.5 ps one degree out, with signs that differ between the two cells. The unseen ray
+outside each outer ray therefore lies half a degree outside it, and a pair whose
+contour point lies nearer an axis than 4.5 degrees is judged on a part of the fit that
+no run validates. Those probe points chose the form and the rays, so they are not held
+out for that choice. The characterisation's own unseen rays and the contour bench of
+``signoff`` search again at the angles above, on their own runs.
 
 Written pair
 ------------
@@ -177,6 +262,12 @@ s + h, found on a 0.1 degree sweep. It is moved outwards along 45 degrees by the
 the worst unseen-point error of that contour plus 0.5 ps. Every pair inside the pass
 region is safe for an analyser that checks setup and hold independently, and the knee
 gives the narrowest data window of those pairs.
+
+The guard and the inward step of the tightness run below are lengths in the (s, h)
+plane along 45 degrees, the same unit as the unseen-point error, which is a length
+along its own ray. A guard g therefore adds g / sqrt(2) to both the setup and the hold
+entry. The findings report gives its margins in the other unit, as the time that must
+be added to both entries.
 
 The written pair must be tight. The cell must pass at the written pair and fail at the
 pair moved inwards along 45 degrees by the guard plus 2 ps. Both runs take place in
@@ -189,6 +280,64 @@ contour again from the log and refuses a deck whose pairs differ from its own by
 than 1e-5 of their value. An arc any of whose contours fails to trace, to fit or this
 run is left out of the written library with the reason, and ``dogwatch write`` names
 it.
+
+Output limits
+-------------
+
+Q's max_transition is the header's default_max_transition (1.5 ns), the team's slew
+target. max_capacitance is the largest load at which the written rise and fall
+transition tables, read by the checker's own interpolation and worst over every input
+slew, stay at or below max_transition less 1 ps. The load is rounded down to 0.01 fF,
+and one step above it breaks the rule on some row. Where no row reaches the limit, it
+is the largest load of the index, which the tables keep whole either way. Because the
+rows are convex in load, a limit set where the measured curve itself reaches 1.5 ns
+would read just past it in the checker.
+
+The characterisation confirms the load with one more transient at it, at the input
+slew and edge where the interpolated transition is worst. The writer refuses the cell
+when that run's transition exceeds max_transition or differs from the interpolated
+value by more than 5% (at least 2 ps), and ``dogwatch write`` runs no simulation.
+The run that made the committed libraries found:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - max_capacitance (pF)
+     - worst row
+     - interpolated there (ns)
+     - confirm transient (ns)
+   * - dw_dfxtp_1
+     - 0.15937
+     - rise, CLK 0.01 ns
+     - 1.498912
+     - 1.49892
+   * - sky130_fd_sc_hd__dfxtp_1
+     - 0.14144
+     - rise, CLK 0.650743 ns
+     - 1.498975
+     - 1.49895
+
+Both used to be 0.162058 pF, the largest load of the index, with max_transition at the
+largest table entry.
+
+Findings
+--------
+
+``dogwatch check`` holds every (setup, hold) pair of the checked file against the
+contour of its slew pair. The margin is the time that must be added to both entries to
+reach the contour along 45 degrees, so a pair is optimistic when it is positive. A pair
+with s + h <= 0 is optimistic without simulation, and every other optimistic pair gets
+a direct run at the pair itself, in a deck named by the cell, pin, edge pair, slews and
+pair, so that the report is the same on every run.
+
+The dog-node rule holds each output transition against the pin's max_transition (else
+default_max_transition) at loads up to its max_capacitance. It reads both the checked
+file's tables and dog-watch's own measurement of the same cell at the same corner and
+conventions, the record that ``-record`` names. Where max_capacitance lies between two
+loads, the value there is interpolated and judged too, and loads past it are never
+judged. A record of another cell, corner, netlist or convention, or one that is
+garbled or lacks a transition table, fails the check by name.
 
 Time step
 ---------
@@ -276,129 +425,139 @@ the table.
 Runs
 ----
 
-The committed libraries were made by ``dogwatch characterise`` on 2026-12-20 on an
-eight-core machine, both cells at once with eight workers each, with the code of the
-commit that added them. The clean-clone CI run of commit 8a54136 rebuilt them byte for
-byte in the same way. The figures before the change come from the same machine on the
-same day, both cells at once with eight workers each and no other run. They were made
-with the code of commit 9d0d754, to which only the CPU count of the current
-``lib/dogwatch/spice.tcl`` was added, and they rebuilt the libraries of that commit byte
-for byte. CPU seconds are those of the ngspice processes that the kernel counts for
-each deck, model load included. Before the change each contour had a second deck for
-its tightness pair, whose CPU time is counted with its contour. The same decks took up
-to a third more CPU time while other runs loaded the machine, so only runs made alike
-are compared.
+The committed libraries and contours were made by ``dogwatch characterise`` on
+2026-12-20 on an eight-core machine, both cells at once with eight workers each, with
+the code of the commit that added them and the unit tests running beside them for
+their first two minutes. ``dogwatch write`` prints the worst unseen-point error at each
+angle, over the contours that searched it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - angle (degrees)
+     - interval
+     - contours a cell
+     - dw_dfxtp_1 (ps)
+     - sky130_fd_sc_hd__dfxtp_1 (ps)
+   * - 4.5
+     - outside the 5 degree ray
+     - 18
+     - 1.447
+     - 1.403
+   * - 7.5
+     - 5 to 10
+     - 18
+     - 1.107
+     - 1.083
+   * - 15
+     - 10 to 20
+     - 4
+     - 0.413
+     - 0.490
+   * - 27
+     - 20 to 35
+     - 4
+     - 0.104
+     - 0.767
+   * - 40
+     - 35 to 45
+     - 4
+     - 0.129
+     - 0.303
+   * - 50
+     - 45 to 55
+     - 2
+     - 0.070
+     - 0.018
+   * - 62
+     - 55 to 70
+     - 2
+     - 0.094
+     - 0.182
+   * - 75
+     - 70 to 80
+     - 2
+     - 0.059
+     - 0.195
+   * - 82.5
+     - 80 to 85
+     - 18
+     - 0.397
+     - 0.557
+   * - 85.5
+     - outside the 85 degree ray
+     - 18
+     - 0.388
+     - 0.891
+
+The figures before the change are those of the clean-clone CI run of commit 8a54136,
+with seven traced rays and unseen rays at 27 and 62 degrees. CPU seconds are those of
+the ngspice processes that the kernel counts for each deck, model load included. The
+same decks took up to a third more CPU time while other runs loaded the machine, so
+only runs made alike are compared.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - run
-     - contour decks
+     - searches a contour
      - probes
-     - probes per contour point
+     - probes per search
      - CPU seconds per contour
      - CPU seconds per probe
      - wall seconds
      - worst unseen-point error
    * - dw_dfxtp_1
-     - before
-     - 18 (+18 tightness)
-     - 1965
-     - 9.9
-     - 127.0
-     - 1.16
-     - 709
-     - 0.56 ps
-   * - dw_dfxtp_1
      - CI of 8a54136
-     - 18
+     - 11
      - 1999
      - 9.9
      - 95.1
      - 0.86
      - 616
      - 0.57 ps
-   * - sky130_fd_sc_hd__dfxtp_1
-     - before
-     - 18 (+18 tightness)
-     - 2114
-     - 10.7
-     - 131.7
-     - 1.12
-     - 703
-     - 1.32 ps
+   * - dw_dfxtp_1
+     - committed contours
+     - 16
+     - 2896
+     - 10.1
+     - 149.8
+     - 0.93
+     - 989
+     - 1.45 ps
    * - sky130_fd_sc_hd__dfxtp_1
      - CI of 8a54136
-     - 18
+     - 11
      - 2141
      - 10.6
      - 92.9
      - 0.78
      - 547
      - 1.26 ps
-
-The run that made the committed libraries, with part of the unit tests beside it,
-counted 86.9 and 83.7 CPU seconds per contour.
-
-Probes per contour point are the probes of a deck, the reference runs included and the
-two tightness runs left out, over its eleven searches. A contour point still costs ten
-probes, because the searches for s0 and h0 start from a bracket of twice the relaxed
-time and narrow it by bisection while the lower end captures a wrong value.
-
-The cost per contour fell by a quarter, not to the 30 CPU seconds that the plan sets. The
-model load alone takes about 9 CPU seconds a deck on this machine. The time-step rule
-needs 1.25 ps on the contours with a 10 ps slew and 2.5 ps elsewhere, which costs
-0.5 to 0.7 CPU seconds a probe. The s0 and h0 searches and the reference runs keep the
-relaxed time of the other pin in their window. The measured figure stands on
-``signoff/pending``.
-
-The knee moved along the contour on several arcs when the libraries were retraced,
-because a fit through the same rays at slightly other radii finds its least s + h a
-little further along the contour. Five written pairs moved by more than the guard of
-the earlier trace, each with setup and hold moving in opposite senses:
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - edges
-     - CLK, D slew (ns)
-     - before (ps)
-     - after (ps)
-     - earlier guard (ps)
-   * - dw_dfxtp_1
-     - rise_fall
-     - 1.5, 0.01
-     - (-18.37, 115.95)
-     - (-19.31, 116.68)
-     - 0.65
-   * - dw_dfxtp_1
-     - fall_rise
-     - 0.01, 0.5
-     - (295.15, 22.01)
-     - (296.46, 20.62)
-     - 0.79
    * - sky130_fd_sc_hd__dfxtp_1
-     - rise_fall
-     - 0.5, 0.5
-     - (213.06, 7.26)
-     - (211.18, 9.22)
-     - 0.78
-   * - sky130_fd_sc_hd__dfxtp_1
-     - rise_fall
-     - 0.5, 1.5
-     - (389.37, -144.80)
-     - (390.59, -146.23)
-     - 1.14
-   * - sky130_fd_sc_hd__dfxtp_1
-     - rise_fall
-     - 1.5, 0.5
-     - (181.04, 44.29)
-     - (182.64, 43.06)
-     - 0.66
+     - committed contours
+     - 16
+     - 3126
+     - 10.9
+     - 143.2
+     - 0.82
+     - 861
+     - 1.40 ps
 
-Every written pair passed its tightness run after the retrace.
+Probes per search count the reference runs with the searches and leave the two
+tightness runs out. A search still costs about ten probes, because the searches for s0
+and h0 start from a bracket of twice the relaxed time and narrow it by bisection while
+the lower end captures a wrong value. The two traced and three unseen rays that the
+wider validation added cost half again as much per contour. The model load alone takes
+about 9 CPU seconds a deck, and the time-step rule needs 1.25 ps on the contours with
+a 10 ps slew. The figure stands on ``signoff/pending``.
+
+With the new fit, the knee moved along the flat part of several contours. The written
+window s + h changed by 1.48 ps at most, while setup and hold moved in opposite senses
+by up to 8.60 and 10.09 ps (sky130_fd_sc_hd__dfxtp_1, fall_rise, CLK 1.5 ns, D 1.5 ns,
+from (876.38, 140.65) to (867.78, 150.74) ps). Every written pair passed its tightness
+run, and ``dogwatch check -own -record`` found no finding on either library.
 
 CI
 --

@@ -110,10 +110,18 @@ test pair-file {the raw file carries the written pair and the inward pair of the
         [expr {abs([lindex [dict get $values pairh] 1] - [lindex $inside 1]) < 1e-9}]
 } -result {{1 1} 1 1 1 1}
 
-test pair-file-knee {the written pair of the case lies near its 45 degree point} -body {
+# The knee's window s + h is no wider than that of any traced point and within 0.5 ps
+# of the narrowest (at 45 degrees, 109.71 ps), and the written pair is the knee moved
+# out along 45 degrees by the guard.
+test pair-file-knee {the written pair is the knee of the case moved out by the guard} -body {
     set summary [dogwatch::characterise::summarise $searches]
-    list [expr {abs([dict get $summary setup] - 104.41) < 0.05}] [expr {abs([dict get $summary hold] - 6.17) < 0.05}]
-} -result {1 1}
+    lassign [dict get $summary knee] setup hold
+    set narrowest [tcl::mathfunc::min {*}[lmap search $searches {expr {[dict get $search s] + [dict get $search h]}}]]
+    set shift [expr {[dict get $summary guard] * sqrt(0.5)}]
+    list [expr {$setup + $hold <= $narrowest}] [expr {$narrowest - ($setup + $hold) < 0.5}] \
+        [expr {abs([dict get $summary setup] - $setup - $shift) < 1e-9}] \
+        [expr {abs([dict get $summary hold] - $hold - $shift) < 1e-9}]
+} -result {1 1 1 1}
 
 test pair-file-missing {a missing search file gives no pair} -body {
     dogwatch::commands::pair [list [file join $scratch none.txt] [file join $scratch missing.raw]]

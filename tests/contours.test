@@ -139,6 +139,39 @@ test model-no-h0 {a contour without its h0 row fails} -body {
     dogwatch::contours::model [lreplace $contour 1 1]
 } -returnCodes error -match glob -result {contour at line 3 has no s0 or h0 row}
 
+# UNSEEN ERRORS BY ANGLE
+# Unseen points moved off the hyperbola: the first contour misses more at 27 degrees,
+# the second at 62, so each angle must name its own worst contour.
+proc moved_rows {rows moves} {
+    set angle_column [lsearch -exact $dogwatch::contours::columns angle]
+    set high_column [lsearch -exact $dogwatch::contours::columns high_ps]
+    lmap row $rows {
+        set angle [lindex $row $angle_column]
+        if {[dict exists $moves $angle]} {
+            lset row $high_column [expr {[lindex $row $high_column] + [dict get $moves $angle]}]
+        }
+        set row
+    }
+}
+
+set moved [file join $scratch moved.csv]
+dogwatch::contours::write $moved "contours.test" [concat \
+    [moved_rows [contour_rows contours_flop rise_fall 70 -30 900] {27 1.5 62 -0.3}] \
+    [moved_rows [contour_rows contours_flop fall_rise 65 -20 400] {27 -0.7 62 2.0}]]
+
+test unseen-by-angle {each angle gives its worst miss, its count and the contour} -body {
+    lmap entry [dogwatch::contours::unseen_by_angle [dogwatch::contours::read $moved]] {
+        lassign $entry angle worst count where
+        list $angle [format %.3f $worst] $count $where
+    }
+} -result {{27 1.500 2 contours_flop|D|CLK|rise_fall|none|0.01|0.5} {62 2.000 2 contours_flop|D|CLK|fall_rise|none|0.01|0.5}}
+
+test unseen-by-angle-exact {points on the fit miss by nothing} -body {
+    lmap entry [dogwatch::contours::unseen_by_angle [dogwatch::contours::read $round]] {
+        format %.6f [lindex $entry 1]
+    }
+} -result {0.000000 0.000000}
+
 # tcltest resets its counters in cleanupTests, so the count is taken first
 set failed $::tcltest::numTests(Failed)
 tcltest::cleanupTests

@@ -206,7 +206,40 @@ test plan-seeded {a seed from an angle traced before points at its search} -body
 
 test plan-full {every seed of the full plan is traced before it is used} -body {
     deck_value [dogwatch::contour::plan_lines [dict create plan [dogwatch::contour::full_plan]]] nsearch
-} -result 11
+} -result 16
+
+proc unseen_of {plan} {
+    lmap search $plan {
+        if {![dogwatch::contour::is_unseen [dict get $search angle]]} continue
+        dict get $search angle
+    }
+}
+
+test plan-unseen {unseen rays outside and beside each outer ray, and one interior ray} -body {
+    unseen_of [dogwatch::contour::full_plan]
+} -result {4.5 85.5 7.5 82.5 15}
+
+test plan-turn {the interior ray goes round its list} -body {
+    lmap turn {0 1 2 3 4 9} {lindex [unseen_of [dogwatch::contour::full_plan {} $turn]] end}
+} -result {15 27 40 50 62 50}
+
+test plan-interior-seed {each interior ray is seeded from a traced neighbour} -body {
+    lmap turn {0 1 2 3 4 5} {dict get [lindex [dogwatch::contour::full_plan {} $turn] end] from}
+} -result {10 20 35 55 55 80}
+
+test plan-traced-apart {no unseen ray is a traced angle} -body {
+    set traced {}
+    foreach search [dogwatch::contour::full_plan] {
+        if {![dogwatch::contour::is_unseen [dict get $search angle]]} {
+            lappend traced [dict get $search angle]
+        }
+    }
+    lmap angle [dogwatch::contour::unseen_angles] {expr {$angle in $traced}}
+} -result {0 0 0 0 0 0 0 0 0 0}
+
+test plan-turn-garbled {a turn that is no count is refused} -body {
+    dogwatch::contour::full_plan {} -1
+} -returnCodes error -result {interior ray turn must be a count, got '-1'}
 
 test plan-no-corner {rays without a traced corner need s0 and h0} -body {
     dogwatch::contour::plan_lines [dict create plan {{angle 45}}]

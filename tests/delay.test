@@ -5,8 +5,6 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require dogwatch
 
-tcltest::testConstraint slow [info exists ::env(DOGWATCH_SLOW)]
-
 proc nearly {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0
@@ -197,6 +195,27 @@ test thresholds-from-conventions {levels follow the conventions given} -body {
     }
 } -match near -result {0.8 0.9 1.1 0.6 1.4 0.5 1.5 0.25}
 
+# OUTPUT LIMITS
+
+set flat [dict create \
+    rise_transition [dogwatch::table::make {0.01 0.5} {0.001 0.01} {{0.03 0.12} {0.04 0.13}}] \
+    fall_transition [dogwatch::table::make {0.01 0.5} {0.001 0.01} {{0.02 0.09} {0.03 0.11}}]]
+
+test limits-no-default {a header without default_max_transition leaves the reason in the confirm entry} -body {
+    dogwatch::delay::output_limits {} $flat [dict create time_unit 1e-9] [file join build tests none]
+} -result {max_capacitance {} max_transition {} confirm {error {header has no default_max_transition}}}
+
+test limits-garbled-table {a garbled transition table leaves the reason in the confirm entry} -body {
+    set garbled $flat
+    dict set garbled fall_transition values {{0.02 0.09} {0.03 0.1x}}
+    dict get [dogwatch::delay::output_limits {} $garbled [dict create default_max_transition 1.5] \
+        [file join build tests none]] confirm
+} -result {error {malformed table, value '0.1x' is not a number}}
+
+test confirm-short-search {a search result without its worst edge is refused before any run} -body {
+    dogwatch::delay::confirm {} {load 0.01 slew 0.5 value 0.13 reached 0} [file join build tests none]
+} -returnCodes error -result {max_capacitance search gave no edge}
+
 # NGSPICE
 # One deck carries the capacitance run and one grid point. The charge it finds on D
 # with CLK low is checked against an AC sweep, whose small-signal capacitance
@@ -272,13 +291,27 @@ test spice-capacitance-ac {the charge on D agrees with the AC sweep within 25%} 
     return ok
 } -result ok
 
-test spice-characterise {a two by two grid runs through refinement} -constraints slow -body {
-    set small [dict merge $job {index_1 {0.01 0.0230506} index_2 {0.0005 0.00131045} internal_nodes 1}]
-    set result [dogwatch::delay::characterise $small [file join $scratch grid]]
-    list [lsort [dict keys [dict get $result tables]]] [dict get $result max_capacitance] \
-        [expr {[dict size [dict get $result internal_slews]] > 0}] \
-        [expr {[dict get $result interpolation time miss] <= max(0.002, 0.05 * abs([dict get $result interpolation time measured]))}]
-} -result {{cell_fall cell_rise fall_transition rise_transition} 0.00131045 1 1}
+# One ngspice worker, so that the deck of nine points pays one model load and the file
+# keeps to its one core under tests/all.tcl.
+test spice-characterise {a two by two grid runs through refinement} -body {
+    set small [dict merge $job {index_1 {0.01 0.0230506} index_2 {0.0005 0.00131045} internal_nodes 1 workers 1}]
+    set ::grid [dogwatch::delay::characterise $small [file join $scratch grid]]
+    list [lsort [dict keys [dict get $::grid tables]]] [dict get $::grid index_2] [dict get $::grid runs decks] \
+        [expr {[dict size [dict get $::grid internal_slews]] > 0}] \
+        [expr {[dict get $::grid interpolation time miss] <= max(0.002, 0.05 * abs([dict get $::grid interpolation time measured]))}]
+} -result {{cell_fall cell_rise fall_transition rise_transition} {0.0005 0.00131045} 1 1 1}
+
+# Q never reaches 1.5 ns within 1.31 fF, so the confirm run repeats the worst grid
+# point of the largest load in a deck of its own
+test spice-confirm {the confirm run at the largest load gives its table entry again} -body {
+    set limits [dogwatch::delay::output_limits $job [dict get $::grid tables] $kit_header [file join $scratch confirm]]
+    set confirm [dict get $limits confirm]
+    set entry [dogwatch::table::lookup [dict get $::grid tables [dict get $confirm edge]_transition] \
+        [dict get $confirm slew] [dict get $confirm load]]
+    set ::confirm_miss [expr {1000.0 * abs([dict get $confirm measured] - $entry)}]
+    list [dict get $limits max_capacitance] [dict get $limits max_transition] [dict get $confirm load] \
+        [dict get $confirm reached] [expr {$::confirm_miss < 0.5}]
+} -result {0.00131045 1.5000000000 0.00131045 0 1}
 
 # tcltest resets its counters in cleanupTests, so the count is taken first
 set failed $::tcltest::numTests(Failed)

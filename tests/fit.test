@@ -130,15 +130,48 @@ test line-traced {the spline passes through every traced ray} -body {
     lmap angle $traced {dogwatch::fit::radius $line_model $angle}
 } -match near -result [lmap angle $traced {line_radius 100 1.5 $angle}]
 
-test outer-low {below the first ray the contour follows that ray's hyperbola} -body {
-    set product [expr {[line_radius 100 1.5 10] ** 2 * cos([radians 10]) * sin([radians 10])}]
-    expr {[dogwatch::fit::radius $line_model 5] - [hyperbola_radius $product 5]}
-} -match near -result 0
+# Contours whose radius is linear in x = ln tan a, growing towards the setup axis on
+# one and towards the hold axis on the other: the natural spline holds them exactly,
+# inside the rays and past the outer ray.
+proc ramp_radius {angle {sense -1}} {
+    return [expr {300.0 + $sense * 40.0 * log(tan([radians $angle]))}]
+}
+set ramp_model [dogwatch::fit::fit 50 -40 [lmap angle $traced {list $angle [ramp_radius $angle]}]]
+set mirror_model [dogwatch::fit::fit 50 -40 [lmap angle $traced {list $angle [ramp_radius $angle 1]}]]
 
-test outer-high {above the last ray the contour follows that ray's hyperbola} -body {
-    set product [expr {[line_radius 100 1.5 80] ** 2 * cos([radians 80]) * sin([radians 80])}]
-    expr {[dogwatch::fit::radius $line_model 85] - [hyperbola_radius $product 85]}
-} -match near -result 0
+test outer-ramp-low {below the first ray the fit goes on straight in ln tan a} -body {
+    lmap angle {3 7.5 15} {dogwatch::fit::radius $ramp_model $angle}
+} -match near -result [lmap angle {3 7.5 15} {ramp_radius $angle}]
+
+test outer-ramp-high {above the last ray the fit goes on straight in ln tan a} -body {
+    lmap angle {75 82.5 87} {dogwatch::fit::radius $mirror_model $angle}
+} -match near -result [lmap angle {75 82.5 87} {ramp_radius $angle 1}]
+
+test outer-hand {5 degrees on the ramp, by hand} -body {
+    dogwatch::fit::radius $ramp_model 5
+} -match hundredth -result 397.45
+
+# Radii that shrink towards both axes would turn the contour inwards, so the fit holds
+# the outer radius there instead.
+proc turning_radius {angle} {
+    set x [expr {log(tan([radians $angle]))}]
+    return [expr {300.0 + 40.0 * abs($x) - 60.0 * $x * $x}]
+}
+set turning_model [dogwatch::fit::fit 50 -40 [lmap angle $traced {list $angle [turning_radius $angle]}]]
+
+test outer-turning {an inward end slope is held flat at both ends} -body {
+    list [expr {[dogwatch::fit::radius $turning_model 5] - [dogwatch::fit::radius $turning_model 10]}] \
+        [expr {[dogwatch::fit::radius $turning_model 85] - [dogwatch::fit::radius $turning_model 80]}]
+} -match near -result {0 0}
+
+# A straight contour reaches each axis at a finite radius, so the straight continuation
+# in x overshoots it, on the safe side and within the 2 ps of the contour bench.
+test outer-line {past the outer rays a straight contour is overshot by less than 2 ps} -body {
+    lmap angle {7.5 82.5} {
+        set over [expr {[dogwatch::fit::radius $line_model $angle] - [line_radius 100 1.5 $angle]}]
+        expr {$over >= 0 && $over < 2.0}
+    }
+} -result {1 1}
 
 test radius-axis {no radius on an axis} -body {
     dogwatch::fit::radius $line_model 90

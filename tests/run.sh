@@ -76,19 +76,42 @@ own_committed() {
 }
 
 kit_report() {
+    rm -f build/reports/$corner/sky130_fd_sc_hd__dfxtp_1.md
     tclsh bin/dogwatch check "$kit_lib" -contours build/liberty/$corner/sky130_fd_sc_hd__dfxtp_1.contour.csv \
+        -record build/records/$corner/sky130_fd_sc_hd__dfxtp_1.tcl \
         -report build/reports/$corner/sky130_fd_sc_hd__dfxtp_1.md -j "$jobs"
 }
 
-signoff_run() {
+# The committed kit report must be the one this run rebuilt, byte for byte.
+kit_report_same() {
+    local committed=reports/$corner/sky130_fd_sc_hd__dfxtp_1.md rebuilt=build/reports/$corner/sky130_fd_sc_hd__dfxtp_1.md
+    [ -r "$rebuilt" ] || { echo "no rebuilt kit report at $rebuilt"; return 1; }
+    [ -r "$committed" ] || { echo "no committed kit report at $committed"; return 1; }
+    diff -u "$committed" "$rebuilt"
+}
+
+signoff_verdict() {
     local config=$1 last
-    signoff run "signoff/$config.toml" -j "$jobs" > "build/signoff_$config.txt" 2>&1
     cat "build/signoff_$config.txt"
     last=$(grep -E '^SIGNOFF ' "build/signoff_$config.txt" | tail -n 1)
     case "$last" in
         "SIGNOFF PASS"*|"SIGNOFF OPEN"*) return 0 ;;
-        *) return 1 ;;
+        *) echo "signoff run $config ended: ${last:-no verdict}"; return 1 ;;
     esac
+}
+
+# Both configurations at once, because each leaves cores idle at the end of its contour
+# bench and its faults
+signoff_both() {
+    local config status=0
+    for config in team kit; do
+        signoff run "signoff/$config.toml" -j "$jobs" > "build/signoff_$config.txt" 2>&1 &
+    done
+    wait
+    for config in team kit; do
+        signoff_verdict "$config" || status=1
+    done
+    return $status
 }
 
 step "tools present" tools
@@ -99,8 +122,8 @@ step "characterise the CI sample" sample
 step "check the rebuilt sample" own_rebuilt
 step "check every committed library" own_committed
 step "check the kit Liberty" kit_report
-step "signoff run team" signoff_run team
-step "signoff run kit" signoff_run kit
+step "committed kit report is the rebuilt one" kit_report_same
+step "signoff run team and kit" signoff_both
 
 echo "=== signoff/pending"
 cat signoff/pending

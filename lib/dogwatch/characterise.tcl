@@ -86,12 +86,14 @@ proc dogwatch::characterise::contour_jobs {name cell corner conventions} {
                         } elseif {$i > 0} {
                             set neighbour [contour_key $pin $edges $side [expr {$i - 1}] $j]
                         }
+                        # the slowest data slew takes the first interior unseen rays
                         set job [dict merge $base [dict create \
                             title "$name $pin $edges [lindex $index $i] [lindex $index $j]" \
                             key $key data $pin related [dict get $arc related] edges $edges side $side \
                             clock_slew [expr {[lindex $index $i] * 1000.0}] \
                             data_slew [expr {[lindex $index $j] * 1000.0}] \
-                            clock_index $i data_index $j neighbour $neighbour]]
+                            clock_index $i data_index $j neighbour $neighbour \
+                            turn [expr {([llength $index] - 1 - $j) * [llength $index] + $i}]]]
                         lappend jobs $job
                     }
                 }
@@ -133,7 +135,7 @@ proc dogwatch::characterise::run_contour {job folder results} {
         }
         set seed [seed_from [read_dict $path]]
     }
-    dict set job plan [dogwatch::contour::full_plan $seed]
+    dict set job plan [dogwatch::contour::full_plan $seed [dict get $job turn]]
     dict set job pair 1
     set started [clock milliseconds]
     set result [retry_finer $job $folder [dict get $job key]]
@@ -300,12 +302,15 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
         error "$name: clock-to-Q characterisation failed: [last_line [dict get $outcome delay output]]"
     }
     set delay_result [read_dict [file join $results delay.result]]
+    set limits [dogwatch::delay::output_limits $delay [dict get $delay_result tables] [dict get $header header] \
+        [file join $runs confirm]]
     set record [dict create cell $name corner $corner_name netlist $netlist vdd [dict get $corner vdd] \
         temp [dict get $corner temp] area [dict get $cell area] state [dict get $cell state] \
         clock [dict get $cell clock] next_state [dict get $cell next_state] output [dict get $cell output] \
         pg_pins [dict get $cell pg_pins] conventions $conventions \
         delay [dict get $delay_result tables] capacitance [dict get $delay_result capacitance] \
-        max_capacitance [dict get $delay_result max_capacitance] max_transition [dict get $delay_result max_transition] \
+        max_capacitance [dict get $limits max_capacitance] max_transition [dict get $limits max_transition] \
+        confirm [dict get $limits confirm] \
         constraints [arcs $cell $summaries $failures] contour_rows $rows \
         failures $failures contours [dict map {id summary} $summaries {dict remove $summary model}] \
         statistics [dict create decks $decks probes $probes contour_seconds $seconds contour_cpu_seconds $cpu \

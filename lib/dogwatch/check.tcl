@@ -78,6 +78,12 @@ proc dogwatch::check::constraint_at {table clock_slew data_slew} {
     }
 }
 
+# The distance along 45 degrees is sqrt(2) times the time that moves both setup and
+# hold onto the contour, so the margin is taken as that time, negative outside.
+proc dogwatch::check::margin {distance} {
+    return [expr {-$distance * sqrt(0.5)}]
+}
+
 # Holds every (setup, hold) pair of a library against the contours of its cells.
 # Returns the list of findings, each a dict with rule, cell and what was seen.
 proc dogwatch::check::pairs {library cell contours time_scale} {
@@ -121,12 +127,12 @@ proc dogwatch::check::pairs {library cell contours time_scale} {
         set distance [dogwatch::fit::distance $model $setup $hold]
         set pair [dict create key $key cell $cell pin $pin related $related edges $edges \
             side [dict get $first side] clock_slew $clock_slew data_slew $data_slew setup $setup hold $hold \
-            distance $distance hold_needed [dogwatch::fit::hold_at $model $setup] \
+            distance $distance margin [margin $distance] hold_needed [dogwatch::fit::hold_at $model $setup] \
             setup_needed [dogwatch::fit::setup_at $model $hold] relaxed [dict get $first relaxed_ps] rows $rows]
         if {$setup + $hold <= 0} {
             dict set pair verdict optimistic
             dict set pair why "setup plus hold is not positive"
-        } elseif {$distance > 0} {
+        } elseif {[dict get $pair margin] < 0} {
             dict set pair verdict optimistic
             dict set pair why "outside the contour"
         } else {
@@ -139,33 +145,56 @@ proc dogwatch::check::pairs {library cell contours time_scale} {
 
 # DELAYS AND SLEWS
 
-proc dogwatch::check::tables {library cell time_scale} {
-    set findings {}
-    set default_max {}
-    if {[dict exists $library header default_max_transition]} {
-        set default_max [dict get $library header default_max_transition]
+# Transitions are compared in ns and loads in pF, whatever the file's units
+proc dogwatch::check::scales {library} {
+    set header [dict get $library header]
+    return [list [expr {[dict get $header time_unit] / 1e-9}] [expr {[dict get $header capacitive_load_unit] / 1e-12}]]
+}
+
+# Transition limit and max_capacitance of a pin in the file's own units, empty where absent
+proc dogwatch::check::limits {library cell pin} {
+    set attributes [dict get $library cells $cell pins $pin]
+    set limit {}
+    if {[dict exists $attributes max_transition]} {
+        set limit [dict get $attributes max_transition]
+    } elseif {[dict exists $library header default_max_transition]} {
+        set limit [dict get $library header default_max_transition]
     }
+    set max_load {}
+    if {[dict exists $attributes max_capacitance]} {
+        set max_load [dict get $attributes max_capacitance]
+    }
+    return [list $limit $max_load]
+}
+
+proc dogwatch::check::number {value} {
+    return [format %.7g $value]
+}
+
+proc dogwatch::check::tables {library cell time_scale} {
+    lassign [scales $library] to_ns to_pf
+    set findings {}
     dict for {pin attributes} [dict get $library cells $cell pins] {
-        set limit $default_max
-        if {[dict exists $attributes max_transition]} {
-            set limit [dict get $attributes max_transition]
-        }
-        set max_load {}
-        if {[dict exists $attributes max_capacitance]} {
-            set max_load [dict get $attributes max_capacitance]
-        }
+        lassign [limits $library $cell $pin] limit max_load
         foreach arc [dict get $attributes timings] {
+            set related [dict get $arc related_pin]
             dict for {kind table} [dict get $arc tables] {
                 if {$kind in {cell_rise cell_fall}} {
                     foreach finding [negative_entries $table] {
                         lappend findings [dict create rule "negative delay" cell $cell pin $pin \
-                            text "$kind from [dict get $arc related_pin] is [format %.1f [expr {[lindex $finding 2] * $time_scale}]] ps at slew [lindex $finding 0], load [lindex $finding 1]"]
+                            text "$kind from $related is [format %.1f [expr {[lindex $finding 2] * $time_scale}]] ps at slew [lindex $finding 0], load [lindex $finding 1]"]
                     }
                 }
-                if {$kind in {rise_transition fall_transition} && $limit ne ""} {
+                if {$kind in {rise_transition fall_transition} && $limit eq ""} {
+                    error "$cell pin $pin has a $kind table but neither max_transition nor default_max_transition, so the dog-node rule cannot be applied"
+                }
+                if {$kind in {rise_transition fall_transition}} {
                     foreach finding [slow_entries $table $limit $max_load] {
-                        lappend findings [dict create rule "dog node" cell $cell pin $pin \
-                            text "$kind is [lindex $finding 2] at slew [lindex $finding 0], load [lindex $finding 1], past max_transition $limit"]
+                        lassign $finding slew load value interpolated
+                        lappend findings [dict create rule "dog node" cell $cell pin $pin source file \
+                            arc "$related to $pin" kind $kind slew [expr {$slew * $to_ns}] load [expr {$load * $to_pf}] \
+                            value [expr {$value * $to_ns}] limit [expr {$limit * $to_ns}] interpolated $interpolated \
+                            text "$kind is $value at slew $slew, load $load, past max_transition $limit"]
                     }
                 }
             }
@@ -190,31 +219,196 @@ proc dogwatch::check::negative_entries {table} {
     return $found
 }
 
+# A load within a part in 1e9 of max_capacitance is taken as max_capacitance, so that a
+# unit conversion or a padded number cannot move a grid load across it.
+proc dogwatch::check::same_load {left right} {
+    return [expr {abs($left - $right) <= 1e-9 * max(abs($left), abs($right))}]
+}
+
 # Entries at loads up to max_capacitance, and the value at max_capacitance itself,
-# against the transition limit. Loads past max_capacitance are never judged.
+# against the transition limit. Loads past max_capacitance are never judged. Each
+# entry found is {slew load value interpolated}.
 proc dogwatch::check::slow_entries {table limit max_load} {
     set found {}
     if {![dict exists $table index_2]} {
         return $found
     }
     set loads [dict get $table index_2]
+    set on_grid [expr {$max_load eq ""}]
+    foreach load $loads {
+        if {$max_load ne "" && [same_load $load $max_load]} {
+            set on_grid 1
+        }
+    }
     foreach slew [dict get $table index_1] row [dict get $table values] {
         foreach load $loads value $row {
-            if {$max_load ne "" && $load > $max_load} {
+            if {$max_load ne "" && $load > $max_load && ![same_load $load $max_load]} {
                 continue
             }
             if {$value > $limit} {
-                lappend found [list $slew $load $value]
+                lappend found [list $slew $load $value 0]
             }
         }
-        if {$max_load ne "" && [lsearch -real -exact $loads $max_load] < 0 && $max_load < [lindex $loads end]} {
+        if {!$on_grid && $max_load < [lindex $loads end]} {
             set value [dogwatch::table::lookup $table $slew $max_load]
             if {$value > $limit} {
-                lappend found [list $slew $max_load $value]
+                lappend found [list $slew $max_load $value 1]
             }
         }
     }
     return $found
+}
+
+# MEASURED TRANSITIONS
+# A characterisation record holds its times in ns and its loads in pF.
+
+# Reads the record of a checked cell and refuses it unless it was measured at the
+# check's corner, on the contours' netlist and under the file's conventions, and
+# holds both output transition tables.
+proc dogwatch::check::record {path cells corner netlists conventions} {
+    set record [dogwatch::characterise::read_dict $path]
+    foreach key {cell corner netlist conventions clock output delay} {
+        if {![dict exists $record $key]} {
+            error "record $path has no $key"
+        }
+    }
+    set cell [dict get $record cell]
+    if {$cell ni $cells} {
+        error "record $path is of cell $cell, which no checked contour covers ([join $cells {, }])"
+    }
+    if {[dict get $record corner] ne $corner} {
+        error "record $path was measured at corner [dict get $record corner], the check is at $corner"
+    }
+    if {[dict get $record netlist] ne [dict get $netlists $cell]} {
+        error "record $path was measured on netlist [dict get $record netlist], the contours of $cell were traced on [dict get $netlists $cell]"
+    }
+    set measured [dict get $record conventions]
+    dict for {key value} $conventions {
+        if {[catch {dict get $measured $key} recorded] || ![string is double -strict $recorded]} {
+            error "record $path has no number for the convention $key"
+        }
+    }
+    set differs [dogwatch::contour::same_conventions $conventions $measured]
+    if {$differs ne ""} {
+        error "record $path was measured with $differs [dict get $measured $differs], the file states [dict get $conventions $differs]; refusing to compare"
+    }
+    set output [dict get $record output]
+    foreach kind {rise_transition fall_transition} {
+        if {[catch {dict get $record delay $kind} table]} {
+            error "record $path has no $output $kind table"
+        }
+        if {[catch {dogwatch::table::check $table} message]} {
+            error "record $path, $output $kind: $message"
+        }
+        if {![dict exists $table index_2]} {
+            error "record $path, $output $kind has no load axis"
+        }
+    }
+    return $record
+}
+
+# The measured output transitions of a record against the checked pin's limit, at loads
+# up to its max_capacitance. The measurement must reach max_capacitance, because the
+# value there is interpolated, never extrapolated. Returns the findings and what was
+# compared.
+proc dogwatch::check::measured {library record path} {
+    set cell [dict get $record cell]
+    set pin [dict get $record output]
+    set clock [dict get $record clock]
+    set file [dict get $library file]
+    if {![dict exists $library cells $cell pins $pin]} {
+        error "$file: cell $cell has no pin $pin, which record $path measures"
+    }
+    lassign [scales $library] to_ns to_pf
+    lassign [limits $library $cell $pin] limit max_load
+    if {$limit eq ""} {
+        error "$file: $cell pin $pin has no max_transition and the library no default_max_transition"
+    }
+    set limit [expr {$limit * $to_ns}]
+    if {$max_load ne ""} {
+        set max_load [expr {$max_load * $to_pf}]
+    }
+
+    set findings {}
+    set slews {}
+    set judged {}
+    set interpolated 0
+    foreach kind {rise_transition fall_transition} {
+        set table [dict get $record delay $kind]
+        set loads [dict get $table index_2]
+        if {$max_load ne ""} {
+            if {$max_load > [lindex $loads end] && ![same_load $max_load [lindex $loads end]]} {
+                error "record $path measures $pin $kind at loads up to [number [lindex $loads end]] pF, short of max_capacitance [number $max_load] pF"
+            }
+            if {$max_load < [lindex $loads 0] && ![same_load $max_load [lindex $loads 0]]} {
+                error "record $path measures $pin $kind at loads from [number [lindex $loads 0]] pF, past max_capacitance [number $max_load] pF"
+            }
+        }
+        lappend slews {*}[dict get $table index_1]
+        set on_grid [expr {$max_load eq ""}]
+        foreach load $loads {
+            if {$max_load ne "" && [same_load $load $max_load]} {
+                set on_grid 1
+            } elseif {$max_load eq "" || $load < $max_load} {
+                lappend judged $load
+            }
+        }
+        if {!$on_grid} {
+            set interpolated 1
+        }
+        foreach entry [slow_entries $table $limit $max_load] {
+            lassign $entry slew load value at_limit
+            set where "load [number $load] pF"
+            if {$at_limit} {
+                append where " (max_capacitance, interpolated)"
+            }
+            lappend findings [dict create rule "dog node" cell $cell pin $pin source measurement \
+                arc "$clock to $pin" kind $kind slew $slew load $load value $value limit $limit interpolated $at_limit \
+                text "$pin $kind measured by dog-watch is [number $value] ns at $clock slew [number $slew] ns, $where, past max_transition [number $limit] ns"]
+        }
+    }
+    set slews [lsort -real -unique $slews]
+    set judged [lsort -real -unique $judged]
+    if {$max_load ne ""} {
+        lappend judged $max_load
+    }
+    set summary [dict create cell $cell pin $pin clock $clock slews $slews loads $judged interpolated $interpolated]
+    return [list $findings $summary]
+}
+
+# Output pins with transition tables in the file or in the measurement, and the limits
+# they are held to, in ns and pF
+proc dogwatch::check::outputs {library cell measured} {
+    lassign [scales $library] to_ns to_pf
+    set rows {}
+    dict for {pin attributes} [dict get $library cells $cell pins] {
+        set arcs {}
+        foreach arc [dict get $attributes timings] {
+            set kinds [lmap kind {rise_transition fall_transition} {
+                expr {[dict exists $arc tables $kind] ? $kind : [continue]}
+            }]
+            if {[llength $kinds] > 0} {
+                lappend arcs "[dict get $arc related_pin] to $pin [join $kinds { and }]"
+            }
+        }
+        set summary {}
+        if {$measured ne "" && [dict get $measured pin] eq $pin} {
+            set summary $measured
+        }
+        if {[llength $arcs] == 0 && $summary eq ""} {
+            continue
+        }
+        lassign [limits $library $cell $pin] limit max_load
+        if {$limit ne ""} {
+            set limit [expr {$limit * $to_ns}]
+        }
+        if {$max_load ne ""} {
+            set max_load [expr {$max_load * $to_pf}]
+        }
+        lappend rows [dict create cell $cell pin $pin limit $limit max_load $max_load \
+            arcs [lsort -unique $arcs] measured $summary]
+    }
+    return $rows
 }
 
 # INTERNAL NODES
@@ -226,7 +420,7 @@ proc dogwatch::check::internal {record limit} {
     }
     foreach {node slew} [dict get $record internal_slews] {
         if {$slew > $limit} {
-            lappend findings [dict create rule "dog node" cell [dict get $record cell] pin $node \
+            lappend findings [dict create rule "dog node" cell [dict get $record cell] pin $node source internal \
                 text "internal node $node slews in $slew ns, past default_max_transition $limit"]
         }
     }

@@ -4,7 +4,7 @@ namespace eval dogwatch::commands {
     variable usage {usage: dogwatch COMMAND ...
   characterise CELL [-corner NAME] [-j N] [-pushout PCT]
   write CELL [-corner NAME] [-out FOLDER]
-  check LIBRARY -contours FILE [-contours FILE ...] [-report FILE] [-own] [-record FILE] [-pushout PCT] [-j N]
+  check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-report FILE] [-own] [-pushout PCT] [-j N]
   validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
   job FILE WORKER
   pair SEARCHES RAWFILE}
@@ -206,6 +206,11 @@ proc dogwatch::commands::write {arguments} {
     dogwatch::contours::write [file join $folder $name.contour.csv] "dogwatch write $name -corner $corner" \
         [dict get $record contour_rows]
     say "wrote $library"
+    set contours [dogwatch::contours::read [file join $folder $name.contour.csv]]
+    foreach entry [dogwatch::contours::unseen_by_angle $contours] {
+        lassign $entry angle worst count where
+        say "unseen error at $angle degrees: worst [format %.3f $worst] ps over $count contours ($where)"
+    }
     foreach arc [dict get $record constraints] {
         if {[dict get $arc status] ne "written"} {
             say "left out: $name [dict get $arc pin] [dict get $arc timing_type] [dict get $arc kind]: [dict get $arc reason]"
@@ -217,7 +222,7 @@ proc dogwatch::commands::write {arguments} {
 
 proc dogwatch::commands::check {arguments} {
     variable exit_status
-    lassign [options $arguments {contours list report value own flag record value pushout value j value}] values positional
+    lassign [options $arguments {contours list report value own flag record list pushout value j value}] values positional
     if {[llength $positional] != 1} {
         usage "check takes one Liberty file"
     }

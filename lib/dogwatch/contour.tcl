@@ -8,8 +8,9 @@ namespace eval dogwatch::contour {
     variable time_step 2.5      ;# largest step, ps, before the ramp rule
     variable ramp_share 0.1     ;# largest step against the shortest input ramp
     variable options {reltol 1e-4 trtol 1}
-    variable unseen {27 62}
-    variable traced {0 90 45 35 55 20 70 10 80}
+    variable outside {4.5 5 85.5 85}        ;# unseen ray, outer traced ray it is seeded from
+    variable beside {7.5 5 82.5 85}         ;# between each outer ray and its neighbour
+    variable interior {15 10 27 20 40 35 50 55 62 55 75 80}   ;# one a contour, in turn
     variable pulse_tolerance 0.01   ;# ps, data crossing against its target
 }
 
@@ -73,9 +74,15 @@ proc dogwatch::contour::same_conventions {left right} {
     return {}
 }
 
+proc dogwatch::contour::unseen_angles {} {
+    variable outside
+    variable beside
+    variable interior
+    return [concat [dict keys $outside] [dict keys $beside] [dict keys $interior]]
+}
+
 proc dogwatch::contour::is_unseen {angle} {
-    variable unseen
-    foreach value $unseen {
+    foreach value [unseen_angles] {
         if {$angle == $value} {
             return 1
         }
@@ -425,15 +432,23 @@ proc dogwatch::contour::check_probe {record source} {
     }
 }
 
-# The searches of a full trace, seeded from a neighbouring contour where one is given
-proc dogwatch::contour::full_plan {{seed {}}} {
+# The searches of a full trace, seeded from a neighbouring contour where one is given.
+# The interior unseen ray is the turn-th of its list, so that neighbouring contours
+# validate different intervals.
+proc dogwatch::contour::full_plan {{seed {}} {turn 0}} {
+    variable outside
+    variable beside
+    variable interior
     set s0 {}
     set h0 {}
     set c {}
     if {$seed ne ""} {
         lassign $seed s0 h0 c
     }
-    return [list \
+    if {![string is integer -strict $turn] || $turn < 0} {
+        error "interior ray turn must be a count, got '$turn'"
+    }
+    set plan [list \
         [dict create angle 0 seed $s0] \
         [dict create angle 90 seed $h0] \
         [dict create angle 45 seed $c] \
@@ -443,6 +458,13 @@ proc dogwatch::contour::full_plan {{seed {}}} {
         [dict create angle 70 from 55] \
         [dict create angle 10 from 20] \
         [dict create angle 80 from 70] \
-        [dict create angle 27 from 20] \
-        [dict create angle 62 from 55]]
+        [dict create angle 5 from 10] \
+        [dict create angle 85 from 80]]
+    foreach {angle from} [concat $outside $beside] {
+        lappend plan [dict create angle $angle from $from]
+    }
+    set choices [expr {[dict size $interior]}]
+    set angle [lindex [dict keys $interior] [expr {$turn % $choices}]]
+    lappend plan [dict create angle $angle from [dict get $interior $angle]]
+    return $plan
 }

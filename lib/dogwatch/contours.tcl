@@ -164,3 +164,32 @@ proc dogwatch::contours::model {rows} {
     }
     return [list [dogwatch::fit::fit $s0 $h0 $rays] $unseen]
 }
+
+# Worst distance from the fit to the unseen points, by angle, over every contour of a
+# file: a list of {angle worst count key}, where key names the worst contour
+proc dogwatch::contours::unseen_by_angle {contours} {
+    set by [dict create]
+    dict for {key rows} $contours {
+        lassign [model $rows] model unseen
+        foreach point $unseen {
+            lassign $point angle radius
+            set miss [expr {abs($radius - [dogwatch::fit::radius $model $angle])}]
+            set angle [fmt $angle]
+            if {![dict exists $by $angle]} {
+                dict set by $angle [list -1.0 0 {}]
+            }
+            lassign [dict get $by $angle] worst count where
+            incr count
+            if {$miss > $worst} {
+                set worst $miss
+                set where $key
+            }
+            dict set by $angle [list $worst $count $where]
+        }
+    }
+    set result {}
+    foreach angle [lsort -real [dict keys $by]] {
+        lappend result [list $angle {*}[dict get $by $angle]]
+    }
+    return $result
+}

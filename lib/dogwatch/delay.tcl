@@ -60,14 +60,6 @@ proc dogwatch::delay::characterise {job folder} {
     # PINS
     dict set result capacitance [pin_capacitance $collected(capacitance)]
     dict set result capacitance_conditions $collected(capacitance)
-    set largest 0.0
-    foreach table {rise_transition fall_transition} {
-        foreach row [dict get $result tables $table values] {
-            set largest [tcl::mathfunc::max $largest {*}$row]
-        }
-    }
-    dict set result max_capacitance [lindex $index2 end]
-    dict set result max_transition $largest
 
     # INTERNAL NODES
     if {[llength $collected(names)] > 0} {
@@ -299,6 +291,47 @@ proc dogwatch::delay::capacitance_plan {job} {
     lappend lines "  let capstop = [dogwatch::spice::number [expr {$time * 1e-12}]]" \
         "  let capload = [dogwatch::spice::number [expr {[lindex [dict get $job index_2] 0] * 1e-12}]]"
     return [dict create events $events waves [join $lines \n] measures [join $measures \n]]
+}
+
+# OUTPUT LIMITS
+
+# max_capacitance from the tables and its confirm run. A failure is kept in the
+# record as the reason, so that the writer refuses the cell by name and the
+# contours of the same characterisation are not lost.
+proc dogwatch::delay::output_limits {job tables header folder} {
+    set limits [dict create max_capacitance {} max_transition {} confirm {}]
+    if {[catch {
+        if {![dict exists $header default_max_transition]} {
+            error "header has no default_max_transition"
+        }
+        set limit [dict get $header default_max_transition]
+        dict set limits max_transition $limit
+        set found [dogwatch::writer::max_load $tables $limit]
+        dict set limits max_capacitance [dict get $found load]
+        dict set limits confirm [confirm $job $found $folder]
+    } message]} {
+        dict set limits confirm [dict create error $message]
+    }
+    return $limits
+}
+
+# One transient at the load found, at the slew and edge where the interpolated
+# transition is worst there
+proc dogwatch::delay::confirm {job found folder} {
+    foreach key {load slew edge value reached} {
+        if {![dict exists $found $key]} {
+            error "max_capacitance search gave no $key"
+        }
+    }
+    set point [list [dict get $found slew] [dict get $found load]]
+    set edge [dict get $found edge]
+    dict set job title "[dict get $job cell] confirm of max_capacitance"
+    set logs [simulate [dict create confirm [deck $job [list $point] {} 0]] $folder 1]
+    set log [file join $folder confirm.log]
+    set values [points [dict get $logs confirm] $log [list $point]]
+    return [dict create slew [dict get $found slew] load [dict get $found load] edge $edge \
+        reached [dict get $found reached] interpolated [format %.9g [dict get $found value]] \
+        measured [dict get $values [key {*}$point] ${edge}_transition] log $log]
 }
 
 # RUNS

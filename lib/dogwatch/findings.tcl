@@ -2,7 +2,7 @@ namespace eval dogwatch::findings {}
 
 # Checks one Liberty file against contour files, runs a direct deck at every pair,
 # and writes the report when a path is given. Returns the findings.
-proc dogwatch::findings::run {path contour_files pushout_default workers record_path report own} {
+proc dogwatch::findings::run {path contour_files pushout_default workers record_paths report own} {
     set contours [dict create]
     foreach file $contour_files {
         set contours [dict merge $contours [dogwatch::contours::read $file]]
@@ -48,20 +48,35 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
         }
     }
 
+    # measurements, one record a cell
+    set records [dict create]
+    foreach record_path $record_paths {
+        set record [dogwatch::check::record $record_path $cells $corner $netlists $conventions]
+        set cell [dict get $record cell]
+        if {[dict exists $records $cell]} {
+            error "records [lindex [dict get $records $cell] 0] and $record_path are both of $cell"
+        }
+        dict set records $cell [list $record_path $record]
+    }
+
     # rules
     set time_scale [expr {[dict get $library header time_unit] / 1e-12}]
     set findings {}
     set pairs {}
+    set transitions {}
     foreach cell $cells {
         lassign [dogwatch::check::pairs $library $cell $contours $time_scale] cell_pairs cell_findings
         lappend pairs {*}$cell_pairs
         lappend findings {*}$cell_findings
         lappend findings {*}[dogwatch::check::tables $library $cell $time_scale]
-    }
-    if {$record_path ne ""} {
-        set record [dogwatch::characterise::read_dict $record_path]
-        set limit [dict get $library header default_max_transition]
-        lappend findings {*}[dogwatch::check::internal $record $limit]
+        set measured {}
+        if {[dict exists $records $cell]} {
+            lassign [dict get $records $cell] record_path record
+            lassign [dogwatch::check::measured $library $record $record_path] found measured
+            lappend findings {*}$found
+            lappend findings {*}[internal $library $record $record_path]
+        }
+        lappend transitions {*}[dogwatch::check::outputs $library $cell $measured]
     }
 
     # direct runs at optimistic pairs, and at every pair for a report
@@ -70,13 +85,25 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
     foreach pair $pairs {
         if {[dict get $pair verdict] eq "optimistic"} {
             lappend findings [dict create rule "optimistic pair" cell [dict get $pair cell] pin [dict get $pair pin] \
-                text "[dict get $pair edges] at [dict get $pair related] [dict get $pair clock_slew] ns, [dict get $pair pin] [dict get $pair data_slew] ns: ([format %.1f [dict get $pair setup]], [format %.1f [dict get $pair hold]]) ps is [format %.2f [dict get $pair distance]] ps outside the contour, [dict get $pair run]"]
+                text "[dict get $pair edges] at [dict get $pair related] [dict get $pair clock_slew] ns, [dict get $pair pin] [dict get $pair data_slew] ns: ([format %.1f [dict get $pair setup]], [format %.1f [dict get $pair hold]]) ps needs [format %.2f [expr {-[dict get $pair margin]}]] ps more on both setup and hold to reach the contour, [dict get $pair run]"]
         }
     }
     if {$report ne ""} {
-        dogwatch::report::write $report $path $corner $conventions $pairs $findings
+        dogwatch::report::write $report $path $corner $conventions $pairs $findings $transitions
     }
     return $findings
+}
+
+# Internal-node slews of a team cell against the file's default_max_transition
+proc dogwatch::findings::internal {library record record_path} {
+    if {![dict exists $record internal_slews]} {
+        return {}
+    }
+    if {![dict exists $library header default_max_transition]} {
+        error "[dict get $library file]: no default_max_transition to hold the internal nodes of record $record_path against"
+    }
+    lassign [dogwatch::check::scales $library] to_ns
+    return [dogwatch::check::internal $record [expr {[dict get $library header default_max_transition] * $to_ns}]]
 }
 
 proc dogwatch::findings::generated_netlist {path} {
@@ -96,10 +123,8 @@ proc dogwatch::findings::direct {pairs corner_name conventions workers folder ev
     set runs [file join $folder runs]
     set results [file join $folder results]
     file delete -force $folder
-    set index 0
     foreach pair $pairs {
-        incr index
-        set id pair$index
+        set id [deck_name $pair]
         if {[dict get $pair setup] + [dict get $pair hold] <= 0} {
             continue
         }
@@ -117,11 +142,9 @@ proc dogwatch::findings::direct {pairs corner_name conventions workers folder ev
         lappend jobs [dict create id $id kind direct work $work runs $runs results $results]
     }
     set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
-    set index 0
     set checked {}
     foreach pair $pairs {
-        incr index
-        set id pair$index
+        set id [deck_name $pair]
         if {[dict get $pair setup] + [dict get $pair hold] <= 0} {
             dict set pair run "not simulated: the pulse never reaches the threshold"
             dict set pair class 2
@@ -138,7 +161,7 @@ proc dogwatch::findings::direct {pairs corner_name conventions workers folder ev
         }
         set result [dogwatch::characterise::read_dict [file join $results $id.result]]
         set run [lindex [dict get $result direct] 0]
-        set deck [relative [dict get $result deck]]
+        set deck [relative [keep_deck [dict get $result deck] [file join $folder decks] $id]]
         dict set pair deck $deck
         dict set pair class [dict get $run class]
         dict set pair cq [dict get $run cq]
@@ -158,6 +181,27 @@ proc dogwatch::findings::direct {pairs corner_name conventions workers folder ev
         lappend checked $pair
     }
     return $checked
+}
+
+# A deck is named by its pair, so that the report names the same deck on every run
+proc dogwatch::findings::deck_name {pair} {
+    set parts [list [dict get $pair cell] [dict get $pair pin] [dict get $pair edges]]
+    if {[dict get $pair side] ne "none"} {
+        lappend parts [dict get $pair side]
+    }
+    lappend parts [dict get $pair related][dict get $pair clock_slew] [dict get $pair pin][dict get $pair data_slew] \
+        s[format %.1f [dict get $pair setup]] h[format %.1f [dict get $pair hold]]
+    return [join $parts .]
+}
+
+# The run folder of a deck is that of whichever worker ran it, so the deck is copied
+# into a folder of its own, with the simulator settings that it ran under.
+proc dogwatch::findings::keep_deck {deck folder name} {
+    file mkdir $folder
+    set kept [file join $folder $name.sp]
+    file copy -force $deck $kept
+    file copy -force [file join [file dirname $deck] .spiceinit] [file join $folder .spiceinit]
+    return $kept
 }
 
 proc dogwatch::findings::relative {path} {

@@ -7,9 +7,10 @@ namespace eval dogwatch::fit {
 
 # A contour is held as its corner (s0, h0) and its radius r along each traced ray.
 # Where one product c = (s - s0)(h - h0) fits every ray the contour is a rectangular
-# hyperbola. Otherwise 1/r is interpolated in angle by a natural cubic spline: 1/r is
-# a sum of sin and cos along a straight contour and smooth along a hyperbola, so it
-# bends far less than r or c between rays.
+# hyperbola. Otherwise r is interpolated by a natural cubic spline in x = ln tan a. The
+# rays at 10, 20, 35, 45 and their mirror angles are nearly evenly spaced in x, and
+# towards either asymptote a contour whose hold (or setup) need dies away grows about
+# linearly in x, where a hyperbola would grow as the square root of cosh x.
 proc dogwatch::fit::fit {s0 h0 rays} {
     variable pi
     variable hyperbola_ps
@@ -66,9 +67,24 @@ proc dogwatch::fit::fit {s0 h0 rays} {
         dict set model c $mean
     } else {
         dict set model form spline
-        dict set model spline [math::interpolate::prepare-cubic-splines $angles [lmap radius $radii {expr {1.0 / $radius}}]]
+        set abscissae [lmap angle $angles {abscissa $angle}]
+        set spline [math::interpolate::prepare-cubic-splines $abscissae $radii]
+        dict set model spline $spline
+
+        # end slopes, never turning inwards
+        set step 1e-4
+        set first [lindex $abscissae 0]
+        set last [lindex $abscissae end]
+        set low [expr {([math::interpolate::interp-cubic-splines $spline [expr {$first + $step}]] - [lindex $radii 0]) / $step}]
+        set high [expr {([lindex $radii end] - [math::interpolate::interp-cubic-splines $spline [expr {$last - $step}]]) / $step}]
+        dict set model slopes [list [expr {min($low, 0.0)}] [expr {max($high, 0.0)}]]
     }
     return $model
+}
+
+proc dogwatch::fit::abscissa {angle} {
+    variable pi
+    return [expr {log(tan($angle * $pi / 180.0))}]
 }
 
 proc dogwatch::fit::hyperbola {product angle} {
@@ -78,7 +94,7 @@ proc dogwatch::fit::hyperbola {product angle} {
 }
 
 # Distance from (s0, h0) to the fitted contour along a ray. Past the outer rays the
-# contour follows the hyperbola of the outer ray towards its asymptote.
+# spline goes on straight in x with its end slope.
 proc dogwatch::fit::radius {model angle} {
     if {![string is double -strict $angle] || $angle <= 0 || $angle >= 90} {
         error "no finite contour radius at '$angle' degrees"
@@ -87,19 +103,20 @@ proc dogwatch::fit::radius {model angle} {
         return [hyperbola [dict get $model c] $angle]
     }
     set angles [dict get $model angles]
-    set minimum [lindex $angles 0]
-    set maximum [lindex $angles end]
-    if {$angle < $minimum} {
-        return [hyperbola [lindex [dict get $model products] 0] $angle]
+    set radii [dict get $model radii]
+    lassign [dict get $model slopes] low high
+    set x [abscissa $angle]
+    if {$angle < [lindex $angles 0]} {
+        set radius [expr {[lindex $radii 0] + $low * ($x - [abscissa [lindex $angles 0]])}]
+    } elseif {$angle > [lindex $angles end]} {
+        set radius [expr {[lindex $radii end] + $high * ($x - [abscissa [lindex $angles end]])}]
+    } else {
+        set radius [math::interpolate::interp-cubic-splines [dict get $model spline] $x]
     }
-    if {$angle > $maximum} {
-        return [hyperbola [lindex [dict get $model products] end] $angle]
-    }
-    set inverse [math::interpolate::interp-cubic-splines [dict get $model spline] $angle]
-    if {$inverse <= 0} {
+    if {$radius <= 0} {
         error "contour fit has no positive radius at $angle degrees"
     }
-    return [expr {1.0 / $inverse}]
+    return $radius
 }
 
 proc dogwatch::fit::product {model angle} {

@@ -10,7 +10,7 @@ Both commands do all set-up themselves on a fresh machine of this project's kind
 
 | command | what it does |
 |---|---|
-| `make qa` | extracts the kit cell, traces its contours and writes `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md`, the findings on the kit's dfxtp_1 tables |
+| `make qa` | extracts the kit cell, traces its contours and writes `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md`, the findings on the kit's dfxtp_1 tables (optimistic pairs with the time to add to both entries, and dog nodes from the file's tables and from dog-watch's own measurement); CI rebuilds it byte for byte |
 | `make check` | the test command: unit tests, the CI sample (both cells at tt), `dogwatch check` on every library, and `signoff run` on both configurations |
 
 `make library` rebuilds the committed libraries and contours in `liberty/` and the kit report. The command line is `bin/dogwatch` (`characterise`, `write`, `check`, `validate`); `tclsh bin/dogwatch` lists its options.
