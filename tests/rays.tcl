@@ -136,12 +136,12 @@ proc rays::errors {pairs promoted} {
         }
     }
 
-    set by [dict create]
+    set compared [dict create]
     dict for {key entry} $fitted {
         lassign $entry path rows
         set where "$path:[dict get [lindex $rows 0] line]"
 
-        # promoted points as traced rows, of which model reads the angle and high_ps
+        # promoted points as traced rows, the others as unseen rows
         foreach angle $promoted {
             if {![dict exists $points $key $angle]} {
                 error "$where: contour $key has no direct point at $angle degrees to promote"
@@ -151,34 +151,18 @@ proc rays::errors {pairs promoted} {
         if {![dict exists $points $key]} {
             continue
         }
-        if {[catch {lindex [dogwatch::contours::model $rows] 0} model]} {
-            error "$where: contour $key: $model"
-        }
-
         dict for {angle point} [dict get $points $key] {
-            if {$angle in $promoted} {
-                continue
+            if {$angle ni $promoted} {
+                lappend rows [dict replace [lindex $rows 0] angle $angle role unseen high_ps [lindex $point 0]]
             }
-            if {[catch {dogwatch::fit::radius $model $angle} radius]} {
-                error "$where: contour $key: $radius"
-            }
-            set miss [expr {abs($radius - [lindex $point 0])}]
-            if {![dict exists $by $angle]} {
-                dict set by $angle [list -1.0 0 {}]
-            }
-            lassign [dict get $by $angle] worst count worst_key
-            incr count
-            if {$miss > $worst} {
-                set worst $miss
-                set worst_key $key
-            }
-            dict set by $angle [list $worst $count $worst_key]
         }
+        dict set compared $key $rows
     }
-    if {[dict size $by] == 0} {
+    set result [dogwatch::contours::unseen_by_angle $compared]
+    if {[llength $result] == 0} {
         error "no direct point is left to compare after promotion"
     }
-    return [lmap angle [lsort -real [dict keys $by]] {list $angle {*}[dict get $by $angle]}]
+    return $result
 }
 
 # COMMAND LINE
