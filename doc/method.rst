@@ -562,60 +562,62 @@ run, and ``dogwatch check -own -record`` found no finding on either library.
 CI
 --
 
-The clean-clone run of ``.ci/run`` on commit 8a54136 (2026-12-20, eight cores, empty
-HOME) rebuilt both libraries byte for byte equal to the committed ones, with the
-characterisation of both cells at once. A second clean-clone run, of commit d3cca84,
-was held to two of the eight cores by ``taskset -c 0,1``, so that ``nproc`` and every
-step saw two cores while the other six stayed idle. Their steps took:
+The clean-clone run of ``.ci/run`` on commit 769f146 (2026-12-21, eight cores, empty
+HOME) rebuilt both libraries and the kit report byte for byte equal to the committed
+ones. It ran the two sign-off configurations at once. The earlier runs below ran them
+one after the other, and the two-core run of d3cca84 was held to two of the eight
+cores by ``taskset -c 0,1``. No two-core run was made of 769f146.
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - seconds, before (9be4e3e, eight cores)
      - seconds, 8a54136, eight cores
      - seconds, d3cca84, two cores
+     - seconds, 769f146, eight cores
      - budget on two cores
    * - tools, pending list, ``signoff extract``
-     - 2
      - 3
      - 2
+     - 3
      - 70
    * - unit tests
-     - 38
      - 111
      - 79
+     - 85
      - 120
    * - characterise the CI sample (both cells)
-     - 961
      - 615
      - 2102
+     - 851
      - 600
-   * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit
-     - 13
+   * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit,
+       and the comparison of the kit report
      - 24
      - 63
+     - 20
      - 180
    * - ``signoff run signoff/team.toml`` and ``signoff/kit.toml`` (five faults)
-     - 994
      - 956
      - 961
+     - 1375
      - 1500
    * - whole run
-     - 2008
      - 1709
      - 3207
+     - 2334
      - 2770
 
 The two-core budget of the whole run adds up the steps, 300 s of it for the mapping and
-timed-path step that is not built yet. On two cores the run took 53 minutes against
-those 46, because the characterisation of the sample took 35 minutes against its 10,
-which stands on ``signoff/pending``.
+timed-path step that is not built yet. The characterisation of the sample took 35
+minutes on two cores against its 10 before this change, and now takes 38 % longer on
+eight, which stands on ``signoff/pending``.
 
-The whole run of 8a54136 used 88 CPU-minutes and the two-core run 92, by the kernel's
-count of every process under ``.ci/run``. The unit tests grew with the window, step and tightness cases, which
-simulate, and now run one file a core. ``signoff run signoff/team.toml`` ended SIGNOFF
-OPEN with its one open item on the pending list (the Verilog model's specify block),
-and ``signoff run signoff/kit.toml`` ended SIGNOFF PASS. The contour bench found a
-worst unseen-point error of 0.665 ps on dw_dfxtp_1 and 1.301 ps on the kit cell, over
-36 unseen points each.
+In the run of 769f146 the characterisation counted 136.9 (dw_dfxtp_1) and 138.7
+(sky130_fd_sc_hd__dfxtp_1) CPU seconds a contour. ``signoff run signoff/team.toml``
+ended SIGNOFF OPEN with its one open item on the pending list (the Verilog model's
+specify block), and ``signoff run signoff/kit.toml`` ended SIGNOFF PASS. The contour
+bench found a worst unseen-point error of 1.341 ps on dw_dfxtp_1 and 1.482 ps on the
+kit cell, over 90 unseen points each, and every fault was caught. The bench and the
+fault that exchanges the fit's smallest and largest angle searched five unseen rays a
+contour, so the sign-off step took 44 % longer even with both configurations at once.
