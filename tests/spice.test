@@ -163,11 +163,10 @@ test pulse-hold-close {a hold crossing 0.009 ps off passes} -body {
 
 # CPU TIME OF A RUN
 # A child spins until the kernel has counted 30 ticks of its own CPU time, reads its count
-# and ends; the parent's count of ended children must repeat it. The child's reading
-# and the parent's count are each cut to whole ticks, and the child goes on running for
-# its exit after it reads, so they may differ by a few ticks: 5 ticks of 30 or more
-# still tells a factor of 2 or a missing user or system part. The child counts CPU
-# time, not wall time, so a loaded machine slows it down but does not change the count.
+# and ends; the parent's count of ended children must repeat it within 2 ticks. Both
+# counts are compared as whole ticks, because a difference of exactly 2 ticks read
+# through floating-point seconds can land just past 2. The child counts CPU time, not
+# wall time, so a loaded machine slows it down but does not change the count.
 test cpu-child {the CPU time of an ended child is the time the child counted itself} -body {
     set ticks [exec getconf CLK_TCK]
     set before [dogwatch::spice::children_cpu]
@@ -185,7 +184,7 @@ test cpu-child {the CPU time of an ended child is the time the child counted its
         puts [own]
     }]
     set counted [expr {round(([dogwatch::spice::children_cpu] - $before) * $ticks)}]
-    list [expr {$own >= 30}] [expr {abs($counted - $own) <= 5}]
+    list [expr {$own >= 30}] [expr {abs($counted - $own) <= 2}]
 } -result {1 1}
 
 test cpu-idle {a child that sleeps uses almost no CPU time} -body {
