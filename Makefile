@@ -42,6 +42,10 @@ library: characterise write
 	$(DOGWATCH) check $(KIT_LIB) -contours liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.contour.csv \
 		-record build/records/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.tcl \
 		-report reports/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.md -j $(JOBS)
+	for cell in $(CELLS); do \
+		$(DOGWATCH) check liberty/$(CORNER)/$$cell.lib -contours liberty/$(CORNER)/$$cell.contour.csv \
+			-record build/records/$(CORNER)/$$cell.tcl -report reports/$(CORNER)/written/$$cell.md -own -j $(JOBS) || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -65,6 +65,26 @@ let mlk = 0
 let mhk = 0
 let lprobed = 0
 let hprobed = 0
+let xp = 0
+let mp = 0
+let mpk = 0
+let xq = 0
+let mq = 0
+let mqk = 0
+let hfree = 0
+let mt = 0
+let scale = 1
+let guess = 0
+let secants = 0
+let wref = 0
+
+* SEARCH STEPS
+* Near the root the transformed margin falls by 1 to 1.5 ps per ps along a search, so a
+* step from a single probe uses 1.3. Steps taken without a margin grow threefold.
+let slope = 1.3
+let nudge = 0.3 * tol
+let growth = 3
+
 let bs = 0
 let bh = 0
 let ds = 0
@@ -127,6 +147,24 @@ while done eq 0
           let source = seedfrom[k]
           if source gt 0
             let cseed = cr[source - 1]
+
+            * seed from two traced rays
+            * The product (s - s0)(h - h0) of the source ray is carried along the trend of
+            * ln(product) against ln(cos sin) set by the ray that seeded the source. Rays
+            * whose ln(cos sin) differ by 0.2 or less, as near 45 degrees, keep the plain
+            * product because their trend is mostly noise.
+            let second = seedfrom[source - 1]
+            if second gt 0 and cseed gt 0
+              if cr[second - 1] gt 0
+                let sourceangle = ang[source - 1] * pi / 180
+                let secondangle = ang[second - 1] * pi / 180
+                let usource = ln(cos(sourceangle) * sin(sourceangle))
+                let usecond = ln(cos(secondangle) * sin(secondangle))
+                if abs(usource - usecond) gt 0.2
+                  let cseed = exp(ln(cseed) + (ln(cseed) - ln(cr[second - 1])) * (ln(ds * dh) - usource) / (usource - usecond))
+                end
+              end
+            end
           end
           let g = -1e9
           if cseed gt 0
@@ -140,24 +178,44 @@ while done eq 0
       if angle eq 0 or angle eq 90
         let hprobed = 1
       end
+      let mpk = 0
+      let mqk = 0
+      let hfree = 0
+      let scale = push * cqref
+      if mhk eq 1
+        let mh = scale * ln(0.05)
+      end
       let lastside = 0
       let probes = 0
       let edir = 0
-      let step = 5
+      let step = 0.02 * tdat
+      if step lt 5
+        let step = 5
+      end
       if angle gt 0 and angle lt 90
-        let step = 0.05 * g
+        let step = 0.1 * g
+        if source eq 0
+          let step = 0.5 * g
+        end
         if step lt 2
           let step = 2
         end
       end
+      let glimit = ceil(log10((xh - xl) / tol) / log10(2)) + spare
       if g gt xl + tol and g lt xh - tol
         let mode = 1
         let x = g
       else
         let mode = 2
         let count = 0
-        let limit = ceil(log10((xh - xl) / tol) / log10(2)) + 4
+        let limit = ceil(log10((xh - xl) / tol) / log10(2)) + spare
+        let secants = 0
+        let wref = xh - xl
       end
+    end
+    * the growth from a seed counts against the limit of the whole bracket
+    if mode eq 1 and probes ge glimit
+      let mode = 4
     end
     if mode eq 2
       if xh - xl le tol
@@ -166,10 +224,67 @@ while done eq 0
         if count ge limit
           let mode = 4
         else
-          let x = (xl + xh) / 2
-          * secant only where it lands in the middle half, else bisection
-          if mlk eq 1 and mhk eq 1 and 3 * ml gt -mh and ml lt -3 * mh
-            let x = xl + ml * (xh - xl) / (ml - mh)
+
+          * secant on the transformed margin
+          * The secant root is nudged towards the end that the last probe did not move, so
+          * that the last two probes straddle the root. A bisection follows two secant
+          * probes that did not halve the bracket.
+          let guess = 0
+          if secants lt 2 or xh - xl le wref / 2
+            if mlk eq 1 and mhk eq 1
+              let x = xl + ml * (xh - xl) / (ml - mh)
+              if lastside gt 0
+                let x = x - nudge
+              else
+                let x = x + nudge
+              end
+              let guess = 1
+            else
+              if mhk eq 1 and hfree eq 1
+                let x = xh + mh / slope
+                if mpk eq 1 and mp lt mh - 0.05 * tol
+                  let x = xh - mh * (xh - xp) / (mh - mp)
+                end
+                let x = x - nudge
+                let guess = 1
+              else
+                if mlk eq 1
+                  let x = xl + ml / slope
+                  if mqk eq 1 and mq gt ml + 0.05 * tol
+                    let x = xl + ml * (xl - xq) / (mq - ml)
+                  end
+                  let x = x + nudge
+                  let guess = 1
+                end
+              end
+              if x le xl + 0.4 * tol or x ge xh - 0.4 * tol
+                let guess = 0
+              end
+            end
+          end
+
+          * bisection
+          if guess eq 0
+            let x = (xl + xh) / 2
+            let secants = 0
+            let wref = xh - xl
+          else
+            if xh - xl le wref / 2
+              let secants = 0
+              let wref = xh - xl
+            end
+            let secants = secants + 1
+          end
+
+          * A bracket of at most two stops closes with one probe placed within a stop of
+          * both ends.
+          if xh - xl le 2 * tol
+            if x lt xh - 0.99 * tol
+              let x = xh - 0.99 * tol
+            end
+            if x gt xl + 0.99 * tol
+              let x = xl + 0.99 * tol
+            end
           end
           if x lt xl + 0.4 * tol
             let x = xl + 0.4 * tol
@@ -281,7 +396,10 @@ while done eq 0
     let tf0 = ti1 + storehold
     let tf1 = tf0 + tstore
     let tc = tf1 + gap + kclk * tclk
-    let dfree = ti1 + storehold
+    * Data moves half the store hold after the storing pulse has ended. Starting it as
+    * the pulse falls puts two PWL corners at one time, computed two ways, and ngspice
+    * stops with "timestep too small" between them.
+    let dfree = tf1 + storehold / 2
     let lead = s
     if lead lt 0
       let lead = 0
@@ -407,7 +525,9 @@ while done eq 0
         meas tran ttwo when v(d)=$&vtwo cross=last
         let sx = (tcs - tone) * 1e12
         let hx = (ttwo - tcs) * 1e12
-        set pulsetext = "pulse=1 sx=$&sx hx=$&hx"
+        let dsx = sx - s
+        let dhx = hx - h
+        set pulsetext = "pulse=1 sx=$&sx hx=$&hx dsx=$&dsx dhx=$&dhx"
       end
       let cls = 2
       if vfin gt band and vfin lt vdd - band
@@ -503,72 +623,111 @@ while done eq 0
     if pphase eq 1
 
       * BRACKET UPDATE
+      * Margins are kept as scale * ln(1 + margin / scale), which is close to linear in
+      * the probe position on both sides of the root. A passing margin near -scale has
+      * saturated and tells nothing of the distance.
       let probes = probes + 1
       if cls eq 0
         let hprobed = 1
       else
         let lprobed = 1
       end
-      if mode eq 1
-        if cls eq 0
-          let xh = x
-          let mh = margin
-          let mhk = 1
-          if edir eq 0
-            let edir = -1
-          end
-          if edir lt 0
-            let x = x - step
-            let step = 2 * step
-            if x le xl + 0.4 * tol
-              let mode = 2
-            end
-          else
-            let mode = 2
-          end
-        else
-          let xl = x
-          let mlk = 0
-          if cls eq 1
-            let ml = margin
-            let mlk = 1
-          end
-          if edir eq 0
-            let edir = 1
-          end
-          if edir gt 0
-            let x = x + step
-            let step = 2 * step
-            if x ge xh - 0.4 * tol
-              let mode = 2
-            end
-          else
-            let mode = 2
-          end
+      let mt = 1 + margin / scale
+      if mt lt 0.05
+        let mt = 0.05
+      end
+      let mt = scale * ln(mt)
+      if cls eq 0
+        if mhk eq 1 and hfree eq 1
+          let xp = xh
+          let mp = mh
+          let mpk = 1
         end
-        if mode eq 2
-          let count = 0
-          let limit = ceil(log10((xh - xl) / tol) / log10(2)) + 4
+        let xh = x
+        let mh = mt
+        let mhk = 1
+        let hfree = 0
+        if 1 + margin / scale gt 0.1
+          let hfree = 1
+        end
+        if hfree eq 0
+          let mpk = 0
         end
       else
+        if cls eq 1
+          if mlk eq 1
+            let xq = xl
+            let mq = ml
+            let mqk = 1
+          end
+          let ml = mt
+          let mlk = 1
+        else
+          let mlk = 0
+          let mqk = 0
+        end
+        let xl = x
+      end
+
+      * growth from the seed
+      if mode eq 1
+        if edir eq 0
+          let edir = 1
+          if cls eq 0
+            let edir = -1
+          end
+        end
+        let crossed = 1
+        if edir lt 0 and cls eq 0
+          let crossed = 0
+          if hfree eq 1
+            let x = xh + mh / slope
+            if mpk eq 1 and mp lt mh - 0.05 * tol
+              let x = xh - mh * (xh - xp) / (mh - mp)
+            end
+            let x = x - nudge
+          else
+            let x = x - step
+            let step = growth * step
+          end
+          if x le xl + 0.4 * tol
+            let crossed = 1
+          end
+        end
+        if edir gt 0 and cls ne 0
+          let crossed = 0
+          if cls eq 1
+            let x = xl + ml / slope
+            if mqk eq 1 and mq gt ml + 0.05 * tol
+              let x = xl + ml * (xl - xq) / (mq - ml)
+            end
+            let x = x + nudge
+          else
+            let x = x + step
+            let step = growth * step
+          end
+          if x ge xh - 0.4 * tol
+            let crossed = 1
+          end
+        end
+        if crossed eq 1
+          let mode = 2
+          let count = 0
+          let limit = ceil(log10((xh - xl) / tol) / log10(2)) + spare
+          let secants = 0
+          let wref = xh - xl
+        end
+      else
+
+        * Illinois halving of the end kept twice
         if cls eq 0
-          let xh = x
-          let mh = margin
-          let mhk = 1
           if lastside gt 0
             let ml = ml / 2
           end
           let lastside = 1
         else
-          let xl = x
-          if cls eq 1
-            let ml = margin
-            let mlk = 1
-            if lastside lt 0
-              let mh = mh / 2
-            end
-          else
-            let mlk = 0
+          if cls eq 1 and lastside lt 0
+            let mh = mh / 2
           end
           let lastside = -1
         end

@@ -38,12 +38,18 @@ First review
        wrong.
    * - DR-3
      - high
-     - Stop at 0.25 ps, limit ceil(log2(W0 / 0.25 ps)) + 4 narrowing probes, seeds from
-       the neighbouring slew pair and ray, secant on the margin with bisection where a
-       point is wrong. A search whose failing end was never simulated fails by name.
+     - Stop at 0.25 ps, limit ceil(log2(W0 / 0.25 ps)) + 4 probes for the growth from a
+       seed and for the narrowing, seeds from the neighbouring slew pair and from the
+       trend of two traced rays, a bracketing secant on a log-scaled margin with the
+       probe nudged past the root, and bisection where a point is wrong or the secant
+       does not halve the bracket. A search whose failing end was never simulated fails
+       by name.
      - ``tests/deck.test``: a synthetic cell with its setup boundary at 37.3 ps
-       converges from the full bracket, and one that always captures fails with
-       ``no-failing-point``.
+       converges from the full bracket, one that always captures fails with
+       ``no-failing-point``, a search that needs exactly its limit converges and one
+       probe fewer fails, growth from a seed 400 ps off fails at a limit of four, and a
+       seed 2 ps from the team cell's s0 closes in four probes. The committed contours
+       take 5.88 probes per traced point over both cells, against 10.81 before.
    * - DR-4
      - high
      - The whole trace of a contour runs in the deck's ``.control`` loop, one ngspice
@@ -63,13 +69,24 @@ First review
        waits for the next release (pending).
    * - DR-7
      - high
-     - Between-point check and grid refinement in the writer.
-     - Not built yet (pending row ``dog-watch:rule:between_points``).
+     - Between-point check at every interval middle and cell centre, one search along
+       45 degrees a pair with a direct run at it, and grid refinement in
+       ``dogwatch characterise`` up to five slews an axis. On both cells the written
+       knee pairs stay outside the contour between points even on 5 x 5 grids, so every
+       setup and hold arc is left out of the written libraries and stands on
+       ``signoff/pending`` with its margin.
+     - ``tests/between.test``: 16 pairs on a 3 x 3 grid, the bilinear value of a
+       data-first table, a pair 0.01 ps outside is optimistic and 0.01 ps inside is
+       safe, a concave table gains its two data middles and a safe one gains none, and
+       the search agrees with a traced contour within 0.03 ps. The kit report and the
+       reports on the written libraries list every pair.
    * - DR-8
      - high
-     - ``[models] differs`` for setup and hold with the reason. Each written pair must
-       pass in a direct run and fail 2 ps plus the guard inside it, else the arc is left
-       out.
+     - ``[models] differs`` for setup and hold with the reason, while the libraries
+       hold setup and hold tables (the configurations drop it while every such arc is
+       left out, because ``signoff`` refuses an entry that meets no table). Each
+       written pair must pass in a direct run and fail 2 ps plus the guard inside it,
+       else the arc is left out.
      - The tightness pair of every contour deck of every characterisation, in CI on
        the sample.
        ``tests/characterise.test``: the inward pair lies exactly the guard plus 2 ps
@@ -125,12 +142,16 @@ done.
        select pins and latches waits for those cells (pending).
    * - 3
      - Five points per axis cannot remove a 20 ps loss in the last interval.
-     - not built yet
-     - Part of the between-point work (``dog-watch:rule:between_points``).
+     - fixed
+     - An edge pair still optimistic between its points once both axes hold five
+       slews is left out of the written library with its worst margin
+       (``tests/between.test``: an axis at five points adds nothing and leaves the pair
+       unresolved).
    * - 4
      - Cell centres of a table are never checked, where the losses of both axes add.
-     - not built yet
-     - Part of the between-point work (``dog-watch:rule:between_points``).
+     - fixed
+     - Every cell centre is one of the between-point pairs, and an optimistic centre
+       refines both axes (``tests/between.test``).
    * - 5
      - CI never held six of the eight committed libraries against their contours.
      - fixed

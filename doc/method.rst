@@ -131,25 +131,57 @@ failing and a passing point.
 
 - s0 is the least setup that passes with relaxed hold, and h0 the least hold that
   passes with relaxed setup.
-- The boundary is then searched along nine rays from (s0, h0) at 45, 35, 55, 20, 70,
-  10, 80, 5 and 85 degrees, a ray point being (s0 + r cos a, h0 + r sin a). The upper
-  end of each ray bracket is where either coordinate reaches its relaxed value, which
-  passes because the pass region is closed towards larger s and h.
+- The boundary is then searched along ten rays from (s0, h0) at 45, 35, 55, 20, 27.5,
+  70, 10, 80, 5 and 85 degrees, a ray point being (s0 + r cos a, h0 + r sin a). The
+  upper end of each ray bracket is where either coordinate reaches its relaxed value,
+  which passes because the pass region is closed towards larger s and h.
 - Five more searches are never used by the fit. One lies outside each outer ray (4.5
   and 85.5 degrees), one between each outer ray and its neighbour (7.5 and 82.5
-  degrees), and one inside, taken in turn from 15, 27, 40, 50, 62 and 75 degrees, one
-  for each interval between the inner rays. The turn counts the contours of a pin and
-  edge pair from the slowest data slew, so on a 3 x 3 grid the contours of the two
-  slower data slews validate every inner interval.
+  degrees), and one inside, taken in turn from 15, 23.75, 31.25, 40, 50, 62 and 75
+  degrees, one for each interval between the inner rays. The turn counts the contours
+  of a pin and edge pair from the slowest data slew, so the nine contours of a 3 x 3
+  grid validate every inner interval, the six of the two slower data slews all but the
+  last.
+
+The ray at 27.5 degrees was added where an unseen ray missed. With nine traced rays,
+the characterisation of this change found the unseen ray at 27 degrees 2.14 ps off the
+fit on the kit cell's fall_rise contour at CLK 0.5 ns and D 1.0 ns, one that refinement
+added, where r falls from 393 ps at 20 degrees to 345 ps at 35 and stays flat to 55. A
+spline of ln c in x missed the same point by 2.24 ps and a spline of r in the angle by
+2.53 ps, so the form stayed and the interval gained a ray. That point chose the ray, so
+it is not held out for that choice.
 
 A search starts from a seed where one exists: s0 and h0 from the neighbouring slew
 pair, each ray from the product (s - s0)(h - h0) of the nearest ray already traced.
-From the seed it steps outwards, doubling the step, until it has a bracket. It then
-narrows the bracket with a secant on the push-out margin (Illinois variant) where both
-ends have a margin, and by bisection where an end captured a wrong value. It stops
-at 0.25 ps and fails by name after ceil(log2(W0 / 0.25 ps)) + 4 narrowing probes. A
-search whose failing end was never simulated (the bracket closed on its assumed end)
-fails as well. The contour point is the passing end of the bracket.
+Where that ray was itself seeded from a traced ray, the product is carried along the
+trend of ln(product) against ln(cos a sin a) between the two, except for rays whose
+ln(cos a sin a) differs by 0.2 or less, as near 45 degrees.
+
+The search works on the push-out margin (Q's crossing time less the limit) kept as
+m' = p ln(1 + m / p), with p the push-out times the reference clock-to-Q, which is
+close to linear in the probe position on both sides of the root. A passing margin at
+or below 0.9 p below zero has saturated and says nothing about the distance.
+
+- Growth. From the seed the search steps towards the boundary. The first step is sized
+  from the seed's margin where it has one, at 1.3 ps of margin per ps, else it is
+  5 ps (or 2% of the data ramp) on the axes and a tenth of the seed on a ray, growing
+  threefold. Two probes on one side with margins extrapolate to the root.
+- Narrowing. With a margin at both ends the next probe is the secant root (Illinois
+  variant), nudged 0.3 of the stop past it towards the end that the last probe did not
+  move, so that the last two probes straddle the root. A bisection follows two secant
+  probes that did not halve the bracket, and is used wherever the failing end captured
+  a wrong value and no estimate lands inside the bracket. A bracket of two stops or less
+  closes with one probe within a stop of both ends.
+- Limits. The search stops at 0.25 ps. Growth and narrowing each fail by name after
+  ceil(log2(W0 / 0.25 ps)) + 4 probes, W0 being the whole bracket of the search. A
+  search whose failing end was never simulated fails as well.
+
+The contour point is the passing end of the bracket. On the contours of the
+committed libraries of 7bfa2c9 the old search (a secant only where it landed in the
+middle half of the bracket, doubling steps of 5 ps) took 10.41 (dw_dfxtp_1) and 11.21
+(sky130_fd_sc_hd__dfxtp_1) probes per traced point. The same cells traced with this
+search, four workers each beside other runs, took 5.38 and 6.38, 5.88 over both,
+and the figures of the committed contours are under Runs.
 
 ngspice can abort a transient at a PWL corner with "timestep too small". The largest
 time step is therefore set slightly off a round value (0.987654321 of the step), so that
@@ -339,6 +371,87 @@ loads, the value there is interpolated and judged too, and loads past it are nev
 judged. A record of another cell, corner, netlist or convention, or one that is
 garbled or lacks a transition table, fails the check by name.
 
+Between grid points
+-------------------
+
+An analyser reads the setup and hold tables bilinearly between their points, so a
+table whose entries are all safe can still give an optimistic pair between them.
+``dogwatch check`` therefore interpolates the (setup, hold) pair of every edge pair at
+the middle of every interval along each slew axis, on every grid line and in the last
+interval too, and at the centre of every grid cell. The axes are read in the order the
+table's template names them, and the setup and hold tables of a pair are interpolated
+on the union of their grids. A 3 x 3 grid gives 16 pairs an edge pair.
+
+Each pair gets one search along 45 degrees, in a deck of its own at the pair's slews.
+The deck first finds the reference clock-to-Q at those slews, as a contour deck does.
+The ray starts a lead behind the pair, (s + h) / 2 when that is positive plus 100 ps,
+where s + h is not positive and the start fails by definition, and its seed puts the
+first probe on the pair itself. The search stops at 0.25 ps like every other, and a
+direct run at the pair follows it. The margin is the time that can be taken off both
+entries before the pair reaches the contour, counted from the passing end of the
+bracket, so a pair whose margin is negative is optimistic and needs that much more on
+both. A search result is kept under the MD5 digest of its deck and netlist text, and a
+later check with the same deck takes it instead of running ngspice again.
+
+The search was compared with a traced contour at one point. At CLK 0.01 ns and D
+0.5 ns (rise_fall) of the committed dw_dfxtp_1 contours of 7bfa2c9, a pair 10 ps inside
+the knee along both axes has a margin of -10.00 ps on the fit and -9.97 ps by the
+search (``tests/between.test``, search-against-trace).
+
+The writer applies the same rule to its own tables before it writes them. ``dogwatch
+characterise`` writes the library and contours of the current grids, reads them back
+and checks every pair between their points. Where a pair is optimistic it adds the
+slew of that interval middle to the grid of its pin and edge pair, worst pair first,
+up to five slews an axis, and an optimistic cell centre adds both of its slews unless
+the same round added either. The new contours are traced, seeded from the nearest
+contour already traced, and the check is repeated on the new intervals. A pair
+searched in an earlier round is not searched again. An edge pair that is still
+optimistic once no slew can be added is left out of the written library with its worst
+margin. Both tables of an edge pair (for rise_fall the setup rise_constraint and the
+hold fall_constraint) share its grid.
+
+On the committed contours neither cell could be refined to a safe table. The tables of
+both cells bend along the data slew, most between 0.5 and 1.0 ns, and the written pair
+at each grid point is the knee moved out by a guard of about 1 ps, so a pair between the
+points of the 3 x 3 grid lay up to 6.38 ps (dw_dfxtp_1) and 12.21 ps (kit cell)
+outside the contour, and one between the points of the refined grid still up to 1.52
+and 3.62 ps. The characterisation of the committed files refined them as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, edges
+     - final grid, CLK by D (ns)
+     - optimistic pairs in the last round
+     - worst pair, time to add to both entries
+   * - dw_dfxtp_1, rise_fall
+     - 0.01, 0.255, 0.5, 1.0, 1.5 by 0.01, 0.255, 0.5, 1.0, 1.5
+     - 26 of 56
+     - 1.24 ps at CLK 0.01 ns, D 0.75 ns
+   * - dw_dfxtp_1, fall_rise
+     - 0.01, 0.255, 0.5, 1.0, 1.5 by 0.01, 0.255, 0.5, 1.0, 1.5
+     - 28 of 56
+     - 1.52 ps at CLK 0.01 ns, D 0.75 ns
+   * - sky130_fd_sc_hd__dfxtp_1, rise_fall
+     - 0.01, 0.5, 1.0, 1.25, 1.5 by 0.01, 0.255, 0.5, 1.0, 1.5
+     - 23 of 56
+     - 2.96 ps at CLK 0.01 ns, D 0.1325 ns
+   * - sky130_fd_sc_hd__dfxtp_1, fall_rise
+     - 0.01, 0.255, 0.5, 1.0, 1.5 by 0.01, 0.255, 0.5, 1.0, 1.5
+     - 27 of 56
+     - 3.62 ps at CLK 0.255 ns, D 0.75 ns
+
+Every setup and hold arc of both written libraries is therefore left out. Each cell
+took three rounds, 50 contours and 150 to 156 searches between grid points. A table
+that an analyser can interpolate safely needs either more slews than five an axis or a
+written pair that carries the interpolation loss, and both are changes to the
+specification, not to this method.
+
+The written library names every arc it leaves out, with the reason, in a comment line
+under its first one. ``dogwatch check -own`` lists such an arc as left out instead of
+finding its constraint missing, and an arc that is missing without that line is still
+a finding. Each left-out arc stands on ``signoff/pending`` by name with its margin.
+
 Time step
 ---------
 
@@ -426,138 +539,127 @@ Runs
 ----
 
 The committed libraries and contours were made by ``dogwatch characterise`` on
-2026-12-20 on an eight-core machine, both cells at once with eight workers each, with
-the code of the commit that added them and the unit tests running beside them for
-their first two minutes. ``dogwatch write`` prints the worst unseen-point error at each
-angle, over the contours that searched it:
+2026-12-21 on an eight-core machine, both cells at once with four workers each, with
+the code of the commit that added them. ``dogwatch write`` prints the worst
+unseen-point error at each angle, over the contours that searched it:
 
 .. list-table::
    :header-rows: 1
 
    * - angle (degrees)
      - interval
-     - contours a cell
      - dw_dfxtp_1 (ps)
+     - contours
      - sky130_fd_sc_hd__dfxtp_1 (ps)
+     - contours
    * - 4.5
      - outside the 5 degree ray
-     - 18
-     - 1.447
-     - 1.403
+     - 1.372
+     - 50
+     - 1.448
+     - 50
    * - 7.5
      - 5 to 10
-     - 18
-     - 1.107
-     - 1.083
+     - 1.052
+     - 50
+     - 1.109
+     - 50
    * - 15
      - 10 to 20
-     - 4
-     - 0.413
-     - 0.490
-   * - 27
-     - 20 to 35
-     - 4
-     - 0.104
-     - 0.767
+     - 0.408
+     - 7
+     - 0.433
+     - 8
+   * - 23.75
+     - 20 to 27.5
+     - 0.109
+     - 9
+     - 0.367
+     - 9
+   * - 31.25
+     - 27.5 to 35
+     - 0.144
+     - 8
+     - 0.201
+     - 7
    * - 40
      - 35 to 45
-     - 4
-     - 0.129
-     - 0.303
+     - 0.106
+     - 7
+     - 0.184
+     - 6
    * - 50
      - 45 to 55
-     - 2
-     - 0.070
-     - 0.018
+     - 0.146
+     - 8
+     - 0.116
+     - 7
    * - 62
      - 55 to 70
-     - 2
-     - 0.094
-     - 0.182
+     - 0.073
+     - 5
+     - 0.112
+     - 6
    * - 75
      - 70 to 80
-     - 2
-     - 0.059
-     - 0.195
+     - 0.053
+     - 6
+     - 0.116
+     - 7
    * - 82.5
      - 80 to 85
-     - 18
-     - 0.397
-     - 0.557
+     - 0.263
+     - 50
+     - 0.598
+     - 50
    * - 85.5
      - outside the 85 degree ray
-     - 18
-     - 0.388
-     - 0.891
+     - 0.335
+     - 50
+     - 0.727
+     - 50
 
-The figures before the change are those of the clean-clone CI run of commit 8a54136,
-with seven traced rays and unseen rays at 27 and 62 degrees. CPU seconds are those of
-the ngspice processes that the kernel counts for each deck, model load included. The
-same decks took up to a third more CPU time while other runs loaded the machine, so
-only runs made alike are compared.
+The characterisation counted the following. CPU seconds are those of the ngspice
+processes that the kernel counts for each deck, model load included, and the probes
+of a traced point are those of its search alone. The figures before the change are
+those of the committed contours of 7bfa2c9, which its clean-clone CI run rebuilt byte
+for byte, with 16 searches a contour and eight workers a cell.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - run
-     - searches a contour
-     - probes
-     - probes per search
+     - contours
+     - probes per traced point, before
+     - probes per traced point
+     - CPU seconds per contour, before
      - CPU seconds per contour
-     - CPU seconds per probe
+     - searches between grid points
+     - CPU seconds per search between
      - wall seconds
-     - worst unseen-point error
    * - dw_dfxtp_1
-     - CI of 8a54136
-     - 11
-     - 1999
-     - 9.9
-     - 95.1
-     - 0.86
-     - 616
-     - 0.57 ps
-   * - dw_dfxtp_1
-     - committed contours
-     - 16
-     - 2896
-     - 10.1
+     - 50
+     - 10.41
+     - 5.25
      - 149.8
-     - 0.93
-     - 989
-     - 1.45 ps
+     - 73.2
+     - 156
+     - 14.1
+     - 1785
    * - sky130_fd_sc_hd__dfxtp_1
-     - CI of 8a54136
-     - 11
-     - 2141
-     - 10.6
-     - 92.9
-     - 0.78
-     - 547
-     - 1.26 ps
-   * - sky130_fd_sc_hd__dfxtp_1
-     - committed contours
-     - 16
-     - 3126
-     - 10.9
+     - 50
+     - 11.21
+     - 6.22
      - 143.2
-     - 0.82
-     - 861
-     - 1.40 ps
+     - 83.2
+     - 150
+     - 14.5
+     - 1955
 
-Probes per search count the reference runs with the searches and leave the two
-tightness runs out. A search still costs about ten probes, because the searches for s0
-and h0 start from a bracket of twice the relaxed time and narrow it by bisection while
-the lower end captures a wrong value. The two traced and three unseen rays that the
-wider validation added cost half again as much per contour. The model load alone takes
-about 9 CPU seconds a deck, and the time-step rule needs 1.25 ps on the contours with
-a 10 ps slew. The figure stands on ``signoff/pending``.
-
-With the new fit, the knee moved along the flat part of several contours. The written
-window s + h changed by 1.48 ps at most, while setup and hold moved in opposite senses
-by up to 8.60 and 10.09 ps (sky130_fd_sc_hd__dfxtp_1, fall_rise, CLK 1.5 ns, D 1.5 ns,
-from (876.38, 140.65) to (867.78, 150.74) ps). Every written pair passed its tightness
-run, and ``dogwatch check -own -record`` found no finding on either library.
+Over both cells a traced point took 5.73 probes, against 10.81 before. The kit cell's
+searches for s0, h0 and the 45 degree ray start furthest from their boundary, because
+their seeds come from the neighbouring slew pair. A contour still costs more than the
+30 CPU seconds of the plan, which stands on ``signoff/pending``.
 
 CI
 --

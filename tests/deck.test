@@ -206,7 +206,7 @@ test plan-seeded {a seed from an angle traced before points at its search} -body
 
 test plan-full {every seed of the full plan is traced before it is used} -body {
     deck_value [dogwatch::contour::plan_lines [dict create plan [dogwatch::contour::full_plan]]] nsearch
-} -result 16
+} -result 17
 
 proc unseen_of {plan} {
     lmap search $plan {
@@ -220,12 +220,12 @@ test plan-unseen {unseen rays outside and beside each outer ray, and one interio
 } -result {4.5 85.5 7.5 82.5 15}
 
 test plan-turn {the interior ray goes round its list} -body {
-    lmap turn {0 1 2 3 4 9} {lindex [unseen_of [dogwatch::contour::full_plan {} $turn]] end}
-} -result {15 27 40 50 62 50}
+    lmap turn {0 1 2 3 4 5 6 9} {lindex [unseen_of [dogwatch::contour::full_plan {} $turn]] end}
+} -result {15 23.75 31.25 40 50 62 75 31.25}
 
 test plan-interior-seed {each interior ray is seeded from a traced neighbour} -body {
-    lmap turn {0 1 2 3 4 5} {dict get [lindex [dogwatch::contour::full_plan {} $turn] end] from}
-} -result {10 20 35 55 55 80}
+    lmap turn {0 1 2 3 4 5 6} {dict get [lindex [dogwatch::contour::full_plan {} $turn] end] from}
+} -result {10 20 35 35 55 55 80}
 
 test plan-traced-apart {no unseen ray is a traced angle} -body {
     set traced {}
@@ -235,7 +235,7 @@ test plan-traced-apart {no unseen ray is a traced angle} -body {
         }
     }
     lmap angle [dogwatch::contour::unseen_angles] {expr {$angle in $traced}}
-} -result {0 0 0 0 0 0 0 0 0 0}
+} -result {0 0 0 0 0 0 0 0 0 0 0}
 
 test plan-turn-garbled {a turn that is no count is refused} -body {
     dogwatch::contour::full_plan {} -1
@@ -339,7 +339,7 @@ test pair-in-deck {the contour deck runs the written and the inward pair of its 
     lassign [dogwatch::contours::model $rows] model
     set plan {}
     lappend plan [dict create angle 0 seed [dict get $model s0]] [dict create angle 90 seed [dict get $model h0]]
-    foreach angle {45 35 55 27} {
+    foreach angle {45 35 55 31.25} {
         lappend plan [dict create angle $angle seed [dogwatch::fit::product $model $angle]]
     }
     set work [dict merge $job [dict create title "dw_dfxtp_1 D rise_fall pair" plan $plan pair 1 \
@@ -409,6 +409,110 @@ test synthetic-late {the s0 search converges where late data is captured late} -
     set search [lindex [dict get $result searches] 0]
     expr {abs([dict get $search s] - (37.3 - 0.1 * [dict get $result cqref])) <= 0.5}
 } -result 1
+
+# SEARCH COUNTS
+
+# Phase 1 probes of one log as {x class margin} along the search's own axis
+proc search_points {log angle} {
+    set points {}
+    foreach {line s h class margin} [regexp -all -inline -line \
+            {^DW probe k=0 phase=1 s=(\S+) h=(\S+) sim=\S+ class=(\d) cq=\S+ margin=(\S+)} [dogwatch::spice::readfile $log]] {
+        lappend points [list [expr {$angle == 0 ? $s : $h}] $class $margin]
+    }
+    return $points
+}
+
+test search-plan-spare {spare narrowing probes that are no whole number are refused} -body {
+    set dogwatch::contour::spare 4.5
+    dogwatch::contour::plan_lines [dict create plan {{angle 0}}]
+} -cleanup {
+    set dogwatch::contour::spare 4
+} -returnCodes error -result {spare narrowing probes must be a whole number, got '4.5'}
+
+test search-plan-spare-default {a search has four spare narrowing probes} -body {
+    deck_value [dogwatch::contour::plan_lines [dict create plan {{angle 0}}]] spare
+} -result 4
+
+# The synthetic flop captures on time or not at all, so every failing probe has no
+# margin and every narrowing probe must halve the bracket.
+test search-bisection {a failing end without margin is narrowed by bisection} -body {
+    set result [dogwatch::contour::run [synthetic deck_synthetic_flop] $scratch bisection]
+    set relaxed [dict get $result relaxed]
+    set low [expr {-$relaxed}]
+    set high $relaxed
+    set misses 0
+    set classes {}
+    foreach point [search_points [dict get $result log] 0] {
+        lassign $point x class
+        if {abs($x - ($low + $high) / 2.0) > 0.01} {
+            incr misses
+        }
+        if {$class == 0} {
+            set high $x
+        } else {
+            set low $x
+            lappend classes $class
+        }
+    }
+    list $misses [lsort -unique $classes] [dict get [lindex [dict get $result searches] 0] probes]
+} -cleanup {
+    unset -nocomplain result relaxed low high misses classes point x class
+} -result {0 2 13}
+
+# The same search from the full bracket needs exactly 13 bisections, which is its limit
+# with no spare probe, so a module spare of -1 leaves it one probe short.
+test search-limit-exact {a search that needs exactly its limit still converges} -body {
+    set dogwatch::contour::spare 0
+    set result [dogwatch::contour::run [synthetic deck_synthetic_flop] $scratch exact]
+    dict get [lindex [dict get $result searches] 0] probes
+} -cleanup {
+    set dogwatch::contour::spare 4
+    unset -nocomplain result
+} -result 13
+
+test search-limit {a search one probe past its limit fails by name} -body {
+    set dogwatch::contour::spare -1
+    dogwatch::contour::run [synthetic deck_synthetic_flop] $scratch limit
+} -cleanup {
+    set dogwatch::contour::spare 4
+} -returnCodes error -match glob -result {*limit.log: deck_synthetic_flop s0: limit at search 0}
+
+# Seeded 400 ps past the boundary at 37.3 ps, the growth steps of 5, 15 and 45 ps and
+# on take five probes before the first failing point. A module spare of -9 puts the
+# limit of the 2033 ps bracket at four probes, so the growth itself must stop by name.
+test search-growth-limit {growth from a far seed counts against the search limit} -body {
+    set dogwatch::contour::spare -9
+    dogwatch::contour::run [dict merge [synthetic deck_synthetic_flop] [dict create plan [list [dict create angle 0 seed 437.3]]]] \
+        $scratch growth
+} -cleanup {
+    set dogwatch::contour::spare 4
+} -returnCodes error -match glob -result {*growth.log: deck_synthetic_flop s0: limit at search 0}
+
+test search-growth-within {the same far seed with the usual spare probes converges} -body {
+    set result [dogwatch::contour::run [dict merge [synthetic deck_synthetic_flop] [dict create plan [list [dict create angle 0 seed 437.3]]]] \
+        $scratch growth_ok]
+    expr {abs([dict get [lindex [dict get $result searches] 0] s] - 37.3) <= 0.5}
+} -cleanup {
+    unset -nocomplain result
+} -result 1
+
+# A seed 2 ps on the passing side of the committed s0 of the team's flop. Its margin
+# is not saturated, so the first steps are sized from it and the secant closes the
+# bracket. A 5 ps step and bisection would take 7 probes from the same seed.
+test search-secant {a seed near the boundary closes in at most five probes} -body {
+    set rows [dict get $committed "dw_dfxtp_1|D|CLK|rise_fall|none|0.01|0.01"]
+    set first [lindex $rows 0]
+    set s0 [dict get $first setup_ps]
+    set work [dict merge $job [dict create title "dw_dfxtp_1 D rise_fall secant" plan [list [dict create angle 0 seed [expr {$s0 + 2}]]] \
+        cqref [dict get $first cqref_ps] relaxed [dict get $first relaxed_ps]]]
+    set result [dogwatch::contour::run $work $scratch secant]
+    set search [lindex [dict get $result searches] 0]
+    set classes [lsort -unique [lmap point [search_points [dict get $result log] 0] {lindex $point 1}]]
+    list [expr {[dict get $search probes] <= 5}] [expr {abs([dict get $search s] - $s0) <= 0.5}] \
+        [expr {[dict get $search xh] - [dict get $search xl] <= 0.25}] $classes
+} -cleanup {
+    unset -nocomplain rows first s0 work result search classes
+} -result {1 1 1 {0 1}}
 
 # tcltest resets its counters in cleanupTests, so the count is taken first
 set failed $::tcltest::numTests(Failed)

@@ -63,8 +63,9 @@ sample() {
 own_rebuilt() {
     local cell
     for cell in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
+        rm -f build/reports/$corner/written/$cell.md
         tclsh bin/dogwatch check build/liberty/$corner/$cell.lib -contours build/liberty/$corner/$cell.contour.csv \
-            -record build/records/$corner/$cell.tcl -own -j "$jobs" || return 1
+            -record build/records/$corner/$cell.tcl -report build/reports/$corner/written/$cell.md -own -j "$jobs" || return 1
     done
 }
 
@@ -82,12 +83,17 @@ kit_report() {
         -report build/reports/$corner/sky130_fd_sc_hd__dfxtp_1.md -j "$jobs"
 }
 
-# The committed kit report must be the one this run rebuilt, byte for byte.
-kit_report_same() {
-    local committed=reports/$corner/sky130_fd_sc_hd__dfxtp_1.md rebuilt=build/reports/$corner/sky130_fd_sc_hd__dfxtp_1.md
-    [ -r "$rebuilt" ] || { echo "no rebuilt kit report at $rebuilt"; return 1; }
-    [ -r "$committed" ] || { echo "no committed kit report at $committed"; return 1; }
-    diff -u "$committed" "$rebuilt"
+# The committed reports must be the ones this run rebuilt, byte for byte.
+reports_same() {
+    local name committed rebuilt status=0
+    for name in sky130_fd_sc_hd__dfxtp_1 written/dw_dfxtp_1 written/sky130_fd_sc_hd__dfxtp_1; do
+        committed=reports/$corner/$name.md
+        rebuilt=build/reports/$corner/$name.md
+        [ -r "$rebuilt" ] || { echo "no rebuilt report at $rebuilt"; status=1; continue; }
+        [ -r "$committed" ] || { echo "no committed report at $committed"; status=1; continue; }
+        diff -u "$committed" "$rebuilt" || status=1
+    done
+    return $status
 }
 
 signoff_verdict() {
@@ -117,18 +123,27 @@ signoff_both() {
 step "tools present" tools
 step "pending list holds no accuracy row" pending_clean
 step "signoff extract" signoff extract signoff/kit.toml
-step "unit tests" tclsh tests/all.tcl
+# The log shows only its last lines, so the failing tests are printed again at the end
+unit_tests() {
+    tclsh tests/all.tcl 2>&1 | tee build/unit_tests.txt
+    return "${PIPESTATUS[0]}"
+}
+
+step "unit tests" unit_tests
 step "characterise the CI sample" sample
 step "check the rebuilt sample" own_rebuilt
 step "check every committed library" own_committed
 step "check the kit Liberty" kit_report
-step "committed kit report is the rebuilt one" kit_report_same
+step "committed reports are the rebuilt ones" reports_same
 step "signoff run team and kit" signoff_both
 
 echo "=== signoff/pending"
 cat signoff/pending
 echo "=== step times"
 cat build/steps.txt
+echo "=== failed unit tests"
+grep -E -A1 '^==== .* FAILED$|^---- (Result was|Result should have been|errorInfo)|did not finish' build/unit_tests.txt \
+    | grep -v -E '^(==== Contents of test case:|--)$' | head -n 16 || true
 echo "whole run: $(( $(date +%s) - started )) s on $jobs cores"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -109,7 +109,7 @@ test record-twice {a duplicated line fails} -body {
 # PROBE LINES (DR-2)
 
 test probe-pass {a captured point with a clock-to-Q passes} -body {
-    dogwatch::contour::check_probe [probe "k=0 s=80 h=1000 sim=1 class=0 cq=292.1 margin=-29 pulse=1 sx=80 hx=1000"] run.log
+    dogwatch::contour::check_probe [probe "k=0 s=80 h=1000 sim=1 class=0 cq=292.1 margin=-29 pulse=1 sx=80 hx=1000 dsx=0 dhx=0"] run.log
 } -result {}
 
 test probe-placeholder {class 0 with the placeholder clock-to-Q -1 is refused} -body {
@@ -141,24 +141,32 @@ test probe-missing-key {a probe line without its class fails} -body {
 } -returnCodes error -match glob -result {run.log:1: probe line has no class}
 
 test pulse-setup-late {a setup crossing 0.011 ps off fails} -body {
-    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100.011 hx=50"] run.log
-} -returnCodes error -match glob -result {*crosses at sx 100.011 ps, not 100 ps}
+    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100.011 hx=50 dsx=0.011 dhx=0"] run.log
+} -returnCodes error -match glob -result {*crosses at sx 100.011 ps, 0.011 ps off 100 ps}
 
 test pulse-setup-early {a setup crossing 0.011 ps early fails} -body {
-    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=99.989 hx=50"] run.log
+    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=99.989 hx=50 dsx=-0.011 dhx=0"] run.log
 } -returnCodes error -match glob -result {*crosses at sx 99.989 ps*}
 
+test pulse-far-printed {a crossing several ns out is judged by its printed offset, not by its rounded time} -body {
+    dogwatch::contour::check_probe [probe "k=0 s=5333.33 h=5333.33 sim=1 class=0 cq=472 margin=0 pulse=1 sx=5333.33 hx=5333.34 dsx=0.0003 dhx=0.0004"] run.log
+} -result {}
+
+test pulse-offset-missing {a pulse without its printed offset fails} -body {
+    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100 hx=50 dsx=0"] run.log
+} -returnCodes error -match glob -result {run.log:1: probe line has no dhx}
+
 test pulse-setup-close {setup crossings 0.009 ps off either way pass} -body {
-    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100.009 hx=50"] run.log
-    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=99.991 hx=50"] run.log
+    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100.009 hx=50 dsx=0.009 dhx=0"] run.log
+    dogwatch::contour::check_probe [probe "k=0 s=100 h=50 sim=1 class=2 cq=0 margin=0 pulse=1 sx=99.991 hx=50 dsx=-0.009 dhx=0"] run.log
 } -result {}
 
 test pulse-hold-late {a hold crossing 0.011 ps off fails} -body {
-    dogwatch::contour::check_probe [probe "k=0 s=100 h=-185.8 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100 hx=-185.789"] run.log
-} -returnCodes error -match glob -result {*crosses at hx -185.789 ps, not -185.8 ps}
+    dogwatch::contour::check_probe [probe "k=0 s=100 h=-185.8 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100 hx=-185.789 dsx=0 dhx=0.011"] run.log
+} -returnCodes error -match glob -result {*crosses at hx -185.789 ps, 0.011 ps off -185.8 ps}
 
 test pulse-hold-close {a hold crossing 0.009 ps off passes} -body {
-    dogwatch::contour::check_probe [probe "k=0 s=100 h=-185.8 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100 hx=-185.791"] run.log
+    dogwatch::contour::check_probe [probe "k=0 s=100 h=-185.8 sim=1 class=2 cq=0 margin=0 pulse=1 sx=100 hx=-185.791 dsx=0 dhx=-0.009"] run.log
 } -result {}
 
 # CPU TIME OF A RUN

@@ -1,6 +1,7 @@
 namespace eval dogwatch::characterise {
     variable guard_extra 0.5    ;# ps added to the worst unseen-point error
     variable tight_extra 2.0    ;# ps past the guard where the cell must fail
+    variable most_points 5      ;# slews on a constraint axis after refinement
 }
 
 # CONFIGURATION
@@ -66,34 +67,79 @@ proc dogwatch::characterise::base_job {name cell corner conventions} {
 
 # CONTOUR JOBS
 
-proc dogwatch::characterise::contour_key {pin edges side i j} {
-    return [join [list $pin $edges [expr {$side eq "" ? "none" : [join $side _]}] $i $j] .]
+proc dogwatch::characterise::contour_key {pin edges side clock data} {
+    return [join [list $pin $edges [expr {$side eq "" ? "none" : [join $side _]}] c[format %g $clock] d[format %g $data]] .]
 }
 
-proc dogwatch::characterise::contour_jobs {name cell corner conventions} {
-    set base [base_job $name $cell $corner $conventions]
+# The start grid of every constrained pin and edge pair: the configured constraint index
+# on both slew axes, in ns
+proc dogwatch::characterise::start_grids {cell} {
     set index [dict get $cell constraint_index]
+    set grids [dict create]
+    dict for {pin arc} [dict get $cell constrained] {
+        foreach edges [dict get $arc edges] {
+            dict set grids [list $pin $edges] [list $index $index]
+        }
+    }
+    return $grids
+}
+
+# The traced contour nearest to a new grid point of the same pin, edge pair and side:
+# the same clock slew first, then the same data slew, then any, each by the nearest index.
+proc dogwatch::characterise::nearest {pin edges side clock data clocks datas traced} {
+    set i [lsearch -real -exact $clocks $clock]
+    set j [lsearch -real -exact $datas $data]
+    set best {}
+    set best_cost {}
+    for {set a 0} {$a < [llength $clocks]} {incr a} {
+        for {set b 0} {$b < [llength $datas]} {incr b} {
+            set key [contour_key $pin $edges $side [lindex $clocks $a] [lindex $datas $b]]
+            if {$key ni $traced} {
+                continue
+            }
+            set cost [expr {abs($a - $i) * 100 + abs($b - $j) * ($a == $i ? 1 : 10)}]
+            if {$best_cost eq "" || $cost < $best_cost} {
+                set best $key
+                set best_cost $cost
+            }
+        }
+    }
+    return $best
+}
+
+# Jobs for every grid point not yet traced. On the start grid each contour is seeded from
+# its neighbour at the next lower data slew, else clock slew, which runs first. A point
+# added by refinement is seeded from the nearest contour already traced.
+proc dogwatch::characterise::contour_jobs {name cell corner conventions grids {traced {}}} {
+    set base [base_job $name $cell $corner $conventions]
     set jobs {}
     dict for {pin arc} [dict get $cell constrained] {
         foreach edges [dict get $arc edges] {
+            lassign [dict get $grids [list $pin $edges]] clocks datas
             foreach side [dict get $arc sides] {
-                for {set i 0} {$i < [llength $index]} {incr i} {
-                    for {set j 0} {$j < [llength $index]} {incr j} {
-                        set key [contour_key $pin $edges $side $i $j]
+                for {set i 0} {$i < [llength $clocks]} {incr i} {
+                    for {set j 0} {$j < [llength $datas]} {incr j} {
+                        set clock [lindex $clocks $i]
+                        set data [lindex $datas $j]
+                        set key [contour_key $pin $edges $side $clock $data]
+                        if {$key in $traced} {
+                            continue
+                        }
                         set neighbour {}
-                        if {$j > 0} {
-                            set neighbour [contour_key $pin $edges $side $i [expr {$j - 1}]]
+                        if {[llength $traced] > 0} {
+                            set neighbour [nearest $pin $edges $side $clock $data $clocks $datas $traced]
+                        } elseif {$j > 0} {
+                            set neighbour [contour_key $pin $edges $side $clock [lindex $datas [expr {$j - 1}]]]
                         } elseif {$i > 0} {
-                            set neighbour [contour_key $pin $edges $side [expr {$i - 1}] $j]
+                            set neighbour [contour_key $pin $edges $side [lindex $clocks [expr {$i - 1}]] $data]
                         }
                         # the slowest data slew takes the first interior unseen rays
                         set job [dict merge $base [dict create \
-                            title "$name $pin $edges [lindex $index $i] [lindex $index $j]" \
+                            title "$name $pin $edges $clock $data" \
                             key $key data $pin related [dict get $arc related] edges $edges side $side \
-                            clock_slew [expr {[lindex $index $i] * 1000.0}] \
-                            data_slew [expr {[lindex $index $j] * 1000.0}] \
+                            clock_slew [expr {$clock * 1000.0}] data_slew [expr {$data * 1000.0}] \
                             clock_index $i data_index $j neighbour $neighbour \
-                            turn [expr {([llength $index] - 1 - $j) * [llength $index] + $i}]]]
+                            turn [expr {([llength $datas] - 1 - $j) * [llength $clocks] + $i}]]]
                         lappend jobs $job
                     }
                 }
@@ -107,7 +153,8 @@ proc dogwatch::characterise::contour_jobs {name cell corner conventions} {
 proc dogwatch::characterise::cell_jobs {name corner_name {pushout 10}} {
     set header [dogwatch::liberty::read [header_path]]
     set conventions [dogwatch::contour::conventions [dict get $header header] $pushout]
-    return [contour_jobs $name [cell_config $name] [corner_config $corner_name] $conventions]
+    set cell [cell_config $name]
+    return [contour_jobs $name $cell [corner_config $corner_name] $conventions [start_grids $cell]]
 }
 
 # Seeds from a finished neighbour: its s0, h0 and 45 degree product
@@ -229,7 +276,7 @@ proc dogwatch::characterise::record_path {name corner} {
 # RUN
 
 proc dogwatch::characterise::run {name corner_name workers pushout} {
-    variable tight_extra
+    variable most_points
     set cell [cell_config $name]
     set corner [corner_config $corner_name]
     set header [dogwatch::liberty::read [header_path]]
@@ -240,88 +287,265 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     file delete -force $folder $runs
     file mkdir $results
     set started [clock milliseconds]
+    set state [dict create summaries {} failures {} rows {} probes 0 decks 0 seconds 0.0 cpu 0.0 traced {}]
 
-    # contours and clock-to-Q
-    set jobs {}
-    foreach work [contour_jobs $name $cell $corner $conventions] {
-        set job [dict create id [dict get $work key] kind contour work $work runs $runs results $results]
-        if {[dict get $work neighbour] ne ""} {
-            dict set job after [list [dict get $work neighbour]]
-        }
-        lappend jobs $job
-    }
+    # contours on the start grid and clock-to-Q
+    set grids [start_grids $cell]
+    set jobs [contour_batch $name $cell $corner $conventions $grids {} $runs $results]
     set delay [dict merge [base_job $name $cell $corner $conventions] [dict create \
         title "$name clock to Q" index_1 [dict get $cell delay_index_1] index_2 [dict get $cell delay_index_2] \
         data [lindex [dict keys [dict get $cell constrained]] 0] workers [expr {min(4, $workers)}] \
         internal_nodes [expr {[dict get $cell set] eq "team"}]]]
-    lappend jobs [dict create id delay kind delay work $delay runs $runs results $results]
-    set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
-
-    # fits, written pairs and their tightness runs
-    set summaries [dict create]
-    set failures [dict create]
-    set rows {}
-    set netlist [dict get $cell netlist]
-    set probes 0
-    set decks 0
-    set seconds 0.0
-    set cpu 0.0
-    foreach job $jobs {
-        set id [dict get $job id]
-        if {[dict get $job kind] ne "contour"} {
-            continue
-        }
-        if {[dict get $outcome $id status] ne "ok"} {
-            dict set failures $id [last_line [dict get $outcome $id output]]
-            continue
-        }
-        set result [read_dict [file join $results $id.result]]
-        incr decks
-        incr probes [dict get $result probes]
-        set seconds [expr {$seconds + [dict get $result seconds]}]
-        set cpu [expr {$cpu + [dict get $result cpu_seconds]}]
-        if {[catch {summarise [dict get $result searches]} summary]} {
-            dict set failures $id $summary
-            continue
-        }
-        lappend rows {*}[dogwatch::contours::rows $result $corner_name $netlist]
-        set direct [dict get $result direct]
-        if {[catch {tight_direct $direct $summary} verdict]} {
-            dict set failures $id "tightness run: $verdict"
-            continue
-        }
-        lassign $direct at inside
-        dict set summary tight [list [dict get $at class] [dict get $at margin] [dict get $inside class] [dict get $inside margin]]
-        dict set summaries $id $summary
-        if {$verdict ne ""} {
-            dict set failures $id $verdict
-        }
-    }
-
+    set outcome [dogwatch::commands::run_jobs [concat $jobs [list [dict create id delay kind delay work $delay runs $runs results $results]]] \
+        $workers [file join $folder round0]]
+    set state [collect $state $jobs $outcome $results [dict get $cell netlist] $corner_name]
     if {[dict get $outcome delay status] ne "ok"} {
         error "$name: clock-to-Q characterisation failed: [last_line [dict get $outcome delay output]]"
     }
     set delay_result [read_dict [file join $results delay.result]]
     set limits [dogwatch::delay::output_limits $delay [dict get $delay_result tables] [dict get $header header] \
         [file join $runs confirm]]
-    set record [dict create cell $name corner $corner_name netlist $netlist vdd [dict get $corner vdd] \
+    set record [dict create cell $name corner $corner_name netlist [dict get $cell netlist] vdd [dict get $corner vdd] \
         temp [dict get $corner temp] area [dict get $cell area] state [dict get $cell state] \
         clock [dict get $cell clock] next_state [dict get $cell next_state] output [dict get $cell output] \
         pg_pins [dict get $cell pg_pins] conventions $conventions \
         delay [dict get $delay_result tables] capacitance [dict get $delay_result capacitance] \
         max_capacitance [dict get $limits max_capacitance] max_transition [dict get $limits max_transition] \
-        confirm [dict get $limits confirm] \
-        constraints [arcs $cell $summaries $failures] contour_rows $rows \
-        failures $failures contours [dict map {id summary} $summaries {dict remove $summary model}] \
-        statistics [dict create decks $decks probes $probes contour_seconds $seconds contour_cpu_seconds $cpu \
-            wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}] workers $workers]]
+        confirm [dict get $limits confirm]]
     if {[dict exists $delay_result internal_slews]} {
         dict set record internal_slews [dict get $delay_result internal_slews]
     }
+
+    # refinement between grid points
+    set known [dict create]
+    set history {}
+    set between_cpu 0.0
+    set between_count 0
+    set unresolved [dict create]
+    for {set round 1} {1} {incr round} {
+        set record [with_constraints $record $cell $grids $state]
+        set checked [between_check $record $state $corner_name $conventions $workers \
+            [file join $folder between round$round] $known]
+        foreach pair $checked {
+            set id [between_key $pair]
+            if {![dict exists $known $id]} {
+                dict set known $id $pair
+                incr between_count
+                set between_cpu [expr {$between_cpu + [dict get $pair cpu_seconds]}]
+            }
+        }
+        lassign [refine $grids $checked $most_points] grids added unresolved
+        lappend history [dict create round $round searched [llength $checked] \
+            optimistic [llength [lsearch -all -exact [lmap pair $checked {dict get $pair verdict}] optimistic]] \
+            added $added unresolved [dict keys $unresolved]]
+        if {[llength $added] == 0} {
+            break
+        }
+        set jobs [contour_batch $name $cell $corner $conventions $grids [dict get $state traced] $runs $results]
+        set outcome [dogwatch::commands::run_jobs $jobs $workers [file join $folder round$round]]
+        set state [collect $state $jobs $outcome $results [dict get $cell netlist] $corner_name]
+    }
+
+    # an arc still optimistic between its points is left out
+    dict for {group pairs} $unresolved {
+        lassign $group pin edges
+        set worst [worst_pair $pairs]
+        dict set state failures "$pin.$edges.between" \
+            "between grid points at [dict get $worst related] [format %g [dict get $worst clock_slew]] ns, $pin [format %g [dict get $worst data_slew]] ns the interpolated pair needs [format %.2f [expr {-[dict get $worst margin]}]] ps more on both setup and hold, and the grid already has $most_points points on that axis"
+    }
+    set record [with_constraints $record $cell $grids $state]
+    dict set record grids $grids
+    dict set record refinement $history
+    dict set record between [lmap pair $checked {dict remove $pair row}]
+    dict set record contour_rows [sorted_rows [dict get $state rows]]
+    dict set record failures [dict get $state failures]
+    dict set record contours [dict map {id summary} [dict get $state summaries] {dict remove $summary model}]
+    dict set record statistics [dict create decks [dict get $state decks] probes [dict get $state probes] \
+        contour_seconds [dict get $state seconds] contour_cpu_seconds [dict get $state cpu] \
+        between_searches $between_count between_cpu_seconds $between_cpu \
+        wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}] workers $workers]
     set path [record_path $name $corner_name]
     write_dict $path $record
     dict set record path $path
     return $record
+}
+
+# The pair with the most negative margin
+proc dogwatch::characterise::worst_pair {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no pair to take the worst of"
+    }
+    set worst [lindex $pairs 0]
+    foreach pair $pairs {
+        if {[dict get $pair margin] < [dict get $worst margin]} {
+            set worst $pair
+        }
+    }
+    return $worst
+}
+
+proc dogwatch::characterise::contour_batch {name cell corner conventions grids traced runs results} {
+    set jobs {}
+    foreach work [contour_jobs $name $cell $corner $conventions $grids $traced] {
+        set job [dict create id [dict get $work key] kind contour work $work runs $runs results $results]
+        if {[dict get $work neighbour] ne "" && [dict get $work neighbour] ni $traced} {
+            dict set job after [list [dict get $work neighbour]]
+        }
+        lappend jobs $job
+    }
+    return $jobs
+}
+
+# Fits, written pairs and tightness verdicts of a batch of traced contours
+proc dogwatch::characterise::collect {state jobs outcome results netlist corner_name} {
+    foreach job $jobs {
+        set id [dict get $job id]
+        dict with state {
+            lappend traced $id
+        }
+        if {[dict get $outcome $id status] ne "ok"} {
+            dict set state failures $id [last_line [dict get $outcome $id output]]
+            continue
+        }
+        set result [read_dict [file join $results $id.result]]
+        dict incr state decks
+        dict incr state probes [dict get $result probes]
+        dict set state seconds [expr {[dict get $state seconds] + [dict get $result seconds]}]
+        dict set state cpu [expr {[dict get $state cpu] + [dict get $result cpu_seconds]}]
+        if {[catch {summarise [dict get $result searches]} summary]} {
+            dict set state failures $id $summary
+            continue
+        }
+        dict set state rows $id [dogwatch::contours::rows $result $corner_name $netlist]
+        set direct [dict get $result direct]
+        if {[catch {tight_direct $direct $summary} verdict]} {
+            dict set state failures $id "tightness run: $verdict"
+            continue
+        }
+        lassign $direct at inside
+        dict set summary tight [list [dict get $at class] [dict get $at margin] [dict get $inside class] [dict get $inside margin]]
+        dict set state summaries $id $summary
+        if {$verdict ne ""} {
+            dict set state failures $id $verdict
+        }
+    }
+    return $state
+}
+
+# Contour rows ordered by pin, edge pair, side and slews, whatever round traced them
+proc dogwatch::characterise::sorted_rows {rows} {
+    set order {}
+    dict for {id contour} $rows {
+        set first [lindex $contour 0]
+        lappend order [list [join [lrange $first 3 6] |] [lindex $first 7] [lindex $first 8] $id]
+    }
+    set order [lsort -real -index 2 $order]
+    set order [lsort -real -index 1 $order]
+    set order [lsort -index 0 $order]
+    set result {}
+    foreach entry $order {
+        lappend result {*}[dict get $rows [lindex $entry 3]]
+    }
+    return $result
+}
+
+proc dogwatch::characterise::with_constraints {record cell grids state} {
+    dict set record constraints [arcs $cell $grids [dict get $state summaries] [dict get $state failures]]
+    return $record
+}
+
+proc dogwatch::characterise::between_key {pair} {
+    return [list [dict get $pair pin] [dict get $pair edges] [dict get $pair side] [dict get $pair clock_slew] \
+        [dict get $pair data_slew] [dict get $pair setup] [dict get $pair hold]]
+}
+
+# The checker's between-point rule on the tables as they would be written: the library
+# and its contours are written and read back, so the pairs are those an analyser reads
+# from the file. A pair searched in an earlier round is not searched again.
+proc dogwatch::characterise::between_check {record state corner_name conventions workers folder known} {
+    set name [dict get $record cell]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder $name.lib]
+    dogwatch::writer::library $record [header_path] $path
+    set csv [file join $folder $name.contour.csv]
+    dogwatch::contours::write $csv "between-point check of $name" [sorted_rows [dict get $state rows]]
+    set library [dogwatch::liberty::read_cells $path [list $name]]
+    set time_scale [expr {[dict get $library header time_unit] / 1e-12}]
+    set pairs {}
+    set fresh {}
+    foreach pair [dogwatch::between::pairs $library $name [dogwatch::contours::read $csv] $time_scale] {
+        lappend pairs $pair
+        if {![dict exists $known [between_key $pair]]} {
+            lappend fresh $pair
+        }
+    }
+    set searched [dict create]
+    foreach pair [dogwatch::between::run $fresh $corner_name $conventions $workers [file join $folder searches]] {
+        dict set searched [between_key $pair] $pair
+    }
+    return [lmap pair $pairs {
+        set key [between_key $pair]
+        expr {[dict exists $searched $key] ? [dict get $searched $key] : [dict get $known $key]}
+    }]
+}
+
+# Grid points added where an interpolated pair is optimistic: the slew of an interval
+# middle, worst pair first, while the axis has fewer than the most points. A cell centre
+# adds both of its slews, unless the round already added either, because a table that
+# bends along one axis also puts the centres on that axis outside. Returns the new
+# grids, what was added and, by pin and edge pair, the optimistic pairs that no point
+# could be added for.
+proc dogwatch::characterise::refine {grids checked most} {
+    set added {}
+    set unresolved [dict create]
+    set order [lsort -real -index 1 [lmap pair $checked {
+        expr {[dict get $pair verdict] eq "optimistic" ? [list [expr {[dict get $pair where] eq "centre"}] [dict get $pair margin] $pair] : [continue]}
+    }]]
+    set order [lsort -integer -index 0 $order]
+    foreach entry $order {
+        set pair [lindex $entry 2]
+        set group [list [dict get $pair pin] [dict get $pair edges]]
+        if {[dict get $pair where] eq "centre" && ([lsearch -exact $added [list {*}$group clock [dict get $pair clock_slew]]] >= 0
+                || [lsearch -exact $added [list {*}$group data [dict get $pair data_slew]]] >= 0)} {
+            continue
+        }
+        if {![dict exists $grids $group]} {
+            error "between-point pair of [join $group { }] has no grid"
+        }
+        lassign [dict get $grids $group] clocks datas
+        set wanted {}
+        if {[dict get $pair where] in {clock centre}} {
+            lappend wanted clock [dict get $pair clock_slew]
+        }
+        if {[dict get $pair where] in {data centre}} {
+            lappend wanted data [dict get $pair data_slew]
+        }
+        set grew 0
+        foreach {axis slew} $wanted {
+            set list [expr {$axis eq "clock" ? $clocks : $datas}]
+            if {[lsearch -real -exact $list $slew] >= 0} {
+                set grew 1
+                continue
+            }
+            if {[llength $list] >= $most} {
+                continue
+            }
+            set list [lsort -real [concat $list [list $slew]]]
+            if {$axis eq "clock"} {
+                set clocks $list
+            } else {
+                set datas $list
+            }
+            lappend added [list {*}$group $axis $slew]
+            set grew 1
+        }
+        if {!$grew} {
+            dict lappend unresolved $group $pair
+        }
+        dict set grids $group [list $clocks $datas]
+    }
+    return [list $grids $added $unresolved]
 }
 
 # The written pair, and the pair moved inwards along 45 degrees by the guard plus 2 ps
@@ -375,23 +599,27 @@ proc dogwatch::characterise::last_line {text} {
     return [lindex $lines end]
 }
 
-# Setup and hold tables of every constrained pin. An arc whose contours did not all
-# trace, fit and pass the tightness run is left out with the reason.
-proc dogwatch::characterise::arcs {cell summaries failures} {
-    set index [dict get $cell constraint_index]
+# Setup and hold tables of every constrained pin on the grid of its edge pair. An arc
+# whose contours did not all trace, fit and pass the tightness run, or whose pairs
+# between grid points stay optimistic, is left out with the reason.
+proc dogwatch::characterise::arcs {cell grids summaries failures} {
     set arcs {}
     dict for {pin arc} [dict get $cell constrained] {
         set related [dict get $arc related]
         foreach edges [dict get $arc edges] {
+            lassign [dict get $grids [list $pin $edges]] clocks datas
             foreach {role kind} [dict get $dogwatch::check::edge_tables $edges] {
                 set values {}
                 set reasons {}
-                for {set i 0} {$i < [llength $index]} {incr i} {
+                if {[dict exists $failures $pin.$edges.between]} {
+                    lappend reasons [dict get $failures $pin.$edges.between]
+                }
+                foreach clock $clocks {
                     set row {}
-                    for {set j 0} {$j < [llength $index]} {incr j} {
+                    foreach data $datas {
                         set worst {}
                         foreach side [dict get $arc sides] {
-                            set key [contour_key $pin $edges $side $i $j]
+                            set key [contour_key $pin $edges $side $clock $data]
                             if {[dict exists $failures $key]} {
                                 lappend reasons "$key: [dict get $failures $key]"
                                 continue
@@ -415,7 +643,7 @@ proc dogwatch::characterise::arcs {cell summaries failures} {
                     dict set entry reason [join $reasons "; "]
                 } else {
                     dict set entry status written
-                    dict set entry table [dogwatch::table::make $index $index $values]
+                    dict set entry table [dogwatch::table::make $clocks $datas $values]
                 }
                 lappend arcs $entry
             }

@@ -103,20 +103,22 @@ proc dogwatch::check::pairs {library cell contours time_scale} {
             error "contour at line [dict get $first line] has unknown edge pair '$edges'"
         }
         set tables {}
+        set complete 1
         foreach {role kind} [dict get $edge_tables $edges] {
             set table [arc_table $library $cell $pin $related ${role}_rising $kind]
             if {$table eq ""} {
                 if {"$pin $role $kind" ni $missing} {
                     lappend missing "$pin $role $kind"
                     lappend findings [dict create rule "missing constraint" cell $cell pin $pin related $related \
+                        arc [list $pin ${role}_rising $kind $related] \
                         text "no ${role}_rising $kind group for $pin against $related"]
                 }
-                set tables {}
-                break
+                set complete 0
+                continue
             }
             dict set tables $role $table
         }
-        if {$tables eq ""} {
+        if {!$complete} {
             continue
         }
         set clock_slew [dict get $first clock_slew_ns]

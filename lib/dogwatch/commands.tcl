@@ -182,6 +182,16 @@ proc dogwatch::commands::characterise {arguments} {
         say [format "%s: %d contour decks, %d probes, %.1f CPU seconds a contour, %.3f a probe, %.0f s wall with %d workers" \
             $name $decks $probes [expr {$contour_cpu_seconds / max(1, $decks)}] \
             [expr {$contour_cpu_seconds / max(1, $probes)}] $wall_seconds $workers]
+        say [format "%s: %d searches between grid points, %.1f CPU seconds a search" \
+            $name $between_searches [expr {$between_cpu_seconds / max(1, $between_searches)}]]
+    }
+    foreach step [dict get $record refinement] {
+        set added [dict get $step added]
+        say "refinement round [dict get $step round]: [dict get $step searched] pairs between grid points, [dict get $step optimistic] optimistic, added [expr {[llength $added] ? [join [lmap entry $added {join $entry { }}] {, }] : {none}}]"
+    }
+    dict for {group grid} [dict get $record grids] {
+        lassign $grid clocks datas
+        say "grid of [join $group { }]: [dict get $record clock] slews [join $clocks {, }] ns, [lindex $group 0] slews [join $datas {, }] ns"
     }
     foreach arc [dict get $record constraints] {
         if {[dict get $arc status] ne "written"} {

@@ -1,5 +1,6 @@
 namespace eval dogwatch::contour {
     variable tolerance 0.25     ;# search stop, ps
+    variable spare 4            ;# probes a search may take past log2 of its bracket over the stop
     variable store_hold 1000.0  ;# data held after the storing clock edge, ps
     variable store_slew 10.0    ;# ps, both edges of the storing clock pulse
     variable gap 1000.0         ;# clock low before the capture edge, ps
@@ -10,7 +11,7 @@ namespace eval dogwatch::contour {
     variable options {reltol 1e-4 trtol 1}
     variable outside {4.5 5 85.5 85}        ;# unseen ray, outer traced ray it is seeded from
     variable beside {7.5 5 82.5 85}         ;# between each outer ray and its neighbour
-    variable interior {15 10 27 20 40 35 50 55 62 55 75 80}   ;# one a contour, in turn
+    variable interior {15 10 23.75 20 31.25 35 40 35 50 55 62 55 75 80}   ;# one a contour, in turn
     variable pulse_tolerance 0.01   ;# ps, data crossing against its target
 }
 
@@ -216,6 +217,12 @@ proc dogwatch::contour::plan_lines {job} {
         }
         incr index
     }
+    # narrowing probes allowed beyond a bisection's count
+    variable spare
+    if {![string is integer -strict $spare]} {
+        error "spare narrowing probes must be a whole number, got '$spare'"
+    }
+    lappend lines "let spare = $spare"
     if {[dict exists $job cqref]} {
         set phase [expr {[llength $plan] > 0 ? 1 : 2}]
         lappend lines "let cqref = [dogwatch::spice::number [dict get $job cqref]]" "let phase = $phase"
@@ -423,10 +430,15 @@ proc dogwatch::contour::check_probe {record source} {
     if {[dict get $record sim] == 0 && $class != 2} {
         error "$where: a point that was not simulated cannot pass"
     }
+    # The deck prints each crossing's offset itself, because six printed digits of a
+    # crossing several ns out leave 0.01 ps of rounding in the times alone.
     if {[dict get $record pulse] == 1} {
-        foreach {measured wanted} {sx s hx h} {
-            if {abs([dict get $record $measured] - [dict get $record $wanted]) > $pulse_tolerance} {
-                error "$where: data pulse crosses at $measured [dict get $record $measured] ps, not [dict get $record $wanted] ps"
+        foreach {measured wanted offset} {sx s dsx hx h dhx} {
+            if {![dict exists $record $offset]} {
+                error "$where: probe line has no $offset"
+            }
+            if {abs([dict get $record $offset]) > $pulse_tolerance} {
+                error "$where: data pulse crosses at $measured [dict get $record $measured] ps, [dict get $record $offset] ps off [dict get $record $wanted] ps"
             }
         }
     }
@@ -455,6 +467,7 @@ proc dogwatch::contour::full_plan {{seed {}} {turn 0}} {
         [dict create angle 35 from 45] \
         [dict create angle 55 from 45] \
         [dict create angle 20 from 35] \
+        [dict create angle 27.5 from 20] \
         [dict create angle 70 from 55] \
         [dict create angle 10 from 20] \
         [dict create angle 80 from 70] \

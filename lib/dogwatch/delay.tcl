@@ -621,25 +621,7 @@ proc dogwatch::delay::grid_table {index1 index2 measured table} {
 # Middles of every interval on both axes and the centres of the cells, as
 # {slew load kind} with kind slew, load or centre after the middle it holds
 proc dogwatch::delay::checks {index1 index2} {
-    set slews [lmap middle [dogwatch::table::middles $index1] {format %.12g $middle}]
-    set loads [lmap middle [dogwatch::table::middles $index2] {format %.12g $middle}]
-    set result {}
-    foreach slew $slews {
-        foreach load $index2 {
-            lappend result [list $slew $load slew]
-        }
-    }
-    foreach slew $index1 {
-        foreach load $loads {
-            lappend result [list $slew $load load]
-        }
-    }
-    foreach slew $slews {
-        foreach load $loads {
-            lappend result [list $slew $load centre]
-        }
-    }
-    return $result
+    return [dogwatch::table::interval_points $index1 $index2 {slew load centre}]
 }
 
 proc dogwatch::delay::bound {value} {

@@ -61,13 +61,22 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
 
     # rules
     set time_scale [expr {[dict get $library header time_unit] / 1e-12}]
+    set listed [left_out $path]
+    set left {}
     set findings {}
     set pairs {}
     set transitions {}
     foreach cell $cells {
         lassign [dogwatch::check::pairs $library $cell $contours $time_scale] cell_pairs cell_findings
         lappend pairs {*}$cell_pairs
-        lappend findings {*}$cell_findings
+        foreach finding $cell_findings {
+            if {$own && [dict get $finding rule] eq "missing constraint" && [dict exists $listed [dict get $finding arc]]} {
+                lappend left [dict replace $finding rule "left out" \
+                    text "[dict get $finding text], left out by the writer: [dict get $listed [dict get $finding arc]]"]
+                continue
+            }
+            lappend findings $finding
+        }
         lappend findings {*}[dogwatch::check::tables $library $cell $time_scale]
         set measured {}
         if {[dict exists $records $cell]} {
@@ -81,17 +90,53 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
 
     # direct runs at optimistic pairs, and at every pair for a report
     set folder [file join $dogwatch::root build check $corner [file rootname [file tail $path]]]
-    set pairs [direct $pairs $corner $conventions $workers $folder [expr {$report ne ""}]]
+    # A library that dog-watch wrote ran its written pairs in the contour decks already
+    set pairs [direct $pairs $corner $conventions $workers $folder [expr {$report ne "" && !$own}]]
     foreach pair $pairs {
         if {[dict get $pair verdict] eq "optimistic"} {
             lappend findings [dict create rule "optimistic pair" cell [dict get $pair cell] pin [dict get $pair pin] \
                 text "[dict get $pair edges] at [dict get $pair related] [dict get $pair clock_slew] ns, [dict get $pair pin] [dict get $pair data_slew] ns: ([format %.1f [dict get $pair setup]], [format %.1f [dict get $pair hold]]) ps needs [format %.2f [expr {-[dict get $pair margin]}]] ps more on both setup and hold to reach the contour, [dict get $pair run]"]
         }
     }
+
+    # interpolated pairs between the grid points
+    # A library that dog-watch wrote fails on one optimistic grid pair already, so its
+    # points between are then not searched, and the check says so.
+    set between {}
+    foreach cell $cells {
+        lappend between {*}[dogwatch::between::pairs $library $cell $contours $time_scale]
+    }
+    set failing [grid_failing $pairs]
+    set between_note "The file has no setup and hold tables for the traced edge pairs, so no pair lies between grid points."
+    if {$own && $failing > 0} {
+        dogwatch::commands::say "  [llength $between] pairs between grid points not searched: $failing pairs at the grid points are optimistic"
+        set between_note "No pair between the grid points was searched, because $failing pairs at the grid points of this library, which dog-watch wrote, are optimistic already."
+        set between {}
+    } else {
+        set between [dogwatch::between::run $between $corner $conventions $workers $folder.between]
+    }
+    foreach pair $between {
+        if {[dict get $pair verdict] eq "optimistic"} {
+            lappend findings [dogwatch::between::finding $pair]
+        }
+    }
     if {$report ne ""} {
-        dogwatch::report::write $report $path $corner $conventions $pairs $findings $transitions
+        dogwatch::report::write $report $path $corner $conventions $pairs [concat $findings $left] $transitions $between $own $between_note
+    }
+    foreach item $left {
+        dogwatch::commands::say "  left out, as the file states: [dict get $item cell] [dict get $item text]"
     }
     return $findings
+}
+
+proc dogwatch::findings::grid_failing {pairs} {
+    set count 0
+    foreach pair $pairs {
+        if {[dict get $pair verdict] eq "optimistic"} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Internal-node slews of a team cell against the file's default_max_transition
@@ -104,6 +149,22 @@ proc dogwatch::findings::internal {library record record_path} {
     }
     lassign [dogwatch::check::scales $library] to_ns
     return [dogwatch::check::internal $record [expr {[dict get $library header default_max_transition] * $to_ns}]]
+}
+
+# Arcs that a library written by dog-watch names as left out, {pin timing_type kind related}
+# to the reason it gives
+proc dogwatch::findings::left_out {path} {
+    set channel [open $path r]
+    set arcs {}
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^/\* Left out: (\S+) (\S+) (\S+) against (\S+)\. (.*) \*/$} $line -> pin type kind related reason]} {
+            dict set arcs [list $pin $type $kind $related] $reason
+        } elseif {![string match "/\**" $line]} {
+            break
+        }
+    }
+    close $channel
+    return $arcs
 }
 
 proc dogwatch::findings::generated_netlist {path} {
@@ -166,21 +227,29 @@ proc dogwatch::findings::direct {pairs corner_name conventions workers folder ev
         dict set pair class [dict get $run class]
         dict set pair cq [dict get $run cq]
         dict set pair cqref [dict get [lindex [dict get $pair rows] 0] cqref_ps]
-        switch -- [expr {int([dict get $run class])}] {
-            0 {set seen "captured on time"}
-            1 {set seen "captured late"}
-            2 {set seen "wrong value captured"}
-            3 {set seen "Q left at mid-rail"}
-        }
         if {[dict get $run class] <= 1} {
-            set pushout [expr {100.0 * ([dict get $run cq] / [dict get $pair cqref] - 1.0)}]
-            append seen ", clock-to-Q [format %.1f [dict get $run cq]] ps ([format %+.1f $pushout]% against [format %.1f [dict get $pair cqref]] ps)"
-            dict set pair pushout $pushout
+            dict set pair pushout [expr {100.0 * ([dict get $run cq] / [dict get $pair cqref] - 1.0)}]
         }
-        dict set pair run "direct run: $seen ($deck)"
+        dict set pair run "direct run: [seen $run [dict get $pair cqref]] ($deck)"
         lappend checked $pair
     }
     return $checked
+}
+
+# What a direct run at a pair showed, with its push-out where Q captured
+proc dogwatch::findings::seen {run cqref} {
+    switch -- [expr {int([dict get $run class])}] {
+        0 {set seen "captured on time"}
+        1 {set seen "captured late"}
+        2 {set seen "wrong value captured"}
+        3 {set seen "Q left at mid-rail"}
+        default {error "unknown point class '[dict get $run class]'"}
+    }
+    if {[dict get $run class] <= 1} {
+        set pushout [expr {100.0 * ([dict get $run cq] / $cqref - 1.0)}]
+        append seen ", clock-to-Q [format %.1f [dict get $run cq]] ps ([format %+.1f $pushout]% against [format %.1f $cqref] ps)"
+    }
+    return $seen
 }
 
 # A deck is named by its pair, so that the report names the same deck on every run

@@ -23,6 +23,32 @@ proc dogwatch::table::middles {index} {
     return $result
 }
 
+# Middles of every interval of each axis on every grid line of the other, and the centre
+# of every cell, as {x1 x2 label} with the label of the axis whose middle it is, or of
+# the centre. Middles are rounded to 12 digits, so that a slew reads the same in a deck.
+proc dogwatch::table::interval_points {index1 index2 labels} {
+    lassign $labels first second centre
+    set middles1 [lmap middle [middles $index1] {format %.12g $middle}]
+    set middles2 [lmap middle [middles $index2] {format %.12g $middle}]
+    set result {}
+    foreach x1 $middles1 {
+        foreach x2 $index2 {
+            lappend result [list $x1 $x2 $first]
+        }
+    }
+    foreach x1 $index1 {
+        foreach x2 $middles2 {
+            lappend result [list $x1 $x2 $second]
+        }
+    }
+    foreach x1 $middles1 {
+        foreach x2 $middles2 {
+            lappend result [list $x1 $x2 $centre]
+        }
+    }
+    return $result
+}
+
 # Bilinear inside the grid. Outside it the end interval of each axis is
 # extended, as OpenSTA does, and a slew past the last index point is not
 # clamped.

@@ -10,10 +10,10 @@ Both commands do all set-up themselves on a fresh machine of this project's kind
 
 | command | what it does |
 |---|---|
-| `make qa` | extracts the kit cell, traces its contours and writes `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md`, the findings on the kit's dfxtp_1 tables (optimistic pairs with the time to add to both entries, and dog nodes from the file's tables and from dog-watch's own measurement); CI rebuilds it byte for byte |
+| `make qa` | extracts the kit cell, traces its contours and writes `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md`, the findings on the kit's dfxtp_1 tables (optimistic pairs at the grid points and between them, with the time to add to both entries, and dog nodes from the file's tables and from dog-watch's own measurement); CI rebuilds it byte for byte |
 | `make check` | the test command: unit tests, the CI sample (both cells at tt), `dogwatch check` on every library, and `signoff run` on both configurations |
 
-`make library` rebuilds the committed libraries and contours in `liberty/` and the kit report. The command line is `bin/dogwatch` (`characterise`, `write`, `check`, `validate`); `tclsh bin/dogwatch` lists its options.
+`make library` rebuilds the committed libraries and contours in `liberty/`, refining each constraint grid where a pair between its points is optimistic, the kit report, and the reports on the written libraries in `reports/tt_025C_1v80/written/` with their final grids. The command line is `bin/dogwatch` (`characterise`, `write`, `check`, `validate`); `tclsh bin/dogwatch` lists its options.
 
 ## Sign-off
 
