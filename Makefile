@@ -7,7 +7,7 @@ TEAM_CELLS = dw_dfxtp_1
 KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
 CELLS = $(TEAM_CELLS) $(KIT_CELLS)
 
-.PHONY: check qa library extract characterise write test own-check kit-check signoff clean
+.PHONY: check qa library extract characterise write verilog path test own-check kit-check signoff clean
 
 # FINDINGS ON THE KIT CELL
 qa: extract
@@ -33,12 +33,21 @@ characterise: extract
 write:
 	for cell in $(CELLS); do $(DOGWATCH) write $$cell -corner $(CORNER) || exit 1; done
 
+verilog:
+	for cell in $(TEAM_CELLS); do $(DOGWATCH) verilog $$cell -corner $(CORNER) || exit 1; done
+
+# COUNTER MAPPED WITH EACH WRITTEN LIBRARY, FIXED PATH AGAINST NGSPICE
+path: extract
+	$(DOGWATCH) path -liberty liberty/$(CORNER)/dw_dfxtp_1.lib -corner $(CORNER)
+	$(DOGWATCH) path -liberty liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.lib -corner $(CORNER)
+
 # WHOLE LIBRARY, COMMITTED
 library: characterise write
 	mkdir -p liberty/$(CORNER)
 	for cell in $(CELLS); do \
 		cp build/liberty/$(CORNER)/$$cell.lib build/liberty/$(CORNER)/$$cell.contour.csv liberty/$(CORNER)/ || exit 1; \
 	done
+	$(MAKE) verilog
 	$(DOGWATCH) check $(KIT_LIB) -contours liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.contour.csv \
 		-record build/records/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.tcl \
 		-report reports/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.md -j $(JOBS)

@@ -94,9 +94,16 @@ First review
        inside is not tight.
    * - DR-9
      - medium
-     - Yosys mapping and timed paths in the second issue, with not-built rows until then.
-     - ``signoff/pending``: ``dog-watch:check:yosys_mapping`` and
-       ``dog-watch:check:timed_paths``.
+     - Yosys maps a small counter with each written library and the kit's gates, and
+       OpenSTA times one fixed path, which ngspice plays back on the same netlist,
+       within 10%. OpenSTA writes SDF and reads it back, and any warning or error of
+       Yosys, ABC or OpenSTA fails the step.
+     - The CI step "mapping, timing, SDF and the timed path" (``dogwatch path`` on both
+       written libraries), and the fault ``clock_to_q_rise_doubled`` of the team
+       configuration, which doubles a written clock-to-Q table and must fail that
+       check. ``tests/path.test``: the comparison just past 10% of either sign, the
+       SDC and path case readers, the mapping and link checks. ``tests/netlist.test``:
+       a missing cell, an unknown pin and a garbled netlist each fail by name.
    * - DR-10
      - medium
      - Output transitions are judged at loads up to max_capacitance, and the writer

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make check: unit tests, the CI sample, the checks on every library and sign-off.
+# make check: unit tests, the CI sample, the checks on every library, the timed path and sign-off.
 set -u
 cd "$(dirname "$0")/.."
 corner=tt_025C_1v80
@@ -28,7 +28,7 @@ step() {
 tools() {
     local tool
     [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT is not set"; return 1; }
-    for tool in tclsh ngspice signoff magic sta yosys; do
+    for tool in tclsh ngspice signoff magic sta yosys iverilog; do
         command -v "$tool" >/dev/null || { echo "missing tool: $tool"; return 1; }
     done
     [ -r "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "missing sky130A device models"; return 1; }
@@ -38,7 +38,7 @@ tools() {
 
 # Accuracy rows must never stand on the pending list.
 pending_clean() {
-    if grep -E '^[^#]*:(reference|spec:contour_error|spec:contour_points)' signoff/pending; then
+    if grep -E '^[^#]*:(reference|spec:contour_error|spec:contour_points|check:timed_paths?)' signoff/pending; then
         echo "an accuracy row stands on signoff/pending"
         return 1
     fi
@@ -96,6 +96,31 @@ reports_same() {
     return $status
 }
 
+# The committed Verilog models must be the ones generated from the committed libraries.
+verilog_same() {
+    local cell status=0
+    for cell in dw_dfxtp_1; do
+        tclsh bin/dogwatch verilog $cell -corner $corner -out build/verilog || return 1
+        diff -u cells/$cell.v build/verilog/$cell.v || status=1
+    done
+    return $status
+}
+
+# Each written library maps the counter and times its fixed path against ngspice,
+# both at once with one ngspice each.
+timed_path() {
+    local library status=0
+    for library in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
+        tclsh bin/dogwatch path -liberty liberty/$corner/$library.lib -corner $corner > build/path_$library.txt 2>&1 &
+    done
+    wait -n || status=1
+    wait -n || status=1
+    for library in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
+        cat build/path_$library.txt
+    done
+    return $status
+}
+
 signoff_verdict() {
     local config=$1 last
     cat "build/signoff_$config.txt"
@@ -135,10 +160,14 @@ step "check the rebuilt sample" own_rebuilt
 step "check every committed library" own_committed
 step "check the kit Liberty" kit_report
 step "committed reports are the rebuilt ones" reports_same
+step "Verilog models are the generated ones" verilog_same
+step "mapping, timing, SDF and the timed path" timed_path
 step "signoff run team and kit" signoff_both
 
 echo "=== signoff/pending"
 cat signoff/pending
+echo "=== timed path"
+grep -h -E '^(path |step times)' build/path_*.txt 2>/dev/null || echo "no timed path result"
 echo "=== step times"
 cat build/steps.txt
 echo "=== failed unit tests"

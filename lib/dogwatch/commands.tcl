@@ -6,6 +6,8 @@ namespace eval dogwatch::commands {
   write CELL [-corner NAME] [-out FOLDER]
   check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-report FILE] [-own] [-pushout PCT] [-j N]
   validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
+  path -liberty FILE [-liberty FILE ...] [-corner NAME] [-out FOLDER] [-case FILE]
+  verilog CELL [-corner NAME] [-out FOLDER]
   job FILE WORKER
   pair SEARCHES RAWFILE}
 }
@@ -77,6 +79,8 @@ proc dogwatch::commands::main {argv} {
         check {check $arguments}
         validate {validate $arguments}
         job {job $arguments}
+        path {path $arguments}
+        verilog {verilog $arguments}
         pair {pair $arguments}
         default {usage}
     }
@@ -267,4 +271,55 @@ proc dogwatch::commands::validate {arguments} {
     lassign [dogwatch::validate::run $cell $corner $contours [workers $values]] worst count
     say "worst_error_ps = [format %.3f $worst]"
     say "unseen_points = $count"
+}
+
+# TIMED PATH
+
+proc dogwatch::commands::path {arguments} {
+    variable exit_status
+    lassign [options $arguments {liberty list corner value out value case value}] values positional
+    if {![dict exists $values liberty] || [llength $positional] > 0} {
+        usage "path takes -liberty"
+    }
+    set libraries [dict get $values liberty]
+    set corner [option $values corner tt_025C_1v80]
+    set name [join [lmap library $libraries {file rootname [file tail $library]}] +]
+    set folder [option $values out [file join build path $corner $name]]
+    set result [dogwatch::path::run $libraries $corner $folder [option $values case {}]]
+    set counts [dict get $result mapping counts]
+    say "mapped: [join [lmap {cell count} $counts {format {%d %s} $count $cell}] {, }]"
+    dict for {kind entry} [dict get $result slacks] {
+        say "worst [expr {$kind eq {max} ? {setup} : {hold}}] slack: [dict get $entry slack] ns ([dict get $entry verdict])"
+    }
+    say "fixed path: [join [lmap point [dict get $result points] {dict get $point pin}] { -> }] ([dict get $result gates] kit gates)"
+    say "step times: [join [lmap {stage seconds} [dict get $result stages] {format {%s %.1f s} $stage $seconds}] {, }]"
+    set line [format "path %s: OpenSTA %.4f ns, ngspice %.4f ns, error %+.2f%% (limit %.0f%%), %.1f CPU seconds in ngspice" \
+        $name [dict get $result sta] [dict get $result spice] [dict get $result error_pct] \
+        [dict get $result limit_pct] [dict get $result cpu_seconds]]
+    if {[dict get $result pass]} {
+        say $line
+    } else {
+        say "$line FAILED"
+        set exit_status 1
+    }
+}
+
+# VERILOG MODEL
+
+proc dogwatch::commands::verilog {arguments} {
+    lassign [options $arguments {corner value out value}] values positional
+    if {[llength $positional] != 1} {
+        usage "verilog takes one cell"
+    }
+    set cell [lindex $positional 0]
+    set corner [option $values corner tt_025C_1v80]
+    set source [file join liberty $corner $cell.lib]
+    set text [dogwatch::verilog::model [file join $dogwatch::root $source] $cell $source]
+    set folder [option $values out cells]
+    file mkdir $folder
+    set target [file join $folder $cell.v]
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+    say "wrote $target"
 }

@@ -1,0 +1,6 @@
+// Two wires differ only in case, and ngspice folds case.
+module case_clash(a);
+  input a;
+  wire Net;
+  wire net;
+endmodule

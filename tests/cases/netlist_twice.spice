@@ -1,0 +1,9 @@
+.subckt netlist_inv A VGND VNB VPB VPWR Y
+Xpull_up Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Xpull_down Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends netlist_inv
+
+.subckt netlist_inv A VGND VNB VPB VPWR Y
+Xpull_up Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
+Xpull_down Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+.ends netlist_inv
