@@ -578,8 +578,9 @@ before the next edge, and the capture D must change in that cycle. The error is 
 OpenSTA arrival less the ngspice one, over the ngspice one, and must stay within 10%
 either way.
 
-``make path`` on 2026-12-21, with the committed libraries, gave the figures below.
-CI runs the same check on both libraries and prints its line.
+The clean-clone CI run of commit 1642626 (2026-12-21, eight cores, empty HOME) gave
+the figures below, the same as ``make path`` on the working tree before that commit.
+Its step took 58 s with both libraries at once.
 
 .. list-table::
    :header-rows: 1
@@ -593,12 +594,12 @@ CI runs the same check on both libraries and prints its line.
      - 0.7123
      - 0.7470
      - -4.65%
-     - 38
+     - 45
    * - sky130_fd_sc_hd__dfxtp_1 (written)
      - 0.8088
      - 0.8416
      - -3.90%
-     - 37
+     - 47
 
 The fault ``tests/faults/clock_to_q_rise_doubled.patch`` doubles the written
 clock-to-Q cell_rise table of dw_dfxtp_1, and the same check then gives 1.0426 ns
@@ -744,11 +745,12 @@ their seeds come from the neighbouring slew pair. A contour still costs more tha
 CI
 --
 
-The clean-clone run of ``.ci/run`` on commit 769f146 (2026-12-21, eight cores, empty
-HOME) rebuilt both libraries and the kit report byte for byte equal to the committed
-ones. It ran the two sign-off configurations at once. The earlier runs below ran them
-one after the other, and the two-core run of d3cca84 was held to two of the eight
-cores by ``taskset -c 0,1``. No two-core run was made of 769f146.
+The clean-clone run of ``.ci/run`` on commit 1642626 (2026-12-21, eight cores, empty
+HOME) rebuilt both libraries, their contours and the three reports byte for byte equal
+to the committed ones, and so did the run of 769f146 for what it had. Both ran the two
+sign-off configurations at once. The earlier runs below ran them one after the other,
+and the two-core run of d3cca84 was held to two of the eight cores by
+``taskset -c 0,1``. No two-core run was made of 769f146 or 1642626.
 
 .. list-table::
    :header-rows: 1
@@ -757,43 +759,61 @@ cores by ``taskset -c 0,1``. No two-core run was made of 769f146.
      - seconds, 8a54136, eight cores
      - seconds, d3cca84, two cores
      - seconds, 769f146, eight cores
+     - seconds, 1642626, eight cores
      - budget on two cores
    * - tools, pending list, ``signoff extract``
      - 3
      - 2
      - 3
+     - 2
      - 70
    * - unit tests
      - 111
      - 79
+     - 85
      - 85
      - 120
    * - characterise the CI sample (both cells)
      - 615
      - 2102
      - 851
+     - 1562
      - 600
    * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit,
        and the comparison of the kit report
      - 24
      - 63
      - 20
+     - 123
      - 180
-   * - ``signoff run signoff/team.toml`` and ``signoff/kit.toml`` (five faults)
+   * - Verilog models, mapping, timing, SDF and the timed path
+     - not built
+     - not built
+     - not built
+     - 58
+     - 300
+   * - ``signoff run signoff/team.toml`` and ``signoff/kit.toml``
      - 956
      - 961
      - 1375
+     - 1759
      - 1500
    * - whole run
      - 1709
      - 3207
      - 2334
+     - 3589
      - 2770
 
-The two-core budget of the whole run adds up the steps, 300 s of it for the mapping and
-timed-path step that is not built yet. The characterisation of the sample took 35
-minutes on two cores against its 10 before this change, and now takes 38 % longer on
-eight, which stands on ``signoff/pending``.
+The two-core budget of the whole run adds up the steps. In the run of 1642626 the
+characterisation held 100 contours and 306 searches between grid points (grid
+refinement), the kit check its 32 between-point searches, and the sign-off step seven
+faults, of which the kit's contour fault alone took 1075 s. ``signoff run
+signoff/team.toml`` and ``signoff run signoff/kit.toml`` both ended SIGNOFF PASS, with
+contour_error 1.367 and 1.459 ps over 250 unseen points each and a kit median error of
+5.20%. The characterisation of the sample took 35 minutes on two cores in the run of
+d3cca84, against its budget of 10, and 1562 s on eight in the run of 1642626, which
+stands on ``signoff/pending``.
 
 In the run of 769f146 the characterisation counted 136.9 (dw_dfxtp_1) and 138.7
 (sky130_fd_sc_hd__dfxtp_1) CPU seconds a contour. ``signoff run signoff/team.toml``

@@ -195,6 +195,22 @@ test sdc-unknown-option {an unknown option fails} -body {
     dogwatch::path::read_sdc [case path_sdc_unknown_option.sdc]
 } -returnCodes error -match glob -result {*path_sdc_unknown_option.sdc: unknown option -pin_load}
 
+test sdc-unknown-clock {an input delay against a clock the SDC does not create fails} -body {
+    dogwatch::path::read_sdc [case path_sdc_unknown_clock.sdc]
+} -returnCodes error -match glob -result {*path_sdc_unknown_clock.sdc: input_delay names unknown clock fast}
+
+test sdc-negative-load {a negative load fails} -body {
+    dogwatch::path::read_sdc [case path_sdc_negative_load.sdc]
+} -returnCodes error -match glob -result {*path_sdc_negative_load.sdc: load is negative: -0.005}
+
+test sdc-negative-transition {a negative clock transition fails} -body {
+    dogwatch::path::read_sdc [case path_sdc_negative_transition.sdc]
+} -returnCodes error -match glob -result {*path_sdc_negative_transition.sdc: set_clock_transition is negative: -0.1}
+
+test sdc-zero-period {a clock period of zero fails} -body {
+    dogwatch::path::read_sdc [case path_sdc_zero_period.sdc]
+} -returnCodes error -match glob -result {*path_sdc_zero_period.sdc: create_clock has a period of 0}
+
 test sdc-not-number {a value with a unit suffix fails} -body {
     dogwatch::path::read_sdc [case path_sdc_not_number.sdc]
 } -returnCodes error -match glob -result {*path_sdc_not_number.sdc: input_delay is not a number: '0.5ns'}
@@ -468,6 +484,14 @@ test capture-pin {the D net of the flop whose Q drives the net} -body {
 test capture-pin-gate {a net driven by a gate fails} -body {
     dogwatch::path::capture_pin $flops _03_
 } -returnCodes error -result {no flop Q drives _03_}
+
+test capture-pin-written {with the written cells given, a Q of another cell is not the capture flop} -body {
+    set other [dict create instances [list \
+        [dict create name _60_ cell nokit_latch_1 pins {GATE clk D _05_ Q {count[3]}}] \
+        [dict create name _44_ cell dw_dfxtp_1 pins {CLK clk D _03_ Q {count[4]}}]]]
+    list [catch {dogwatch::path::capture_pin $other {count[3]} {dw_dfxtp_1 lib}} message] $message \
+        [dogwatch::path::capture_pin $other {count[4]} {dw_dfxtp_1 lib}]
+} -result {1 {no flop Q drives count[3]} _03_}
 
 # SPICE_RESULT
 set rise_case {capture {net count[3] sense rise}}

@@ -132,8 +132,11 @@ proc dogwatch::path::read_sdc {path} {
             }
             set ports [objects [lindex [positional $rest 1 create_clock] 0] ports]
             set name [expr {[dict exists $options -name] ? [dict get $options -name] : [lindex $ports 0]}]
-            dict set constraints clocks $name [dict create \
-                period [number [dict get $options -period] period] ports $ports]
+            set period [number [dict get $options -period] period]
+            if {$period <= 0} {
+                error "create_clock has a period of $period"
+            }
+            dict set constraints clocks $name [dict create period $period ports $ports]
         }
         proc set_clock_transition {args} {
             global constraints
@@ -143,13 +146,28 @@ proc dogwatch::path::read_sdc {path} {
                 if {![dict exists $constraints clocks $name]} {
                     error "set_clock_transition names unknown clock $name"
                 }
-                dict set constraints clocks $name transition [number $value transition]
+                if {[number $value transition] < 0} {
+                    error "set_clock_transition is negative: $value"
+                }
+                dict set constraints clocks $name transition $value
             }
         }
         proc port_value {key args} {
             global constraints
             lassign [sdc_options $args {} {-clock}] options rest
             lassign [positional $rest 2 $key] value ports
+            if {[dict exists $options -clock]} {
+                set clock [dict get $options -clock]
+                if {[lindex $clock 0] eq "clocks"} {
+                    set clock [lindex $clock 1 0]
+                }
+                if {![dict exists $constraints clocks $clock]} {
+                    error "$key names unknown clock $clock"
+                }
+            }
+            if {$key in {input_transition load} && [number $value $key] < 0} {
+                error "$key is negative: $value"
+            }
             foreach pattern [objects $ports ports] {
                 dict lappend constraints ports [list $pattern $key [number $value $key]]
             }
@@ -470,7 +488,7 @@ proc dogwatch::path::node {nodes net} {
     return [dict get $nodes $net]
 }
 
-proc dogwatch::path::deck {case constraints conventions corner design netlist includes} {
+proc dogwatch::path::deck {case constraints conventions corner design netlist includes written} {
     variable max_step
     set vdd [dict get $corner vdd]
     set nodes [dict get $netlist nodes]
@@ -530,7 +548,7 @@ proc dogwatch::path::deck {case constraints conventions corner design netlist in
     set to [expr {($launch_time + $period - $ramp / 2.0) * 1e-9}]
     set launch [dict get $case launch]
     set capture [dict get $case capture]
-    set capture_d [capture_pin $design [dict get $capture net]]
+    set capture_d [capture_pin $design [dict get $capture net] $written]
     set fill [dict create \
         TITLE "[dict get $case top], [dict get $launch net] to [dict get $capture net]" \
         MODEL_LINES [dogwatch::characterise::model_lines $corner] \
@@ -559,9 +577,12 @@ proc dogwatch::path::threshold {conventions kind sense vdd} {
 }
 
 # The D net of the flop whose Q drives the capture net
-proc dogwatch::path::capture_pin {design net} {
+proc dogwatch::path::capture_pin {design net {written {}}} {
     foreach instance [dict get $design instances] {
         set pins [dict get $instance pins]
+        if {$written ne "" && ![dict exists $written [dict get $instance cell]]} {
+            continue
+        }
         if {[dict exists $pins Q] && [dict get $pins Q] eq $net} {
             if {![dict exists $pins D]} {
                 error "the flop [dict get $instance name] driving $net has no D pin"
@@ -783,7 +804,7 @@ proc dogwatch::path::run {libraries corner_name folder {case_path {}}} {
     variable supplies
     set netlist [dogwatch::netlist::spice $design $sources $supplies $outputs]
     set constraints [read_sdc [file join $dogwatch::root [dict get $case sdc]]]
-    set deck [deck $case $constraints $conventions $corner $design $netlist [lsort -unique [dict values $sources]]]
+    set deck [deck $case $constraints $conventions $corner $design $netlist [lsort -unique [dict values $sources]] $written]
     lappend stages "SPICE netlist" [lap started]
     set text [dogwatch::spice::run $deck $folder path]
     set spice [spice_result $text [file join $folder path.log] $case [dict get $corner vdd] $conventions]
