@@ -436,11 +436,13 @@ proc dogwatch::path::compare {sta spice {limit {}}} {
 
 # DECK
 
+# Full swing time of an SDC transition, by the contour decks' own rule
 proc dogwatch::path::ramp {transition conventions sense} {
-    set lower [dict get $conventions slew_lower_threshold_pct_$sense]
-    set upper [dict get $conventions slew_upper_threshold_pct_$sense]
-    set derate [dict get $conventions slew_derate_from_library]
-    return [expr {$transition * $derate / (($upper - $lower) / 100.0)}]
+    set thresholds [dict create \
+        lower_$sense [dict get $conventions slew_lower_threshold_pct_$sense] \
+        upper_$sense [dict get $conventions slew_upper_threshold_pct_$sense] \
+        derate [dict get $conventions slew_derate_from_library]]
+    return [dogwatch::contour::ramp $thresholds $transition $sense]
 }
 
 # Piecewise-linear points of a port that takes values[k] in cycle k, moving at

@@ -515,6 +515,17 @@ proc dogwatch::verilog::ordered {data slots} {
     return $keys
 }
 
+# Related pins of a timing group that the model can write
+proc dogwatch::verilog::related_pins {path cell pin type timing} {
+    if {[dict exists $timing when]} {
+        fail $path "$pin $type timing of cell '$cell' has a when condition, which this model does not write"
+    }
+    if {![dict exists $timing related_pin]} {
+        fail $path "$pin $type timing of cell '$cell' has no related_pin"
+    }
+    return [regexp -all -inline {\S+} [dict get $timing related_pin]]
+}
+
 # DELAYS
 
 proc dogwatch::verilog::delays {context left_out} {
@@ -538,13 +549,7 @@ proc dogwatch::verilog::delays {context left_out} {
             if {![dict exists $delay_types $type]} {
                 fail $path "$pin timing_type $type of cell '$cell' has no Verilog form here"
             }
-            if {[dict exists $timing when]} {
-                fail $path "$pin $type timing of cell '$cell' has a when condition, which this model does not write"
-            }
-            if {![dict exists $timing related_pin]} {
-                fail $path "$pin $type timing of cell '$cell' has no related_pin"
-            }
-            foreach related [regexp -all -inline {\S+} [dict get $timing related_pin]] {
+            foreach related [related_pins $path $cell $pin $type $timing] {
                 set key [list $pin $related $type]
                 if {[dict exists $slots $key]} {
                     fail $path "second $pin $type timing against $related in cell '$cell'"
@@ -651,14 +656,8 @@ proc dogwatch::verilog::checks {context left_out} {
                 }
                 fail $path "$pin timing_type $type of cell '$cell' has no Verilog form here"
             }
-            if {[dict exists $timing when]} {
-                fail $path "$pin $type timing of cell '$cell' has a when condition, which this model does not write"
-            }
-            if {![dict exists $timing related_pin]} {
-                fail $path "$pin $type timing of cell '$cell' has no related_pin"
-            }
             lassign [dict get $check_types $type] role edge
-            foreach related [regexp -all -inline {\S+} [dict get $timing related_pin]] {
+            foreach related [related_pins $path $cell $pin $type $timing] {
                 foreach kind {rise_constraint fall_constraint} {
                     if {![dict exists $timing tables $kind]} {
                         continue
