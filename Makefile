@@ -3,19 +3,20 @@ JOBS ?= $(shell nproc)
 TCLSH ?= tclsh
 DOGWATCH = $(TCLSH) bin/dogwatch
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
-TEAM_CELLS = dw_dfxtp_1
-KIT_CELLS = sky130_fd_sc_hd__dfxtp_1
+TEAM_CELLS = dw_dfxtp_1 dw_edfxtp_1
+KIT_CELLS = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__edfxtp_1
 CELLS = $(TEAM_CELLS) $(KIT_CELLS)
 
 .PHONY: check qa library extract characterise write verilog path test own-check kit-check signoff clean
 
-# FINDINGS ON THE KIT CELL
+# FINDINGS ON THE KIT CELLS
 qa: extract
-	$(DOGWATCH) characterise sky130_fd_sc_hd__dfxtp_1 -corner $(CORNER) -j $(JOBS)
-	$(DOGWATCH) write sky130_fd_sc_hd__dfxtp_1 -corner $(CORNER)
-	$(DOGWATCH) check $(KIT_LIB) -contours build/liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.contour.csv \
-		-record build/records/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.tcl \
-		-report reports/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.md -j $(JOBS)
+	for cell in $(KIT_CELLS); do \
+		$(DOGWATCH) characterise $$cell -corner $(CORNER) -j $(JOBS) || exit 1; \
+		$(DOGWATCH) write $$cell -corner $(CORNER) || exit 1; \
+		$(DOGWATCH) check $(KIT_LIB) -contours build/liberty/$(CORNER)/$$cell.contour.csv \
+			-record build/records/$(CORNER)/$$cell.tcl -report reports/$(CORNER)/$$cell.md -j $(JOBS) || exit 1; \
+	done
 
 # TESTS AND SIGN-OFF
 check:
@@ -25,7 +26,7 @@ test:
 	$(TCLSH) tests/all.tcl
 
 extract:
-	signoff extract signoff/kit.toml
+	signoff extract signoff/kit.toml $(KIT_CELLS)
 
 characterise: extract
 	for cell in $(CELLS); do $(DOGWATCH) characterise $$cell -corner $(CORNER) -j $(JOBS) || exit 1; done
@@ -47,10 +48,11 @@ library: characterise write
 	for cell in $(CELLS); do \
 		cp build/liberty/$(CORNER)/$$cell.lib build/liberty/$(CORNER)/$$cell.contour.csv liberty/$(CORNER)/ || exit 1; \
 	done
-	$(MAKE) verilog
-	$(DOGWATCH) check $(KIT_LIB) -contours liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.contour.csv \
-		-record build/records/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.tcl \
-		-report reports/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.md -j $(JOBS)
+	$(MAKE) verilog TEAM_CELLS="$(filter $(TEAM_CELLS),$(CELLS))"
+	for cell in $(filter $(KIT_CELLS),$(CELLS)); do \
+		$(DOGWATCH) check $(KIT_LIB) -contours liberty/$(CORNER)/$$cell.contour.csv \
+			-record build/records/$(CORNER)/$$cell.tcl -report reports/$(CORNER)/$$cell.md -j $(JOBS) || exit 1; \
+	done
 	for cell in $(CELLS); do \
 		$(DOGWATCH) check liberty/$(CORNER)/$$cell.lib -contours liberty/$(CORNER)/$$cell.contour.csv \
 			-record build/records/$(CORNER)/$$cell.tcl -report reports/$(CORNER)/written/$$cell.md -own -j $(JOBS) || exit 1; \
@@ -58,3 +60,17 @@ library: characterise write
 
 clean:
 	rm -rf build
+
+# RELEASE SIGN-OFF
+# Both configurations run at once, each with its log in build/. Their exit codes are not
+# checked here, because the record reads each verdict from report.json and fails on any
+# but SIGNOFF PASS or SIGNOFF OPEN.
+.PHONY: release
+release:
+	mkdir -p build
+	signoff extract signoff/kit.toml $(KIT_CELLS)
+	signoff run signoff/team-release.toml -j $(JOBS) > build/signoff_team-release.txt 2>&1 & team=$$!; \
+	signoff run signoff/kit-release.toml -j $(JOBS) > build/signoff_kit-release.txt 2>&1 & kit=$$!; \
+	wait $$team; wait $$kit; \
+	tail -n 1 build/signoff_team-release.txt build/signoff_kit-release.txt
+	$(DOGWATCH) release record signoff/team-release.toml signoff/kit-release.toml

@@ -5,7 +5,7 @@
 
 vsupply vpwr 0 @VDD@
 vclk clk 0 pwl(0 @CLK_BASE@ 1 @CLK_BASE@)
-vdata d 0 pwl(0 @D_BASE@ 1 @D_BASE@)
+vdata d 0 pwl(0 @D_PRE@ 1 @D_PRE@)
 @SIDE_SOURCES@
 @INSTANCE@
 cload q 0 @LOAD@
@@ -39,11 +39,26 @@ let settlebase = @SETTLE_BASE@
 let settlecq = @SETTLE_CQ@
 let pair = @PAIR@
 
+* SIDE STATE
+* The preload stores Q with the select pins taking D at the old value. Side pins and
+* the data pin's base level are set after it, a relaxed time before the setup edge.
+let dpre = @D_PRE@
+let pmove = @P_MOVE@
+let smove = @S_MOVE@
+let stay = @STAY@
+let qold = @Q_OLD@
+let tside = tstore
+let dside = 50 + tstore + storehold + tstore + storehold / 2
+@SIDE_WAVES@
+
 * SEARCH PLAN
 @PLAN@
 
 * STATE
 let cqprev = -1
+let refs = 0
+let exc = 0
+let lsim = 0
 let doublings = 0
 let k = 0
 let point = 0
@@ -98,6 +113,8 @@ let cq = 0
 let wclk = vector(14)
 let wdat = vector(10)
 let wmid = vector(8)
+let wdatp = vector(14)
+let wmidp = vector(12)
 
 save v(q) v(d)
 while done eq 0
@@ -181,7 +198,11 @@ while done eq 0
       let mpk = 0
       let mqk = 0
       let hfree = 0
+      let lsim = 0
       let scale = push * cqref
+      if stay eq 1
+        let scale = band
+      end
       if mhk eq 1
         let mh = scale * ln(0.05)
       end
@@ -311,6 +332,11 @@ while done eq 0
     let done = 2
     let mode = 5
   end
+  if mode eq 3 and lsim eq 0
+    echo "DW fail k=$&k angle=$&angle reason=no-simulated-failure xl=$&xl xh=$&xh probes=$&probes"
+    let done = 2
+    let mode = 5
+  end
   if mode eq 3
     let rs = bs + xh * ds
     let rh = bh + xh * dh
@@ -404,8 +430,12 @@ while done eq 0
     if lead lt 0
       let lead = 0
     end
-    if dfree + pad + lead + kone * tdat gt tc
-      let tc = dfree + pad + lead + kone * tdat
+    let dlead = dfree
+    if smove eq 1
+      let dlead = dfree + tside + rel
+    end
+    if dlead + pad + lead + kone * tdat gt tc
+      let tc = dlead + pad + lead + kone * tdat
     end
     let tlast = tc + h + ktwo * tdat
     let settle = 2000
@@ -444,6 +474,49 @@ while done eq 0
     let a2 = a1 + tdat
     let b1 = tc + h - (1 - ktwo) * tdat
     let b2 = b1 + tdat
+
+    * A pair with s + h <= 0 is never simulated, and its ramps can cross in the wrong
+    * order, so the source keeps its last waveform.
+    let wide = 0
+    if s + h gt 0
+      let wide = 1
+    end
+    if wide eq 1
+    if pmove eq 1
+      if a2 lt b1
+        let wdatp[0] = 0
+        let wdatp[1] = dpre
+        let wdatp[2] = dside * 1e-12
+        let wdatp[3] = dpre
+        let wdatp[4] = (dside + tside) * 1e-12
+        let wdatp[5] = dbase
+        let wdatp[6] = a1 * 1e-12
+        let wdatp[7] = dbase
+        let wdatp[8] = a2 * 1e-12
+        let wdatp[9] = dpeak
+        let wdatp[10] = b1 * 1e-12
+        let wdatp[11] = dpeak
+        let wdatp[12] = b2 * 1e-12
+        let wdatp[13] = dbase
+        alter @vdata[pwl] = wdatp
+      else
+        let tm = (tdat + a1 + b1) / 2
+        let um = (tm - a1) / tdat
+        let wmidp[0] = 0
+        let wmidp[1] = dpre
+        let wmidp[2] = dside * 1e-12
+        let wmidp[3] = dpre
+        let wmidp[4] = (dside + tside) * 1e-12
+        let wmidp[5] = dbase
+        let wmidp[6] = a1 * 1e-12
+        let wmidp[7] = dbase
+        let wmidp[8] = tm * 1e-12
+        let wmidp[9] = dbase + um * (dpeak - dbase)
+        let wmidp[10] = b2 * 1e-12
+        let wmidp[11] = dbase
+        alter @vdata[pwl] = wmidp
+      end
+    else
     if a2 lt b1
       let wdat[0] = 0
       let wdat[1] = dbase
@@ -469,19 +542,29 @@ while done eq 0
       let wmid[7] = dbase
       alter @vdata[pwl] = wmid
     end
+    end
+    end
 
     * times must increase in both sources
     let order = 1
-    if ti0 le 0 or tf0 le ti1 or tc0 le tf1 or tc0 + tclk ge tfin or a1 le 0
+    if ti0 le 0 or tf0 le ti1 or tc0 le tf1 or tc0 + tclk ge tfin
       let order = 0
     end
-    if a2 lt b1
-      if b2 ge tfin
+    if wide eq 1
+      if a1 le 0
         let order = 0
       end
-    else
-      if tm le a1 or b2 le tm or b2 ge tfin
+      if smove eq 1 and a1 le dside + tside
         let order = 0
+      end
+      if a2 lt b1
+        if b2 ge tfin
+          let order = 0
+        end
+      else
+        if tm le a1 or b2 le tm or b2 ge tfin
+          let order = 0
+        end
       end
     end
     if order eq 0
@@ -500,6 +583,7 @@ while done eq 0
       let sim = 1
     end
     set pulsetext = "pulse=0"
+    let exc = 0
 
     if sim eq 1
       * The largest step is kept off round numbers. In quiet stretches ngspice steps by
@@ -511,8 +595,12 @@ while done eq 0
       meas tran qmin min v(q) from=$&tcs to=$&tfs
       meas tran vfin find v(q) at=$&tfs
       meas tran vstart find v(q) at=$&tcs
-      meas tran dmax max v(d)
-      meas tran dmin min v(d)
+      let tdfrom = dside * 1e-12
+      if pmove eq 1
+        let tdfrom = (dside + tside) * 1e-12
+      end
+      meas tran dmax max v(d) from=$&tdfrom to=$&tfs
+      meas tran dmin min v(d) from=$&tdfrom to=$&tfs
       if dpeak gt dbase
         let reached = dmax - 0.001 gt dbase + kone * (dpeak - dbase) and dmax - 0.001 gt dbase + ktwo * (dpeak - dbase)
       else
@@ -521,7 +609,7 @@ while done eq 0
       if reached
         let vone = dbase + kone * (dpeak - dbase)
         let vtwo = dbase + ktwo * (dpeak - dbase)
-        meas tran tone when v(d)=$&vone cross=1
+        meas tran tone when v(d)=$&vone cross=1 td=$&tdfrom
         meas tran ttwo when v(d)=$&vtwo cross=last
         let sx = (tcs - tone) * 1e12
         let hx = (ttwo - tcs) * 1e12
@@ -529,10 +617,33 @@ while done eq 0
         let dhx = hx - h
         set pulsetext = "pulse=1 sx=$&sx hx=$&hx dsx=$&dsx dhx=$&dhx"
       end
+      let tds = dside * 1e-12
+      meas tran vpre find v(q) at=$&tds
+      let preok = 1
+      if abs(vpre - qold) gt band
+        let preok = 0
+      end
+      if stay eq 1
+        meas tran smax max v(q) from=$&tds to=$&tfs
+        meas tran smin min v(q) from=$&tds to=$&tfs
+        let exc = smax - qold
+        if qold - smin gt exc
+          let exc = qold - smin
+        end
+      end
       let cls = 2
       if vfin gt band and vfin lt vdd - band
         let cls = 3
       else
+        if qdir eq 0
+          let cls = 2
+          if abs(vfin - qold) le band
+            let cls = 1
+            if exc le band
+              let cls = 0
+            end
+          end
+        end
         if qdir gt 0
           if qmax ge vdd - band and vstart le band
             meas tran tset when v(q)=$&vddband rise=1 td=$&tcs
@@ -543,7 +654,8 @@ while done eq 0
               let cls = 0
             end
           end
-        else
+        end
+        if qdir lt 0
           if qmin le band and vstart ge vdd - band
             meas tran tset when v(q)=$&band fall=1 td=$&tcs
             let tlow = tset + 1e-12
@@ -556,17 +668,27 @@ while done eq 0
         end
       end
       set clsv = "$&cls"
+      set excv = "$&exc"
+      set prev = "$&preok"
       set cqv = "0"
-      if cls eq 0
+      if cls eq 0 and stay eq 0
         let cqn = (tq - tcs) * 1e12
         set cqv = "$&cqn"
       end
       destroy all
       let cls = $clsv
       let cq = $cqv
+      let exc = $excv
+      if $prev eq 0
+        echo "DW fail k=$&k reason=preload s=$&s h=$&h"
+        let done = 2
+      end
     end
 
-    if cls eq 0 and pphase gt 0
+    if stay eq 1 and sim eq 1
+      let margin = exc - band
+    end
+    if cls eq 0 and pphase gt 0 and stay eq 0
       let margin = cq - (1 + push) * cqref
       if margin gt 0
         let cls = 1
@@ -574,13 +696,51 @@ while done eq 0
     end
     let total = total + 1
     if pphase eq 2
-      echo "DW direct i=$&point s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin $pulsetext"
+      echo "DW direct i=$&point s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin stay=$&stay exc=$&exc $pulsetext"
     else
-      echo "DW probe k=$&k phase=$&pphase s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin $pulsetext"
+      echo "DW probe k=$&k phase=$&pphase s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin stay=$&stay exc=$&exc $pulsetext"
     end
 
     * REFERENCE UPDATE
-    if pphase eq 0
+    if pphase eq 0 and stay eq 1 and done eq 0
+
+      * A must-stay contour has no clock-to-Q. Its relaxed time doubles until Q's
+      * largest excursion moves by less than 1% of VDD.
+      if cls ne 0
+        echo "DW fail k=-1 reason=relaxed-keep rel=$&rel"
+        let done = 2
+      else
+        if refs eq 0
+          let cqprev = exc
+          let rel = 2 * rel
+          let doublings = 1
+          let refs = 1
+        else
+          if abs(exc - cqprev) lt 0.01 * vdd
+            let rel = rel / 2
+            let cqref = 0
+            echo "DW ref cq=0 exc=$&cqprev relaxed=$&rel doublings=$&doublings"
+            let phase = 1
+            if nsearch eq 0
+              let phase = 2
+              if npoint eq 0
+                let done = 1
+              end
+            end
+          else
+            if doublings ge 3
+              echo "DW fail k=-1 reason=relaxed-limit rel=$&rel"
+              let done = 2
+            else
+              let cqprev = exc
+              let rel = 2 * rel
+              let doublings = doublings + 1
+            end
+          end
+        end
+      end
+    end
+    if pphase eq 0 and stay eq 0
       if cls ne 0
         echo "DW fail k=-1 reason=relaxed-capture rel=$&rel"
         let done = 2
@@ -631,6 +791,9 @@ while done eq 0
         let hprobed = 1
       else
         let lprobed = 1
+        if sim eq 1
+          let lsim = 1
+        end
       end
       let mt = 1 + margin / scale
       if mt lt 0.05

@@ -58,9 +58,13 @@ First review
    * - DR-5
      - high
      - Contours are keyed by pin, edge pair and side state, and the setup edge selects
-       the table. Select pins are not built yet.
+       the table. Whether Q must change or stay follows from the cell's next_state in
+       each side state, and a must-stay point passes while Q keeps its rail.
      - ``tests/deck.test``: ``rise_fall`` maps to setup ``rise_constraint`` and hold
-       ``fall_constraint``. The DE cases wait for edfxtp (pending).
+       ``fall_constraint``. ``tests/sides.test``: the DE high pulse that stores a 0
+       lands in ``rise_constraint`` (``joint-table-edges``), both DE low side states
+       must leave Q alone, and the DE low search on a synthetic enable flop passes only
+       at points that keep Q. The scan flop's SCE waits for its cell (pending).
    * - DR-6
      - medium
      - Relaxed time from the slews (full data ramp plus 1 ns, doubled until clock-to-Q
@@ -135,18 +139,31 @@ done.
    * - 1
      - Writing the knee of the "worse" select-pin contour can give a pair that fails in
        the other side state once the two contours cross.
-     - not built yet
-     - The writer already takes the larger setup and the larger hold over the side
-       states, a pair inside both pass regions. Select pins and the check against both
-       states are pending (``dog-watch:rule:select_pins``).
+     - fixed for the enable flop, not built for the scan flop
+     - A pin with two side states is written at the knee of the intersection of both
+       pass regions, moved out by the larger guard, and the tightness run takes place
+       in both states. ``dogwatch check`` holds every pair against each side state's
+       contour and names the state that fails. ``tests/sides.test``: the joint knee of
+       two crossing contours lies on their outer envelope in either order, and the
+       tightness verdict needs a pass in both states. ``tests/check.test``: a pair
+       inside one crossing contour and outside the other is named with that state, in
+       either order of the states. The characterisation of both enable flops, whose
+       joint pairs all passed their tightness runs in both states until the runs were
+       stopped before a library was written (``doc/method.rst``, Enable flops), and
+       the kit report ``reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.md``. The SCE pin of
+       the scan flop waits for that cell (``dog-watch:rule:select_pins``).
    * - 2
      - A glitch of almost half the supply on Q, where Q must stay or has already
        switched, passes a rule of "never crosses back".
-     - fixed for the flops built, not built for the rest
+     - fixed for the flops built, not built for the latch
      - The pass rule fails a point whose Q leaves its new rail by more than 10% of VDD
        after reaching it. ``tests/deck.test`` plants a dip to 67% of VDD after the
-       capture in a synthetic cell and gets a wrong point. The "Q must stay" rule of
-       select pins and latches waits for those cells (pending).
+       capture in a synthetic cell and gets a wrong point. Where Q must stay (the DE
+       low pulse of the enable flop), a point fails once Q leaves its preload rail by
+       more than 10% of VDD at any time after the preload has settled.
+       ``tests/sides.test`` plants a glitch of 11% of VDD on a synthetic enable flop,
+       which fails, and one of 9%, which passes. The latch waits for its cell
+       (pending).
    * - 3
      - Five points per axis cannot remove a 20 ps loss in the last interval.
      - fixed
@@ -197,14 +214,24 @@ findings, DR-12 to DR-16. Those whose part is not built yet stand on
    * - DR-13
      - high
      - A preload for every side state, the glitch window after it, and the must-stay
-       relaxed-time rule.
-     - Not built yet, it comes with the enable flop (pending rows of the cells with
-       select pins).
+       relaxed-time rule. The deck checks Q after the preload, and a search whose only
+       failing points have s + h <= 0 fails by name.
+     - ``tests/sides.test``: the preload of each side state of the enable flop (the
+       select pin at 1 and D at the old value), a DE low search on a synthetic enable
+       flop whose passing points all keep Q, a cell whose Q is high after the preload
+       failing a side state with Q = 0 by name, and a search that saw only s + h <= 0
+       failures failing by name. A plain deck of the test's own at one must-stay point
+       and one DE high point of dw_edfxtp_1 gives the excursion and clock-to-Q of the
+       contour deck's direct runs. The characterisation of both enable flops, whose
+       preload checks all passed until the runs were stopped.
    * - DR-14
      - high
      - The sign-off record holds every input checksum and the verdict of each library,
        and CI recomputes them.
-     - Not built yet (pending row ``dog-watch:check:release_signoff``).
+     - ``tests/release.test``, on a copy: an edited netlist, deck, code file, device
+       model or extraction fails, a recorded SIGNOFF FAIL fails, and an OPEN whose
+       pending row was removed fails. The CI step "release record matches its inputs"
+       on ``reports/signoff.md``.
    * - DR-15
      - medium
      - Unseen rays outside each outer ray (4.5 and 85.5 degrees), between each outer

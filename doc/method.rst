@@ -121,6 +121,76 @@ slews. The long window moves the capture edge and the end of the run out by the
 relaxed time plus the full data ramp. At points 0.2 ps outside both ends of the
 committed s0 and 45 degree brackets of dw_dfxtp_1, every point classes alike in both.
 
+Side states
+-----------
+
+A cell with a select pin is traced with its other inputs held in a side state, so that
+the pulse must change Q or must leave it alone. The enable flop has these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - pulse
+     - side states
+     - Q
+   * - D
+     - high, low
+     - DE = 1
+     - changes
+   * - DE
+     - high (``rise_fall``, selects D)
+     - D = 1 with Q = 0 (``D1-Q0``), D = 0 with Q = 1 (``D0-Q1``)
+     - changes
+   * - DE
+     - low (``fall_rise``, keeps Q)
+     - ``D1-Q0``, ``D0-Q1``
+     - must stay
+
+``config/edfxtp.tcl`` lists them by pin, and a contour is keyed by pin, edge pair, side
+state and slew pair. Whether the pulse must change Q or leave it follows from the
+cell's next_state: with the side levels and the stored value, the pulse's peak and its
+base must give different next states, one of them the stored value, else the side
+state has no boundary and is refused by name. The setup edge selects the table
+whatever value is captured, so a DE high pulse that stores a 0 is still setup
+``rise_constraint``.
+
+Each side state starts from a preload. The storing clock pulse runs with the select
+pins at the level that takes D (DE = 1) and D at the old value, so it stores the value
+that the side state names. Half the store hold after that pulse, the deck checks that
+Q sits within 10% of VDD of that value, and a point where it does not fails the whole
+trace by name (``preload``). The side pins then move to their side levels with 10 ps
+edges, and the data pin to its base level, and the setup edge comes no sooner than the
+relaxed time after that move. The relaxed time is therefore doubled with the side
+move, so the relaxed-time rule also covers how long before the pulse the side state
+must be set. D with DE = 1 moves nothing and is traced as on the D flip-flop.
+
+A must-stay point has no clock-to-Q. It passes while Q stays within 10% of VDD of its
+preload value from the side move to the end of the run, which ends 2 ns after the
+latest edge. A point where Q leaves that band and comes back is a glitch, a failing
+class, and one where Q ends at the other rail is wrong. The search works on the
+margin of Q's largest excursion against the band instead of the clock-to-Q push-out.
+The relaxed time of a must-stay contour is doubled until Q's largest excursion moves
+by less than 1% of VDD. A search that converges although every failing point it saw
+had s + h <= 0 fails by name (``no-simulated-failure``), because the cell then never
+showed the boundary that it searches for.
+
+Where a pin has two side states, each contour is traced on its own and neither is worse
+everywhere once they cross. The written pair is the knee of the intersection of both
+pass regions: the setups of both contours' points are scanned for the least setup plus
+the larger of the two holds, and the best is narrowed by golden section. It is moved
+out along 45 degrees by the larger of the two guards. The tightness run then takes
+place after both contours are traced, one deck per side state with both pairs: the
+cell must pass at the written pair in both states and fail at the inward pair in at
+least one. ``dogwatch check`` holds every pair, at the grid points and between them,
+against each side state's contour and names the state that fails.
+
+Two planted faults guard this part in both sign-off configurations, each a patch that
+``tests/sides.test`` must fail: ``joint_pair_one_state`` takes the joint pair from the
+first side state's contour alone, and ``must_stay_glitch_passed`` passes a must-stay
+point whenever Q ends at its preload rail, so that a glitch which comes back is never
+failed.
+
 Search
 ------
 
@@ -741,6 +811,101 @@ Over both cells a traced point took 5.73 probes, against 10.81 before. The kit c
 searches for s0, h0 and the 45 degree ray start furthest from their boundary, because
 their seeds come from the neighbouring slew pair. A contour still costs more than the
 30 CPU seconds of the plan, which stands on ``signoff/pending``.
+
+Enable flops
+------------
+
+Both enable flops were characterised on 2026-12-21 on the eight-core machine, beside
+each other with six workers each, from a copy of the working tree of this change. Its
+``lib/`` and ``decks/`` differ from the committed ones by one line, an unused variable
+declaration in the joint pair's procedure that was removed afterwards. Neither run was
+completed, and no enable-flop library is committed.
+
+* dw_edfxtp_1 was stopped in the first refinement round, after 79 contours, so that
+  the kit cell could use the whole machine. Its DE low-pulse contour in side state
+  D0-Q1 at CLK and DE 0.01 ns had failed by the search limit at 20 degrees, and the
+  other eight contours of that side state, which are seeded from it, failed with it.
+  The passing excursion of Q was 0.01 to 0.02 V there, under 90% of the glitch limit,
+  so the search took its steps from the excursion margin and moved 0.3 ps a probe.
+  A must-stay search needs bisection only, which stands on ``signoff/pending``.
+* sky130_fd_sc_hd__edfxtp_1 was stopped in the searches between grid points of the
+  second refinement round, after 95 contours: the kit's 3 x 3 grid of every pin, edge
+  pair and side state, and 41 contours that the first round added. Every contour
+  traced, and every joint pair of DE passed its tightness run in both side states.
+
+The contours traced so far counted as follows, CPU seconds as under Runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin, edge pair, side state
+     - contours
+     - CPU seconds per contour
+     - probes per traced point
+   * - sky130_fd_sc_hd__edfxtp_1
+     - D rise_fall and fall_rise, DE1
+     - 15 and 16
+     - 130.8 and 114.6
+     - 7.75 and 6.33
+   * - sky130_fd_sc_hd__edfxtp_1
+     - DE rise_fall, D1-Q0 and D0-Q1
+     - 16 and 16
+     - 180.9 and 153.9
+     - 7.85 and 6.26
+   * - sky130_fd_sc_hd__edfxtp_1
+     - DE fall_rise (must stay), D1-Q0 and D0-Q1
+     - 16 and 16
+     - 283.2 and 277.4
+     - 10.66 and 10.01
+   * - dw_edfxtp_1
+     - D rise_fall and fall_rise, DE1
+     - 15 and 25
+     - 101.2 and 91.7
+     - 5.66 and 4.90
+   * - dw_edfxtp_1
+     - DE rise_fall, D1-Q0 and D0-Q1
+     - 20 and 10
+     - 114.6 and 105.0
+     - 5.38 and 5.08
+   * - dw_edfxtp_1
+     - DE fall_rise (must stay), D1-Q0
+     - 9
+     - 230.7
+     - 9.35
+
+Over the kit cell a contour took 190.8 CPU seconds and a traced point 8.15 probes,
+and the 64 tightness decks of its joint pairs 686 CPU seconds in all. A DE contour
+carries the side move and the relaxed time before its pulse, and a must-stay probe
+runs 2 ns past its latest edge, so its transients are the longest. The excursion
+margin of a must-stay point is nearly 0 or nearly the whole swing, so its searches
+bisect, and they need about ten probes a point. At this cost the enable flop's
+characterisation with refinement is far over the CI budget, and no enable flop is in
+the CI sample.
+
+``dogwatch check`` held the kit's tt Liberty against the 95 contours of the kit cell,
+which are committed beside its report as
+``reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.contour.csv``. The check had no
+record of the characterisation, so its dog-node rule read the file's tables only.
+Every pair of the file is optimistic in every side state: 95 of 95 pairs at the traced
+slew pairs (the kit's grid and the slews that refinement added, read from the file's
+tables as an analyser would) and 96 of 96 pairs between the kit's grid points, 127
+findings in all. Every direct run at a DE low-pulse pair shows Q leaving its preload
+rail and ending at the other rail, and every other one a wrong value captured. The
+largest time to add to both entries at a traced slew pair is 491.3 ps (D
+``fall_rise``), 343.2 ps (D ``rise_fall``), 325.8 and 217.0 ps (DE ``rise_fall`` in
+D1-Q0 and D0-Q1) and 425.9 and 248.9 ps (DE ``fall_rise`` in D1-Q0 and D0-Q1).
+
+Release sign-off
+----------------
+
+``signoff run signoff/team-release.toml`` and ``signoff run
+signoff/kit-release.toml`` ran on 2026-12-21 on the working tree of this change, with
+its final ``lib/`` and ``decks/``, three workers each beside each other. Both ended
+SIGNOFF PASS with no open item: contour_error 1.367 ps (dw_dfxtp_1) and 1.459 ps
+(sky130_fd_sc_hd__dfxtp_1) over 250 unseen points each, and a kit median error of
+5.20%. ``dogwatch release record`` wrote ``reports/signoff.md`` from their reports.
+They hold the two dfxtp_1 libraries only, the committed ones.
 
 CI
 --

@@ -122,6 +122,36 @@ test pairs-other-cell {contours of another cell give no pair} -body {
     dogwatch::between::pairs $library check_flop $rows 1000.0
 } -result {}
 
+# SIDE STATES
+# Two side states of one pin read the same tables, so each gives the same pairs, which
+# are searched against its own contour.
+
+set side_rows [dict create \
+    k1 [list [dict create cell check_data_first pin D related CLK edges rise_fall side D1-Q0 line 3 load_pf 0.00131045]] \
+    k2 [list [dict create cell check_data_first pin D related CLK edges rise_fall side D0-Q1 line 9 load_pf 0.00131045]]]
+
+test pairs-side-states {each side state of a pin gives every between point} -body {
+    set counts [dict create]
+    foreach pair [dogwatch::between::pairs $library check_data_first $side_rows 1000.0] {
+        dict incr counts [dict get $pair side]
+    }
+    set counts
+} -result {D1-Q0 16 D0-Q1 16}
+
+test pairs-side-garbled {a garbled side state fails by line} -body {
+    dogwatch::between::pairs $library check_data_first [dict create k1 [list [dict create cell check_data_first pin D \
+        related CLK edges rise_fall side D1-Q line 7 load_pf 0.00131045]]] 1000.0
+} -returnCodes error -result {contour row at line 7: side state 'D1-Q' is not a list of pins with levels such as D1-Q0}
+
+test job-side-state {the search runs in the pair's side state} -body {
+    set conventions [dogwatch::contour::conventions [dict get [dogwatch::liberty::read [dogwatch::characterise::header_path]] header] 10]
+    lmap side {D1-Q0 DE1 none} {
+        set pair [dict create cell dw_edfxtp_1 pin DE related CLK edges rise_fall side $side clock_slew 0.255 data_slew 0.5 \
+            setup 120.0 hold -20.0 row [dict create load_pf 0.00131045]]
+        dict get [lindex [dogwatch::between::job $pair tt_025C_1v80 $conventions] 0] side
+    }
+} -result {{D 1 Q 0} {DE 1} {}}
+
 # SEARCH SET-UP AND MARGIN
 
 test job-first-probe {the 45 degree ray starts a lead behind the pair and its seed is the pair} -body {
@@ -228,6 +258,38 @@ test verdict-no-direct {a result without its direct run is refused} -body {
         where data setup 60.0 hold 40.0 row {}]
     dogwatch::between::judge $pair [dict replace [result 220.0 1] direct {}] 150.0 $::scratch point
 } -returnCodes error -match glob -result {*gave 1 searches and 0 direct runs*}
+
+# A must-stay point at 1.8 V whose direct run glitched by 0.9 V, searched through (60, 40)
+proc stay_result {xh class exc} {
+    dict create searches [list [search $xh]] direct [list [dict create s 60.0 h 40.0 sim 1 class $class cq 0 stay 1 exc $exc]] \
+        cqref 0 deck $::deck probes 9 cpu_seconds 4.5
+}
+
+proc stay_pair {side} {
+    dict create cell c pin DE related CLK edges fall_rise side $side clock_slew 0.255 data_slew 0.5 \
+        where data setup 60.0 hold 40.0 row {}
+}
+
+test verdict-stay {a must-stay pair that glitched gives Q's excursion in % of VDD} -body {
+    set judged [dogwatch::between::judge [stay_pair D1-Q0] [stay_result 220.0 1 0.9] 150.0 $::scratch point 1.8]
+    list [dict get $judged verdict] [dict get $judged stay] [regsub {\(build[^)]*\)} [dict get $judged run] {(deck)}]
+} -result {optimistic 1 {direct run: Q left its rail by 50.0% of VDD and came back (deck)}}
+
+test verdict-stay-no-vdd {a must-stay pair without VDD fails} -body {
+    dogwatch::between::judge [stay_pair D1-Q0] [stay_result 220.0 1 0.9] 150.0 $::scratch point
+} -returnCodes error -match glob -result {no supply voltage*}
+
+test verdict-both-states {an interpolated pair outside the contours of both states names both} -body {
+    set one [dogwatch::between::judge [stay_pair D1-Q0] [stay_result 220.0 1 0.9] 150.0 $::scratch point 1.8]
+    set two [dogwatch::between::judge [stay_pair D0-Q1] [stay_result 215.0 2 1.8] 150.0 $::scratch point 1.8]
+    set texts {}
+    foreach order [list [list $one $two] [list $two $one]] {
+        set group [lindex [dogwatch::findings::optimistic $order {cell pin related edges clock_slew data_slew where}] 0]
+        set finding [dogwatch::between::finding {*}$group]
+        lappend texts [list [dict get $finding sides] [regsub -all {\(build[^)]*\)} [dict get $finding text] {(deck)}]]
+    }
+    lsort -unique $texts
+} -result {{{D0-Q1 D1-Q0} {fall_rise between grid points at CLK 0.255 ns, DE 0.5 ns (middle of the DE slew interval) in side states D0-Q1 and D1-Q0: interpolated (60.0, 40.0) ps needs 2.03 ps more on both setup and hold to reach the contour of D0-Q1, direct run: Q left its rail by 100.0% of VDD and ended at the other rail (deck); and 5.56 ps more to reach that of D1-Q0, direct run: Q left its rail by 50.0% of VDD and came back (deck)}}}
 
 # REFINEMENT
 # A concave needed setup along the data slew, s(d) = 300 sqrt(d) ps, with hold on the

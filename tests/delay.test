@@ -313,6 +313,315 @@ test spice-confirm {the confirm run at the largest load gives its table entry ag
         [dict get $confirm reached] [expr {$::confirm_miss < 0.5}]
 } -result {0.00131045 1.5000000000 0.00131045 0 1}
 
+# REFERENCE DECKS
+# tests/cases/edfxtp_reference_dfxtp_capacitance.sp and edfxtp_reference_dfxtp_points.sp
+# were written by reference_deck with lib/dogwatch/ and decks/ of commit 8d3315c,
+# before inputs other than CLK and D were measured. The committed dfxtp libraries are
+# rebuilt in CI and compared, so a cell without other inputs must keep these decks.
+
+proc reference_deck {capacitance} {
+    set name dw_dfxtp_1
+    set cell [dogwatch::characterise::cell_config $name]
+    set corner [dogwatch::characterise::corner_config tt_025C_1v80]
+    set header [dogwatch::liberty::read [dogwatch::characterise::header_path]]
+    set conventions [dogwatch::contour::conventions [dict get $header header] 10]
+    set job [dict merge [dogwatch::characterise::base_job $name $cell $corner $conventions] [dict create \
+        title "$name clock to Q, written by the deck generator of commit 8d3315c" \
+        index_1 [dict get $cell delay_index_1] index_2 [dict get $cell delay_index_2] \
+        data [lindex [dict keys [dict get $cell constrained]] 0] side {}]]
+    set nodes [dogwatch::delay::internal_nodes [dict get $job netlist] $name]
+    set deck [dogwatch::delay::deck $job {{0.01 0.0005} {0.122474 0.00900162} {1.5 0.162058}} $nodes $capacitance]
+    return [string map [list $dogwatch::root ROOT $::env(PDK_ROOT) PDK_ROOT] $deck]
+}
+
+proc first_difference {expected actual} {
+    set want [split $expected \n]
+    set got [split $actual \n]
+    for {set line 0} {$line < max([llength $want], [llength $got])} {incr line} {
+        if {[lindex $want $line] ne [lindex $got $line]} {
+            return "line [expr {$line + 1}]: '[lindex $got $line]', reference '[lindex $want $line]'"
+        }
+    }
+    if {$expected ne $actual} {
+        return "line ends differ"
+    }
+    return ""
+}
+
+foreach {run capacitance} {capacitance 1 points 0} {
+    test reference-$run "the dfxtp deck with capacitance $capacitance is the reference byte for byte" -body {
+        first_difference [dogwatch::spice::readfile [file join $here cases edfxtp_reference_dfxtp_$run.sp]] \
+            [reference_deck $capacitance]
+    } -result {}
+}
+
+test reference-difference {one changed byte is found} -body {
+    first_difference "a\nb 1\nc" "a\nb 2\nc"
+} -result {line 2: 'b 2', reference 'b 1'}
+
+# SIDE INPUTS
+# DE holds 1, the level that takes D, while CLK and D are measured and at the points.
+
+set enable [dict create cell sky130_fd_sc_hd__edfxtp_1 \
+    netlist [file join $root build extracted sky130_fd_sc_hd__edfxtp_1.spice] \
+    ports {CLK D DE VGND VNB VPB VPWR Q} supplies {VGND 0 VNB 0 VPB vdd VPWR vdd} \
+    clock CLK data D output Q side {DE 1} vdd 1.8 model_lines [dict get $job model_lines] \
+    conventions [dogwatch::contour::conventions $kit_header 10] index_1 {0.01 1.5} index_2 {0.0005 0.162058}]
+set enable_state {(D&DE) | (IQ&!DE)}
+
+# Replays every edge of a capacitance plan on the cell's function. Returns each measured
+# edge whose condition names a level that an input or Q does not hold, that leaves another
+# side pin off its level, or across which Q changes or is unknown.
+proc plan_faults {job next_state} {
+    set clock [dict get $job clock]
+    set side {}
+    if {[dict exists $job side]} {
+        set side [dict get $job side]
+    }
+    set names [dict create clk $clock d [dict get $job data] q IQ]
+    dict for {pin level} $side {
+        dict set names [string tolower $pin] $pin
+    }
+    set levels [dict merge [dict create $clock 0 [dict get $job data] 0] $side]
+    set stored {}
+    set faults {}
+    foreach edge [dict get [dogwatch::delay::capacitance_plan $job] edges] {
+        lassign $edge pin direction condition
+        set value [expr {$direction eq "rise"}]
+        if {[dict get $levels $pin] == $value} {
+            lappend faults "$pin $direction $condition: no edge"
+        }
+        dict set levels $pin $value
+        set before $stored
+        if {$pin eq $clock && $value} {
+            set next [lsort -unique [lmap iq [expr {$stored eq "" ? {0 1} : $stored}] {
+                dogwatch::contour::logic $next_state [dict merge $levels [list IQ $iq]]
+            }]]
+            set stored [expr {[llength $next] == 1 ? $next : ""}]
+        }
+        if {$condition eq ""} {
+            continue
+        }
+        if {$stored eq "" || $stored ne $before} {
+            lappend faults "$pin $direction $condition: Q from '$before' to '$stored'"
+        }
+        set named {}
+        foreach part [split $condition -] {
+            if {![regexp {^(.+)([01])$} $part -> name level] || ![dict exists $names $name]} {
+                lappend faults "$pin $direction $condition: '$part' names no pin"
+                continue
+            }
+            set port [dict get $names $name]
+            lappend named $port
+            set held [expr {$port eq "IQ" ? $stored : [dict get $levels $port]}]
+            if {$port eq $pin || $held != $level} {
+                lappend faults "$pin $direction $condition: $port is $held"
+            }
+        }
+        dict for {port level} $side {
+            if {$port ne $pin && $port ni $named && [dict get $levels $port] != $level} {
+                lappend faults "$pin $direction $condition: $port is off its side level"
+            }
+        }
+    }
+    return $faults
+}
+
+test side-plan-pins {CLK, D and DE are measured, each on both edges in every condition} -body {
+    set charge [dict create]
+    foreach event [dict get [dogwatch::delay::capacitance_plan $enable] events] {
+        lassign $event pin direction condition
+        dict lappend charge $pin/$condition $direction
+    }
+    set result {}
+    dict for {key directions} $charge {
+        lappend result $key [lsort $directions]
+    }
+    set result
+} -result {CLK/d0 {fall rise} D/clk0 {fall rise} D/clk1 {fall rise} CLK/d1 {fall rise} DE/clk0-d1-q1 {fall rise} DE/clk0-d0-q1 {fall rise} DE/clk1-d0-q0 {fall rise} DE/clk1-d1-q0 {fall rise} DE/clk0-d1-q0 {fall rise} DE/clk0-d0-q0 {fall rise} DE/clk1-d1-q1 {fall rise} DE/clk1-d0-q1 {fall rise} D/clk0-de0 {fall rise} CLK/d0-de0 {fall rise} D/clk1-de0 {fall rise} CLK/d1-de0 {fall rise}}
+
+test side-plan-states {every measured edge of the enable flop holds the levels it names and Q} -body {
+    plan_faults $enable $enable_state
+} -result {}
+
+test side-plan-dfxtp {every measured edge of the D flop holds the levels it names and Q} -body {
+    plan_faults $job D
+} -result {}
+
+# An enable that takes D at 0 runs the same plan the other way up
+test side-plan-low {a side pin whose select level is 0 holds the levels it names and Q} -body {
+    set low [dict replace $enable cell enable_low ports {CLK D EN_N VGND VPWR Q} supplies {VGND 0 VPWR vdd} side {EN_N 0}]
+    list [plan_faults $low {(D&!EN_N) | (IQ&EN_N)}] \
+        [lsort -unique [lmap event [dict get [dogwatch::delay::capacitance_plan $low] events] {
+            if {[lindex $event 0] ne "D"} continue
+            lindex $event 2
+        }]]
+} -result {{} {clk0 clk0-en_n1 clk1 clk1-en_n1}}
+
+test side-plan-wrong-function {a plan replayed on a function that ignores DE shows Q moving} -body {
+    plan_faults $enable D
+} -result {{CLK rise d0-de0: Q from '1' to '0'} {CLK rise d1-de0: Q from '0' to '1'}}
+
+test side-deck-sources {DE is a PWL source in the capacitance run, which ends at its level, and a constant otherwise} -body {
+    set with [dogwatch::delay::deck $enable {{0.01 0.0005}} {} 1]
+    set without [dogwatch::delay::deck $enable {{0.01 0.0005}} {} 0]
+    list [regexp -all -line {^vside_de side_de 0 pwl\(0 1.8 1 1.8\)$} $with] \
+        [regexp -all -line {^  compose keep_de values 0 1.8 1 1.8$} $with] \
+        [regexp -all -line {^  alter @vside_de\[pwl\] = capside_de$} $with] \
+        [regexp -all -line {^  alter @vside_de\[pwl\] = keep_de$} $with] \
+        [regexp -all {i\(vside_de\)} $with] \
+        [regexp -all -line {^vside_de side_de 0 1.8$} $without] [regexp -all {capside|keep_de} $without]
+} -result {1 1 1 1 16 1 0}
+
+test side-no-level {an input without a side level fails by name} -body {
+    dogwatch::delay::capacitance_plan [dict remove $enable side]
+} -returnCodes error -result {input DE of sky130_fd_sc_hd__edfxtp_1 has no side level, so its capacitance cannot be measured}
+
+test side-stranger {a side pin that is no input fails} -body {
+    dogwatch::delay::capacitance_plan [dict replace $enable side {DE 1 SCE 0}]
+} -returnCodes error -result {side pin SCE is not an input of sky130_fd_sc_hd__edfxtp_1}
+
+test side-bad-level {a side level other than 0 or 1 fails} -body {
+    dogwatch::delay::capacitance_plan [dict replace $enable side {DE high}]
+} -returnCodes error -result {side level of DE is 'high', not 0 or 1}
+
+# LOGGED CHARGES
+# Charges in fC, numbered as the plan numbers its events
+
+proc charge_log {skip {extra {}}} {
+    set text ""
+    set number 0
+    foreach event [dict get [dogwatch::delay::capacitance_plan $::enable] events] {
+        if {$number ni $skip} {
+            append text "DW cap j=$number charge=-[format %.4f [expr {3.0 + 0.01 * $number}]]\n"
+        }
+        incr number
+    }
+    return $text$extra
+}
+
+test charges-every-pin {every event comes back in pF under its pin and condition} -body {
+    set charge [dogwatch::delay::capacitance [charge_log {}] case.log $enable]
+    list [dict keys $charge] [dict size [dict get $charge DE]] [dict get $charge DE clk0-d1-q1]
+} -result {{CLK D DE} 8 {fall 0.00171111111 rise 0.00171666667}}
+
+test charges-missing-side {a missing DE charge fails by pin, edge and condition} -body {
+    dogwatch::delay::capacitance [charge_log 9] case.log $enable
+} -returnCodes error -result {case.log: no charge for DE rise with clk0-d1-q1}
+
+test charges-garbled {a garbled charge fails with its line} -body {
+    dogwatch::delay::capacitance [charge_log 9 "DW cap j=9 charge=-3.0x\n"] case.log $enable
+} -returnCodes error -result {case.log:32: charge is not a number: '-3.0x'}
+
+test charges-twice {a second charge for one event fails} -body {
+    dogwatch::delay::capacitance [charge_log {} "DW cap j=9 charge=-3.1\n"] case.log $enable
+} -returnCodes error -result {case.log:33: second charge for number 9}
+
+test charges-out-of-range {a charge numbered past the plan fails} -body {
+    dogwatch::delay::capacitance [charge_log {} "DW cap j=32 charge=-3.1\n"] case.log $enable
+} -returnCodes error -result {case.log:33: charge number 32 is out of range}
+
+test charges-no-number {a charge line without its number fails} -body {
+    dogwatch::delay::capacitance [charge_log {} "DW cap charge=-3.1\n"] case.log $enable
+} -returnCodes error -result {case.log:33: charge without its number}
+
+# The pin value is the largest over conditions for each edge, whichever comes first
+foreach {order first second} {
+    ascending {rise 0.0035 fall 0.0037} {rise 0.0038 fall 0.0036}
+    descending {rise 0.0038 fall 0.0036} {rise 0.0035 fall 0.0037}
+} {
+    test pin-largest-$order "the largest charge of each edge is kept, conditions $order" -body {
+        set pin [dict get [dogwatch::delay::pin_capacitance [dict create DE [dict create clk0-d0-q0 $first clk1-d1-q0 $second]]] DE]
+        lmap key {rise fall capacitance} {dict get $pin $key}
+    } -match near -result {0.0038 0.0037 0.00375}
+}
+
+# NGSPICE, SIDE INPUTS
+# The kit's extracted enable flop at one grid point, with and without the capacitance
+# run. The point must come back the same, because DE returns to 1 after the run.
+
+test spice-side-point {the enable flop's deck gives the point, all charges and the same point as without the run} -body {
+    set point {{0.01 0.0005}}
+    set values {}
+    foreach capacitance {1 0} {
+        set name side$capacitance
+        set logs [dogwatch::delay::simulate [dict create $name [dogwatch::delay::deck $enable $point {} $capacitance]] $scratch 1]
+        lappend values [dict get [dogwatch::delay::points [dict get $logs $name] $name.log $point] [dogwatch::delay::key {*}[lindex $point 0]]]
+        if {$capacitance} {
+            set ::side_charge [dogwatch::delay::capacitance [dict get $logs $name] $name.log $enable]
+        }
+    }
+    lassign $values with without
+    list [dict keys $::side_charge] [dict keys [dict get $::side_charge DE]] \
+        [lmap table {cell_rise rise_transition cell_fall fall_transition} {
+            expr {abs([dict get $with $table] - [dict get $without $table]) < 1e-6}
+        }]
+} -result {{CLK D DE} {clk0-d1-q1 clk0-d0-q1 clk1-d0-q0 clk1-d1-q0 clk0-d1-q0 clk0-d0-q0 clk1-d1-q1 clk1-d0-q1} {1 1 1 1}}
+
+# DE swept at D = 1 and CLK = 0. The stored 0 is held at every bias by node sets on
+# the extracted cell's own slave nodes (a_1591_413 drives Q through an inverter),
+# because Q alone does not steer the loop.
+set side_ac_deck {* dog-watch DE pin AC check
+@MODEL_LINES@
+.include "@NETLIST@"
+
+vsupply vpwr 0 1.8
+vclk clk 0 dc 0
+vdata d 0 dc 1.8
+vside_de side_de 0 dc 0 ac 1
+@INSTANCE@
+cload q 0 0.5f
+.nodeset v(xdut.a_1591_413)=1.8 v(xdut.a_791_264)=0
+
+.control
+let step = 0
+let frequency = 1e6
+while step le 72
+  let bias = step * 0.025
+  alter @vside_de[dc] = bias
+  op
+  let qlevel = v(q)
+  set qtext = "$&qlevel"
+  ac lin 1 $&frequency $&frequency
+  let farad = -imag(i(vside_de)) / (2 * pi * frequency)
+  let femto = farad * 1e15
+  echo "DW ac v=$&bias c=$&femto q=$qtext"
+  destroy all
+  let step = step + 1
+end
+.endc
+.end
+}
+
+test spice-side-capacitance-ac {the charge on DE with D = 1 and Q = 0 agrees with the AC sweep within 25%} -body {
+    set deck [dogwatch::spice::fill $side_ac_deck [dict create MODEL_LINES [dict get $enable model_lines] \
+        NETLIST [dict get $enable netlist] INSTANCE [dogwatch::contour::instance $enable]]]
+    set text [dogwatch::spice::run $deck $scratch side_ac]
+    set sweep [dogwatch::spice::records $text ac side_ac.log]
+    if {[llength $sweep] != 73} {
+        error "AC sweep gave [llength $sweep] biases"
+    }
+    foreach record $sweep {
+        if {[dict get $record q] > 0.18} {
+            error "Q is [dict get $record q] V at DE [dict get $record v] V"
+        }
+    }
+    set area 0.0
+    foreach lower [lrange $sweep 0 end-1] upper [lrange $sweep 1 end] {
+        set area [expr {$area + 0.5 * ([dict get $lower c] + [dict get $upper c]) * ([dict get $upper v] - [dict get $lower v])}]
+    }
+    set small_signal [expr {$area / 1.8 / 1000.0}]
+    set failures {}
+    foreach direction {rise fall} {
+        set by_charge [dict get $::side_charge DE clk0-d1-q0 $direction]
+        set ratio [expr {$by_charge / $small_signal}]
+        if {$ratio < 0.75 || $ratio > 1.25} {
+            lappend failures "$direction charge gives [format %.4f $by_charge] pF, AC gives [format %.4f $small_signal] pF"
+        }
+    }
+    set failures
+} -result {}
+
 # tcltest resets its counters in cleanupTests, so the count is taken first
 set failed $::tcltest::numTests(Failed)
 tcltest::cleanupTests

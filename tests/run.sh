@@ -28,12 +28,13 @@ step() {
 tools() {
     local tool
     [ -n "${PDK_ROOT:-}" ] || { echo "PDK_ROOT is not set"; return 1; }
-    for tool in tclsh ngspice signoff magic sta yosys iverilog; do
+    for tool in tclsh ngspice signoff magic sta yosys iverilog sha256sum; do
         command -v "$tool" >/dev/null || { echo "missing tool: $tool"; return 1; }
     done
     [ -r "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "missing sky130A device models"; return 1; }
     [ -r "$kit_lib" ] || { echo "missing $kit_lib"; return 1; }
-    echo 'package require csv; package require math::interpolate; package require tcltest' | tclsh
+    # tclsh exits 0 after an error in a script read from a pipe, so the script is read as a file
+    echo 'package require csv; package require json; package require math::interpolate; package require tcltest' | tclsh /dev/stdin
 }
 
 # Accuracy rows must never stand on the pending list.
@@ -145,9 +146,18 @@ signoff_both() {
     return $status
 }
 
+# The release record must name the current inputs of every committed library, the kit
+# cells extracted afresh. The extraction keeps out of build/signoff/kit-release, which
+# holds the report.json of the last release run.
+release_record() {
+    signoff extract signoff/kit-release.toml --out build/signoff/kit-release.extract || return 1
+    tclsh bin/dogwatch release verify
+}
+
 step "tools present" tools
 step "pending list holds no accuracy row" pending_clean
-step "signoff extract" signoff extract signoff/kit.toml
+step "signoff extract" signoff extract signoff/kit.toml sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__edfxtp_1
+step "release record matches its inputs" release_record
 # The log shows only its last lines, so the failing tests are printed again at the end
 unit_tests() {
     tclsh tests/all.tcl 2>&1 | tee build/unit_tests.txt

@@ -47,6 +47,7 @@ proc dogwatch::between::pairs {library cell contours time_scale} {
         if {[dict get $first cell] ne $cell} {
             continue
         }
+        dogwatch::check::sides [dict create $key $rows]
         set group [list [dict get $first pin] [dict get $first related] [dict get $first edges] [dict get $first side]]
         if {![dict exists $groups $group]} {
             dict set groups $group $first
@@ -105,7 +106,8 @@ proc dogwatch::between::job {pair corner_name conventions} {
     set base [dogwatch::characterise::base_job $cell_name $cell $corner $conventions]
     set work [dict merge $base [dict create \
         title "$cell_name [dict get $pair pin] [dict get $pair edges] between points at [dict get $pair related] [dict get $pair clock_slew] ns, [dict get $pair pin] [dict get $pair data_slew] ns" \
-        data [dict get $pair pin] related [dict get $pair related] edges [dict get $pair edges] side {} \
+        data [dict get $pair pin] related [dict get $pair related] edges [dict get $pair edges] \
+        side [dogwatch::contours::side_dict [dict get $pair side]] \
         clock_slew [expr {[dict get $pair clock_slew] * 1000.0}] data_slew [expr {[dict get $pair data_slew] * 1000.0}] \
         load [expr {[dict get $first load_pf] * 1e-12}] s0 [expr {$setup - $lead}] h0 [expr {$hold - $lead}] \
         plan [list [dict create angle 45 seed [expr {$lead * $lead}]]] points [list [list $setup $hold]]]]
@@ -152,6 +154,7 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
     set jobs {}
     set leads [dict create]
     set digests [dict create]
+    set supplies [dict create]
     foreach pair $pairs {
         set id [deck_name $pair]
         if {[dict exists $leads $id]} {
@@ -159,6 +162,7 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
         }
         lassign [job $pair $corner_name $conventions] work lead
         dict set leads $id $lead
+        dict set supplies $id [dict get $work vdd]
         set digest [digest $work $id]
         dict set digests $id $digest
         if {![file readable [file join $cache $digest.result]]} {
@@ -182,7 +186,7 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
     foreach pair $pairs {
         set id [deck_name $pair]
         set result [dogwatch::characterise::read_dict [file join $cache [dict get $digests $id].result]]
-        lappend checked [judge $pair $result [dict get $leads $id] $folder $id]
+        lappend checked [judge $pair $result [dict get $leads $id] $folder $id [dict get $supplies $id]]
     }
     return $checked
 }
@@ -194,8 +198,9 @@ proc dogwatch::between::digest {work id} {
     return [string tolower [md5::md5 -hex $text]]
 }
 
-# The verdict of one pair from its search result
-proc dogwatch::between::judge {pair result lead folder id} {
+# The verdict of one pair from its search result. VDD gives Q's excursion in % where Q
+# must stay.
+proc dogwatch::between::judge {pair result lead folder id {vdd {}}} {
     variable agreement
     set searches [dict get $result searches]
     set direct [dict get $result direct]
@@ -217,9 +222,10 @@ proc dogwatch::between::judge {pair result lead folder id} {
     dict set pair probes [dict get $result probes]
     dict set pair cpu_seconds [dict get $result cpu_seconds]
     dict set pair cq [dict get $run cq]
+    dict set pair stay [expr {[dict get $result cqref] == 0}]
     set deck [dogwatch::findings::relative [dogwatch::findings::keep_deck [dict get $result deck] [file join $folder decks] $id]]
     dict set pair deck $deck
-    dict set pair run "direct run: [dogwatch::findings::seen $run [dict get $result cqref]] ($deck)"
+    dict set pair run "direct run: [dogwatch::findings::seen $run [dict get $result cqref] $vdd] ($deck)"
     # The direct run decides, and the search must agree with it. A pair that passes lies
     # on or inside the contour, and one that fails outside it, within the rounding of
     # the printed bracket.
@@ -248,7 +254,10 @@ proc dogwatch::between::where_text {pair} {
     }
 }
 
-proc dogwatch::between::finding {pair} {
+# One finding for an interpolated pair, given its pair in each side state that fails
+proc dogwatch::between::finding {pair args} {
+    lassign [dogwatch::findings::outside [list $pair {*}$args]] states tail
     return [dict create rule "optimistic pair" cell [dict get $pair cell] pin [dict get $pair pin] \
-        text "[dict get $pair edges] between grid points at [dict get $pair related] [format %g [dict get $pair clock_slew]] ns, [dict get $pair pin] [format %g [dict get $pair data_slew]] ns ([where_text $pair]): interpolated ([format %.1f [dict get $pair setup]], [format %.1f [dict get $pair hold]]) ps needs [format %.2f [expr {-[dict get $pair margin]}]] ps more on both setup and hold to reach the contour, [dict get $pair run]"]
+        sides [lmap each [list $pair {*}$args] {dict get $each side}] \
+        text "[dict get $pair edges] between grid points at [dict get $pair related] [format %g [dict get $pair clock_slew]] ns, [dict get $pair pin] [format %g [dict get $pair data_slew]] ns ([where_text $pair])$states: interpolated ([format %.1f [dict get $pair setup]], [format %.1f [dict get $pair hold]]) ps $tail"]
 }

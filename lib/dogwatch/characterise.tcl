@@ -59,16 +59,22 @@ proc dogwatch::characterise::netlist_path {cell} {
 # Base of every contour job of one cell at one corner
 proc dogwatch::characterise::base_job {name cell corner conventions} {
     set index_2 [dict get $cell delay_index_2]
-    return [dict create cell $name netlist [netlist_path $cell] ports [dict get $cell ports] \
+    set job [dict create cell $name netlist [netlist_path $cell] ports [dict get $cell ports] \
         supplies [dict get $cell supplies] clock [dict get $cell clock] output [dict get $cell output] \
         model_lines [model_lines $corner] vdd [dict get $corner vdd] \
         load [expr {[lindex $index_2 1] * 1e-12}] conventions $conventions]
+    foreach key {next_state store select} {
+        if {[dict exists $cell $key]} {
+            dict set job $key [dict get $cell $key]
+        }
+    }
+    return $job
 }
 
 # CONTOUR JOBS
 
 proc dogwatch::characterise::contour_key {pin edges side clock data} {
-    return [join [list $pin $edges [expr {$side eq "" ? "none" : [join $side _]}] c[format %g $clock] d[format %g $data]] .]
+    return [join [list $pin $edges [dogwatch::contours::side_text $side] c[format %g $clock] d[format %g $data]] .]
 }
 
 # The start grid of every constrained pin and edge pair: the configured constraint index
@@ -139,6 +145,7 @@ proc dogwatch::characterise::contour_jobs {name cell corner conventions grids {t
                             key $key data $pin related [dict get $arc related] edges $edges side $side \
                             clock_slew [expr {$clock * 1000.0}] data_slew [expr {$data * 1000.0}] \
                             clock_index $i data_index $j neighbour $neighbour \
+                            pair [expr {[llength [dict get $arc sides]] == 1}] \
                             turn [expr {([llength $datas] - 1 - $j) * [llength $clocks] + $i}]]]
                         lappend jobs $job
                     }
@@ -183,7 +190,9 @@ proc dogwatch::characterise::run_contour {job folder results} {
         set seed [seed_from [read_dict $path]]
     }
     dict set job plan [dogwatch::contour::full_plan $seed [dict get $job turn]]
-    dict set job pair 1
+    if {![dict exists $job pair]} {
+        dict set job pair 1
+    }
     set started [clock milliseconds]
     set result [retry_finer $job $folder [dict get $job key]]
     dict set result seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -287,7 +296,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     file delete -force $folder $runs
     file mkdir $results
     set started [clock milliseconds]
-    set state [dict create summaries {} failures {} rows {} probes 0 decks 0 seconds 0.0 cpu 0.0 traced {}]
+    set state [dict create summaries {} failures {} rows {} probes 0 decks 0 seconds 0.0 cpu 0.0 traced {} joint {}]
 
     # contours on the start grid and clock-to-Q
     set grids [start_grids $cell]
@@ -295,10 +304,12 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     set delay [dict merge [base_job $name $cell $corner $conventions] [dict create \
         title "$name clock to Q" index_1 [dict get $cell delay_index_1] index_2 [dict get $cell delay_index_2] \
         data [lindex [dict keys [dict get $cell constrained]] 0] workers [expr {min(4, $workers)}] \
+        side [expr {[dict exists $cell select] ? [dict get $cell select] : {}}] \
         internal_nodes [expr {[dict get $cell set] eq "team"}]]]
     set outcome [dogwatch::commands::run_jobs [concat $jobs [list [dict create id delay kind delay work $delay runs $runs results $results]]] \
         $workers [file join $folder round0]]
     set state [collect $state $jobs $outcome $results [dict get $cell netlist] $corner_name]
+    set state [joint $state $cell $corner $grids $results $runs $workers [file join $folder joint0]]
     if {[dict get $outcome delay status] ne "ok"} {
         error "$name: clock-to-Q characterisation failed: [last_line [dict get $outcome delay output]]"
     }
@@ -344,6 +355,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
         set jobs [contour_batch $name $cell $corner $conventions $grids [dict get $state traced] $runs $results]
         set outcome [dogwatch::commands::run_jobs $jobs $workers [file join $folder round$round]]
         set state [collect $state $jobs $outcome $results [dict get $cell netlist] $corner_name]
+        set state [joint $state $cell $corner $grids $results $runs $workers [file join $folder joint$round]]
     }
 
     # an arc still optimistic between its points is left out
@@ -360,6 +372,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     dict set record contour_rows [sorted_rows [dict get $state rows]]
     dict set record failures [dict get $state failures]
     dict set record contours [dict map {id summary} [dict get $state summaries] {dict remove $summary model}]
+    dict set record joint [dict get $state joint]
     dict set record statistics [dict create decks [dict get $state decks] probes [dict get $state probes] \
         contour_seconds [dict get $state seconds] contour_cpu_seconds [dict get $state cpu] \
         between_searches $between_count between_cpu_seconds $between_cpu \
@@ -417,6 +430,11 @@ proc dogwatch::characterise::collect {state jobs outcome results netlist corner_
             continue
         }
         dict set state rows $id [dogwatch::contours::rows $result $corner_name $netlist]
+        if {[dict exists $result job pair] && ![dict get $result job pair]} {
+            dict set summary tight {}
+            dict set state summaries $id $summary
+            continue
+        }
         set direct [dict get $result direct]
         if {[catch {tight_direct $direct $summary} verdict]} {
             dict set state failures $id "tightness run: $verdict"
@@ -450,7 +468,7 @@ proc dogwatch::characterise::sorted_rows {rows} {
 }
 
 proc dogwatch::characterise::with_constraints {record cell grids state} {
-    dict set record constraints [arcs $cell $grids [dict get $state summaries] [dict get $state failures]]
+    dict set record constraints [arcs $cell $grids [dict get $state summaries] [dict get $state failures] [dict get $state joint]]
     return $record
 }
 
@@ -548,6 +566,132 @@ proc dogwatch::characterise::refine {grids checked most} {
     return [list $grids $added $unresolved]
 }
 
+# JOINT PAIRS OF SIDE STATES
+
+proc dogwatch::characterise::joint_key {pin edges clock data} {
+    return [join [list $pin $edges joint c[format %g $clock] d[format %g $data]] .]
+}
+
+# A pin traced in more than one side state is written at the knee of the intersection
+# of their pass regions, moved out along 45 degrees by the larger guard. The cell must
+# pass at that pair in every state and fail in at least one at the pair moved inwards
+# by the guard plus 2 ps. Both runs of every state share one deck per contour.
+proc dogwatch::characterise::joint {state cell corner grids results runs workers folder} {
+    set jobs {}
+    set pending {}
+    dict for {pin arc} [dict get $cell constrained] {
+        set sides [dict get $arc sides]
+        if {[llength $sides] < 2} {
+            continue
+        }
+        foreach edges [dict get $arc edges] {
+            lassign [dict get $grids [list $pin $edges]] clocks datas
+            foreach clock $clocks {
+                foreach data $datas {
+                    set id [joint_key $pin $edges $clock $data]
+                    if {[dict exists $state joint $id] || [dict exists $state failures $id]} {
+                        continue
+                    }
+                    set keys [lmap side $sides {contour_key $pin $edges $side $clock $data}]
+                    set missing [lmap key $keys {expr {[dict exists $state summaries $key] ? [continue] : $key}}]
+                    if {[llength $missing] > 0} {
+                        continue
+                    }
+                    set summaries [lmap key $keys {dict get $state summaries $key}]
+                    if {[catch {joint_summary $summaries} summary]} {
+                        dict set state failures $id "no joint pair: $summary"
+                        continue
+                    }
+                    set points [tight_points [dict get $summary setup] [dict get $summary hold] [dict get $summary guard]]
+                    dict set summary points $points
+                    dict set summary contours $keys
+                    dict set pending $id $summary
+                    foreach key $keys {
+                        set result [read_dict [file join $results $key.result]]
+                        set work [dict merge [dict get $result job] [dict create \
+                            model_lines [model_lines $corner] plan {} pair 0 points $points \
+                            cqref [dict get $result cqref] relaxed [dict get $result relaxed] \
+                            title "[dict get $result job title] joint pair"]]
+                        lappend jobs [dict create id $key.joint kind direct work $work runs $runs results $results]
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $jobs] == 0} {
+        return $state
+    }
+    set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
+    dict for {id summary} $pending {
+        set runs_of {}
+        set broken {}
+        foreach key [dict get $summary contours] {
+            if {[dict get $outcome $key.joint status] ne "ok"} {
+                lappend broken "$key: [last_line [dict get $outcome $key.joint output]]"
+                continue
+            }
+            set direct [dict get [read_dict [file join $results $key.joint.result]] direct]
+            if {[llength $direct] != 2} {
+                lappend broken "$key: [llength $direct] tightness points, expected 2"
+                continue
+            }
+            lappend runs_of $key $direct
+        }
+        if {[llength $broken] > 0} {
+            dict set state failures $id "tightness run: [join $broken {; }]"
+            continue
+        }
+        set verdict [joint_verdict $runs_of [dict get $summary guard]]
+        dict set summary tight [dict map {key direct} $runs_of {
+            lassign $direct at inside
+            list [dict get $at class] [dict get $at margin] [dict get $inside class] [dict get $inside margin]
+        }]
+        dict set state joint $id [dict remove $summary points]
+        if {$verdict ne ""} {
+            dict set state failures $id $verdict
+        }
+    }
+    return $state
+}
+
+# Joint knee of contour summaries, with the largest guard of them
+proc dogwatch::characterise::joint_summary {summaries} {
+    set models [lmap summary $summaries {dict get $summary model}]
+    set guard 0.0
+    foreach summary $summaries {
+        set guard [expr {max($guard, [dict get $summary guard])}]
+    }
+    lassign [dogwatch::fit::joint_knee $models] setup hold
+    set shift [expr {$guard * sqrt(0.5)}]
+    return [dict create knee [list $setup $hold] guard $guard \
+        setup [expr {$setup + $shift}] hold [expr {$hold + $shift}]]
+}
+
+# Empty when every state passes at the written pair and one fails at the inward pair
+proc dogwatch::characterise::joint_verdict {runs guard} {
+    variable tight_extra
+    if {[dict size $runs] == 0} {
+        error "joint tightness run has no state"
+    }
+    set inward_fails 0
+    dict for {key direct} $runs {
+        if {[llength $direct] != 2} {
+            error "tightness run of $key gave [llength $direct] points, expected 2"
+        }
+        lassign $direct at inside
+        if {[dict get $at class] != 0} {
+            return "fails at its written pair in $key (class [dict get $at class], margin [dict get $at margin])"
+        }
+        if {[dict get $inside class] != 0} {
+            set inward_fails 1
+        }
+    }
+    if {!$inward_fails} {
+        return "passes in every side state [format %.2f [expr {$guard + $tight_extra}]] ps inside its written pair, so the pair is not tight"
+    }
+    return {}
+}
+
 # The written pair, and the pair moved inwards along 45 degrees by the guard plus 2 ps
 proc dogwatch::characterise::tight_points {setup hold guard} {
     variable tight_extra
@@ -602,7 +746,7 @@ proc dogwatch::characterise::last_line {text} {
 # Setup and hold tables of every constrained pin on the grid of its edge pair. An arc
 # whose contours did not all trace, fit and pass the tightness run, or whose pairs
 # between grid points stay optimistic, is left out with the reason.
-proc dogwatch::characterise::arcs {cell grids summaries failures} {
+proc dogwatch::characterise::arcs {cell grids summaries failures {joint {}}} {
     set arcs {}
     dict for {pin arc} [dict get $cell constrained] {
         set related [dict get $arc related]
@@ -614,11 +758,30 @@ proc dogwatch::characterise::arcs {cell grids summaries failures} {
                 if {[dict exists $failures $pin.$edges.between]} {
                     lappend reasons [dict get $failures $pin.$edges.between]
                 }
+                set sides [dict get $arc sides]
                 foreach clock $clocks {
                     set row {}
                     foreach data $datas {
                         set worst {}
-                        foreach side [dict get $arc sides] {
+                        if {[llength $sides] > 1} {
+                            set key [joint_key $pin $edges $clock $data]
+                            foreach side $sides {
+                                set single [contour_key $pin $edges $side $clock $data]
+                                if {[dict exists $failures $single]} {
+                                    lappend reasons "$single: [dict get $failures $single]"
+                                }
+                            }
+                            if {[dict exists $failures $key]} {
+                                lappend reasons "$key: [dict get $failures $key]"
+                            } elseif {![dict exists $joint $key]} {
+                                lappend reasons "$key: no joint pair"
+                            } else {
+                                set worst [expr {[dict get $joint $key $role] / 1000.0}]
+                            }
+                            lappend row $worst
+                            continue
+                        }
+                        foreach side $sides {
                             set key [contour_key $pin $edges $side $clock $data]
                             if {[dict exists $failures $key]} {
                                 lappend reasons "$key: [dict get $failures $key]"

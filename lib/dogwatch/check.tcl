@@ -84,25 +84,54 @@ proc dogwatch::check::margin {distance} {
     return [expr {-$distance * sqrt(0.5)}]
 }
 
-# Holds every (setup, hold) pair of a library against the contours of its cells.
-# Returns the list of findings, each a dict with rule, cell and what was seen.
-proc dogwatch::check::pairs {library cell contours time_scale} {
+# Holds every (setup, hold) pair of a library against the contours of its cells, one
+# pair for each contour, so a pin with side states gives one pair for every state at
+# the same slews. Returns the pairs and the findings, each a dict with rule, cell and
+# what was seen. Constrained is the cell's configuration of its constrained pins, empty
+# for a cell that dog-watch does not describe.
+proc dogwatch::check::pairs {library cell contours time_scale {constrained {}}} {
     variable edge_tables
-    set pairs {}
-    set findings {}
-    set missing {}
+    set keys {}
     dict for {key rows} $contours {
         set first [lindex $rows 0]
         if {[dict get $first cell] ne $cell} {
             continue
         }
-        set pin [dict get $first pin]
-        set related [dict get $first related]
-        set edges [dict get $first edges]
-        if {![dict exists $edge_tables $edges]} {
-            error "contour at line [dict get $first line] has unknown edge pair '$edges'"
+        sides [dict create $key $rows]
+        if {![dict exists $edge_tables [dict get $first edges]]} {
+            error "contour at line [dict get $first line] has unknown edge pair '[dict get $first edges]'"
         }
-        set tables {}
+        lappend keys $key
+    }
+
+    # every constrained pin, from the contours and the configuration
+    set arcs {}
+    foreach key $keys {
+        set first [lindex [dict get $contours $key] 0]
+        set arc [list [dict get $first pin] [dict get $first related] [dict get $first edges]]
+        if {$arc ni $arcs} {
+            lappend arcs $arc
+        }
+    }
+    dict for {pin description} $constrained {
+        foreach edges [dict get $description edges] {
+            if {![dict exists $edge_tables $edges]} {
+                error "$cell pin $pin is configured with unknown edge pair '$edges'"
+            }
+            set arc [list $pin [dict get $description related] $edges]
+            if {$arc ni $arcs} {
+                lappend arcs $arc
+            }
+        }
+    }
+
+    # missing constraint
+    set findings {}
+    set missing {}
+    set tables [dict create]
+    foreach arc $arcs {
+        lassign $arc pin related edges
+        set found {}
         set complete 1
         foreach {role kind} [dict get $edge_tables $edges] {
             set table [arc_table $library $cell $pin $related ${role}_rising $kind]
@@ -116,21 +145,39 @@ proc dogwatch::check::pairs {library cell contours time_scale} {
                 set complete 0
                 continue
             }
-            dict set tables $role $table
+            dict set found $role $table
         }
-        if {!$complete} {
+        if {$complete} {
+            dict set tables $arc $found
+        }
+    }
+    if {[dict size $constrained] > 0} {
+        coverage $cell $contours $keys $tables $constrained
+    }
+
+    # pairs
+    set pairs {}
+    foreach key $keys {
+        set rows [dict get $contours $key]
+        set first [lindex $rows 0]
+        set pin [dict get $first pin]
+        set related [dict get $first related]
+        set edges [dict get $first edges]
+        if {![dict exists $tables [list $pin $related $edges]]} {
             continue
         }
+        set found [dict get $tables [list $pin $related $edges]]
         set clock_slew [dict get $first clock_slew_ns]
         set data_slew [dict get $first data_slew_ns]
-        set setup [expr {[constraint_at [dict get $tables setup] $clock_slew $data_slew] * $time_scale}]
-        set hold [expr {[constraint_at [dict get $tables hold] $clock_slew $data_slew] * $time_scale}]
+        set setup [expr {[constraint_at [dict get $found setup] $clock_slew $data_slew] * $time_scale}]
+        set hold [expr {[constraint_at [dict get $found hold] $clock_slew $data_slew] * $time_scale}]
         lassign [dogwatch::contours::model $rows] model
         set distance [dogwatch::fit::distance $model $setup $hold]
         set pair [dict create key $key cell $cell pin $pin related $related edges $edges \
-            side [dict get $first side] clock_slew $clock_slew data_slew $data_slew setup $setup hold $hold \
-            distance $distance margin [margin $distance] hold_needed [dogwatch::fit::hold_at $model $setup] \
-            setup_needed [dogwatch::fit::setup_at $model $hold] relaxed [dict get $first relaxed_ps] rows $rows]
+            side [dict get $first side] stay [must_stay $rows] clock_slew $clock_slew data_slew $data_slew \
+            setup $setup hold $hold distance $distance margin [margin $distance] \
+            hold_needed [dogwatch::fit::hold_at $model $setup] setup_needed [dogwatch::fit::setup_at $model $hold] \
+            relaxed [dict get $first relaxed_ps] rows $rows]
         if {$setup + $hold <= 0} {
             dict set pair verdict optimistic
             dict set pair why "setup plus hold is not positive"
@@ -143,6 +190,101 @@ proc dogwatch::check::pairs {library cell contours time_scale} {
         lappend pairs $pair
     }
     return [list $pairs $findings]
+}
+
+# SIDE STATES
+
+# Every row's side state must read back as pins with levels, so a garbled one stops the
+# check at its line rather than forming a contour of its own.
+proc dogwatch::check::sides {contours {source {}}} {
+    dict for {key rows} $contours {
+        foreach row $rows {
+            set where "contour row at line [dict get $row line]"
+            if {$source ne ""} {
+                set where "$source:[dict get $row line]"
+            }
+            set text [dict get $row side]
+            if {$text eq ""} {
+                error "$where: no side state"
+            }
+            if {[catch {dogwatch::contours::side_dict $text} message]} {
+                error "$where: $message"
+            }
+        }
+    }
+}
+
+proc dogwatch::check::same_side {left right} {
+    return [expr {[lsort -stride 2 -index 0 $left] eq [lsort -stride 2 -index 0 $right]}]
+}
+
+# A contour where Q must stay has no clock-to-Q, and its rows carry a reference of 0
+proc dogwatch::check::must_stay {rows} {
+    set first [lindex $rows 0]
+    set stay [expr {[dict get $first cqref_ps] == 0}]
+    foreach row $rows {
+        if {([dict get $row cqref_ps] == 0) != $stay} {
+            error "contour rows at lines [dict get $first line] and [dict get $row line] disagree on whether Q must stay (cqref_ps [dict get $first cqref_ps] and [dict get $row cqref_ps])"
+        }
+    }
+    return $stay
+}
+
+# A configured cell must have a contour in each of its pin's side states at every grid
+# point of the file's tables, because a pair that no contour covers would go unchecked.
+proc dogwatch::check::coverage {cell contours keys tables constrained} {
+    set traced [dict create]
+    foreach key $keys {
+        set first [lindex [dict get $contours $key] 0]
+        set pin [dict get $first pin]
+        if {![dict exists $constrained $pin]} {
+            error "contour at line [dict get $first line] is of $cell pin $pin, which the cell's configuration does not constrain"
+        }
+        set side [dogwatch::contours::side_dict [dict get $first side]]
+        set known 0
+        foreach wanted [dict get $constrained $pin sides] {
+            if {[same_side $side $wanted]} {
+                set known 1
+            }
+        }
+        if {!$known} {
+            error "contour at line [dict get $first line] is of side state [dict get $first side], which is not a side state of $cell pin $pin"
+        }
+        dict lappend traced [list $pin [dict get $first related] [dict get $first edges] [dogwatch::contours::side_text $side]] \
+            [list [dict get $first clock_slew_ns] [dict get $first data_slew_ns]]
+    }
+    set missing {}
+    dict for {arc found} $tables {
+        lassign $arc pin related edges
+        if {![dict exists $constrained $pin]} {
+            continue
+        }
+        lassign [dogwatch::between::grid [dict get $found setup] [dict get $found hold]] clocks datas
+        foreach side [dict get $constrained $pin sides] {
+            set text [dogwatch::contours::side_text $side]
+            set points {}
+            if {[dict exists $traced [list $pin $related $edges $text]]} {
+                set points [dict get $traced [list $pin $related $edges $text]]
+            }
+            foreach clock $clocks {
+                foreach data $datas {
+                    set hit 0
+                    foreach point $points {
+                        if {[lindex $point 0] == $clock && [lindex $point 1] == $data} {
+                            set hit 1
+                            break
+                        }
+                    }
+                    if {!$hit} {
+                        lappend missing "$pin $edges $text at $related $clock ns, $pin $data ns"
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "$cell has no contour for [llength $missing] pairs of its tables, which cannot be checked: [join [lrange $missing 0 3] {; }][expr {[llength $missing] > 4 ? {; ...} : {}}]"
+    }
 }
 
 # DELAYS AND SLEWS

@@ -8,6 +8,7 @@ namespace eval dogwatch::commands {
   validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
   path -liberty FILE [-liberty FILE ...] [-corner NAME] [-out FOLDER] [-case FILE]
   verilog CELL [-corner NAME] [-out FOLDER]
+  release record CONFIG [CONFIG ...] | release verify [RECORD]
   job FILE WORKER
   pair SEARCHES RAWFILE}
 }
@@ -81,6 +82,7 @@ proc dogwatch::commands::main {argv} {
         job {job $arguments}
         path {path $arguments}
         verilog {verilog $arguments}
+        release {release $arguments}
         pair {pair $arguments}
         default {usage}
     }
@@ -322,4 +324,49 @@ proc dogwatch::commands::verilog {arguments} {
     puts -nonewline $channel $text
     close $channel
     say "wrote $target"
+}
+
+# RELEASE SIGN-OFF
+
+proc dogwatch::commands::release {arguments} {
+    variable exit_status
+    set arguments [lassign $arguments action]
+    set root $dogwatch::root
+    switch -- $action {
+        record {
+            if {[llength $arguments] == 0} {
+                usage "release record takes the release configurations"
+            }
+            set configs [lmap path $arguments {dogwatch::release::project_path $root $path}]
+            lassign [dogwatch::release::record $root $configs [file join $root reports signoff.md]] summary ok
+            foreach line $summary {
+                say $line
+            }
+            say "wrote reports/signoff.md"
+            if {!$ok} {
+                say "release record: a verdict other than SIGNOFF PASS or SIGNOFF OPEN was recorded"
+                set exit_status 1
+            }
+        }
+        verify {
+            if {[llength $arguments] > 1} {
+                usage "release verify takes at most one record"
+            }
+            set path [file join $root reports signoff.md]
+            if {[llength $arguments] == 1} {
+                set path [file normalize [lindex $arguments 0]]
+            }
+            lassign [dogwatch::release::verify $root $path] failures passes
+            foreach line [expr {[llength $failures] ? $failures : $passes}] {
+                say $line
+            }
+            if {[llength $failures]} {
+                say "release verify: FAILED, [llength $failures] line[expr {[llength $failures] == 1 ? {} : {s}}] above"
+                set exit_status 1
+            }
+        }
+        default {
+            usage "release takes record or verify"
+        }
+    }
 }

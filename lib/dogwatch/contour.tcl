@@ -113,6 +113,163 @@ proc dogwatch::contour::edge_settings {conventions edges vdd} {
     }
 }
 
+# SIDE STATES
+
+# The value of a Liberty function of pins that are each 0 or 1. Only names, parentheses
+# and the operators ! & | ^ are read.
+proc dogwatch::contour::logic {function levels} {
+    set text {}
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[()!&|^]|\S} $function] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {![dict exists $levels $token]} {
+                error "function '$function' reads $token, which has no level"
+            }
+            append text " [dict get $levels $token]"
+        } elseif {$token in {( ) ! & | ^}} {
+            append text " $token"
+        } else {
+            error "function '$function' holds '$token', which is not read"
+        }
+    }
+    if {[catch {expr $text} value] || $value ni {0 1}} {
+        error "function '$function' cannot be evaluated"
+    }
+    return $value
+}
+
+# Levels of every other input before and after the side move, the value the preload
+# stores, and whether the pulse must change Q or leave it. A cell without a side state
+# stores the pulse's base level and must capture the peak.
+proc dogwatch::contour::side_plan {job base peak} {
+    set pin [dict get $job data]
+    set side {}
+    if {[dict exists $job side]} {
+        set side [dict get $job side]
+    }
+    if {[llength $side] == 0} {
+        return [dict create pre $base moves {} levels {} old $base stay 0]
+    }
+    foreach key {next_state ports clock output supplies} {
+        if {![dict exists $job $key]} {
+            error "job with side state [dogwatch::contours::side_text $side] has no $key"
+        }
+    }
+    set select {}
+    if {[dict exists $job select]} {
+        set select [dict get $job select]
+    }
+    set store {}
+    if {[dict exists $job store]} {
+        set store [dict get $job store]
+    }
+    set state [dict get $job next_state]
+
+    # levels after the side move
+    set after [dict create $pin $base]
+    foreach port [dict get $job ports] {
+        if {$port in [list [dict get $job clock] [dict get $job output] $pin] || [dict exists [dict get $job supplies] $port]} {
+            continue
+        }
+        if {![dict exists $side $port]} {
+            error "side state [dogwatch::contours::side_text $side] gives no level to $port"
+        }
+        dict set after $port [dict get $side $port]
+    }
+
+    # the stored value
+    if {[dict exists $side Q]} {
+        set old [dict get $side Q]
+    } else {
+        set old [logic $state [dict merge $after {IQ 0}]]
+        if {[logic $state [dict merge $after {IQ 1}]] != $old} {
+            error "side state [dogwatch::contours::side_text $side] of $pin does not fix the stored value, so it must name Q"
+        }
+    }
+
+    # preload: select pins take D, which holds the old value
+    set before $after
+    dict for {port level} $select {
+        dict set before $port $level
+    }
+    if {$store ne ""} {
+        dict set before $store $old
+    }
+    foreach iq {0 1} {
+        if {[logic $state [dict merge $before [list IQ $iq]]] != $old} {
+            error "preload of side state [dogwatch::contours::side_text $side] does not store $old"
+        }
+    }
+
+    set held [logic $state [dict merge $after [list IQ $old]]]
+    set taken [logic $state [dict merge $after [list $pin $peak IQ $old]]]
+    if {$taken != $old && $held == $old} {
+        set stay 0
+    } elseif {$taken == $old && $held != $old} {
+        set stay 1
+    } else {
+        error "side state [dogwatch::contours::side_text $side] of $pin gives no boundary: Q is $held with $pin at $base and $taken with it at $peak"
+    }
+    set moves {}
+    dict for {port level} $after {
+        if {$port ne $pin && [dict get $before $port] != $level} {
+            lappend moves $port
+        }
+    }
+    return [dict create pre [dict get $before $pin] moves $moves \
+        levels [dict remove $after $pin] before [dict remove $before $pin] old $old stay $stay]
+}
+
+# Deck values of the pulse on the data pin under its side state
+proc dogwatch::contour::pulse_settings {job conventions vdd} {
+    set settings [edge_settings $conventions [dict get $job edges] $vdd]
+    set base [expr {[dict get $settings D_BASE] > 0 ? 1 : 0}]
+    set peak [expr {1 - $base}]
+    set plan [side_plan $job $base $peak]
+    set old [dict get $plan old]
+    dict set settings D_PRE [expr {[dict get $plan pre] ? $vdd : 0}]
+    dict set settings P_MOVE [expr {[dict get $plan pre] != $base}]
+    dict set settings S_MOVE [expr {[dict get $plan pre] != $base || [llength [dict get $plan moves]] > 0}]
+    dict set settings STAY [dict get $plan stay]
+    dict set settings Q_OLD [expr {$old ? $vdd : 0}]
+    if {![dict get $plan stay]} {
+        if {$old} {
+            dict set settings Q_DIR -1
+            dict set settings VQ_TH [expr {$vdd * [dict get $conventions output_fall] / 100.0}]
+        } else {
+            dict set settings Q_DIR 1
+            dict set settings VQ_TH [expr {$vdd * [dict get $conventions output_rise] / 100.0}]
+        }
+    } else {
+        dict set settings Q_DIR 0
+        dict set settings VQ_TH [expr {$old ? 0 : $vdd}]
+    }
+    return [list $settings $plan]
+}
+
+# Side pins start at their preload level. Those that move are given their waveform in
+# the control block, where the time of the move is known.
+proc dogwatch::contour::side_waves {job plan vdd} {
+    set sources {}
+    set waves {}
+    if {[dict exists $plan before]} {
+        dict for {pin level} [dict get $plan before] {
+            set node side_[string tolower $pin]
+            set pre [dogwatch::spice::number [expr {$level ? $vdd : 0}]]
+            lappend sources "v$node $node 0 pwl(0 $pre 1 $pre)"
+            if {$pin in [dict get $plan moves]} {
+                set post [dogwatch::spice::number [expr {[dict get $plan levels $pin] ? $vdd : 0}]]
+                lappend waves "let wside = vector(6)" "let wside\[1\] = $pre" "let wside\[2\] = dside * 1e-12" \
+                    "let wside\[3\] = $pre" "let wside\[4\] = (dside + tside) * 1e-12" "let wside\[5\] = $post" \
+                    "alter @v$node\[pwl\] = wside"
+            }
+        }
+    }
+    if {[llength $waves] == 0} {
+        lappend waves "* no side pin moves"
+    }
+    return [list [join $sources \n] [join $waves \n]]
+}
+
 proc dogwatch::contour::instance {job} {
     set nodes {}
     set clock [dict get $job clock]
@@ -279,7 +436,6 @@ proc dogwatch::contour::deck {job {name deck}} {
         T_CLK [dogwatch::spice::number $clock_ramp] \
         T_STORE [dogwatch::spice::number [ramp $conventions $store_slew rise]] \
         T_DATA [dogwatch::spice::number $data_ramp] \
-        SIDE_SOURCES [side_sources $job] \
         INSTANCE [instance $job] \
         LOAD [dogwatch::spice::number [dict get $job load]] \
         PUSH [dogwatch::spice::number [expr {[dict get $conventions pushout] / 100.0}]] \
@@ -292,9 +448,13 @@ proc dogwatch::contour::deck {job {name deck}} {
         RELAXED [dogwatch::spice::number $relaxed] \
         PAIR $pair PAIR_COMMAND $pair_command PAIR_FILE $name.pair.raw SEARCHES $name.searches \
         PLAN [plan_lines $job]]
-    dict for {key value} [edge_settings $conventions [dict get $job edges] $vdd] {
+    lassign [pulse_settings $job $conventions $vdd] settings plan
+    dict for {key value} $settings {
         dict set map $key [dogwatch::spice::number $value]
     }
+    lassign [side_waves $job $plan $vdd] sources waves
+    dict set map SIDE_SOURCES $sources
+    dict set map SIDE_WAVES $waves
     return [dogwatch::spice::fill [dogwatch::spice::template contour] $map]
 }
 
@@ -424,7 +584,12 @@ proc dogwatch::contour::check_probe {record source} {
     if {$class ni {0 1 2 3}} {
         error "$where: unknown point class '$class'"
     }
-    if {$class <= 1 && [dict get $record cq] <= 0} {
+    set stay [expr {[dict exists $record stay] && [dict get $record stay] == 1}]
+    if {$stay} {
+        if {![dict exists $record exc] || ![string is double -strict [dict get $record exc]]} {
+            error "$where: must-stay point has no excursion of Q"
+        }
+    } elseif {$class <= 1 && [dict get $record cq] <= 0} {
         error "$where: point captured with no clock-to-Q ([dict get $record cq])"
     }
     if {[dict get $record sim] == 0 && $class != 2} {

@@ -19,7 +19,7 @@ namespace eval dogwatch::contours {
 proc dogwatch::contours::rows {result corner netlist} {
     set job [dict get $result job]
     set conventions [dict get $job conventions]
-    set side [expr {[dict get $job side] eq "" ? "none" : [join [dict get $job side] _]}]
+    set side [side_text [dict get $job side]]
     set rows {}
     foreach search [dict get $result searches] {
         set angle [dict get $search angle]
@@ -39,6 +39,41 @@ proc dogwatch::contours::rows {result corner netlist} {
         lappend rows $row
     }
     return $rows
+}
+
+# SIDE STATES
+
+# A side state as written in the contour file and in contour keys: each pin with its
+# level, joined by dashes (D1-Q0), or none. Q names the value that the preload stores.
+proc dogwatch::contours::side_text {side} {
+    if {[llength $side] == 0} {
+        return none
+    }
+    if {[llength $side] % 2 != 0} {
+        error "side state '$side' is not a list of pins and levels"
+    }
+    set parts {}
+    foreach {pin level} $side {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $pin] || $level ni {0 1}} {
+            error "side state '$side' holds '$pin $level', not a pin and a level 0 or 1"
+        }
+        lappend parts $pin$level
+    }
+    return [join $parts -]
+}
+
+proc dogwatch::contours::side_dict {text} {
+    if {$text eq "none"} {
+        return {}
+    }
+    set side {}
+    foreach part [split $text -] {
+        if {![regexp {^([A-Za-z][A-Za-z0-9_]*?)([01])$} $part -> pin level] || [dict exists $side $pin]} {
+            error "side state '$text' is not a list of pins with levels such as D1-Q0"
+        }
+        dict set side $pin $level
+    }
+    return $side
 }
 
 proc dogwatch::contours::fmt {value} {

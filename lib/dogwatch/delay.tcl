@@ -232,6 +232,9 @@ proc dogwatch::delay::deck {job points nodes capacitance} {
     }
     if {$capacitance} {
         set plan [capacitance_plan $job]
+        if {[dict get $plan sources] ne ""} {
+            dict set map SIDE_SOURCES [dict get $plan sources]
+        }
         dict set map CAP_COUNT [llength [dict get $plan events]]
         dict set map CAP_WAVES [dict get $plan waves]
         dict set map CAP_MEASURES [dict get $plan measures]
@@ -243,8 +246,8 @@ proc dogwatch::delay::deck {job points nodes capacitance} {
     return [dogwatch::spice::fill [dogwatch::spice::template delay] $map]
 }
 
-# Measured edges hold the other pin and Q at a steady level. The first clock edge and
-# the later preparation edges only set up that state.
+# Measured edges hold the other inputs and Q at a steady level. The first clock edge
+# and the later preparation edges only set up that state.
 proc dogwatch::delay::capacitance_plan {job} {
     variable capacitance_slew
     variable capacitance_spacing
@@ -256,41 +259,148 @@ proc dogwatch::delay::capacitance_plan {job} {
         clock rise d0   data rise clk1  data fall clk1  data rise {}
         clock fall {}   clock rise {}   clock fall d1   clock rise d1
     }
+    set sides [side_inputs $job]
+    dict for {pin level} $sides {
+        lappend sequence {*}[side_sequence $pin $level]
+    }
+
     set level [dict create clock 0.0 data 0.0]
     set waves [dict create clock {0 0} data {0 0}]
+    set sources [dict create clock vclk data vdata]
+    dict for {pin side} $sides {
+        set steady [expr {$side ? $vdd : 0.0}]
+        dict set level $pin $steady
+        dict set waves $pin [list 0 $steady]
+        dict set sources $pin vside_[string tolower $pin]
+    }
     set events {}
+    set edges {}
     set measures {}
+    set seen [dict create]
     set time 200.0
-    foreach {pin direction condition} $sequence {
+    foreach {role direction condition} $sequence {
         set ramp [dogwatch::contour::ramp $conventions [expr {1000.0 * $capacitance_slew}] $direction]
         set target [expr {$direction eq "rise" ? $vdd : 0.0}]
-        dict lappend waves $pin [expr {$time * 1e-12}] [dict get $level $pin] \
+        dict lappend waves $role [expr {$time * 1e-12}] [dict get $level $role] \
             [expr {($time + $ramp) * 1e-12}] $target
-        dict set level $pin $target
+        dict set level $role $target
+        set pin [expr {$role in {clock data} ? [dict get $job $role] : $role}]
+        lappend edges [list $pin $direction $condition]
         if {$condition ne ""} {
+            if {[dict exists $seen $pin $condition $direction]} {
+                error "capacitance plan measures $pin $direction with $condition twice"
+            }
+            dict set seen $pin $condition $direction 1
             set number [llength $events]
-            set source [expr {$pin eq "clock" ? "vclk" : "vdata"}]
             set from [expr {($time - 1.0) * 1e-12}]
             set to [expr {($time + $ramp + $capacitance_window) * 1e-12}]
             lappend measures \
-                "  meas tran capq$number integ i($source) from=[dogwatch::spice::number $from] to=[dogwatch::spice::number $to]" \
+                "  meas tran capq$number integ i([dict get $sources $role]) from=[dogwatch::spice::number $from] to=[dogwatch::spice::number $to]" \
                 "  let capf$number = capq$number * 1e15" \
                 "  echo \"DW cap j=$number charge=\$&capf$number\""
-            lappend events [list [dict get $job $pin] $direction $condition]
+            lappend events [list $pin $direction $condition]
         }
         set time [expr {$time + $capacitance_spacing}]
     }
+
+    # The side sources take their edges for this run only and return to their
+    # steady level, which the delay points of the same deck need.
     set lines {}
-    foreach {pin name} {clock capclk data capdat} {
+    set restore {}
+    set names [list clock capclk data capdat]
+    foreach pin [dict keys $sides] {
+        lappend names $pin capside_[string tolower $pin]
+    }
+    foreach {role name} $names {
         set values {}
-        foreach value [dict get $waves $pin] {
+        foreach value [dict get $waves $role] {
             lappend values [dogwatch::spice::number $value]
         }
         lappend lines "  compose $name values $values"
     }
+    dict for {pin side} $sides {
+        set node [string tolower $pin]
+        set steady [dogwatch::spice::number [expr {$side ? $vdd : 0.0}]]
+        lappend lines "  compose keep_$node values 0 $steady 1 $steady" "  alter @vside_$node\[pwl\] = capside_$node"
+        lappend restore "  alter @vside_$node\[pwl\] = keep_$node"
+    }
     lappend lines "  let capstop = [dogwatch::spice::number [expr {$time * 1e-12}]]" \
         "  let capload = [dogwatch::spice::number [expr {[lindex [dict get $job index_2] 0] * 1e-12}]]"
-    return [dict create events $events waves [join $lines \n] measures [join $measures \n]]
+    return [dict create events $events edges $edges waves [join $lines \n] \
+        measures [join [concat $measures $restore] \n] sources [side_pwl $job $sides]]
+}
+
+# Inputs other than the clock and the data pin, with the level they hold while the
+# clock and data pin are measured and at every delay point
+proc dogwatch::delay::side_inputs {job} {
+    set side {}
+    if {[dict exists $job side]} {
+        set side [dict get $job side]
+    }
+    set fixed [list [dict get $job clock] [dict get $job data] [dict get $job output]]
+    set inputs [dict create]
+    foreach port [dict get $job ports] {
+        if {$port in $fixed || [dict exists [dict get $job supplies] $port]} {
+            continue
+        }
+        if {![dict exists $side $port]} {
+            error "input $port of [dict get $job cell] has no side level, so its capacitance cannot be measured"
+        }
+        set level [dict get $side $port]
+        if {$level ni {0 1}} {
+            error "side level of $port is '$level', not 0 or 1"
+        }
+        dict set inputs $port $level
+    }
+    dict for {pin level} $side {
+        if {![dict exists $inputs $pin]} {
+            error "side pin $pin is not an input of [dict get $job cell]"
+        }
+    }
+    return $inputs
+}
+
+# Edges of one side pin, which holds the level that takes D (the select level)
+# everywhere else. It starts and ends with the clock high, D high and Q high.
+# The side pin is measured at both clock levels and both levels of D and Q, and
+# then the clock and D are measured once more with the side pin at its other level.
+proc dogwatch::delay::side_sequence {pin level} {
+    set away [expr {$level ? "fall" : "rise"}]
+    set back [expr {$level ? "rise" : "fall"}]
+    set other "-[string tolower $pin][expr {1 - $level}]"
+    set sequence {}
+    foreach {setup condition} {
+        {clock fall}    clk0-d1-q1
+        {data fall}     clk0-d0-q1
+        {clock rise}    clk1-d0-q0
+        {data rise}     clk1-d1-q0
+        {clock fall}    clk0-d1-q0
+        {data fall}     clk0-d0-q0
+        {data rise clock rise} clk1-d1-q1
+        {data fall}     clk1-d0-q1
+    } {
+        foreach {role direction} $setup {
+            lappend sequence $role $direction {}
+        }
+        lappend sequence $pin $away $condition $pin $back $condition
+    }
+    lappend sequence $pin $away {} clock fall {} \
+        data rise clk0$other data fall clk0$other clock rise d0$other \
+        data rise clk1$other data fall clk1$other clock fall d0$other \
+        data rise {} clock rise d1$other clock fall d1$other \
+        $pin $back {} clock rise {}
+    return $sequence
+}
+
+# Side sources of the capacitance deck, which start at their steady level
+proc dogwatch::delay::side_pwl {job sides} {
+    set lines {}
+    dict for {pin level} $sides {
+        set node side_[string tolower $pin]
+        set steady [dogwatch::spice::number [expr {$level ? [dict get $job vdd] : 0.0}]]
+        lappend lines "v$node $node 0 pwl(0 $steady 1 $steady)"
+    }
+    return [join $lines \n]
 }
 
 # OUTPUT LIMITS
@@ -485,7 +595,18 @@ proc dogwatch::delay::capacitance {text source job} {
     set events [dict get [capacitance_plan $job] events]
     set found [dict create]
     foreach record [dogwatch::spice::records $text cap $source] {
-        dict set found [expr {int(round([dict get $record j]))}] $record
+        if {![dict exists $record j]} {
+            error "$source:[dict get $record line]: charge without its number"
+        }
+        set number [dict get $record j]
+        if {$number != round($number) || $number < 0 || $number >= [llength $events]} {
+            error "$source:[dict get $record line]: charge number $number is out of range"
+        }
+        set number [expr {int(round($number))}]
+        if {[dict exists $found $number]} {
+            error "$source:[dict get $record line]: second charge for number $number"
+        }
+        dict set found $number $record
     }
     set vdd [dict get $job vdd]
     set result [dict create]

@@ -6,6 +6,6 @@ namespace eval dogwatch {
     variable root [file dirname [file dirname $libdir]]
 }
 
-foreach part {liberty table spice pool fit contour contours delay characterise check between findings report validate writer netlist verilog path commands} {
+foreach part {liberty table spice pool fit contour contours delay characterise check between findings report validate writer netlist verilog path release commands} {
     source [file join $dogwatch::libdir $part.tcl]
 }

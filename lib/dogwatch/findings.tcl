@@ -1,11 +1,22 @@
-namespace eval dogwatch::findings {}
+namespace eval dogwatch::findings {
+    variable glitch_pct 10.0    ;# of VDD, largest excursion of Q where it must stay
+}
 
 # Checks one Liberty file against contour files, runs a direct deck at every pair,
 # and writes the report when a path is given. Returns the findings.
 proc dogwatch::findings::run {path contour_files pushout_default workers record_paths report own} {
     set contours [dict create]
+    set origins [dict create]
     foreach file $contour_files {
-        set contours [dict merge $contours [dogwatch::contours::read $file]]
+        set read [dogwatch::contours::read $file]
+        dogwatch::check::sides $read $file
+        dict for {key rows} $read {
+            if {[dict exists $origins $key]} {
+                error "$file:[dict get [lindex $rows 0] line]: contour $key is also in [dict get $origins $key]"
+            }
+            dict set origins $key $file
+            dict set contours $key $rows
+        }
     }
     set cells {}
     set corners {}
@@ -67,7 +78,7 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
     set pairs {}
     set transitions {}
     foreach cell $cells {
-        lassign [dogwatch::check::pairs $library $cell $contours $time_scale] cell_pairs cell_findings
+        lassign [dogwatch::check::pairs $library $cell $contours $time_scale [constrained $cell]] cell_pairs cell_findings
         lappend pairs {*}$cell_pairs
         foreach finding $cell_findings {
             if {$own && [dict get $finding rule] eq "missing constraint" && [dict exists $listed [dict get $finding arc]]} {
@@ -92,11 +103,8 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
     set folder [file join $dogwatch::root build check $corner [file rootname [file tail $path]]]
     # A library that dog-watch wrote ran its written pairs in the contour decks already
     set pairs [direct $pairs $corner $conventions $workers $folder [expr {$report ne "" && !$own}]]
-    foreach pair $pairs {
-        if {[dict get $pair verdict] eq "optimistic"} {
-            lappend findings [dict create rule "optimistic pair" cell [dict get $pair cell] pin [dict get $pair pin] \
-                text "[dict get $pair edges] at [dict get $pair related] [dict get $pair clock_slew] ns, [dict get $pair pin] [dict get $pair data_slew] ns: ([format %.1f [dict get $pair setup]], [format %.1f [dict get $pair hold]]) ps needs [format %.2f [expr {-[dict get $pair margin]}]] ps more on both setup and hold to reach the contour, [dict get $pair run]"]
-        }
+    foreach group [optimistic $pairs {cell pin related edges clock_slew data_slew}] {
+        lappend findings [finding {*}$group]
     }
 
     # interpolated pairs between the grid points
@@ -115,10 +123,8 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
     } else {
         set between [dogwatch::between::run $between $corner $conventions $workers $folder.between]
     }
-    foreach pair $between {
-        if {[dict get $pair verdict] eq "optimistic"} {
-            lappend findings [dogwatch::between::finding $pair]
-        }
+    foreach group [optimistic $between {cell pin related edges clock_slew data_slew where}] {
+        lappend findings [dogwatch::between::finding {*}$group]
     }
     if {$report ne ""} {
         dogwatch::report::write $report $path $corner $conventions $pairs [concat $findings $left] $transitions $between $own $between_note
@@ -127,6 +133,70 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
         dogwatch::commands::say "  left out, as the file states: [dict get $item cell] [dict get $item text]"
     }
     return $findings
+}
+
+# The constrained pins of a cell that dog-watch describes, else empty
+proc dogwatch::findings::constrained {cell} {
+    lassign [dogwatch::characterise::load_config] cells
+    if {![dict exists $cells $cell constrained]} {
+        return {}
+    }
+    return [dict get $cells $cell constrained]
+}
+
+# OPTIMISTIC PAIRS
+
+# Optimistic pairs grouped by the file's pair they share, each group ordered by side state
+proc dogwatch::findings::optimistic {pairs fields} {
+    set groups [dict create]
+    foreach pair $pairs {
+        if {[dict get $pair verdict] ne "optimistic"} {
+            continue
+        }
+        dict lappend groups [lmap field $fields {dict get $pair $field}] $pair
+    }
+    return [lmap group [dict values $groups] {lsort -command by_side $group}]
+}
+
+proc dogwatch::findings::by_side {left right} {
+    return [string compare [dict get $left side] [dict get $right side]]
+}
+
+# Where a finding's pair fails and what it needs: the side states named after the
+# slews, and the time to add to reach each state's contour with its direct run
+proc dogwatch::findings::outside {group} {
+    set sides [lmap pair $group {dict get $pair side}]
+    set first [lindex $group 0]
+    set states {}
+    if {$sides ne "none"} {
+        set states " in side state[expr {[llength $sides] > 1 ? "s" : ""}] [join_words $sides]"
+    }
+    set tail "needs [format %.2f [expr {-[dict get $first margin]}]] ps more on both setup and hold to reach the contour"
+    if {[llength $group] == 1} {
+        return [list $states "$tail, [dict get $first run]"]
+    }
+    append tail " of [dict get $first side], [dict get $first run]"
+    foreach pair [lrange $group 1 end] {
+        append tail "; and [format %.2f [expr {-[dict get $pair margin]}]] ps more to reach that of [dict get $pair side], [dict get $pair run]"
+    }
+    return [list $states $tail]
+}
+
+proc dogwatch::findings::join_words {words} {
+    if {[llength $words] <= 2} {
+        return [join $words " and "]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
+# One finding for a pair of the file at a grid point, given its pair in each side state
+# that fails
+proc dogwatch::findings::finding {pair args} {
+    set group [list $pair {*}$args]
+    lassign [outside $group] states tail
+    return [dict create rule "optimistic pair" cell [dict get $pair cell] pin [dict get $pair pin] \
+        sides [lmap each $group {dict get $each side}] \
+        text "[dict get $pair edges] at [dict get $pair related] [dict get $pair clock_slew] ns, [dict get $pair pin] [dict get $pair data_slew] ns$states: ([format %.1f [dict get $pair setup]], [format %.1f [dict get $pair hold]]) ps $tail"]
 }
 
 proc dogwatch::findings::grid_failing {pairs} {
@@ -196,7 +266,8 @@ proc dogwatch::findings::direct {pairs corner_name conventions workers folder ev
         set cell [dogwatch::characterise::cell_config [dict get $pair cell]]
         set base [dogwatch::characterise::base_job [dict get $pair cell] $cell $corner $conventions]
         set work [dict merge $base [dict create title "[dict get $pair cell] [dict get $pair pin] [dict get $pair edges] direct run" \
-            data [dict get $pair pin] related [dict get $pair related] edges [dict get $pair edges] side {} \
+            data [dict get $pair pin] related [dict get $pair related] edges [dict get $pair edges] \
+            side [dogwatch::contours::side_dict [dict get $pair side]] \
             clock_slew [expr {[dict get $pair clock_slew] * 1000.0}] data_slew [expr {[dict get $pair data_slew] * 1000.0}] \
             load [expr {[dict get $first load_pf] * 1e-12}] cqref [dict get $first cqref_ps] \
             relaxed [dict get $first relaxed_ps] plan {} points [list [list [dict get $pair setup] [dict get $pair hold]]]]]
@@ -227,29 +298,86 @@ proc dogwatch::findings::direct {pairs corner_name conventions workers folder ev
         dict set pair class [dict get $run class]
         dict set pair cq [dict get $run cq]
         dict set pair cqref [dict get [lindex [dict get $pair rows] 0] cqref_ps]
-        if {[dict get $run class] <= 1} {
+        set seen [seen $run [dict get $pair cqref] [dict get $corner vdd]]
+        if {[dict get $pair cqref] == 0} {
+            dict set pair excursion [excursion $run [dict get $corner vdd]]
+        } elseif {[dict get $run class] <= 1} {
             dict set pair pushout [expr {100.0 * ([dict get $run cq] / [dict get $pair cqref] - 1.0)}]
         }
-        dict set pair run "direct run: [seen $run [dict get $pair cqref]] ($deck)"
+        dict set pair run "direct run: $seen ($deck)"
         lappend checked $pair
     }
     return $checked
 }
 
-# What a direct run at a pair showed, with its push-out where Q captured
-proc dogwatch::findings::seen {run cqref} {
-    switch -- [expr {int([dict get $run class])}] {
+# What a direct run at a pair showed. Where Q must change, that is whether it captured
+# and its push-out. Where Q must stay, whose contour has a reference of 0, it is how
+# far Q left its rail, in % of VDD.
+proc dogwatch::findings::seen {run cqref {vdd {}}} {
+    variable glitch_pct
+    set class [dict get $run class]
+    if {![string is double -strict $class] || $class != int($class) || int($class) ni {0 1 2 3}} {
+        error "unknown point class '$class'"
+    }
+    set class [expr {int($class)}]
+    set stay [expr {[dict exists $run stay] && [dict get $run stay] == 1}]
+    if {$stay && $cqref != 0} {
+        error "direct run is of a point where Q must stay, but its contour has a clock-to-Q of $cqref ps"
+    }
+    if {!$stay && $cqref == 0} {
+        error "direct run gives no excursion of Q, but its contour is one where Q must stay"
+    }
+    if {$stay} {
+        if {[dict exists $run sim] && [dict get $run sim] == 0} {
+            return "not simulated: the pulse never reaches the threshold"
+        }
+        set left [excursion $run $vdd]
+        if {($class == 0) != ($left <= $glitch_pct)} {
+            error "direct run gives class $class where Q must stay, but Q left its rail by [format %.4f $left]% of VDD against the glitch limit of [format %g $glitch_pct]%"
+        }
+        set text [percent $left $glitch_pct]
+        switch -- $class {
+            0 {return "Q held its rail, largest excursion $text% of VDD"}
+            1 {return "Q left its rail by $text% of VDD and came back"}
+            2 {return "Q left its rail by $text% of VDD and ended at the other rail"}
+            3 {return "Q left its rail by $text% of VDD and ended at mid-rail"}
+        }
+    }
+    switch -- $class {
         0 {set seen "captured on time"}
         1 {set seen "captured late"}
         2 {set seen "wrong value captured"}
         3 {set seen "Q left at mid-rail"}
-        default {error "unknown point class '[dict get $run class]'"}
     }
-    if {[dict get $run class] <= 1} {
+    if {$class <= 1} {
         set pushout [expr {100.0 * ([dict get $run cq] / $cqref - 1.0)}]
         append seen ", clock-to-Q [format %.1f [dict get $run cq]] ps ([format %+.1f $pushout]% against [format %.1f $cqref] ps)"
     }
     return $seen
+}
+
+# A percentage with one decimal, or with more where one would put it on the other side
+# of the limit from the value itself
+proc dogwatch::findings::percent {value limit} {
+    set side [expr {($value > $limit) - ($value < $limit)}]
+    for {set digits 1} {$digits < 6} {incr digits} {
+        set text [format %.${digits}f $value]
+        if {($text > $limit) - ($text < $limit) == $side} {
+            break
+        }
+    }
+    return $text
+}
+
+# Q's largest excursion from its preload rail in % of VDD, from the run's volts
+proc dogwatch::findings::excursion {run vdd} {
+    if {![dict exists $run exc] || ![string is double -strict [dict get $run exc]]} {
+        error "direct run where Q must stay has no excursion of Q"
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "no supply voltage to give Q's excursion against: '$vdd'"
+    }
+    return [expr {100.0 * [dict get $run exc] / $vdd}]
 }
 
 # A deck is named by its pair, so that the report names the same deck on every run

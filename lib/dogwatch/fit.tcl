@@ -209,3 +209,70 @@ proc dogwatch::fit::knee {model} {
     }
     return [lrange $best 1 3]
 }
+
+# The pair with the least setup plus hold inside every contour of a list: the knee of
+# the intersection of their pass regions. Setups of every contour's own points are
+# scanned, and the best is narrowed by golden section between its neighbours, because
+# the least often lies where two contours cross.
+proc dogwatch::fit::joint_hold {models setup} {
+    set worst {}
+    foreach model $models {
+        set hold [hold_at $model $setup]
+        if {$hold eq ""} {
+            return {}
+        }
+        if {$worst eq "" || $hold > $worst} {
+            set worst $hold
+        }
+    }
+    return $worst
+}
+
+proc dogwatch::fit::joint_knee {models} {
+    if {[llength $models] == 0} {
+        error "no contour to take a joint knee of"
+    }
+    set setups {}
+    foreach model $models {
+        for {set half 1} {$half <= 179} {incr half} {
+            lappend setups [lindex [point $model [expr {$half / 2.0}]] 0]
+        }
+    }
+    set setups [lsort -real -unique $setups]
+    set best {}
+    set index 0
+    foreach setup $setups {
+        set hold [joint_hold $models $setup]
+        if {$hold ne "" && ($best eq "" || $setup + $hold < [lindex $best 0])} {
+            set best [list [expr {$setup + $hold}] $index]
+        }
+        incr index
+    }
+    if {$best eq ""} {
+        error "contours have no common pass region within their traced angles"
+    }
+    set index [lindex $best 1]
+    set low [lindex $setups [expr {max(0, $index - 1)}]]
+    set high [lindex $setups [expr {min([llength $setups] - 1, $index + 1)}]]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set step 0} {$step < 60 && $high - $low > 1e-4} {incr step} {
+        set left [expr {$high - $ratio * ($high - $low)}]
+        set right [expr {$low + $ratio * ($high - $low)}]
+        set hleft [joint_hold $models $left]
+        set hright [joint_hold $models $right]
+        if {$hleft eq "" || ($hright ne "" && $right + $hright < $left + $hleft)} {
+            set low $left
+        } else {
+            set high $right
+        }
+    }
+    set candidates [list [lindex $setups $index] [expr {($low + $high) / 2.0}]]
+    set result {}
+    foreach setup $candidates {
+        set hold [joint_hold $models $setup]
+        if {$hold ne "" && ($result eq "" || $setup + $hold < [lindex $result 0] + [lindex $result 1])} {
+            set result [list $setup $hold]
+        }
+    }
+    return $result
+}

@@ -7,6 +7,7 @@ proc dogwatch::validate::run {cell_name corner_name path workers} {
     set corner [dogwatch::characterise::corner_config $corner_name]
     set cell [dogwatch::characterise::cell_config $cell_name]
     set contours [dogwatch::contours::read $path]
+    dogwatch::check::sides $contours $path
     if {[info exists ::env(SIGNOFF_HEADER)]} {
         set model_lines ".include \"$::env(SIGNOFF_HEADER)\""
     } else {
@@ -46,7 +47,8 @@ proc dogwatch::validate::run {cell_name corner_name path workers} {
         set base [dogwatch::characterise::base_job $cell_name $cell $corner $conventions]
         set work [dict merge $base [dict create title "$cell_name unseen rays $key" netlist $netlist \
             model_lines $model_lines data [dict get $first pin] related [dict get $first related] \
-            edges [dict get $first edges] side {} clock_slew [expr {[dict get $first clock_slew_ns] * 1000.0}] \
+            edges [dict get $first edges] side [dogwatch::contours::side_dict [dict get $first side]] \
+            clock_slew [expr {[dict get $first clock_slew_ns] * 1000.0}] \
             data_slew [expr {[dict get $first data_slew_ns] * 1000.0}] load [expr {[dict get $first load_pf] * 1e-12}] \
             s0 [dict get $model s0] h0 [dict get $model h0] plan $plan]]
         incr index

@@ -227,12 +227,43 @@ proc dogwatch::writer::output_limits {record header} {
 
 # LIBRARY
 
+# Input pins are written from the measured capacitance. A pin that the function or an
+# arc names without one would drop out of the file, and with it the pin's arcs, while
+# an analyser still reads the function.
+proc dogwatch::writer::check_pins {record} {
+    set cell [dict get $record cell]
+    set pins [dict keys [dict get $record capacitance]]
+    set output [dict get $record output]
+    if {$output in $pins} {
+        error "$cell: output $output has a measured input capacitance"
+    }
+    set clock [dict get $record clock]
+    if {$clock ni $pins} {
+        error "$cell: clock $clock has no measured capacitance"
+    }
+    set next_state [dict get $record next_state]
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $next_state] {
+        if {$name ni $pins && $name ni [dict get $record state]} {
+            error "$cell: next_state '$next_state' reads $name, which has no measured capacitance"
+        }
+    }
+    foreach arc [dict get $record constraints] {
+        foreach name [list [dict get $arc pin] [dict get $arc related]] {
+            if {$name ni $pins} {
+                error "$cell: [dict get $arc pin] [dict get $arc timing_type] [dict get $arc kind] against\
+                    [dict get $arc related] names $name, which has no measured capacitance"
+            }
+        }
+    }
+}
+
 # Writes one library for one cell and corner from a characterisation record
 proc dogwatch::writer::library {record header path} {
     set cell [dict get $record cell]
     set corner [dict get $record corner]
     set vdd [dict get $record vdd]
     set templates [dict create]
+    check_pins $record
 
     # timing groups
     set constraint_groups [dict create]

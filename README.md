@@ -2,7 +2,7 @@
 
 dog-watch tells a library designer which setup and hold entries of a Liberty file are unsafe, and why. For each flip-flop it traces the interdependent setup-hold contour in ngspice at a stated clock-to-Q push-out, holds every (setup, hold) pair of the Liberty file against that contour and names each optimistic pair together with the direct transistor-level run that proves it. The same runs write Liberty models of the team's own cells and of the shipped sky130_fd_sc_hd cells, which OpenSTA and Yosys read.
 
-The first release covers the team's dw_dfxtp_1 and the kit's sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80. Everything else the specification names is listed, with its reason, in `signoff/pending`.
+The first release covers the D flip-flops (the team's dw_dfxtp_1 and the kit's sky130_fd_sc_hd__dfxtp_1) at tt_025C_1v80, with libraries, and the enable flip-flops (dw_edfxtp_1 and sky130_fd_sc_hd__edfxtp_1), whose DE pin is traced in two side states and whose low DE pulse must leave Q alone (`doc/method.rst`). The enable flops' libraries are not written yet; the findings on the kit's edfxtp_1 tables are in `reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.md`, from the contours beside it. Everything else the specification names is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -10,14 +10,33 @@ Both commands do all set-up themselves on a fresh machine of this project's kind
 
 | command | what it does |
 |---|---|
-| `make qa` | extracts the kit cell, traces its contours and writes `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md`, the findings on the kit's dfxtp_1 tables (optimistic pairs at the grid points and between them, with the time to add to both entries, and dog nodes from the file's tables and from dog-watch's own measurement); CI rebuilds it byte for byte |
+| `make qa` | extracts the kit cells, traces their contours and writes `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md` and `sky130_fd_sc_hd__edfxtp_1.md`, the findings on the kit's tables (every pair at the grid points, safe or optimistic with its side state and direct run, optimistic pairs between the grid points, with the time to add to both entries, and dog nodes from the file's tables and from dog-watch's own measurement); CI rebuilds the dfxtp_1 report byte for byte |
 | `make check` | the test command: unit tests, the CI sample (both cells at tt), `dogwatch check` on every library, the counter mapped with each written library and its timed path against ngspice, and `signoff run` on both configurations |
 
-`make library` rebuilds the committed libraries and contours in `liberty/`, refining each constraint grid where a pair between its points is optimistic, the kit report, and the reports on the written libraries in `reports/tt_025C_1v80/written/` with their final grids. `make verilog` writes the team's Verilog models in `cells/` from the written libraries, with a specify block. `make path` maps the counter in `tests/cases/` with Yosys, once with each written library and the kit's gates, times it in OpenSTA, writes and reads back SDF, and compares the arrival of one fixed path with an ngspice run of the same netlist (limit 10%). The command line is `bin/dogwatch` (`characterise`, `write`, `check`, `validate`, `verilog`, `path`); `tclsh bin/dogwatch` lists its options.
+`make library` (or `make library CELLS=dw_edfxtp_1` for one cell) rebuilds the committed libraries and contours in `liberty/`, refining each constraint grid where a pair between its points is optimistic, the kit report, and the reports on the written libraries in `reports/tt_025C_1v80/written/` with their final grids. `make verilog` writes the team's Verilog models in `cells/` from the written libraries, with a specify block. `make path` maps the counter in `tests/cases/` with Yosys, once with each written library and the kit's gates, times it in OpenSTA, writes and reads back SDF, and compares the arrival of one fixed path with an ngspice run of the same netlist (limit 10%). The command line is `bin/dogwatch` (`characterise`, `write`, `check`, `validate`, `verilog`, `path`, `release`); `tclsh bin/dogwatch` lists its options.
 
 ## Sign-off
 
 The project needs the `signoff` tool on the machine. `signoff run signoff/team.toml` and `signoff run signoff/kit.toml` judge the written libraries against fresh ngspice runs and the kit's own tables, run the contour bench and plant the project's faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, and no release is cut while that list holds a row.
+
+## Release sign-off
+
+CI signs off only its fixed sample. The whole library is signed off by two release configurations, `signoff/team-release.toml` for the team's cells and `signoff/kit-release.toml` for the kit cells, which take every committed library of their cells and run a contour bench on each cell. Today they hold the dfxtp_1 cells only, because no enable-flop library is committed yet (`signoff/pending`). Bench names must be unique, so an enable flop will join with a bench of its own and spec rows of the configuration that hold it to the locked contour limits. `make release`, run after `make library`, extracts the kit cells, runs `signoff run` on both configurations at once (logs in `build/signoff_team-release.txt` and `build/signoff_kit-release.txt`) and then `dogwatch release record`, which writes `reports/signoff.md`. A cell of a release configuration without a library fails the record by name, and so does a library that the last `signoff run` did not read as it now stands.
+
+For every committed library the record holds the sha256 of the library and its contours, and of each input that makes it:
+
+| input | file |
+|---|---|
+| netlist | cells/CELL.spice for a team cell, build/extracted/CELL.spice for a kit cell |
+| description | the cell's file in config/, and config/corners.tcl |
+| Liberty header | liberty/header.lib |
+| decks and code | one digest each over decks/ and lib/dogwatch/, file names and contents |
+| device models | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice |
+| simulator | the version line of `ngspice -v`, recorded as it reads |
+
+It also holds each configuration's verdict, its contour_error and contour_points figures and the kit median error, each open item with the key of the row of `signoff/pending` that covers it, the commit (`git describe --always --dirty`) and the date.
+
+The CI step "release record matches its inputs" extracts the kit cells again and runs `dogwatch release verify`. It fails on any input that differs from the record, on a committed library that is not recorded or a recorded one that is gone, on a verdict other than SIGNOFF PASS or SIGNOFF OPEN, on an open item whose row is no longer on `signoff/pending`, and on a record that is missing or cannot be read. A change to a netlist, a deck or the code therefore needs a new `make release`.
 
 ## Layout
 
