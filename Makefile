@@ -62,15 +62,15 @@ clean:
 	rm -rf build
 
 # RELEASE SIGN-OFF
-# Both configurations run at once, each with its log in build/. Their exit codes are not
-# checked here, because the record reads each verdict from report.json and fails on any
-# but SIGNOFF PASS or SIGNOFF OPEN.
+# The configurations run one after the other, so that the contour benches of one have
+# the whole machine within their time limit, each with its log in build/. Their exit
+# codes are not checked here, because the record reads each verdict from report.json
+# and fails on any but SIGNOFF PASS or SIGNOFF OPEN.
 .PHONY: release
 release:
 	mkdir -p build
 	signoff extract signoff/kit.toml $(KIT_CELLS)
-	signoff run signoff/team-release.toml -j $(JOBS) > build/signoff_team-release.txt 2>&1 & team=$$!; \
-	signoff run signoff/kit-release.toml -j $(JOBS) > build/signoff_kit-release.txt 2>&1 & kit=$$!; \
-	wait $$team; wait $$kit; \
+	-signoff run signoff/team-release.toml -j $(JOBS) > build/signoff_team-release.txt 2>&1
+	-signoff run signoff/kit-release.toml -j $(JOBS) > build/signoff_kit-release.txt 2>&1
 	tail -n 1 build/signoff_team-release.txt build/signoff_kit-release.txt
 	$(DOGWATCH) release record signoff/team-release.toml signoff/kit-release.toml

@@ -222,6 +222,12 @@ while done eq 0
           let step = 2
         end
       end
+
+      * a first step given with the seed, as the contour bench gives one from a
+      * characterised radius
+      if stepval[k] gt 0
+        let step = stepval[k]
+      end
       let glimit = ceil(log10((xh - xl) / tol) / log10(2)) + spare
       if g gt xl + tol and g lt xh - tol
         let mode = 1
@@ -269,7 +275,7 @@ while done eq 0
                 let x = x - nudge
                 let guess = 1
               else
-                if mlk eq 1
+                if mlk eq 1 and stay eq 0
                   let x = xl + ml / slope
                   if mqk eq 1 and mq gt ml + 0.05 * tol
                     let x = xl + ml * (xl - xq) / (mq - ml)
@@ -810,7 +816,10 @@ while done eq 0
         let mh = mt
         let mhk = 1
         let hfree = 0
-        if 1 + margin / scale gt 0.1
+
+        * A must-stay margin is Q's excursion in volts and has no slope along the ray, so
+        * only a clock-to-Q margin sets a step from one end.
+        if 1 + margin / scale gt 0.1 and stay eq 0
           let hfree = 1
         end
         if hfree eq 0
@@ -859,7 +868,7 @@ while done eq 0
         end
         if edir gt 0 and cls ne 0
           let crossed = 0
-          if cls eq 1
+          if cls eq 1 and stay eq 0
             let x = xl + ml / slope
             if mqk eq 1 and mq gt ml + 0.05 * tol
               let x = xl + ml * (xl - xq) / (mq - ml)

@@ -175,6 +175,15 @@ by less than 1% of VDD. A search that converges although every failing point it 
 had s + h <= 0 fails by name (``no-simulated-failure``), because the cell then never
 showed the boundary that it searches for.
 
+The excursion margin is in volts and has no slope along the ray, so a must-stay search
+takes no step from the margin of one end, as a clock-to-Q search does (under Search).
+It grows from its seed and narrows by the secant between both ends or by bisection.
+The deck of 3014310 took such steps wherever the passing excursion lay between 10%
+and 100% of the band, and moved by a hundredth of a ps a probe on a synthetic cell
+whose passing points lift Q by 90% of the band: ``tests/sides.test``
+keep-search-margin ran out of probes on it, and with this deck it reaches the 21.1 ps
+boundary from a seed 40 ps out in 12 probes.
+
 Where a pin has two side states, each contour is traced on its own and neither is worse
 everywhere once they cross. The written pair is the knee of the intersection of both
 pass regions: the setups of both contours' points are scanned for the least setup plus
@@ -245,6 +254,11 @@ or below 0.9 p below zero has saturated and says nothing about the distance.
 - Limits. The search stops at 0.25 ps. Growth and narrowing each fail by name after
   ceil(log2(W0 / 0.25 ps)) + 4 probes, W0 being the whole bracket of the search. A
   search whose failing end was never simulated fails as well.
+
+A contour whose neighbour failed to trace is traced from the full brackets, and its
+result names that neighbour under ``unseeded``; the characterisation of 3014310 left
+such contours untraced. A failed job's reason is its own error line, such as the
+deck's ``limit at search 5``, not the note that the child process exited.
 
 The contour point is the passing end of the bracket. On the contours of the
 committed libraries of 7bfa2c9 the old search (a secant only where it landed in the
@@ -355,6 +369,31 @@ contour point lies nearer an axis than 4.5 degrees is judged on a part of the fi
 no run validates. Those probe points chose the form and the rays, so they are not held
 out for that choice. The characterisation's own unseen rays and the contour bench of
 ``signoff`` search again at the angles above, on their own runs.
+
+The contour bench (``dogwatch validate``) starts each of its searches at the radius
+that the characterisation found on that ray, and compares the radius it finds with the
+fit. The search grows from its seed until a passing and a failing point straddle the
+boundary of its own simulation and then closes on it, so the seed sets its cost only,
+and a wrong fit costs it no extra probe. Until 3014310 it started at the fit, and the
+planted fault that exchanges the fit's smallest and largest angle made it search from
+far off: in the clean-clone run of 3014310 the kit cell's bench took 763 s and the
+same bench under the fault 1050 s, and in the CI run of the same commit on record the
+latter passed its 20 minutes and the fault was not judged. Run from the working tree
+of the next change on 2026-12-21, seeded at the characterised radius but with the
+first step of the contour search (5 ps on an axis, half the seed's radius on a ray),
+four workers each and both at once on the eight cores, the kit cell's bench took
+5 min 14 s and 1155.7 CPU seconds, and under the fault 5 min 14 s and 1162.8 CPU
+seconds, with a worst unseen-point error of 1.448 ps against 104.230 ps.
+
+A seed that close to the boundary makes a large first step wasteful where the margin
+sets no step, as on a must-stay contour (under Side states), so the bench's first step
+is four stops, 1 ps, and grows threefold from there. On six contours of the kit's
+sky130_fd_sc_hd__edfxtp_1 committed in 3014310 beside its kit report (CLK and DE or
+D 0.5 ns, one for each pin, edge pair and side state; two workers beside the
+characterisation), the two must-stay contours took 61 and 64 probes for their five
+unseen rays with the half-radius step and 27 each with the 1 ps step, the other four
+16 or 17 either way; the six took 275.2 and 200.4 CPU seconds, with the same worst
+error of 0.954 ps.
 
 Written pair
 ------------
@@ -821,6 +860,17 @@ each other with six workers each, from a copy of the working tree of this change
 declaration in the joint pair's procedure that was removed afterwards. Neither run was
 completed, and no enable-flop library is committed.
 
+Both were characterised again on 2026-12-21 from 18:26 UTC, five workers each beside
+each other, from a copy of the working tree of the change after 3014310 taken before
+two of its edits: the module's reading of optional job keys moved into one procedure,
+and the deck's first-step vectors, which only the contour bench sets. With neither in
+use the characterisation's decks and results are the same. dw_edfxtp_1 had traced 129
+contours and their joint pairs in its first two rounds, among them the nine DE
+low-pulse contours of side state D0-Q1 that failed by the search limit in 3014310, and
+sky130_fd_sc_hd__edfxtp_1 94 contours, with no contour failed, when the machine was
+shut down at about 21:00 UTC. Their results were in the machine's scratch space and
+were lost, so neither run gave a library.
+
 * dw_edfxtp_1 was stopped in the first refinement round, after 79 contours, so that
   the kit cell could use the whole machine. Its DE low-pulse contour in side state
   D0-Q1 at CLK and DE 0.01 ns had failed by the search limit at 20 degrees, and the
@@ -899,10 +949,15 @@ D1-Q0 and D0-Q1) and 425.9 and 248.9 ps (DE ``fall_rise`` in D1-Q0 and D0-Q1).
 Release sign-off
 ----------------
 
-``signoff run signoff/team-release.toml`` and ``signoff run
-signoff/kit-release.toml`` ran on 2026-12-21 on the working tree of this change, with
-its final ``lib/`` and ``decks/``, three workers each beside each other. Both ended
-SIGNOFF PASS with no open item: contour_error 1.367 ps (dw_dfxtp_1) and 1.459 ps
+In 3014310 ``signoff run signoff/team-release.toml`` and ``signoff run
+signoff/kit-release.toml`` ended SIGNOFF PASS with contour_error 1.367 ps (dw_dfxtp_1)
+and 1.459 ps (sky130_fd_sc_hd__dfxtp_1), the contour bench then starting at the fit.
+
+The change after it starts the bench at the characterised radius (under Fit), so both
+ran again on 2026-12-21 on its working tree, with its final ``lib/`` and ``decks/``,
+one after the other and each beside the enable flops' characterisations: kit-release
+from 20:11 UTC (its spec check 629 s) and team-release from 20:36 UTC. Both ended
+SIGNOFF PASS with no open item: contour_error 1.372 ps (dw_dfxtp_1) and 1.448 ps
 (sky130_fd_sc_hd__dfxtp_1) over 250 unseen points each, and a kit median error of
 5.20%. ``dogwatch release record`` wrote ``reports/signoff.md`` from their reports.
 They hold the two dfxtp_1 libraries only, the committed ones.
@@ -925,24 +980,28 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - seconds, d3cca84, two cores
      - seconds, 769f146, eight cores
      - seconds, 1642626, eight cores
+     - seconds, 3014310, eight cores
      - budget on two cores
    * - tools, pending list, ``signoff extract``
      - 3
      - 2
      - 3
      - 2
+     - 6
      - 70
    * - unit tests
      - 111
      - 79
      - 85
      - 85
+     - 117
      - 120
    * - characterise the CI sample (both cells)
      - 615
      - 2102
      - 851
      - 1562
+     - 1864
      - 600
    * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit,
        and the comparison of the kit report
@@ -950,27 +1009,37 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 63
      - 20
      - 123
+     - 137
      - 180
    * - Verilog models, mapping, timing, SDF and the timed path
      - not built
      - not built
      - not built
      - 58
+     - 91
      - 300
    * - ``signoff run signoff/team.toml`` and ``signoff/kit.toml``
      - 956
      - 961
      - 1375
      - 1759
+     - 1826
      - 1500
    * - whole run
      - 1709
      - 3207
      - 2334
      - 3589
+     - 4042
      - 2770
 
-The two-core budget of the whole run adds up the steps. In the run of 1642626 the
+The two-core budget of the whole run adds up the steps. The run of 3014310 added the
+release-record step to the first row (3 s of its 6) and the enable flop's sign-off
+faults to the last but one; its whole run includes the time between steps. The CI run
+of the same commit on record took 4351 s and failed in the sign-off step, because the
+kit's contour bench under the fault that exchanges the fit's smallest and largest angle
+had not finished after its 20 minutes (under Fit: the bench now starts at the
+characterised radius). In the run of 1642626 the
 characterisation held 100 contours and 306 searches between grid points (grid
 refinement), the kit check its 32 between-point searches, and the sign-off step seven
 faults, of which the kit's contour fault alone took 1075 s. ``signoff run

@@ -181,6 +181,72 @@ test tight-direct-verdict {a pair that passes inside is reported} -body {
     dogwatch::characterise::tight_direct [list [ran {*}$at 0] [ran {*}$inside 0]] $summary
 } -match glob -result {passes * ps inside its written pair, so the pair is not tight}
 
+# SEEDS FROM A NEIGHBOUR
+# The trace itself is replaced by a stand-in that returns the plan it was given, so no
+# deck is run.
+
+set seed_scratch [file join [file dirname [file dirname [file normalize [info script]]]] build tests characterise]
+file delete -force $seed_scratch
+file mkdir [file join $seed_scratch results]
+
+proc plan_given {neighbour} {
+    rename dogwatch::characterise::retry_finer real_retry_finer
+    proc dogwatch::characterise::retry_finer {job folder name} {
+        return [dict create plan [dict get $job plan]]
+    }
+    set job [dict create key D.rise_fall.none.c0.5.d0.01 neighbour $neighbour turn 0]
+    set code [catch {dogwatch::characterise::run_contour $job $::seed_scratch [file join $::seed_scratch results]} result]
+    rename dogwatch::characterise::retry_finer {}
+    rename real_retry_finer dogwatch::characterise::retry_finer
+    if {$code} {
+        error $result
+    }
+    set first [lrange [dict get $result plan] 0 2]
+    return [list [lmap search $first {dict get $search seed}] [dict get $result unseeded]]
+}
+
+test seed-neighbour {a contour is seeded with s0, h0 and the 45 degree product of its neighbour} -body {
+    dogwatch::characterise::write_dict [file join $seed_scratch results D.rise_fall.none.c0.255.d0.01.result] \
+        [dict create searches {{angle 0 s 72.5 h 1016.67 xh 72.5} {angle 90 s 1016.67 h 9.5 xh 9.5} {angle 45 s 85 h 22 xh 18}}]
+    plan_given D.rise_fall.none.c0.255.d0.01
+} -result {{72.5 9.5 162.0} {}}
+
+test seed-neighbour-failed {a contour whose neighbour left no result is traced from the full brackets} -body {
+    plan_given D.rise_fall.none.c0.01.d0.01
+} -result {{{} {} {}} {seed contour D.rise_fall.none.c0.01.d0.01 has no result}}
+
+test seed-none {a contour without a neighbour is traced from the full brackets} -body {
+    plan_given {}
+} -result {{{} {} {}} {}}
+
+# OPTIONAL KEYS
+
+test optional-present {a key that is there gives its value, even when empty} -body {
+    list [dogwatch::optional {side {D 1} plan {}} side] [dogwatch::optional {side {D 1} plan {}} plan none]
+} -result {{D 1} {}}
+
+test optional-absent {a key that is not there gives the default} -body {
+    list [dogwatch::optional {side {D 1}} gap 50] [dogwatch::optional {side {D 1}} seeds]
+} -result {50 {}}
+
+# REASON OF A FAILED JOB
+
+test reason-own-line {the job's own error line is the reason, not the note that the child exited} -body {
+    dogwatch::characterise::last_line "  probe 3\ndogwatch: x.log: DE fall_rise: limit at search 5\nchild process exited abnormally\n"
+} -result {x.log: DE fall_rise: limit at search 5}
+
+test reason-last-of-two {of two error lines the last is the reason} -body {
+    dogwatch::characterise::last_line "dogwatch: first\ndogwatch: second\nchild process exited abnormally"
+} -result second
+
+test reason-plain {output without an error line gives its last line} -body {
+    dogwatch::characterise::last_line "a job it waits for failed\n\n"
+} -result {a job it waits for failed}
+
+test reason-empty {empty output is named as such} -body {
+    dogwatch::characterise::last_line ""
+} -result {the job printed nothing}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$failed > 0} {

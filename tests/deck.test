@@ -245,6 +245,28 @@ test plan-no-corner {rays without a traced corner need s0 and h0} -body {
     dogwatch::contour::plan_lines [dict create plan {{angle 45}}]
 } -returnCodes error -match glob -result {rays without a traced corner need s0 and h0}
 
+test plan-step {a first step given with a search goes to the deck, and the others stay 0} -body {
+    set lines [split [dogwatch::contour::plan_lines [dict create plan {{angle 45 seed 50 step 1.0}} s0 10 h0 10]] \n]
+    list [lsearch -inline $lines {let stepval = *}] [lsearch -inline -all $lines {let stepval\[*}]
+} -result {{let stepval = vector(2)} {{let stepval[0] = 1}}}
+
+test plan-step-none {a search without a first step leaves stepval at 0} -body {
+    set lines [split [dogwatch::contour::plan_lines [dict create plan {{angle 0} {angle 90}}]] \n]
+    list [lsearch -inline $lines {let stepval = 0 *}] [lsearch -inline -all $lines {let stepval\[*}]
+} -result {{let stepval = 0 * stepval} {}}
+
+test plan-step-small {a first step just above zero is taken} -body {
+    llength [lsearch -inline -all [split [dogwatch::contour::plan_lines [dict create plan {{angle 0 step 0.001}}]] \n] {let stepval\[*}]
+} -result 1
+
+test plan-step-zero {a first step of zero is refused} -body {
+    dogwatch::contour::plan_lines [dict create plan {{angle 0 step 0}}]
+} -returnCodes error -result {search at 0 degrees has a first step of '0', not a positive time in ps}
+
+test plan-step-garbled {a first step that is no number is refused} -body {
+    dogwatch::contour::plan_lines [dict create plan {{angle 0 step 1ps}}]
+} -returnCodes error -result {search at 0 degrees has a first step of '1ps', not a positive time in ps}
+
 test plan-points {direct points go to the deck in full precision} -body {
     set lines [split [dogwatch::contour::plan_lines [dict create plan {} points {{620.7 -185.8} {243.5 -517.8}}]] \n]
     lsearch -all -inline -regexp $lines {^let (npoint|ps\[|ph\[|phase)}

@@ -76,6 +76,35 @@ test after-failed-chain {a job two steps behind a failure is failed too} -body {
     list [dict get $results third status] [dict get $results second status] [file exists $mark]
 } -result {failed failed 0}
 
+# A job that takes seeds from another waits for it to end, and runs whether it passed or
+# failed.
+proc seeded {id script seeds} {
+    return [dict create id $id command [list [info nameofexecutable] << $script] seeds $seeds]
+}
+
+test seeds-failed {a job whose seed job failed still runs after it} -body {
+    set mark [file join $scratch started]
+    set results [dogwatch::pool::run [list \
+        [seeded second "exit \[expr {!\[file exists [file join $scratch first]\]}\]" first] \
+        [job first "close \[open {[file join $scratch first]} w\]; exit 1"]] 2]
+    statuses $results
+} -cleanup {
+    file delete [file join $scratch first]
+} -result {first failed second ok}
+
+test seeds-order {a job waits for its seed job to end before it starts} -body {
+    set results [dogwatch::pool::run [list \
+        [seeded second "exit \[expr {!\[file exists [file join $scratch first]\]}\]" first] \
+        [job first [timed [file join $scratch first] 300]]] 2]
+    statuses $results
+} -cleanup {
+    file delete [file join $scratch first]
+} -result {first ok second ok}
+
+test seeds-unknown {a seed job that is not listed is refused} -body {
+    dogwatch::pool::run [list [seeded second {exit 0} nothing]] 2
+} -returnCodes error -result {job second waits for unknown job nothing}
+
 # WORKERS
 
 test workers-limit {no more than two jobs run at once with two workers} -body {

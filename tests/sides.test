@@ -262,6 +262,27 @@ test keep-search {a DE low setup search passes only where Q stays and finds the 
         [expr {[tcl::mathfunc::max {*}$passing] < 0.18}] [lsort -unique $failing]
 } -result {0 1 1 2}
 
+# A must-stay margin is Q's excursion in volts, not a clock-to-Q in ps, so it sets no
+# step along the ray: every passing point of this cell lifts Q by 90% of the 10% band,
+# and a step taken from that margin would be a hundredth of a ps. From a seed 40 ps on
+# the passing side the search must still reach the 21.1 ps boundary within its limit.
+test keep-search-margin {a must-stay search whose passing points glitch near the band steps by growth} -body {
+    set job [enable_job side_synthetic_glitch09 DE fall_rise {D 1 Q 0} plan {{angle 0 seed 61.1}} cqref 0 relaxed 1016.67]
+    set result [dogwatch::contour::run $job $::scratch keepmargin]
+    set search [lindex [dict get $result searches] 0]
+    list [expr {abs([dict get $search s] - 21.1) <= 0.5}] [expr {[dict get $search probes] <= 12}]
+} -result {1 1}
+
+# The contour bench seeds a must-stay search at the characterised radius with a first
+# step of four stops (1 ps): a passing seed 0.2 ps out brackets the boundary with its
+# second probe, and the 1 ps bracket closes below the 0.25 ps stop in three more.
+# Without the step the first step on the setup axis is 5 ps.
+test keep-search-step {a must-stay search seeded next to its boundary with a first step of 1 ps takes five probes} -body {
+    set job [enable_job side_synthetic_enable DE fall_rise {D 1 Q 0} plan {{angle 0 seed 21.3 step 1.0}} cqref 0 relaxed 1016.67]
+    set search [lindex [dict get [dogwatch::contour::run $job $::scratch keepstep] searches] 0]
+    list [expr {abs([dict get $search s] - 21.1) <= 0.5}] [dict get $search probes]
+} -result {1 5}
+
 test glitch-past {a glitch of 11% of VDD on a must-stay point fails as a glitch} -body {
     set job [enable_job side_synthetic_glitch11 DE fall_rise {D 1 Q 0} points {{300 300}} cqref 0 relaxed 1016.67]
     set run [lindex [dict get [dogwatch::contour::run $job $::scratch glitch11] direct] 0]

@@ -179,15 +179,19 @@ proc dogwatch::characterise::seed_from {result} {
     return [list $s0 $h0 $c]
 }
 
+# A contour whose neighbour left no result, because its trace failed, is traced from
+# the full brackets, and its result says so under unseeded.
 proc dogwatch::characterise::run_contour {job folder results} {
     set seed {}
+    set unseeded {}
     set neighbour [dict get $job neighbour]
     if {$neighbour ne ""} {
         set path [file join $results $neighbour.result]
-        if {![file readable $path]} {
-            error "seed contour $neighbour has no result"
+        if {[file readable $path]} {
+            set seed [seed_from [read_dict $path]]
+        } else {
+            set unseeded "seed contour $neighbour has no result"
         }
-        set seed [seed_from [read_dict $path]]
     }
     dict set job plan [dogwatch::contour::full_plan $seed [dict get $job turn]]
     if {![dict exists $job pair]} {
@@ -196,6 +200,7 @@ proc dogwatch::characterise::run_contour {job folder results} {
     set started [clock milliseconds]
     set result [retry_finer $job $folder [dict get $job key]]
     dict set result seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict set result unseeded $unseeded
     dict set result job [dict remove $job model_lines plan]
     write_dict [file join $results [dict get $job key].result] $result
     return $result
@@ -402,7 +407,7 @@ proc dogwatch::characterise::contour_batch {name cell corner conventions grids t
     foreach work [contour_jobs $name $cell $corner $conventions $grids $traced] {
         set job [dict create id [dict get $work key] kind contour work $work runs $runs results $results]
         if {[dict get $work neighbour] ne "" && [dict get $work neighbour] ni $traced} {
-            dict set job after [list [dict get $work neighbour]]
+            dict set job seeds [list [dict get $work neighbour]]
         }
         lappend jobs $job
     }
@@ -738,8 +743,17 @@ proc dogwatch::characterise::tight_verdict {direct guard} {
     return {}
 }
 
+# The reason of a failed job: its own error line, which bin/dogwatch prints as
+# "dogwatch: ...", before Tcl's note that the child process exited; else the last line
 proc dogwatch::characterise::last_line {text} {
     set lines [lsearch -all -inline -not -exact [split [string trim $text] \n] {}]
+    set own [lsearch -all -inline -glob $lines {dogwatch: *}]
+    if {[llength $own] > 0} {
+        return [string range [lindex $own end] [string length "dogwatch: "] end]
+    }
+    if {[llength $lines] == 0} {
+        return "the job printed nothing"
+    }
     return [lindex $lines end]
 }
 

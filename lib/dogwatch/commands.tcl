@@ -101,11 +101,8 @@ proc dogwatch::commands::run_jobs {jobs workers folder} {
     foreach job $jobs {
         set path [file join $folder jobs [dict get $job id].job]
         dogwatch::characterise::write_dict $path $job
-        set after {}
-        if {[dict exists $job after]} {
-            set after [dict get $job after]
-        }
-        lappend pool [dict create id [dict get $job id] after $after \
+        lappend pool [dict create id [dict get $job id] \
+            after [dogwatch::optional $job after] seeds [dogwatch::optional $job seeds] \
             command [list [info nameofexecutable] $script job $path %worker%]]
     }
     return [dogwatch::pool::run $pool $workers dogwatch::commands::progress]

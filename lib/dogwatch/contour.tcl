@@ -142,10 +142,7 @@ proc dogwatch::contour::logic {function levels} {
 # stores the pulse's base level and must capture the peak.
 proc dogwatch::contour::side_plan {job base peak} {
     set pin [dict get $job data]
-    set side {}
-    if {[dict exists $job side]} {
-        set side [dict get $job side]
-    }
+    set side [dogwatch::optional $job side]
     if {[llength $side] == 0} {
         return [dict create pre $base moves {} levels {} old $base stay 0]
     }
@@ -154,14 +151,8 @@ proc dogwatch::contour::side_plan {job base peak} {
             error "job with side state [dogwatch::contours::side_text $side] has no $key"
         }
     }
-    set select {}
-    if {[dict exists $job select]} {
-        set select [dict get $job select]
-    }
-    set store {}
-    if {[dict exists $job store]} {
-        set store [dict get $job store]
-    }
+    set select [dogwatch::optional $job select]
+    set store [dogwatch::optional $job store]
     set state [dict get $job next_state]
 
     # levels after the side move
@@ -276,10 +267,7 @@ proc dogwatch::contour::instance {job} {
     set data [dict get $job data]
     set output [dict get $job output]
     set supplies [dict get $job supplies]
-    set side {}
-    if {[dict exists $job side]} {
-        set side [dict get $job side]
-    }
+    set side [dogwatch::optional $job side]
     foreach port [dict get $job ports] {
         if {$port eq $clock} {
             lappend nodes clk
@@ -310,18 +298,13 @@ proc dogwatch::contour::side_sources {job} {
 }
 
 proc dogwatch::contour::plan_lines {job} {
-    set plan {}
-    if {[dict exists $job plan]} {
-        set plan [dict get $job plan]
-    }
-    set points {}
-    if {[dict exists $job points]} {
-        set points [dict get $job points]
-    }
+    set plan [dogwatch::optional $job plan]
+    set points [dogwatch::optional $job points]
     set count [llength $plan]
     set size [expr {max($count, 2)}]
     set lines [list "let nsearch = $count" "let ang = vector($size)" "let seedval = vector($size)" \
-        "let seedfrom = vector($size)" "let cr = vector($size)" "let cr = 0 * cr"]
+        "let seedfrom = vector($size)" "let cr = vector($size)" "let cr = 0 * cr" \
+        "let stepval = vector($size)" "let stepval = 0 * stepval"]
     set index 0
     set angles {}
     foreach search $plan {
@@ -340,6 +323,13 @@ proc dogwatch::contour::plan_lines {job} {
         }
         lappend lines "let ang\[$index\] = [dogwatch::spice::number $angle]" \
             "let seedval\[$index\] = [dogwatch::spice::number $seed]" "let seedfrom\[$index\] = $from"
+        if {[dict exists $search step]} {
+            set step [dict get $search step]
+            if {![string is double -strict $step] || $step <= 0} {
+                error "search at $angle degrees has a first step of '$step', not a positive time in ps"
+            }
+            lappend lines "let stepval\[$index\] = [dogwatch::spice::number $step]"
+        }
         lappend angles $angle
         incr index
     }
@@ -407,18 +397,9 @@ proc dogwatch::contour::deck {job {name deck}} {
         set relaxed [expr {$data_ramp + 1000.0}]
     }
     set step [largest_step $job]
-    set simulator $options
-    if {[dict exists $job options]} {
-        set simulator [dict get $job options]
-    }
-    set high $store_hold
-    if {[dict exists $job store_hold]} {
-        set high [dict get $job store_hold]
-    }
-    set low $gap
-    if {[dict exists $job gap]} {
-        set low [dict get $job gap]
-    }
+    set simulator [dogwatch::optional $job options $options]
+    set high [dogwatch::optional $job store_hold $store_hold]
+    set low [dogwatch::optional $job gap $gap]
     set pair 0
     set pair_command true
     if {[dict exists $job pair] && [dict get $job pair]} {
@@ -536,10 +517,7 @@ proc dogwatch::contour::run {job folder name} {
         dict set result doublings [dict get $reference doublings]
     }
     set searches [dogwatch::spice::records $text result $source]
-    set plan {}
-    if {[dict exists $job plan]} {
-        set plan [dict get $job plan]
-    }
+    set plan [dogwatch::optional $job plan]
     if {[llength $searches] != [llength $plan]} {
         error "$source: expected [llength $plan] search results, found [llength $searches]"
     }
@@ -549,10 +527,7 @@ proc dogwatch::contour::run {job folder name} {
         }
     }
     dict set result searches $searches
-    set points {}
-    if {[dict exists $job points]} {
-        set points [dict get $job points]
-    }
+    set points [dogwatch::optional $job points]
     set direct [dogwatch::spice::records $text direct $source]
     if {[dict exists $job pair] && [dict get $job pair]} {
         set pair [dogwatch::spice::record $text pair $source]

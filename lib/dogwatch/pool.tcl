@@ -9,9 +9,10 @@ proc dogwatch::pool::cores {} {
     return 1
 }
 
-# Each job is a dict with id, command (a list) and after (ids it waits for). A job whose
-# prerequisite failed is not started and counts as failed. The word %worker% in a
-# command becomes the number of the worker that runs it, which names its run folder.
+# Each job is a dict with id, command (a list), after (ids it waits for) and seeds (ids
+# it waits for only to read what they left). A job whose prerequisite in after failed is
+# not started and counts as failed; one in seeds may have failed. The word %worker% in
+# a command becomes the number of the worker that runs it, which names its run folder.
 proc dogwatch::pool::run {jobs workers {report {}}} {
     variable state
     if {![string is integer -strict $workers] || $workers < 1} {
@@ -29,13 +30,15 @@ proc dogwatch::pool::run {jobs workers {report {}}} {
             error "job $id is listed twice"
         }
         lappend ids $id
-        if {![dict exists $job after]} {
-            dict set job after {}
+        foreach key {after seeds} {
+            if {![dict exists $job $key]} {
+                dict set job $key {}
+            }
         }
         lappend state(waiting) $job
     }
     foreach job $state(waiting) {
-        foreach prerequisite [dict get $job after] {
+        foreach prerequisite [concat [dict get $job after] [dict get $job seeds]] {
             if {$prerequisite ni $ids} {
                 error "job [dict get $job id] waits for unknown job $prerequisite"
             }
@@ -73,6 +76,11 @@ proc dogwatch::pool::launch {} {
                 set ready 0
             } elseif {[dict get $state(results) $prerequisite status] ne "ok"} {
                 set blocked 1
+            }
+        }
+        foreach prerequisite [dict get $job seeds] {
+            if {![dict exists $state(results) $prerequisite]} {
+                set ready 0
             }
         }
         if {$blocked} {

@@ -1,9 +1,19 @@
-namespace eval dogwatch::validate {}
+namespace eval dogwatch::validate {
+    variable first_stops 4    ;# first step of a search, in stops of the search
+}
 
 # Direct searches along every unseen ray of every committed contour, on the netlist and
 # device models that the environment names (signoff sets SIGNOFF_HEADER and
 # SIGNOFF_NETLIST). Returns the worst distance to the fit along the ray and the count.
+# Each search starts at the radius that the characterisation found on that ray, not at
+# the fit: the search grows from its seed until the pass and fail ends straddle the
+# boundary of this simulation and then closes on it, so the seed sets its cost only,
+# and a wrong fit costs no more probes than a right one. Its first step is first_stops
+# stops of the search, since the seed lies within a stop of a boundary when this
+# simulation is the characterisation's; the steps after it grow threefold.
 proc dogwatch::validate::run {cell_name corner_name path workers} {
+    variable first_stops
+    set first_step [expr {$first_stops * $dogwatch::contour::tolerance}]
     set corner [dogwatch::characterise::corner_config $corner_name]
     set cell [dogwatch::characterise::cell_config $cell_name]
     set contours [dogwatch::contours::read $path]
@@ -40,8 +50,8 @@ proc dogwatch::validate::run {cell_name corner_name path workers} {
         }
         set plan {}
         foreach point $unseen {
-            set angle [lindex $point 0]
-            lappend plan [dict create angle $angle seed [dogwatch::fit::product $model $angle]]
+            lassign $point angle radius
+            lappend plan [dict create angle $angle seed [seed $angle $radius] step $first_step]
         }
         set conventions [dogwatch::contours::conventions_of $rows]
         set base [dogwatch::characterise::base_job $cell_name $cell $corner $conventions]
@@ -76,4 +86,13 @@ proc dogwatch::validate::run {cell_name corner_name path workers} {
         }
     }
     return [list $worst $count]
+}
+
+# The seed of a direct search along a ray: the product (s - s0)(h - h0) at a radius
+proc dogwatch::validate::seed {angle radius} {
+    if {![string is double -strict $radius] || $radius <= 0} {
+        error "unseen point at $angle degrees has no positive radius: '$radius'"
+    }
+    set radians [expr {$angle * acos(-1) / 180.0}]
+    return [expr {$radius * $radius * cos($radians) * sin($radians)}]
 }

@@ -21,7 +21,7 @@ The project needs the `signoff` tool on the machine. `signoff run signoff/team.t
 
 ## Release sign-off
 
-CI signs off only its fixed sample. The whole library is signed off by two release configurations, `signoff/team-release.toml` for the team's cells and `signoff/kit-release.toml` for the kit cells, which take every committed library of their cells and run a contour bench on each cell. Today they hold the dfxtp_1 cells only, because no enable-flop library is committed yet (`signoff/pending`). Bench names must be unique, so an enable flop will join with a bench of its own and spec rows of the configuration that hold it to the locked contour limits. `make release`, run after `make library`, extracts the kit cells, runs `signoff run` on both configurations at once (logs in `build/signoff_team-release.txt` and `build/signoff_kit-release.txt`) and then `dogwatch release record`, which writes `reports/signoff.md`. A cell of a release configuration without a library fails the record by name, and so does a library that the last `signoff run` did not read as it now stands.
+CI signs off only its fixed sample. The whole library is signed off by two release configurations, `signoff/team-release.toml` for the team's cells and `signoff/kit-release.toml` for the kit cells, which take every committed library of their cells and run a contour bench on each cell. Today they hold the dfxtp_1 cells only, because no enable-flop library is committed yet (`signoff/pending`). Bench names must be unique, so an enable flop will join with a bench of its own and spec rows of the configuration that hold it to the locked contour limits. `make release`, run after `make library`, extracts the kit cells, runs `signoff run` on both configurations one after the other, so that the contour benches of each have the whole machine within their 20 minutes (logs in `build/signoff_team-release.txt` and `build/signoff_kit-release.txt`) and then `dogwatch release record`, which writes `reports/signoff.md`. A cell of a release configuration without a library fails the record by name, and so does a library that the last `signoff run` did not read as it now stands.
 
 For every committed library the record holds the sha256 of the library and its contours, and of each input that makes it:
 

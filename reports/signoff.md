@@ -5,8 +5,8 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | record | value |
 |---|---|
-| commit | 8d3315c-dirty |
-| date | 2026-12-21 15:37:10 UTC |
+| commit | 3014310-dirty |
+| date | 2026-12-21 20:47:05 UTC |
 
 ## team-release
 
@@ -16,7 +16,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | verdict | SIGNOFF PASS |
 | run | signoff run |
 | signoff version | 1.6c |
-| spec.contour_error | 1.367 |
+| spec.contour_error | 1.372 |
 | spec.contour_points | 250.0 |
 | kit_median_error | not in report.json |
 
@@ -35,8 +35,8 @@ Each committed library below was judged by `signoff run` on its release configur
 | config/dfxtp.tcl | add7d6fab4f22582f93a17c3a452b46019d84b5da73329e5c3f54aa6deff548b |
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
-| decks/ | 5ebb03f6529454efe8c007dd40324f6939ded5715456480d4b08e7c845269a3b |
-| lib/dogwatch/ | ef28dd0583a17c4947d71f550784ed582f8413a5407c16fff2f7f9adab77b0e0 |
+| decks/ | 8ce4066491fe7fa2fd823ac4c20e7aef4d5095031f728ceae7696c832519f88b |
+| lib/dogwatch/ | 9b8cf119aaebf9f8bd4f375635daef1fbdfda90090df1c983d57b824f09744cd |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
 
@@ -49,7 +49,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | run | signoff run |
 | signoff version | 1.6c |
 | kit_median_error_tt_025C_1v80_extracted_pct | 5.195580696815941 |
-| spec.contour_error | 1.459 |
+| spec.contour_error | 1.448 |
 | spec.contour_points | 250.0 |
 
 ### Open items of kit-release
@@ -67,7 +67,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | config/dfxtp.tcl | add7d6fab4f22582f93a17c3a452b46019d84b5da73329e5c3f54aa6deff548b |
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
-| decks/ | 5ebb03f6529454efe8c007dd40324f6939ded5715456480d4b08e7c845269a3b |
-| lib/dogwatch/ | ef28dd0583a17c4947d71f550784ed582f8413a5407c16fff2f7f9adab77b0e0 |
+| decks/ | 8ce4066491fe7fa2fd823ac4c20e7aef4d5095031f728ceae7696c832519f88b |
+| lib/dogwatch/ | 9b8cf119aaebf9f8bd4f375635daef1fbdfda90090df1c983d57b824f09744cd |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
