@@ -1039,7 +1039,23 @@ faults to the last but one; its whole run includes the time between steps. The C
 of the same commit on record took 4351 s and failed in the sign-off step, because the
 kit's contour bench under the fault that exchanges the fit's smallest and largest angle
 had not finished after its 20 minutes (under Fit: the bench now starts at the
-characterised radius). In the run of 1642626 the
+characterised radius).
+
+The clean-clone run of 00d5016 failed its unit-test step: ngspice ended with a
+segmentation fault in ``tests/sides.test`` keep-search. The synthetic cells of the deck
+and side-state tests delayed their inputs with T lines, and under valgrind ngspice-45's
+T line reads freed memory from the second transient of a run on: a deck of one PWL
+source, one line and two transients does so, and the same deck with one transient, or
+with a resistor in place of the line, does not. Whether that read crashes depends on
+the memory layout, which the environment moves: the test's deck crashed on each of 160
+runs with HOME at an empty folder, as CI sets it, and on none of 40 with HOME=/root,
+and the two logs part at the second transient's time steps. The synthetic cells now
+delay with lossless LTRA lines of the same delay and impedance, which read no freed
+memory under valgrind, and the unit tests pass with HOME at a missing folder. The team
+and kit netlists have no transmission line. Whether this was the unit-test failure of
+7bfa2c9 in CI, whose test is not known, cannot be told from that log.
+
+In the run of 1642626 the
 characterisation held 100 contours and 306 searches between grid points (grid
 refinement), the kit check its 32 between-point searches, and the sign-off step seven
 faults, of which the kit's contour fault alone took 1075 s. ``signoff run

@@ -1,6 +1,10 @@
 .subckt deck_synthetic_glitch CLK D VGND VNB VPB VPWR Q
+* Each delay is a lossless LTRA line (l times c = td squared, l over c = z0 squared):
+* ngspice-45's T line reads freed memory from the second transient of a run on,
+* which made a run crash, or take other time steps, depending on the memory layout.
 * D delayed by 37.3 ps
-T1 D VGND dd VGND z0=50 td=37.3p
+O1 D VGND dd VGND delay1
+.model delay1 ltra r=0 g=0 l=1.865e-09 c=7.46e-13 len=1
 Rterm dd VGND 50
 
 * master, tracks the delayed D while CLK is below half swing

@@ -1,8 +1,13 @@
 .subckt side_synthetic_glitch09 CLK D DE VGND VNB VPB VPWR Q
+* Each delay is a lossless LTRA line (l times c = td squared, l over c = z0 squared):
+* ngspice-45's T line reads freed memory from the second transient of a run on,
+* which made a run crash, or take other time steps, depending on the memory layout.
 * D delayed by 37.3 ps, DE by 21.1 ps
-T1 D VGND dd VGND z0=50 td=37.3p
+O1 D VGND dd VGND delay1
+.model delay1 ltra r=0 g=0 l=1.865e-09 c=7.46e-13 len=1
 Rterm1 dd VGND 50
-T2 DE VGND delayed VGND z0=50 td=21.1p
+O2 DE VGND delayed VGND delay2
+.model delay2 ltra r=0 g=0 l=1.055e-09 c=4.22e-13 len=1
 Rterm2 delayed VGND 50
 
 * enable mux
