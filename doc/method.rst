@@ -860,17 +860,6 @@ each other with six workers each, from a copy of the working tree of this change
 declaration in the joint pair's procedure that was removed afterwards. Neither run was
 completed, and no enable-flop library is committed.
 
-Both were characterised again on 2026-12-21 from 18:26 UTC, five workers each beside
-each other, from a copy of the working tree of the change after 3014310 taken before
-two of its edits: the module's reading of optional job keys moved into one procedure,
-and the deck's first-step vectors, which only the contour bench sets. With neither in
-use the characterisation's decks and results are the same. dw_edfxtp_1 had traced 129
-contours and their joint pairs in its first two rounds, among them the nine DE
-low-pulse contours of side state D0-Q1 that failed by the search limit in 3014310, and
-sky130_fd_sc_hd__edfxtp_1 94 contours, with no contour failed, when the machine was
-shut down at about 21:00 UTC. Their results were in the machine's scratch space and
-were lost, so neither run gave a library.
-
 * dw_edfxtp_1 was stopped in the first refinement round, after 79 contours, so that
   the kit cell could use the whole machine. Its DE low-pulse contour in side state
   D0-Q1 at CLK and DE 0.01 ns had failed by the search limit at 20 degrees, and the
@@ -945,6 +934,67 @@ rail and ending at the other rail, and every other one a wrong value captured. T
 largest time to add to both entries at a traced slew pair is 491.3 ps (D
 ``fall_rise``), 343.2 ps (D ``rise_fall``), 325.8 and 217.0 ps (DE ``rise_fall`` in
 D1-Q0 and D0-Q1) and 425.9 and 248.9 ps (DE ``fall_rise`` in D1-Q0 and D0-Q1).
+
+Both were characterised again on 2026-12-21 from 18:26 UTC, five workers each beside
+each other, from a copy of the working tree of the change after 3014310 taken before
+two of its edits: the module's reading of optional job keys moved into one procedure,
+and the deck's first-step vectors, which only the contour bench sets. With neither in
+use the characterisation's decks and results are the same. dw_edfxtp_1 had traced 129
+contours and their joint pairs in its first two rounds, among them the nine DE
+low-pulse contours of side state D0-Q1 that failed by the search limit in 3014310, and
+sky130_fd_sc_hd__edfxtp_1 94 contours, with no contour failed, when the machine was
+shut down at about 21:00 UTC. Their results were in the machine's scratch space and
+were lost, so neither run gave a library.
+
+dw_edfxtp_1 was characterised again from the committed code of 4d93bd1 (its ``lib/``,
+``decks/`` and ``config/`` are those of 00d5016), ``dogwatch characterise dw_edfxtp_1
+-j 8`` from 21:56 UTC on 2026-12-21 to 00:42 UTC on 2026-12-22, beside both clean-clone
+CI runs (stopped for six minutes of the second), the kit cell's characterisation at the
+lowest priority until 00:07, when that was stopped with 21 contours traced, and
+``signoff run signoff/kit-release.toml`` from 00:22. All 150 contours traced, none failed,
+and all 100 tightness decks of the joint pairs of DE passed; the run took 9882 s of wall
+time and 25074 CPU seconds in its contour decks, with 456 searches between grid points
+at 27.3 CPU seconds a search. Three refinement rounds brought every grid to five slews
+an axis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin, edge pair, side state
+     - contours
+     - CPU seconds per contour
+     - probes per traced point
+   * - D rise_fall and fall_rise, DE1
+     - 25 and 25
+     - 90.8 and 73.3
+     - 5.31 and 4.67
+   * - DE rise_fall, D1-Q0 and D0-Q1
+     - 25 and 25
+     - 147.4 and 149.7
+     - 5.32 and 5.17
+   * - DE fall_rise (must stay), D1-Q0 and D0-Q1
+     - 25 and 25
+     - 264.5 and 277.3
+     - 9.14 and 9.90
+
+Over the cell a contour took 167.2 CPU seconds and a traced point 6.58 probes. The DE
+low-pulse contour of side state D0-Q1 at CLK and DE 0.01 ns, which failed by the search
+limit in 3014310, traced its 17 searches in 162 probes and 186.3 CPU seconds, and the
+contours seeded from it traced as well.
+
+``dogwatch write`` kept the DE rise_fall arc (setup rise_constraint and hold
+fall_constraint of DE, the written pair on both side states' pass regions) and left out
+four: D rise_fall, whose worst pair between grid points needs 1.67 ps more on both
+entries (CLK 0.5 ns, D 0.75 ns); D fall_rise, 2.25 ps (CLK 0.01 ns, D 0.75 ns); and DE
+fall_rise, 2.19 ps (CLK 0.1325 ns, DE 0.01 ns). ``dogwatch check -own`` found no
+finding in that library. The library is not committed, because one contour misses the
+contour limit of 2 ps: on DE fall_rise in side state D1-Q0 at CLK 0.01 ns and DE 1.5
+ns, the characterisation's own unseen search at 15 degrees lies 2.413 ps from the fit,
+and a second run of the contour bench's search on that contour alone (``dogwatch
+validate -cell dw_edfxtp_1 -contours`` with its rows, five workers) found 340.16 ps
+against the fit's 342.70 ps, 2.539 ps. The next worst unseen miss of the cell is 1.712
+ps, at 7.5 degrees on DE rise_fall in D1-Q0 at CLK 1 ns and DE 1.5 ns. The cell stays
+on ``signoff/pending`` with that error.
 
 Release sign-off
 ----------------
@@ -1054,6 +1104,16 @@ delay with lossless LTRA lines of the same delay and impedance, which read no fr
 memory under valgrind, and the unit tests pass with HOME at a missing folder. The team
 and kit netlists have no transmission line. Whether this was the unit-test failure of
 7bfa2c9 in CI, whose test is not known, cannot be told from that log.
+
+Both clean-clone runs of 2026-12-21 shared the machine with the enable flop's
+characterisation, so their times are not in the table. The run of 00d5016 (the
+characterisation at nice 19) took 2736 s, with 1485 s for the sample and 960 s for the
+sign-off step, in which the kit's faults took 436 s; both configurations ended SIGNOFF
+PASS. The run of 4d93bd1 (the characterisation at the same priority as CI, stopped for
+the last six minutes of the sign-off step) passed all 13 steps in 4720 s, with 2302 s
+for the sample and 1834 s for the sign-off step, in which the kit's faults took 859 s
+and the run under the kit's contour fault 14 minutes 4 seconds (23:50:01 to 00:04:05
+UTC) of its 20.
 
 In the run of 1642626 the
 characterisation held 100 contours and 306 searches between grid points (grid

@@ -2,7 +2,7 @@
 
 dog-watch tells a library designer which setup and hold entries of a Liberty file are unsafe, and why. For each flip-flop it traces the interdependent setup-hold contour in ngspice at a stated clock-to-Q push-out, holds every (setup, hold) pair of the Liberty file against that contour and names each optimistic pair together with the direct transistor-level run that proves it. The same runs write Liberty models of the team's own cells and of the shipped sky130_fd_sc_hd cells, which OpenSTA and Yosys read.
 
-The first release covers the D flip-flops (the team's dw_dfxtp_1 and the kit's sky130_fd_sc_hd__dfxtp_1) at tt_025C_1v80, with libraries, and the enable flip-flops (dw_edfxtp_1 and sky130_fd_sc_hd__edfxtp_1), whose DE pin is traced in two side states and whose low DE pulse must leave Q alone (`doc/method.rst`). The enable flops' libraries are not written yet; the findings on the kit's edfxtp_1 tables are in `reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.md`, from the contours beside it. Everything else the specification names is listed, with its reason, in `signoff/pending`.
+The first release covers the D flip-flops (the team's dw_dfxtp_1 and the kit's sky130_fd_sc_hd__dfxtp_1) at tt_025C_1v80, with libraries, and the enable flip-flops (dw_edfxtp_1 and sky130_fd_sc_hd__edfxtp_1), whose DE pin is traced in two side states and whose low DE pulse must leave Q alone (`doc/method.rst`). The enable flops' libraries are not committed yet, each for the reason that `signoff/pending` gives; the findings on the kit's edfxtp_1 tables are in `reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.md`, from the contours beside it. Everything else the specification names is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
