@@ -7,11 +7,27 @@ TEAM_CELLS = dw_dfxtp_1 dw_edfxtp_1
 KIT_CELLS = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__edfxtp_1
 CELLS = $(TEAM_CELLS) $(KIT_CELLS)
 
-.PHONY: check qa library extract characterise write verilog path test own-check kit-check signoff clean
+.PHONY: check qa contours library extract characterise write verilog path test own-check kit-check signoff clean
 
 # FINDINGS ON THE KIT CELLS
+# The release record is checked first, so the committed contours belong to today's
+# netlists, code and device models. A kit cell without committed contours is named.
+QA_CELLS = $(foreach cell,$(KIT_CELLS),$(if $(wildcard liberty/$(CORNER)/$(cell).contour.csv),$(cell)))
+
 qa: extract
-	for cell in $(KIT_CELLS); do \
+	$(DOGWATCH) release verify
+	for cell in $(filter-out $(QA_CELLS),$(KIT_CELLS)); do \
+		echo "$$cell: no committed contours at $(CORNER), make contours CELLS=$$cell traces them"; \
+	done
+	for cell in $(QA_CELLS); do \
+		$(DOGWATCH) check $(KIT_LIB) -contours liberty/$(CORNER)/$$cell.contour.csv \
+			-report build/qa/$(CORNER)/$$cell.md -j $(JOBS) || exit 1; \
+		echo "findings on the kit's $$cell tables: build/qa/$(CORNER)/$$cell.md"; \
+	done
+
+# KIT CONTOURS TRACED AGAIN, WITH THE COMMITTED KIT REPORTS
+contours: extract
+	for cell in $(filter $(KIT_CELLS),$(CELLS)); do \
 		$(DOGWATCH) characterise $$cell -corner $(CORNER) -j $(JOBS) || exit 1; \
 		$(DOGWATCH) write $$cell -corner $(CORNER) || exit 1; \
 		$(DOGWATCH) check $(KIT_LIB) -contours build/liberty/$(CORNER)/$$cell.contour.csv \

@@ -17,23 +17,19 @@ let vdd = @VDD@
 let clkbase = @CLK_BASE@
 let clkpeak = @CLK_PEAK@
 let kclk = @K_CLK@
-let tclk = @T_CLK@
 let tstore = @T_STORE@
 let dbase = @D_BASE@
 let dpeak = @D_PEAK@
 let kone = @K_ONE@
 let ktwo = @K_TWO@
-let tdat = @T_DATA@
 let qdir = @Q_DIR@
 let vqth = @VQ_TH@
 let band = 0.1 * vdd
 let vddband = vdd - band
 let push = @PUSH@
-let tstep = @T_STEP@
 let tol = @TOLERANCE@
 let storehold = @STORE_HOLD@
 let gap = @GAP@
-let rel = @RELAXED@
 let pad = 0
 let settlebase = @SETTLE_BASE@
 let settlecq = @SETTLE_CQ@
@@ -55,6 +51,17 @@ let dside = 50 + tstore + storehold + tstore + storehold / 2
 @PLAN@
 
 * STATE
+let u = -1
+let unext = 1
+let ufin = 0
+let kend = 0
+let pend = 0
+let tclk = 0
+let tdat = 0
+let tstep = 0
+let rel = 0
+let cqref = -1
+let phase = 0
 let cqprev = -1
 let refs = 0
 let exc = 0
@@ -119,12 +126,45 @@ let wmidp = vector(12)
 save v(q) v(d)
 while done eq 0
 
+  * UNIT START
+  * Each slew pair of the deck has its own ramps, step, relaxed time and reference.
+  if unext eq 1
+    let u = u + 1
+    let unext = 0
+    let tclk = utclk[u]
+    let tdat = utdat[u]
+    let tstep = ustep[u]
+    let rel = urel[u]
+    let cqref = ucqref[u]
+    let s0 = us0[u]
+    let h0 = uh0[u]
+    let k = ukfirst[u]
+    let kend = k + uksize[u]
+    let point = upfirst[u]
+    let pend = point + upsize[u]
+    let cqprev = -1
+    let refs = 0
+    let doublings = 0
+    let mode = 0
+    let pad = 0
+    let phase = 0
+    if cqref ge 0
+      let phase = 1
+      if k ge kend
+        let phase = 2
+        if point ge pend
+          let ufin = 1
+        end
+      end
+    end
+  end
+
   * NEXT POINT
   if phase eq 0
     let s = rel
     let h = rel
   end
-  if phase eq 1
+  if phase eq 1 and ufin eq 0
     if mode eq 0
       let angle = ang[k]
       if angle eq 0
@@ -329,25 +369,26 @@ while done eq 0
 
   * SEARCH RESULT
   if mode eq 3 and lprobed eq 0
-    echo "DW fail k=$&k angle=$&angle reason=no-failing-point xl=$&xl xh=$&xh probes=$&probes"
+    echo "DW fail k=$&k angle=$&angle reason=no-failing-point xl=$&xl xh=$&xh probes=$&probes u=$&u"
     let done = 2
     let mode = 5
   end
   if mode eq 3 and hprobed eq 0
-    echo "DW fail k=$&k angle=$&angle reason=no-passing-point xl=$&xl xh=$&xh probes=$&probes"
+    echo "DW fail k=$&k angle=$&angle reason=no-passing-point xl=$&xl xh=$&xh probes=$&probes u=$&u"
     let done = 2
     let mode = 5
   end
   if mode eq 3 and lsim eq 0
-    echo "DW fail k=$&k angle=$&angle reason=no-simulated-failure xl=$&xl xh=$&xh probes=$&probes"
+    echo "DW fail k=$&k angle=$&angle reason=no-simulated-failure xl=$&xl xh=$&xh probes=$&probes u=$&u"
     let done = 2
     let mode = 5
   end
   if mode eq 3
     let rs = bs + xh * ds
     let rh = bh + xh * dh
-    echo "DW result k=$&k angle=$&angle s=$&rs h=$&rh xl=$&xl xh=$&xh probes=$&probes"
-    echo "DW result k=$&k angle=$&angle s=$&rs h=$&rh xl=$&xl xh=$&xh probes=$&probes" >> @SEARCHES@
+    let rolek = rolev[k]
+    echo "DW result k=$&k angle=$&angle s=$&rs h=$&rh xl=$&xl xh=$&xh probes=$&probes role=$&rolek u=$&u"
+    echo "DW result k=$&k angle=$&angle s=$&rs h=$&rh xl=$&xl xh=$&xh probes=$&probes role=$&rolek u=$&u" >> @SEARCHES@
     if angle eq 0
       let s0 = rs
     end
@@ -359,7 +400,7 @@ while done eq 0
     end
     let k = k + 1
     let mode = 0
-    if k ge nsearch
+    if k ge kend
       let phase = 2
 
       * TIGHTNESS PAIR
@@ -380,28 +421,31 @@ while done eq 0
         set pairh1 = "$&pairv"
         destroy all
         let npoint = 0
+        let pend = point
         if $pairokv eq 1
           let npoint = 2
-          let ps[0] = $pairs0
-          let ph[0] = $pairh0
-          let ps[1] = $pairs1
-          let ph[1] = $pairh1
+          let pend = point + 2
+          let ps[point] = $pairs0
+          let ph[point] = $pairh0
+          let pnext = point + 1
+          let ps[pnext] = $pairs1
+          let ph[pnext] = $pairh1
         end
-        echo "DW pair ok=$pairokv points=$&npoint"
+        echo "DW pair ok=$pairokv points=$&npoint u=$&u"
       end
-      if npoint eq 0
-        let done = 1
+      if point ge pend
+        let ufin = 1
       end
     end
   end
   if mode eq 4
-    echo "DW fail k=$&k angle=$&angle reason=limit xl=$&xl xh=$&xh probes=$&probes"
+    echo "DW fail k=$&k angle=$&angle reason=limit xl=$&xl xh=$&xh probes=$&probes u=$&u"
     let done = 2
   end
 
   * PROBE
   let doprobe = 0
-  if done eq 0
+  if done eq 0 and ufin eq 0
     if phase eq 0 or phase eq 2
       let doprobe = 1
     end
@@ -574,7 +618,7 @@ while done eq 0
       end
     end
     if order eq 0
-      echo "DW fail k=$&k reason=pwl-order s=$&s h=$&h"
+      echo "DW fail k=$&k reason=pwl-order s=$&s h=$&h u=$&u"
       let done = 2
     end
 
@@ -686,7 +730,7 @@ while done eq 0
       let cq = $cqv
       let exc = $excv
       if $prev eq 0
-        echo "DW fail k=$&k reason=preload s=$&s h=$&h"
+        echo "DW fail k=$&k reason=preload s=$&s h=$&h u=$&u"
         let done = 2
       end
     end
@@ -702,9 +746,9 @@ while done eq 0
     end
     let total = total + 1
     if pphase eq 2
-      echo "DW direct i=$&point s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin stay=$&stay exc=$&exc $pulsetext"
+      echo "DW direct i=$&point s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin stay=$&stay exc=$&exc $pulsetext u=$&u"
     else
-      echo "DW probe k=$&k phase=$&pphase s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin stay=$&stay exc=$&exc $pulsetext"
+      echo "DW probe k=$&k phase=$&pphase s=$&s h=$&h sim=$&sim class=$&cls cq=$&cq margin=$&margin stay=$&stay exc=$&exc $pulsetext u=$&u"
     end
 
     * REFERENCE UPDATE
@@ -713,7 +757,7 @@ while done eq 0
       * A must-stay contour has no clock-to-Q. Its relaxed time doubles until Q's
       * largest excursion moves by less than 1% of VDD.
       if cls ne 0
-        echo "DW fail k=-1 reason=relaxed-keep rel=$&rel"
+        echo "DW fail k=-1 reason=relaxed-keep rel=$&rel u=$&u"
         let done = 2
       else
         if refs eq 0
@@ -725,17 +769,17 @@ while done eq 0
           if abs(exc - cqprev) lt 0.01 * vdd
             let rel = rel / 2
             let cqref = 0
-            echo "DW ref cq=0 exc=$&cqprev relaxed=$&rel doublings=$&doublings"
+            echo "DW ref cq=0 exc=$&cqprev relaxed=$&rel doublings=$&doublings u=$&u"
             let phase = 1
-            if nsearch eq 0
+            if k ge kend
               let phase = 2
-              if npoint eq 0
-                let done = 1
+              if point ge pend
+                let ufin = 1
               end
             end
           else
             if doublings ge 3
-              echo "DW fail k=-1 reason=relaxed-limit rel=$&rel"
+              echo "DW fail k=-1 reason=relaxed-limit rel=$&rel u=$&u"
               let done = 2
             else
               let cqprev = exc
@@ -748,7 +792,7 @@ while done eq 0
     end
     if pphase eq 0 and stay eq 0
       if cls ne 0
-        echo "DW fail k=-1 reason=relaxed-capture rel=$&rel"
+        echo "DW fail k=-1 reason=relaxed-capture rel=$&rel u=$&u"
         let done = 2
       else
         if cqprev lt 0
@@ -759,17 +803,17 @@ while done eq 0
           if abs(cq - cqprev) lt 0.001 * cq
             let rel = rel / 2
             let cqref = cqprev
-            echo "DW ref cq=$&cqref relaxed=$&rel doublings=$&doublings"
+            echo "DW ref cq=$&cqref relaxed=$&rel doublings=$&doublings u=$&u"
             let phase = 1
-            if nsearch eq 0
+            if k ge kend
               let phase = 2
-              if npoint eq 0
-                let done = 1
+              if point ge pend
+                let ufin = 1
               end
             end
           else
             if doublings ge 3
-              echo "DW fail k=-1 reason=relaxed-limit rel=$&rel"
+              echo "DW fail k=-1 reason=relaxed-limit rel=$&rel u=$&u"
               let done = 2
             else
               let cqprev = cq
@@ -782,8 +826,8 @@ while done eq 0
     end
     if pphase eq 2
       let point = point + 1
-      if point ge npoint
-        let done = 1
+      if point ge pend
+        let ufin = 1
       end
     end
     if pphase eq 1
@@ -904,6 +948,16 @@ while done eq 0
           let lastside = -1
         end
       end
+    end
+  end
+
+  * UNIT END
+  if ufin eq 1 and done eq 0
+    let ufin = 0
+    if u + 1 lt nunit
+      let unext = 1
+    else
+      let done = 1
     end
   end
 end

@@ -441,6 +441,24 @@ test digest-netlist {another netlist text under the same name gives another dige
     expr {$first eq [dogwatch::between::digest $work x]}
 } -result 0
 
+# A process keeps the digest of each model file it has read, so the test forgets them
+# before each digest, as a later check in a new process would.
+test digest-models {another model file text under the same name gives another digest} -body {
+    set pair [kept_pair 60.0]
+    lassign [dogwatch::between::job $pair tt_025C_1v80 $::conventions] work
+    set models [file join $::scratch models.lib]
+    dict set work model_lines ".include \"$models\"\n.temp 25"
+    set digests {}
+    foreach text {{* first models} {* second models}} {
+        set channel [open $models w]
+        puts $channel $text
+        close $channel
+        set dogwatch::between::models {}
+        lappend digests [dogwatch::between::digest $work x]
+    }
+    expr {[lindex $digests 0] eq [lindex $digests 1]}
+} -result 0
+
 test kept-result {a kept result is judged without a run} -body {
     set dogwatch::between::cache [file join $::scratch cache]
     file mkdir $dogwatch::between::cache
@@ -483,13 +501,15 @@ test report-grids {each edge pair's grid is listed once} -body {
 # must find the margin that the traced contour's fit gives, within the 2 ps that the
 # unseen rays allow.
 
-test search-against-trace {a between-point search at a traced slew pair agrees with the contour's fit} -body {
-    set dogwatch::between::cache [file join $::scratch cache_trace]
-    set contours [dogwatch::contours::read [file join [file dirname $::here] liberty tt_025C_1v80 dw_dfxtp_1.contour.csv]]
+set committed [dogwatch::contours::read [file join [file dirname $here] liberty tt_025C_1v80 dw_dfxtp_1.contour.csv]]
+
+# The pair 10 ps inside the knee of the committed rise_fall contour at one slew pair,
+# and the contour's fit
+proc inside_knee {clock data} {
     set rows {}
-    dict for {key contour} $contours {
+    dict for {key contour} $::committed {
         set first [lindex $contour 0]
-        if {[dict get $first edges] eq "rise_fall" && [dict get $first clock_slew_ns] == 0.01 && [dict get $first data_slew_ns] == 0.5} {
+        if {[dict get $first edges] eq "rise_fall" && [dict get $first clock_slew_ns] == $clock && [dict get $first data_slew_ns] == $data} {
             set rows $contour
         }
     }
@@ -497,12 +517,77 @@ test search-against-trace {a between-point search at a traced slew pair agrees w
     lassign [dogwatch::fit::knee $model] setup hold
     set setup [expr {$setup - 10.0}]
     set hold [expr {$hold - 10.0}]
-    set fitted [dogwatch::check::margin [dogwatch::fit::distance $model $setup $hold]]
-    set pair [dict create cell dw_dfxtp_1 pin D related CLK edges rise_fall side none clock_slew 0.01 data_slew 0.5 \
+    set pair [dict create cell dw_dfxtp_1 pin D related CLK edges rise_fall side none clock_slew $clock data_slew $data \
         where data setup $setup hold $hold row [lindex $rows 0]]
+    return [list $pair $model]
+}
+
+test search-against-trace {a between-point search at a traced slew pair agrees with the contour's fit} -body {
+    set dogwatch::between::cache [file join $::scratch cache_trace]
+    lassign [inside_knee 0.01 0.5] pair model
+    set fitted [dogwatch::check::margin [dogwatch::fit::distance $model [dict get $pair setup] [dict get $pair hold]]]
     set judged [lindex [dogwatch::between::run [list $pair] tt_025C_1v80 $::conventions 1 [file join $::scratch trace]] 0]
     list [expr {$fitted < -9.0}] [expr {abs([dict get $judged margin] - $fitted) <= 2.0}] [dict get $judged verdict]
 } -result {1 1 optimistic}
+
+# SHARED DECKS
+# Three pairs of one pin and edge pair share a deck with one worker and get a deck each
+# with three. Each deck loads the full device models, so the tests below run four decks
+# in all and the check from the kept results runs none.
+
+set shared_pairs [lmap slews {{0.01 0.01} {0.01 0.255} {0.255 0.01}} {lindex [inside_knee {*}$slews] 0}]
+
+proc logs_of {folder} {
+    lsort [glob -nocomplain -directory [file join $::scratch $folder runs] */*.log]
+}
+
+proc shared_run {cache folder workers} {
+    set dogwatch::between::cache [file join $::scratch $cache]
+    dogwatch::between::run $::shared_pairs tt_025C_1v80 $::conventions $workers [file join $::scratch $folder]
+}
+
+proc brief {judged} {
+    lmap pair $judged {list [dict get $pair margin] [dict get $pair found] [dict get $pair class] [dict get $pair verdict]}
+}
+
+test shared-one-deck {with one worker the three pairs run as three units of one deck} -body {
+    set one_deck [shared_run cache_shared shared_one 1]
+    set logs [logs_of shared_one]
+    set text [dogwatch::spice::readfile [lindex $logs 0]]
+    list [llength $logs] [lsort -unique [lmap pair $one_deck {file tail [dict get $pair shared]}]] \
+        [regexp -all -line {^Circuit: } $text] [regexp -all -inline -line {u=\d$} [join [regexp -all -inline -line {^DW result .*$} $text] \n]] \
+        [regexp -all -line {^DW ref } $text]
+} -result {1 dw_dfxtp_1.D.rise_fall.between.deck1.log 1 {u=0 u=1 u=2} 3}
+
+test shared-dealt {with three workers each pair gets a deck of its own and the same result} -body {
+    set dealt [shared_run cache_dealt shared_dealt 3]
+    set counts [lmap log [logs_of shared_dealt] {
+        set text [dogwatch::spice::readfile $log]
+        list [regexp -all -line {^Circuit: } $text] [regexp -all -line {^DW result } $text]
+    }]
+    list $counts [expr {[brief $dealt] eq [brief $one_deck]}]
+} -result {{{1 1} {1 1} {1 1}} 1}
+
+test shared-kept {each pair's result is kept under its own digest beside its own small deck} -body {
+    set dogwatch::between::cache [file join $::scratch cache_shared]
+    set digests [lmap pair $shared_pairs {
+        lassign [dogwatch::between::job $pair tt_025C_1v80 $::conventions] work
+        dogwatch::between::digest $work [dogwatch::between::deck_name $pair]
+    }]
+    set kept [lmap digest $digests {
+        set result [dogwatch::characterise::read_dict [file join $dogwatch::between::cache $digest.result]]
+        set deck [file join $dogwatch::between::cache $digest.sp]
+        list [file exists $deck] [expr {[dict get $result deck] eq $deck}] \
+            [regexp -all -line {^let nunit = 1$} [dogwatch::spice::readfile $deck]] \
+            [llength [dict get $result searches]] [llength [dict get $result direct]]
+    }]
+    list [llength [lsort -unique $digests]] $kept
+} -result {3 {{1 1 1 1 1} {1 1 1 1 1} {1 1 1 1 1}}}
+
+test shared-cached {a second check takes every result from the kept ones and runs no deck} -body {
+    set again [shared_run cache_shared shared_again 3]
+    list [file exists [file join $::scratch shared_again runs]] [expr {[brief $again] eq [brief $one_deck]}]
+} -result {0 1}
 
 # tcltest resets its counters in cleanupTests, so the count is taken first
 set failed $::tcltest::numTests(Failed)

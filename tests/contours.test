@@ -23,8 +23,8 @@ proc contour_rows {cell edges s0 h0 c} {
         input_rise 50 input_fall 50 output_rise 50 output_fall 50 lower_rise 20 upper_rise 80 \
         lower_fall 20 upper_fall 80 derate 1 pushout 10 cqref_ps 279.4 relaxed_ps $relaxed]
     set rows [list \
-        [dict merge $base [dict create angle 0 role traced setup_ps $s0 hold_ps $relaxed low_ps [expr {$s0 - 0.2}] high_ps $s0 probes 13]] \
-        [dict merge $base [dict create angle 90 role traced setup_ps $relaxed hold_ps $h0 low_ps [expr {$h0 - 0.2}] high_ps $h0 probes 12]]]
+        [dict merge $base [dict create angle 0 role s0 setup_ps $s0 hold_ps $relaxed low_ps [expr {$s0 - 0.2}] high_ps $s0 probes 13]] \
+        [dict merge $base [dict create angle 90 role h0 setup_ps $relaxed hold_ps $h0 low_ps [expr {$h0 - 0.2}] high_ps $h0 probes 12]]]
     foreach angle {45 35 55 20 70 10 80 27 62} {
         set a [expr {$angle * $pi / 180.0}]
         set radius [expr {sqrt($c / (cos($a) * sin($a)))}]
@@ -138,6 +138,89 @@ test model-no-h0 {a contour without its h0 row fails} -body {
     set contour [read_contour $round rise_fall]
     dogwatch::contours::model [lreplace $contour 1 1]
 } -returnCodes error -match glob -result {contour at line 3 has no s0 or h0 row}
+
+# ROLES
+# Rows added to a read contour on its hyperbola, each with the role it is given
+
+proc added_row {contour angle role line} {
+    set pi [expr {acos(-1.0)}]
+    set a [expr {$angle * $pi / 180.0}]
+    set radius [expr {sqrt(900.0 / (cos($a) * sin($a)))}]
+    dict replace [lindex $contour 2] angle $angle role $role high_ps $radius line $line
+}
+
+test model-role-traced {a traced row at 4.5 degrees enters the fit and an unseen row at 6.25 is an unseen point} -body {
+    set contour [read_contour $round rise_fall]
+    lappend contour [added_row $contour 4.5 traced 30] [added_row $contour 6.25 unseen 31]
+    lassign [dogwatch::contours::model $contour] model unseen
+    list [dict get $model angles] [lmap point $unseen {lindex $point 0}]
+} -result {{4.5 10.0 20.0 35.0 45.0 55.0 70.0 80.0} {27.0 62.0 6.25}}
+
+test model-role-zero {a traced row at 0 degrees is refused by the fit, not taken as s0} -body {
+    set contour [read_contour $round rise_fall]
+    lappend contour [dict replace [lindex $contour 0] role traced setup_ps 80 line 30]
+    dogwatch::contours::model $contour
+} -returnCodes error -result {ray angle 0.0 is outside 0 to 90 degrees}
+
+test model-role-tightness {a tightness row takes no part in the fit or the unseen points} -body {
+    set contour [read_contour $round rise_fall]
+    set wide [dict replace [added_row $contour 40 tightness 30] high_ps 500]
+    expr {[dogwatch::contours::model [linsert $contour 3 $wide]] eq [dogwatch::contours::model $contour]}
+} -result 1
+
+test model-second-s0 {a contour with two s0 rows fails at the second} -body {
+    set contour [read_contour $round rise_fall]
+    lappend contour [dict replace [lindex $contour 0] setup_ps 71 line 30]
+    dogwatch::contours::model $contour
+} -returnCodes error -result {contour at line 30 has a second s0 row}
+
+test model-second-h0 {a contour with two h0 rows fails at the second} -body {
+    set contour [read_contour $round rise_fall]
+    lappend contour [dict replace [lindex $contour 1] hold_ps -29 line 30]
+    dogwatch::contours::model $contour
+} -returnCodes error -result {contour at line 30 has a second h0 row}
+
+test model-unknown-role {a row with an unknown role fails with its line} -body {
+    set contour [read_contour $round rise_fall]
+    dogwatch::contours::model [linsert $contour 3 [added_row $contour 40 guessed 30]]
+} -returnCodes error -result {contour row at line 30 has unknown role 'guessed'}
+
+test read-roles {every role of a contour row is read back} -body {
+    set role_column [lsearch -exact $dogwatch::contours::columns role]
+    set written [contour_rows contours_flop rise_fall 70 -30 900]
+    lappend written [lreplace [lindex $written 2] $role_column $role_column tightness]
+    set path [file join $scratch roles.csv]
+    dogwatch::contours::write $path "contours.test" $written
+    lsort -unique [lmap row [read_contour $path rise_fall] {dict get $row role}]
+} -result {h0 s0 tightness traced unseen}
+
+test role-codes {the codes 0 to 4 give the roles in their order} -body {
+    lmap code {0 1 2 3 4} {dogwatch::contours::role_of [dict create angle 45 role $code]}
+} -result {s0 h0 traced unseen tightness}
+
+test role-name {a role given by name is kept} -body {
+    dogwatch::contours::role_of {angle 45 role unseen}
+} -result unseen
+
+test role-code-high {code 5 is refused} -body {
+    dogwatch::contours::role_of {angle 45 role 5}
+} -returnCodes error -result {unknown role code '5'}
+
+test role-code-low {code -1 is refused} -body {
+    dogwatch::contours::role_of {angle 45 role -1}
+} -returnCodes error -result {unknown role code '-1'}
+
+test role-unknown-name {an unknown name is refused} -body {
+    dogwatch::contours::role_of {angle 45 role guessed}
+} -returnCodes error -result {unknown contour row role 'guessed'}
+
+test role-garbled-code {a code that is no whole number is refused} -body {
+    dogwatch::contours::role_of {angle 45 role 2.0}
+} -returnCodes error -result {unknown contour row role '2.0'}
+
+test role-missing {a search without a role fails with its angle} -body {
+    dogwatch::contours::role_of {angle 45 s 80 h 20}
+} -returnCodes error -result {search at 45 degrees has no role}
 
 # UNSEEN ERRORS BY ANGLE
 # Unseen points moved off the hyperbola: the first contour misses more at 27 degrees,

@@ -42,12 +42,14 @@ set job [dict create title "dw_dfxtp_1 D rise_fall 0.01 0.01" cell dw_dfxtp_1 ne
     vdd 1.8 load 1.31045e-15 conventions $conventions edges rise_fall clock_slew 10 data_slew 10 \
     plan [dogwatch::contour::full_plan]]
 
-# Value of one `let NAME = VALUE` line of a deck
+# Value of one `let NAME = VALUE` line of a deck, NAME plain or an element such as utdat[0]
 proc deck_value {deck name} {
-    if {![regexp -line "^let $name = (\\S+)\$" $deck -> value]} {
-        error "deck has no value for $name"
+    foreach line [split $deck \n] {
+        if {[string first "let $name = " $line] == 0} {
+            return [string range $line [string length "let $name = "] end]
+        }
     }
-    return $value
+    error "deck has no value for $name"
 }
 
 # DECK TEXT
@@ -63,15 +65,15 @@ test deck-instance {the cell is placed with its ports on the deck nodes} -body {
 # DR-6, a 5 ns data slew at 20-80 thresholds is a full ramp of 5000 / 0.6 ps
 test deck-relaxed {the relaxed time is the full data ramp plus 1 ns} -body {
     set deck [dogwatch::contour::deck [dict merge $job {clock_slew 10 data_slew 5000}]]
-    list [deck_value $deck tdat] [deck_value $deck rel]
+    list [deck_value $deck {utdat[0]}] [deck_value $deck {urel[0]}]
 } -match near -result [list [expr {5000 / 0.6}] [expr {5000 / 0.6 + 1000}]]
 
 test deck-relaxed-given {a relaxed time carried by the job is used as it is} -body {
-    deck_value [dogwatch::contour::deck [dict merge $job {relaxed 2033.33}]] rel
+    deck_value [dogwatch::contour::deck [dict merge $job {relaxed 2033.33}]] {urel[0]}
 } -result 2033.33
 
 test deck-clock-ramp {the clock ramp follows the clock slew} -body {
-    deck_value [dogwatch::contour::deck [dict merge $job {clock_slew 1500}]] tclk
+    deck_value [dogwatch::contour::deck [dict merge $job {clock_slew 1500}]] {utclk[0]}
 } -match near -result 2500
 
 test ramp-derate {a derate of 0.5 at 10-90 thresholds halves the ramp of 80%} -body {
@@ -105,7 +107,7 @@ test step-no-ramp {a zero slew leaves no step} -body {
 
 test step-deck {the deck carries the step and the simulator options} -body {
     set text [dogwatch::contour::deck $job]
-    list [deck_value $text tstep] [regexp -line -inline {^\.options .*$} $text]
+    list [deck_value $text {ustep[0]}] [regexp -line -inline {^\.options .*$} $text]
 } -result {1.25 {{.options reltol=1e-4 trtol=1}}}
 
 test ramp-plain {no derate at 20-80 thresholds} -body {
@@ -210,7 +212,7 @@ test plan-full {every seed of the full plan is traced before it is used} -body {
 
 proc unseen_of {plan} {
     lmap search $plan {
-        if {![dogwatch::contour::is_unseen [dict get $search angle]]} continue
+        if {[dict get $search role] ne "unseen"} continue
         dict get $search angle
     }
 }
@@ -230,11 +232,13 @@ test plan-interior-seed {each interior ray is seeded from a traced neighbour} -b
 test plan-traced-apart {no unseen ray is a traced angle} -body {
     set traced {}
     foreach search [dogwatch::contour::full_plan] {
-        if {![dogwatch::contour::is_unseen [dict get $search angle]]} {
+        if {[dict get $search role] ne "unseen"} {
             lappend traced [dict get $search angle]
         }
     }
-    lmap angle [dogwatch::contour::unseen_angles] {expr {$angle in $traced}}
+    set unseen [concat [dict keys $dogwatch::contour::outside] [dict keys $dogwatch::contour::beside] \
+        [dict keys $dogwatch::contour::interior]]
+    lmap angle $unseen {expr {$angle in $traced}}
 } -result {0 0 0 0 0 0 0 0 0 0 0}
 
 test plan-turn-garbled {a turn that is no count is refused} -body {
@@ -269,12 +273,182 @@ test plan-step-garbled {a first step that is no number is refused} -body {
 
 test plan-points {direct points go to the deck in full precision} -body {
     set lines [split [dogwatch::contour::plan_lines [dict create plan {} points {{620.7 -185.8} {243.5 -517.8}}]] \n]
-    lsearch -all -inline -regexp $lines {^let (npoint|ps\[|ph\[|phase)}
-} -result {{let npoint = 2} {let ps[0] = 620.7} {let ph[0] = -185.8} {let ps[1] = 243.5} {let ph[1] = -517.8} {let phase = 0}}
+    lsearch -all -inline -regexp $lines {^let (npoint|ps\[|ph\[|ucqref\[)}
+} -result {{let ucqref[0] = -1} {let npoint = 2} {let ps[0] = 620.7} {let ph[0] = -185.8} {let ps[1] = 243.5} {let ph[1] = -517.8}}
 
 test plan-garbled-point {a point that is no number is refused} -body {
     dogwatch::contour::plan_lines [dict create plan {} points {{620.7ps -185.8}}]
 } -returnCodes error -match glob -result {not a number: '620.7ps'}
+
+# SLEW PAIRS OF ONE DECK
+# The first unit traces its own corner and finds its own reference. The second is given
+# its corner and reference, and its 35 and 40 degree rays are seeded from its own 45
+# degree search, the fourth of the deck.
+
+set two_units [dict merge [dict remove $job plan] [dict create units {
+    {clock_slew 10 data_slew 10 plan {{angle 0 role s0} {angle 90 role h0} {angle 45 role traced}} points {{100 50}}}
+    {clock_slew 500 data_slew 1500 cqref 250 relaxed 3500 s0 70 h0 -30
+        plan {{angle 45 seed 900 role traced} {angle 35 from 45 role traced} {angle 40 from 45 role unseen}}
+        points {{120 40} {130 45}}}
+}]]
+
+proc unit_values {lines names} {
+    lmap name $names {
+        lmap index {0 1} {deck_value $lines "$name\[$index\]"}
+    }
+}
+
+test units-vectors {each unit has its reference, corner, searches and points in the unit vectors} -body {
+    set lines [dogwatch::contour::plan_lines $two_units]
+    list [deck_value $lines nunit] [unit_values $lines {ucqref us0 uh0 ukfirst uksize upfirst upsize}]
+} -result {2 {{-1 250} {0 70} {0 -30} {0 3} {3 3} {0 1} {1 2}}}
+
+test units-searches {the searches of both units follow each other, with global seeds and role codes} -body {
+    set lines [dogwatch::contour::plan_lines $two_units]
+    list [deck_value $lines nsearch] \
+        [lmap name {ang seedfrom rolev} {lmap index {0 1 2 3 4 5} {deck_value $lines "$name\[$index\]"}}]
+} -result {6 {{0 90 45 45 35 40} {0 0 0 0 4 4} {0 1 2 2 2 3}}}
+
+test units-points {the direct points of both units follow each other} -body {
+    set lines [dogwatch::contour::plan_lines $two_units]
+    list [deck_value $lines npoint] [lmap index {0 1 2} {list [deck_value $lines "ps\[$index\]"] [deck_value $lines "ph\[$index\]"]}]
+} -result {3 {{100 50} {120 40} {130 45}}}
+
+# 500 ps and 1.5 ns slews are ramps of 833.3 and 2500 ps, 10 ps slews of 16.7 ps
+test units-slews {each unit has its own ramps, step and relaxed time} -body {
+    set lines [dogwatch::contour::slew_lines $two_units]
+    concat {*}[unit_values $lines {utclk utdat ustep urel}]
+} -match near -result [list [expr {10 / 0.6}] [expr {500 / 0.6}] [expr {10 / 0.6}] 2500 1.25 2.5 [expr {10 / 0.6 + 1000}] 3500]
+
+test units-single {a job without units is a deck of one unit} -body {
+    set lines [dogwatch::contour::plan_lines [dict create plan {{angle 0 role s0} {angle 90 role h0}} cqref 250 relaxed 1016.67]]
+    list [deck_value $lines nunit] [lmap name {ucqref ukfirst uksize upsize} {deck_value $lines "$name\[0\]"}] \
+        [catch {deck_value $lines {ukfirst[1]}}]
+} -result {1 {250 0 2 0} 1}
+
+test units-none {a job whose unit list is empty is refused} -body {
+    dogwatch::contour::plan_lines [dict create title "empty job" units {}]
+} -returnCodes error -result {job empty job has no unit}
+
+test units-seed-other-unit {a seed from a search of another unit is refused} -body {
+    dogwatch::contour::plan_lines [dict create units {
+        {plan {{angle 0 role s0} {angle 90 role h0} {angle 45 role traced}}}
+        {s0 70 h0 -30 plan {{angle 35 from 45 role traced}}}
+    }]
+} -returnCodes error -result {search at 35 degrees is seeded from 45, which is not traced before it}
+
+test units-own-corner {a unit takes no corner from the job around it} -body {
+    dogwatch::contour::plan_lines [dict create s0 70 h0 -30 units {{plan {{angle 45 role traced}}}}]
+} -returnCodes error -result {rays without a traced corner need s0 and h0}
+
+test units-role-unknown {a search with an unknown role is refused} -body {
+    dogwatch::contour::plan_lines [dict create plan {{angle 0 role s0} {angle 90 role guessed}}]
+} -returnCodes error -result {unknown contour row role 'guessed'}
+
+# ADAPTIVE RAYS
+# The rays of a full plan: s0, h0, ten traced rays and five unseen rays.
+
+set plan_traced {5 10 20 27.5 35 45 55 70 80 85}
+set plan_unseen {4.5 85.5 7.5 82.5 15}
+
+proc rays_of {traced unseen} {
+    concat {{0 s0} {90 h0}} [lmap angle $traced {list $angle traced}] [lmap angle $unseen {list $angle unseen}]
+}
+
+proc inserted {misses {count 0} {traced {}} {unseen {}}} {
+    if {$traced eq ""} {
+        set traced $::plan_traced
+    }
+    if {$unseen eq ""} {
+        set unseen $::plan_unseen
+    }
+    set step [dogwatch::contour::insertion [rays_of $traced $unseen] $misses $count]
+    if {[dict get $step action] ne "insert"} {
+        return [dict get $step action]
+    }
+    list [dict get $step angle] [dict get $step unseen]
+}
+
+test insert-inner {an inner ray joins and two unseen rays bisect its intervals} -body {
+    inserted {4.5 0.2 85.5 0.3 7.5 0.1 82.5 0.4 15 1.6}
+} -result {15 {12.5 17.5}}
+
+test insert-outer-low {a ray outside the low outer ray lies between its new unseen rays} -body {
+    inserted {4.5 1.6 15 0.2}
+} -result {4.5 {4.0 4.75}}
+
+test insert-outer-high {a ray outside the high outer ray lies between its new unseen rays} -body {
+    inserted {85.5 1.6 15 0.2}
+} -result {85.5 {85.25 86.0}}
+
+test insert-below {a miss of 1.49 ps adds no ray} -body {
+    inserted {15 1.49 82.5 1.2}
+} -result none
+
+test insert-above {a miss of 1.51 ps adds a ray} -body {
+    inserted {15 1.51 82.5 1.2}
+} -result {15 {12.5 17.5}}
+
+test insert-worst {of two unseen rays past the limit the worse joins, in either order} -body {
+    list [inserted {15 1.7 82.5 2.4}] [inserted {82.5 2.4 15 1.7}] \
+        [inserted {15 2.4 82.5 1.7}] [inserted {82.5 1.7 15 2.4}]
+} -result {{82.5 {81.25 83.75}} {82.5 {81.25 83.75}} {15 {12.5 17.5}} {15 {12.5 17.5}}}
+
+test insert-count {a second insertion is made and a third is refused} -body {
+    set step [dogwatch::contour::insertion [rays_of $plan_traced $plan_unseen] {15 1.6} 2]
+    list [lindex [inserted {15 1.6} 1] 0] [dict get $step action] [dict get $step angle] [dict get $step reason]
+} -result {15 refused 15 {the unseen ray at 15 degrees misses the fit by 1.60 ps after 2 insertions}}
+
+test insert-existing {a new unseen ray on an angle that already is a ray is not added} -body {
+    list [inserted {15 1.6} 0 $plan_traced [concat $plan_unseen 17.5]] \
+        [inserted {4.5 1.6} 0 $plan_traced [concat $plan_unseen 4.75]]
+} -result {{15 12.5} {4.5 4.0}}
+
+test insert-nothing-beside {a ray whose both new unseen rays already are rays does not join} -body {
+    set step [dogwatch::contour::insertion [rays_of $plan_traced [concat $plan_unseen 12.5 17.5]] {15 1.6} 0]
+    list [dict get $step action] [dict get $step reason]
+} -result {refused {the unseen ray at 15 degrees misses the fit by 1.60 ps, and no new unseen ray fits beside it}}
+
+test insert-garbled-key {a miss keyed by no angle is refused by name} -body {
+    dogwatch::contour::insertion [rays_of $plan_traced $plan_unseen] {15deg 1.6} 0
+} -returnCodes error -result {miss given at '15deg', which is no angle}
+
+# After 4.5 degrees joins as the outer ray, 7.5 degrees from the fixed unseen list joins
+# between the traced rays at 5 and 10.
+test insert-fixed-angle {a ray of the fixed unseen list joins like any other} -body {
+    set first [inserted {4.5 1.6}]
+    set traced [concat 4.5 $plan_traced]
+    set unseen [concat {85.5 7.5 82.5 15} [lindex $first 1]]
+    list $first [inserted {7.5 1.6 4.75 0.3} 1 $traced $unseen]
+} -result {{4.5 {4.0 4.75}} {7.5 {6.25 8.75}}}
+
+test insert-garbled-miss {a miss that is no number is refused by its ray} -body {
+    inserted {15 1.6ps}
+} -returnCodes error -result {unseen ray at 15 degrees has no miss: '1.6ps'}
+
+test insert-negative-miss {a negative miss is refused by its ray} -body {
+    inserted {15 -0.1}
+} -returnCodes error -result {unseen ray at 15 degrees has no miss: '-0.1'}
+
+test insert-traced-miss {a miss at a traced ray is refused} -body {
+    inserted {45 1.6}
+} -returnCodes error -result {miss given at 45 degrees, which is no unseen ray of the contour}
+
+test insert-stray-miss {a miss at an angle that is no ray is refused} -body {
+    inserted {12 1.6}
+} -returnCodes error -result {miss given at 12 degrees, which is no unseen ray of the contour}
+
+test insert-unknown-role {a ray with an unknown role is refused} -body {
+    dogwatch::contour::insertion [concat [rays_of $plan_traced $plan_unseen] {{40 guessed}}] {15 1.6} 0
+} -returnCodes error -result {unknown contour row role 'guessed'}
+
+test insert-garbled-angle {a ray angle that is no number is refused} -body {
+    dogwatch::contour::insertion [concat [rays_of $plan_traced $plan_unseen] {{40deg unseen}}] {15 1.6} 0
+} -returnCodes error -result {ray angle is not a number: '40deg'}
+
+test insert-no-traced {a contour without a traced ray is refused} -body {
+    dogwatch::contour::insertion [rays_of {} $plan_unseen] {15 1.6} 0
+} -returnCodes error -result {contour has no traced ray to insert beside}
 
 # NGSPICE ON THE TEAM'S FLOP
 
@@ -360,10 +534,11 @@ test pair-in-deck {the contour deck runs the written and the inward pair of its 
     set rows [dict get $committed "dw_dfxtp_1|D|CLK|rise_fall|none|0.01|0.01"]
     lassign [dogwatch::contours::model $rows] model
     set plan {}
-    lappend plan [dict create angle 0 seed [dict get $model s0]] [dict create angle 90 seed [dict get $model h0]]
-    foreach angle {45 35 55 31.25} {
-        lappend plan [dict create angle $angle seed [dogwatch::fit::product $model $angle]]
+    lappend plan [dict create angle 0 seed [dict get $model s0] role s0] [dict create angle 90 seed [dict get $model h0] role h0]
+    foreach angle {45 35 55} {
+        lappend plan [dict create angle $angle seed [dogwatch::fit::product $model $angle] role traced]
     }
+    lappend plan [dict create angle 31.25 seed [dogwatch::fit::product $model 31.25] role unseen]
     set work [dict merge $job [dict create title "dw_dfxtp_1 D rise_fall pair" plan $plan pair 1 \
         cqref [dict get [lindex $rows 0] cqref_ps] relaxed [dict get [lindex $rows 0] relaxed_ps]]]
     set result [dogwatch::contour::run $work $scratch pair]
@@ -431,6 +606,61 @@ test synthetic-late {the s0 search converges where late data is captured late} -
     set search [lindex [dict get $result searches] 0]
     expr {abs([dict get $search s] - (37.3 - 0.1 * [dict get $result cqref])) <= 0.5}
 } -result 1
+
+# SLEW PAIRS IN ONE NGSPICE PROCESS
+# Two slew pairs of the synthetic flop, each with a 45 degree search from a corner
+# outside its boundary and one direct point. The second pair run in a deck of its own
+# must give the same printed search and point.
+
+set unit_first {clock_slew 10 data_slew 10 s0 0 h0 -80 plan {{angle 45 role traced}} points {{200 300}}}
+set unit_second {clock_slew 10 data_slew 40 s0 0 h0 -80 plan {{angle 45 role unseen}} points {{100 0}}}
+
+proc log_lines {result pattern} {
+    regexp -all -inline -line $pattern [dogwatch::spice::readfile [dict get $result log]]
+}
+
+proc printed {records keys} {
+    lmap record $records {
+        lmap key $keys {dict get $record $key}
+    }
+}
+
+test units-run {a deck of two units gives each unit its reference, search and point} -body {
+    set work [dict merge [synthetic deck_synthetic_flop] [dict create title "two slew pairs" units [list $unit_first $unit_second]]]
+    set result [dogwatch::contour::run $work $scratch units]
+    list [llength [dict get $result units]] \
+        [lmap unit [dict get $result units] {list [llength [dict get $unit searches]] [llength [dict get $unit direct]]}] \
+        [lmap line [log_lines $result {^DW ref .*$}] {lindex $line end}] [llength [log_lines $result {^Circuit: .*$}]] \
+        [lmap unit [dict get $result units] {dict get [lindex [dict get $unit searches] 0] role}]
+} -cleanup {
+    unset -nocomplain work result
+} -result {2 {{1 1} {1 1}} {u=0 u=1} 1 {traced unseen}}
+
+test units-alone {a unit gives the same reference, search and point as its own deck} -body {
+    set work [dict merge [synthetic deck_synthetic_flop] [dict create title "two slew pairs" units [list $unit_first $unit_second]]]
+    set shared [lindex [dict get [dogwatch::contour::run $work $scratch units_shared] units] 1]
+    set alone [dogwatch::contour::run [dict merge [synthetic deck_synthetic_flop] [dict create title "second slew pair"] $unit_second] \
+        $scratch units_alone]
+    set keys {angle s h xl xh probes role}
+    set points {s h sim class cq margin sx hx}
+    list [expr {[printed [dict get $shared searches] $keys] eq [printed [dict get $alone searches] $keys]}] \
+        [expr {[printed [dict get $shared direct] $points] eq [printed [dict get $alone direct] $points]}] \
+        [expr {[dict get $shared cqref] eq [dict get $alone cqref]}] [expr {[dict get $shared relaxed] eq [dict get $alone relaxed]}] \
+        [expr {[dict get $shared probe_lines] == [dict get $alone probe_lines]}]
+} -cleanup {
+    unset -nocomplain work shared alone keys points
+} -result {1 1 1 1 1}
+
+test units-given-reference {a unit whose reference is given runs none} -body {
+    set given [dict merge $unit_second {cqref 9.8 relaxed 1066.67}]
+    set work [dict merge [synthetic deck_synthetic_flop] [dict create title "one reference" units [list $unit_first $given]]]
+    set result [dogwatch::contour::run $work $scratch units_given]
+    set second [lindex [dict get $result units] 1]
+    list [lmap line [log_lines $result {^DW ref .*$}] {lindex $line end}] [dict get $second cqref] [dict get $second relaxed] \
+        [dict exists $second doublings] [llength [dict get $second searches]] [llength [dict get $second direct]]
+} -cleanup {
+    unset -nocomplain given work result second
+} -result {u=0 9.8 1066.67 0 1 1}
 
 # SEARCH COUNTS
 

@@ -326,7 +326,7 @@ proc reference_deck {capacitance} {
     set header [dogwatch::liberty::read [dogwatch::characterise::header_path]]
     set conventions [dogwatch::contour::conventions [dict get $header header] 10]
     set job [dict merge [dogwatch::characterise::base_job $name $cell $corner $conventions] [dict create \
-        title "$name clock to Q, written by the deck generator of commit 8d3315c" \
+        title "$name clock to Q, written by the deck generator of commit 8d3315c, trimmed models" \
         index_1 [dict get $cell delay_index_1] index_2 [dict get $cell delay_index_2] \
         data [lindex [dict keys [dict get $cell constrained]] 0] side {}]]
     set nodes [dogwatch::delay::internal_nodes [dict get $job netlist] $name]

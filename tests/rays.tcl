@@ -19,9 +19,10 @@ proc rays::values {row} {
     return [lmap column $dogwatch::contours::columns {dict get $row $column}]
 }
 
+# Rows that the fit is made from
 proc rays::traced {rows} {
     return [lmap row $rows {
-        if {[dict get $row role] ne "traced"} {
+        if {[dict get $row role] ni {s0 h0 traced}} {
             continue
         }
         set row
@@ -146,7 +147,7 @@ proc rays::errors {pairs promoted} {
             if {![dict exists $points $key $angle]} {
                 error "$where: contour $key has no direct point at $angle degrees to promote"
             }
-            lappend rows [dict replace [lindex $rows 0] angle $angle high_ps [lindex [dict get $points $key $angle] 0]]
+            lappend rows [dict replace [lindex $rows 0] angle $angle role traced high_ps [lindex [dict get $points $key $angle] 0]]
         }
         if {![dict exists $points $key]} {
             continue

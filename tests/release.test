@@ -8,7 +8,6 @@ package require dogwatch
 
 set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set scratch [file join $temporary dogwatch-release-[pid]]
-set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set library_team liberty/tt_025C_1v80/dw_dfxtp_1.lib
 set library_kit liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib
 
@@ -36,13 +35,14 @@ proc take {path} {
 }
 
 # COPY OF THE PROJECT
-# The project's netlist, configs, header, decks, code and device models, with stand-in
-# libraries and an extracted netlist from cases/, and the canned signoff reports
+# The project's netlist, configs, header, decks and code, with stand-in libraries, an
+# extracted netlist and device models from cases/, and the canned signoff reports
 proc fresh {{kit_report kit_report}} {
     set root [file join $::scratch root]
     file delete -force $::scratch
     foreach folder {cells config liberty/tt_025C_1v80 decks lib/dogwatch signoff build/extracted
-            build/signoff/team-release build/signoff/kit-release pdk/sky130A/libs.tech/combined} {
+            build/signoff/team-release build/signoff/kit-release pdk/sky130A/libs.tech/combined/corners
+            pdk/sky130A/libs.ref/sky130_fd_pr/spice} {
         file mkdir [file join $root $folder]
     }
     foreach path {cells/dw_dfxtp_1.spice config/dfxtp.tcl config/corners.tcl liberty/header.lib} {
@@ -58,7 +58,9 @@ proc fresh {{kit_report kit_report}} {
         file copy [case $cell.contour.csv] [file join $root liberty tt_025C_1v80 $cell.contour.csv]
     }
     file copy [case sky130_fd_sc_hd__dfxtp_1.spice] [file join $root build extracted sky130_fd_sc_hd__dfxtp_1.spice]
-    file copy $::models [file join $root pdk sky130A libs.tech combined sky130.lib.spice]
+    file copy [case models.lib.spice] [file join $root pdk sky130A libs.tech combined sky130.lib.spice]
+    file copy [case models_tt.spice] [file join $root pdk sky130A libs.tech combined corners tt.spice]
+    file copy [case models_device.spice] [file join $root pdk sky130A libs.ref sky130_fd_pr spice release_device.spice]
     file copy [case team.toml] [file join $root signoff team-release.toml]
     file copy [case kit.toml] [file join $root signoff kit-release.toml]
     file copy [case pending] [file join $root signoff pending]
@@ -199,7 +201,8 @@ test record-inputs {each library records its own netlist and config, the shared 
     dict keys [dict get [dogwatch::release::parse [file join $root reports signoff.md]] configurations kit-release libraries $library_kit]
 } -result [list $library_kit liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.contour.csv build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
     config/dfxtp.tcl config/corners.tcl liberty/header.lib decks/ lib/dogwatch/ \
-    {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} {ngspice -v}]
+    {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} {$PDK_ROOT/sky130A/libs.tech/combined sources of section tt} \
+    {ngspice -v}]
 
 test record-figures {the contour figures and the kit median error come from report.json} -setup {
     set root [recorded [fresh]]
@@ -264,8 +267,8 @@ test verify-clean {a record just written verifies, one line a library} -setup {
     set root [recorded [fresh]]
 } -body {
     dogwatch::release::verify $root [file join $root reports signoff.md]
-} -result [list {} [list "$library_team: 10 inputs as recorded, SIGNOFF OPEN (team-release)" \
-    "$library_kit: 10 inputs as recorded, SIGNOFF PASS (kit-release)"]]
+} -result [list {} [list "$library_team: 11 inputs as recorded, SIGNOFF OPEN (team-release)" \
+    "$library_kit: 11 inputs as recorded, SIGNOFF PASS (kit-release)"]]
 
 test verify-netlist {an edited netlist fails, naming it} -setup {
     set root [recorded [fresh]]
@@ -319,7 +322,32 @@ test verify-models {other device models fail} -setup {
 } -body {
     verify $root
 } -result [list "$library_team: \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice differs from the record" \
-    "$library_kit: \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice differs from the record"]
+    "$library_team: \$PDK_ROOT/sky130A/libs.tech/combined sources of section tt differs from the record" \
+    "$library_kit: \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice differs from the record" \
+    "$library_kit: \$PDK_ROOT/sky130A/libs.tech/combined sources of section tt differs from the record"]
+
+test verify-model-source {an edited file that the model section includes fails, the combined file unchanged} -setup {
+    set root [recorded [fresh]]
+    edit $root pdk/sky130A/libs.ref/sky130_fd_pr/spice/release_device.spice "vto=0.4" "vto=0.41"
+} -body {
+    verify $root
+} -result [list "$library_team: \$PDK_ROOT/sky130A/libs.tech/combined sources of section tt differs from the record" \
+    "$library_kit: \$PDK_ROOT/sky130A/libs.tech/combined sources of section tt differs from the record"]
+
+test verify-model-source-missing {a missing file that the model section includes fails, naming it} -setup {
+    set root [recorded [fresh]]
+    file delete [file join $root pdk sky130A libs.ref sky130_fd_pr spice release_device.spice]
+} -body {
+    verify $root
+} -match glob -result [list "$library_team: *corners/tt.spice:3: included file *release_device.spice is missing or unreadable" \
+    "$library_kit: *corners/tt.spice:3: included file *release_device.spice is missing or unreadable"]
+
+test record-model-section {a corner whose process has no section in the models fails by name} -setup {
+    set root [fresh]
+    edit $root pdk/sky130A/libs.tech/combined/sky130.lib.spice ".lib tt" ".lib typical"
+} -body {
+    record $root
+} -returnCodes error -match glob -result {*sources of section tt: *sky130.lib.spice has no section tt}
 
 test verify-ngspice {another ngspice version line fails} -setup {
     set root [recorded [fresh]]

@@ -2,6 +2,7 @@ namespace eval dogwatch::between {
     variable lead_extra 100.0   ;# ps behind the pair where the search ray starts
     variable cache [file join $dogwatch::root build cache between]
     variable agreement 0.01     ;# ps, search margin against the direct run's class
+    variable models {}          ;# digests of model files, by path
 }
 
 # POINTS BETWEEN THE GRID
@@ -143,18 +144,25 @@ proc dogwatch::between::deck_name {pair} {
 
 # Runs a search at every pair and returns the pairs with their margin, the contour point
 # found, the direct run at the pair and the verdict. A search that fails stops the check.
-# A result is kept under the digest of its deck and netlist text, and a later check whose
-# deck is the same byte for byte takes it instead of running ngspice again.
+# The searches of one pin, edge pair and side state share a deck, which loads the models
+# once and finds each slew pair's reference once. A group is dealt over as many decks as
+# keep every worker busy, because one deck runs its searches one after the other.
+# A result is kept under the digest of the small deck that runs its pair alone, with
+# the netlist and device models, and a later check whose small deck is the same byte for
+# byte takes it instead of running ngspice again. That small deck is the one a finding
+# names.
 proc dogwatch::between::run {pairs corner_name conventions workers folder} {
     variable cache
     set runs [file join $folder runs]
     set results [file join $folder results]
     file delete -force $folder
     file mkdir $cache
-    set jobs {}
     set leads [dict create]
+    set works [dict create]
     set digests [dict create]
     set supplies [dict create]
+    set groups [dict create]
+    set fresh 0
     foreach pair $pairs {
         set id [deck_name $pair]
         if {[dict exists $leads $id]} {
@@ -162,25 +170,56 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
         }
         lassign [job $pair $corner_name $conventions] work lead
         dict set leads $id $lead
+        dict set works $id $work
         dict set supplies $id [dict get $work vdd]
         set digest [digest $work $id]
         dict set digests $id $digest
         if {![file readable [file join $cache $digest.result]]} {
+            dict lappend groups [list [dict get $pair cell] [dict get $pair pin] [dict get $pair edges] [dict get $pair side]] \
+                [list $id $work]
+            incr fresh
+        }
+    }
+    set jobs {}
+    set members [dict create]
+    set size [expr {max(1, int(ceil(double($fresh) / $workers)))}]
+    dict for {group entries} $groups {
+        set count [expr {int(ceil(double([llength $entries]) / $size))}]
+        for {set deck 0} {$deck < $count} {incr deck} {
+            set share [lmap index [range $deck [llength $entries] $count] {lindex $entries $index}]
+            set id [join [concat [lrange $group 0 2] [expr {[lindex $group 3] eq "none" ? {} : [lindex $group 3]}] between deck[expr {$deck + 1}]] .]
+            set work [lindex $share 0 1]
+            set units [lmap entry $share {
+                dict filter [lindex $entry 1] key clock_slew data_slew s0 h0 plan points
+            }]
+            dict set work title "[lindex $group 0] [join [lrange $group 1 3] { }] between points, [llength $units] slew pairs"
+            dict set work units $units
             lappend jobs [dict create id $id kind direct work $work runs $runs results $results]
+            dict set members $id [lmap entry $share {lindex $entry 0}]
         }
     }
     set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
-    dict for {id status} $outcome {
+    dict for {deck status} $outcome {
         if {[dict get $status status] ne "ok"} {
-            error "between-point search $id failed: [dogwatch::characterise::last_line [dict get $status output]]"
+            error "between-point deck $deck failed: [dogwatch::characterise::last_line [dict get $status output]]"
         }
-        set digest [dict get $digests $id]
-        set result [dogwatch::characterise::read_dict [file join $results $id.result]]
-        set deck [file join $cache $digest.sp]
-        file copy -force [dict get $result deck] $deck
-        file copy -force [file join [file dirname [dict get $result deck]] .spiceinit] [file join $cache .spiceinit]
-        dict set result deck $deck
-        dogwatch::characterise::write_dict [file join $cache $digest.result] $result
+        set result [dogwatch::characterise::read_dict [file join $results $deck.result]]
+        set ids [dict get $members $deck]
+        if {[llength [dict get $result units]] != [llength $ids]} {
+            error "between-point deck $deck gave [llength [dict get $result units]] slew pairs, expected [llength $ids]"
+        }
+        set share [expr {[dict get $result cpu_seconds] / [llength $ids]}]
+        foreach id $ids unit [dict get $result units] {
+            set digest [dict get $digests $id]
+            set small [file join $cache $digest.sp]
+            write_text $small [dogwatch::contour::deck [dict get $works $id] $id]
+            write_text [file join $cache .spiceinit] "set num_threads=1\n"
+            dict set unit deck $small
+            dict set unit log [dict get $result log]
+            dict set unit cpu_seconds $share
+            dict set unit probes [expr {[dict get $unit probe_lines] + [llength [dict get $unit direct]]}]
+            dogwatch::characterise::write_dict [file join $cache $digest.result] $unit
+        }
     }
     set checked {}
     foreach pair $pairs {
@@ -191,10 +230,35 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
     return $checked
 }
 
+# Positions of the deck-th of count decks when length entries are dealt in turn
+proc dogwatch::between::range {deck length count} {
+    set positions {}
+    for {set index $deck} {$index < $length} {incr index $count} {
+        lappend positions $index
+    }
+    return $positions
+}
+
+proc dogwatch::between::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The small deck's text, with the netlist and the digest of every model file that it
+# reads. A model file's digest is taken once a process, which never rewrites it.
 proc dogwatch::between::digest {work id} {
     package require md5
     set text [dogwatch::contour::deck $work $id]
     append text \n [dogwatch::spice::readfile [dict get $work netlist]]
+    foreach {-> path} [regexp -all -inline -line -nocase {^\.(?:include|inc|lib)\s+"([^"]+)"} [dict get $work model_lines]] {
+        variable models
+        if {![dict exists $models $path]} {
+            dict set models $path [dogwatch::release::digest_file $path]
+        }
+        append text \n [dict get $models $path]
+    }
     return [string tolower [md5::md5 -hex $text]]
 }
 
@@ -221,6 +285,7 @@ proc dogwatch::between::judge {pair result lead folder id {vdd {}}} {
     dict set pair class [dict get $run class]
     dict set pair probes [dict get $result probes]
     dict set pair cpu_seconds [dict get $result cpu_seconds]
+    dict set pair shared [dogwatch::optional $result log]
     dict set pair cq [dict get $run cq]
     dict set pair stay [expr {[dict get $result cqref] == 0}]
     set deck [dogwatch::findings::relative [dogwatch::findings::keep_deck [dict get $result deck] [file join $folder decks] $id]]

@@ -2,6 +2,7 @@ namespace eval dogwatch::characterise {
     variable guard_extra 0.5    ;# ps added to the worst unseen-point error
     variable tight_extra 2.0    ;# ps past the guard where the cell must fail
     variable most_points 5      ;# slews on a constraint axis after refinement
+    variable fit_limit 2.0      ;# ps, largest unseen miss of a written contour
 }
 
 # CONFIGURATION
@@ -33,13 +34,14 @@ proc dogwatch::characterise::corner_config {name} {
     if {![dict exists $corners $name]} {
         error "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
     }
-    return [dict get $corners $name]
+    return [dict merge [dict get $corners $name] [dict create name $name]]
 }
 
 proc dogwatch::characterise::header_path {} {
     return [file join $dogwatch::root liberty header.lib]
 }
 
+# The corner's whole section of the combined models, for decks of a design rather than a cell
 proc dogwatch::characterise::model_lines {corner} {
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $models]} {
@@ -56,13 +58,20 @@ proc dogwatch::characterise::netlist_path {cell} {
     return [file normalize $path]
 }
 
-# Base of every contour job of one cell at one corner
+# Base of every contour job of one cell at one corner. Its decks load the trimmed device
+# models of the cell's netlist.
 proc dogwatch::characterise::base_job {name cell corner conventions} {
+    set job [job_shape $name $cell $corner $conventions]
+    dict set job model_lines [dogwatch::models::lines $name [dict get $job netlist] [dict get $corner name] $corner $job]
+    return $job
+}
+
+# A contour job without its device models
+proc dogwatch::characterise::job_shape {name cell corner conventions} {
     set index_2 [dict get $cell delay_index_2]
     set job [dict create cell $name netlist [netlist_path $cell] ports [dict get $cell ports] \
         supplies [dict get $cell supplies] clock [dict get $cell clock] output [dict get $cell output] \
-        model_lines [model_lines $corner] vdd [dict get $corner vdd] \
-        load [expr {[lindex $index_2 1] * 1e-12}] conventions $conventions]
+        vdd [dict get $corner vdd] load [expr {[lindex $index_2 1] * 1e-12}] conventions $conventions]
     foreach key {next_state store select} {
         if {[dict exists $cell $key]} {
             dict set job $key [dict get $cell $key]
@@ -199,10 +208,56 @@ proc dogwatch::characterise::run_contour {job folder results} {
     }
     set started [clock milliseconds]
     set result [retry_finer $job $folder [dict get $job key]]
+    set result [adapt $job $result $folder]
     dict set result seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     dict set result unseeded $unseeded
     dict set result job [dict remove $job model_lines plan]
     write_dict [file join $results [dict get $job key].result] $result
+    return $result
+}
+
+# Rays join a contour where its fit misses an unseen ray by more than the insertion
+# limit. Each insertion runs one more deck with the new unseen rays, seeded at the fit
+# with a first step of four stops, and the tightness pair of the new fit. The result
+# lists each insertion, and a contour still missing after the last one says why.
+proc dogwatch::characterise::adapt {job result folder} {
+    set insertions {}
+    while 1 {
+        set searches [dict get $result searches]
+        set summary [summarise $searches]
+        set rays [lmap search $searches {list [dict get $search angle] [dogwatch::contours::role_of $search]}]
+        set step [dogwatch::contour::insertion $rays [dict get $summary unseen_errors] [llength $insertions]]
+        if {[dict get $step action] ne "insert"} {
+            if {[dict get $step action] eq "refused"} {
+                dict set result refused [dict get $step reason]
+            }
+            break
+        }
+        set joined [dict get $step angle]
+        set prior [lmap search $searches {
+            if {[dict get $search angle] == $joined} {
+                dict set search role traced
+            }
+            set search
+        }]
+        set model [dict get [summarise $prior] model]
+        set plan [lmap angle [dict get $step unseen] {
+            dict create angle $angle seed [dogwatch::fit::product $model $angle] role unseen \
+                step [expr {4 * $dogwatch::contour::tolerance}]
+        }]
+        set work [dict merge $job [dict create plan $plan prior $prior \
+            s0 [dict get $model s0] h0 [dict get $model h0] \
+            cqref [dict get $result cqref] relaxed [dict get $result relaxed]]]
+        set name [dict get $job key].insert[expr {[llength $insertions] + 1}]
+        set more [retry_finer $work $folder $name]
+        lappend insertions [dict create angle $joined miss [dict get $step miss] unseen [dict get $step unseen] \
+            probes [dict get $more probes] cpu_seconds [dict get $more cpu_seconds] log [dict get $more log]]
+        dict set result searches [concat $prior [dict get $more searches]]
+        dict set result direct [dict get $more direct]
+        dict incr result probes [dict get $more probes]
+        dict set result cpu_seconds [expr {[dict get $result cpu_seconds] + [dict get $more cpu_seconds]}]
+    }
+    dict set result insertions $insertions
     return $result
 }
 
@@ -223,6 +278,42 @@ proc dogwatch::characterise::retry_finer {job folder name} {
     return $result
 }
 
+# ONE CONTOUR ALONE
+
+# Traces one contour of a cell from the full brackets, with the interior unseen ray that
+# its place on the start grid gives it, and writes its rows and summary to a folder.
+proc dogwatch::characterise::trace {name corner_name pin edges side clock data pushout folder} {
+    set cell [cell_config $name]
+    set corner [corner_config $corner_name]
+    set header [dogwatch::liberty::read [header_path]]
+    set conventions [dogwatch::contour::conventions [dict get $header header] $pushout]
+    if {![dict exists $cell constrained $pin]} {
+        error "$name has no constrained pin $pin"
+    }
+    set grids [start_grids $cell]
+    if {![dict exists $grids [list $pin $edges]]} {
+        error "$name $pin has no edge pair $edges"
+    }
+    lassign [dict get $grids [list $pin $edges]] clocks datas
+    set clocks [lsort -real -unique [concat $clocks [list $clock]]]
+    set datas [lsort -real -unique [concat $datas [list $data]]]
+    dict set grids [list $pin $edges] [list $clocks $datas]
+    set key [contour_key $pin $edges [dogwatch::contours::side_dict $side] $clock $data]
+    set jobs [contour_jobs $name $cell $corner $conventions $grids]
+    set job [lsearch -inline -index 1 [lmap work $jobs {list $work [dict get $work key]}] $key]
+    if {$job eq ""} {
+        error "$name has no contour $key"
+    }
+    set job [dict replace [lindex $job 0] neighbour {}]
+    file delete -force $folder
+    file mkdir $folder
+    set result [run_contour $job [file join $folder run] $folder]
+    set summary [summarise [dict get $result searches]]
+    set rows [dogwatch::contours::rows [read_dict [file join $folder $key.result]] $corner_name [dict get $cell netlist]]
+    dogwatch::contours::write [file join $folder $key.contour.csv] "dogwatch trace $name $key" $rows
+    return [list $key $result $summary]
+}
+
 # FIT AND WRITTEN PAIR
 
 # A contour's fit, its unseen-point errors and the pair written for it. The search
@@ -234,7 +325,7 @@ proc dogwatch::characterise::summarise {searches} {
     foreach search $searches {
         set angle [dict get $search angle]
         lappend rows [dict create line 0 angle [dogwatch::contours::fmt $angle] \
-            role [expr {[dogwatch::contour::is_unseen $angle] ? "unseen" : "traced"}] \
+            role [dogwatch::contours::role_of $search] \
             setup_ps [dogwatch::contours::fmt [dict get $search s]] \
             hold_ps [dogwatch::contours::fmt [dict get $search h]] \
             high_ps [dogwatch::contours::fmt [dict get $search xh]]]
@@ -301,7 +392,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     file delete -force $folder $runs
     file mkdir $results
     set started [clock milliseconds]
-    set state [dict create summaries {} failures {} rows {} probes 0 decks 0 seconds 0.0 cpu 0.0 traced {} joint {}]
+    set state [dict create summaries {} failures {} rows {} probes 0 decks 0 seconds 0.0 cpu 0.0 traced {} joint {} inserted {}]
 
     # contours on the start grid and clock-to-Q
     set grids [start_grids $cell]
@@ -337,6 +428,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     set history {}
     set between_cpu 0.0
     set between_count 0
+    set between_logs {}
     set unresolved [dict create]
     for {set round 1} {1} {incr round} {
         set record [with_constraints $record $cell $grids $state]
@@ -348,6 +440,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
                 dict set known $id $pair
                 incr between_count
                 set between_cpu [expr {$between_cpu + [dict get $pair cpu_seconds]}]
+                lappend between_logs [dict get $pair shared]
             }
         }
         lassign [refine $grids $checked $most_points] grids added unresolved
@@ -378,9 +471,11 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     dict set record failures [dict get $state failures]
     dict set record contours [dict map {id summary} [dict get $state summaries] {dict remove $summary model}]
     dict set record joint [dict get $state joint]
+    dict set record insertions [dict get $state inserted]
     dict set record statistics [dict create decks [dict get $state decks] probes [dict get $state probes] \
         contour_seconds [dict get $state seconds] contour_cpu_seconds [dict get $state cpu] \
-        between_searches $between_count between_cpu_seconds $between_cpu \
+        between_searches $between_count between_cpu_seconds $between_cpu between_decks [llength [lsort -unique $between_logs]] \
+        inserted_contours [llength [lsort -unique [lmap entry [dict get $state inserted] {lindex $entry 0}]]] \
         wall_seconds [expr {([clock milliseconds] - $started) / 1000.0}] workers $workers]
     set path [record_path $name $corner_name]
     write_dict $path $record
@@ -416,6 +511,7 @@ proc dogwatch::characterise::contour_batch {name cell corner conventions grids t
 
 # Fits, written pairs and tightness verdicts of a batch of traced contours
 proc dogwatch::characterise::collect {state jobs outcome results netlist corner_name} {
+    variable fit_limit
     foreach job $jobs {
         set id [dict get $job id]
         dict with state {
@@ -432,6 +528,18 @@ proc dogwatch::characterise::collect {state jobs outcome results netlist corner_
         dict set state cpu [expr {[dict get $state cpu] + [dict get $result cpu_seconds]}]
         if {[catch {summarise [dict get $result searches]} summary]} {
             dict set state failures $id $summary
+            continue
+        }
+        set insertions [dogwatch::optional $result insertions]
+        dict set summary insertions [lmap step $insertions {list [dict get $step angle] [dict get $step miss]}]
+        dict with state {
+            lappend inserted {*}[lmap step $insertions {list $id [dict get $step angle] [dict get $step miss]}]
+        }
+
+        # A contour whose fit still misses an unseen ray is not written, and its arc is left out.
+        if {[dict get $summary worst_error] > $fit_limit} {
+            lassign [worst_unseen [dict get $summary unseen_errors]] angle miss
+            dict set state failures $id "the fit misses the unseen ray at $angle degrees by [format %.2f $miss] ps, more than $fit_limit ps, after [llength $insertions] insertions"
             continue
         }
         dict set state rows $id [dogwatch::contours::rows $result $corner_name $netlist]
@@ -453,6 +561,20 @@ proc dogwatch::characterise::collect {state jobs outcome results netlist corner_
         }
     }
     return $state
+}
+
+# The unseen ray with the largest miss, the lower angle where two miss alike
+proc dogwatch::characterise::worst_unseen {errors} {
+    set worst {}
+    foreach {angle miss} $errors {
+        if {$worst eq "" || $miss > [lindex $worst 1] || ($miss == [lindex $worst 1] && $angle < [lindex $worst 0])} {
+            set worst [list $angle $miss]
+        }
+    }
+    if {$worst eq ""} {
+        error "contour has no unseen ray"
+    }
+    return $worst
 }
 
 # Contour rows ordered by pin, edge pair, side and slews, whatever round traced them
@@ -613,8 +735,11 @@ proc dogwatch::characterise::joint {state cell corner grids results runs workers
                     dict set pending $id $summary
                     foreach key $keys {
                         set result [read_dict [file join $results $key.result]]
-                        set work [dict merge [dict get $result job] [dict create \
-                            model_lines [model_lines $corner] plan {} pair 0 points $points \
+                        set job [dict get $result job]
+                        set models [dogwatch::models::lines [dict get $job cell] [dict get $job netlist] \
+                            [dict get $corner name] $corner $job]
+                        set work [dict merge $job [dict create \
+                            model_lines $models plan {} pair 0 points $points \
                             cqref [dict get $result cqref] relaxed [dict get $result relaxed] \
                             title "[dict get $result job title] joint pair"]]
                         lappend jobs [dict create id $key.joint kind direct work $work runs $runs results $results]

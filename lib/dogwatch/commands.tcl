@@ -3,6 +3,7 @@ namespace eval dogwatch::commands {
     variable exit_status 0
     variable usage {usage: dogwatch COMMAND ...
   characterise CELL [-corner NAME] [-j N] [-pushout PCT]
+  trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE] [-corner NAME] [-pushout PCT] [-out FOLDER]
   write CELL [-corner NAME] [-out FOLDER]
   check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-report FILE] [-own] [-pushout PCT] [-j N]
   validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
@@ -76,6 +77,7 @@ proc dogwatch::commands::main {argv} {
     set arguments [lassign $argv command]
     switch -- $command {
         characterise {characterise $arguments}
+        trace {trace $arguments}
         write {write $arguments}
         check {check $arguments}
         validate {validate $arguments}
@@ -181,12 +183,21 @@ proc dogwatch::commands::characterise {arguments} {
     set corner_name [option $values corner tt_025C_1v80]
     set record [dogwatch::characterise::run $name $corner_name [workers $values] [option $values pushout 10]]
     say "record [dict get $record path]"
+    set netlist [file rootname [file tail [dict get $record netlist]]]
+    set check [dogwatch::characterise::read_dict [file join $dogwatch::root build models $corner_name $netlist.check]]
+    say [format "%s: trimmed models build/models/%s/%s.lib, largest relative difference %.3g, model load %.3f s full and %.3f s trimmed" \
+        $name $corner_name $netlist [dict get $check largest_difference] {*}[dict get $check load_seconds]]
     dict with record statistics {
         say [format "%s: %d contour decks, %d probes, %.1f CPU seconds a contour, %.3f a probe, %.0f s wall with %d workers" \
             $name $decks $probes [expr {$contour_cpu_seconds / max(1, $decks)}] \
             [expr {$contour_cpu_seconds / max(1, $probes)}] $wall_seconds $workers]
-        say [format "%s: %d searches between grid points, %.1f CPU seconds a search" \
-            $name $between_searches [expr {$between_cpu_seconds / max(1, $between_searches)}]]
+        say [format "%s: %d searches between grid points in %d decks, %.1f CPU seconds a search" \
+            $name $between_searches $between_decks [expr {$between_cpu_seconds / max(1, $between_searches)}]]
+        say [format "%s: %d contours took an inserted ray" $name $inserted_contours]
+    }
+    foreach entry [dict get $record insertions] {
+        lassign $entry key angle miss
+        say "inserted: $key, the unseen ray at $angle degrees missed the fit by [format %.3f $miss] ps"
     }
     foreach step [dict get $record refinement] {
         set added [dict get $step added]
@@ -201,6 +212,45 @@ proc dogwatch::commands::characterise {arguments} {
             say "left out: $name [dict get $arc pin] [dict get $arc timing_type] [dict get $arc kind]: [dict get $arc reason]"
         }
     }
+}
+
+# ONE CONTOUR
+
+proc dogwatch::commands::trace {arguments} {
+    lassign [options $arguments {corner value pin value edges value side value clock value data value pushout value out value}] values positional
+    if {[llength $positional] != 1} {
+        usage "trace takes one cell"
+    }
+    foreach key {pin edges clock data} {
+        if {![dict exists $values $key]} {
+            usage "trace needs -$key"
+        }
+    }
+    foreach key {clock data} {
+        if {![string is double -strict [dict get $values $key]] || [dict get $values $key] <= 0} {
+            usage "-$key takes a slew in ns"
+        }
+    }
+    set name [lindex $positional 0]
+    set corner [option $values corner tt_025C_1v80]
+    set side [option $values side none]
+    set key [dogwatch::characterise::contour_key [dict get $values pin] [dict get $values edges] \
+        [dogwatch::contours::side_dict $side] [dict get $values clock] [dict get $values data]]
+    set folder [option $values out [file join $dogwatch::root build trace $corner $name $key]]
+    lassign [dogwatch::characterise::trace $name $corner [dict get $values pin] [dict get $values edges] $side \
+        [dict get $values clock] [dict get $values data] [option $values pushout 10] $folder] key result summary
+    say "contour $key: [dict get $result probes] probes, [format %.1f [dict get $result cpu_seconds]] CPU seconds"
+    foreach step [dict get $result insertions] {
+        say "  ray at [dict get $step angle] degrees joined the traced rays (missed by [format %.3f [dict get $step miss]] ps), new unseen rays at [join [dict get $step unseen] { and }] degrees"
+    }
+    if {[dict exists $result refused]} {
+        say "  no further insertion: [dict get $result refused]"
+    }
+    foreach {angle miss} [dict get $summary unseen_errors] {
+        say "  unseen ray at $angle degrees: [format %.3f $miss] ps from the fit"
+    }
+    say "worst unseen error [format %.3f [dict get $summary worst_error]] ps, written pair ([format %.2f [dict get $summary setup]], [format %.2f [dict get $summary hold]]) ps"
+    say "wrote [file join $folder $key.contour.csv]"
 }
 
 # WRITE

@@ -13,6 +13,10 @@ namespace eval dogwatch::contour {
     variable beside {7.5 5 82.5 85}         ;# between each outer ray and its neighbour
     variable interior {15 10 23.75 20 31.25 35 40 35 50 55 62 55 75 80}   ;# one a contour, in turn
     variable pulse_tolerance 0.01   ;# ps, data crossing against its target
+    variable roles {s0 h0 traced unseen tightness}
+    variable insert_miss 1.5    ;# ps, unseen miss past which a ray joins the traced rays
+    variable insertions 2       ;# rays that may join one contour
+    variable outer_step 0.5     ;# degrees past a new outer ray
 }
 
 # CONVENTIONS
@@ -73,22 +77,6 @@ proc dogwatch::contour::same_conventions {left right} {
         }
     }
     return {}
-}
-
-proc dogwatch::contour::unseen_angles {} {
-    variable outside
-    variable beside
-    variable interior
-    return [concat [dict keys $outside] [dict keys $beside] [dict keys $interior]]
-}
-
-proc dogwatch::contour::is_unseen {angle} {
-    foreach value [unseen_angles] {
-        if {$angle == $value} {
-            return 1
-        }
-    }
-    return 0
 }
 
 # DECKS
@@ -297,32 +285,118 @@ proc dogwatch::contour::side_sources {job} {
     return [join $lines \n]
 }
 
-proc dogwatch::contour::plan_lines {job} {
-    set plan [dogwatch::optional $job plan]
-    set points [dogwatch::optional $job points]
-    set count [llength $plan]
-    set size [expr {max($count, 2)}]
-    set lines [list "let nsearch = $count" "let ang = vector($size)" "let seedval = vector($size)" \
-        "let seedfrom = vector($size)" "let cr = vector($size)" "let cr = 0 * cr" \
-        "let stepval = vector($size)" "let stepval = 0 * stepval"]
+# Ramps, largest step and relaxed time of each slew pair of a deck
+proc dogwatch::contour::slew_lines {job} {
+    set lines {}
     set index 0
-    set angles {}
-    foreach search $plan {
+    foreach unit [units $job] {
+        set conventions [dict get $unit conventions]
+        set data_ramp [ramp $conventions [dict get $unit data_slew] rise]
+        set values [list utclk [ramp $conventions [dict get $unit clock_slew] rise] utdat $data_ramp \
+            ustep [largest_step $unit] urel [dogwatch::optional $unit relaxed [expr {$data_ramp + 1000.0}]]]
+        foreach {name value} $values {
+            lappend lines "let $name\[$index\] = [dogwatch::spice::number $value]"
+        }
+        incr index
+    }
+    return [join $lines \n]
+}
+
+# Roles of contour rows, in the order of their codes in the deck
+proc dogwatch::contour::role_code {role} {
+    variable roles
+    set code [lsearch -exact $roles $role]
+    if {$code < 0} {
+        error "unknown contour row role '$role'"
+    }
+    return $code
+}
+
+# The slew pairs of one deck. A contour deck has one, taken from the job itself. A job
+# with units runs several slew pairs of one pin, edge pair and side state in one
+# process, each unit with its own slews, reference, searches and direct points.
+proc dogwatch::contour::units {job} {
+    set shared [dict remove $job units]
+    if {![dict exists $job units]} {
+        return [list $shared]
+    }
+    set units {}
+    foreach unit [dict get $job units] {
+        lappend units [dict merge [dict remove $shared relaxed cqref s0 h0 plan points] $unit]
+    }
+    if {[llength $units] == 0} {
+        error "job [dogwatch::optional $job title] has no unit"
+    }
+    return $units
+}
+
+proc dogwatch::contour::plan_lines {job} {
+    variable spare
+    set units [units $job]
+    set count [llength $units]
+    set size [expr {max($count, 2)}]
+    set lines [list "let nunit = $count"]
+    foreach name {utclk utdat ustep urel ucqref us0 uh0 ukfirst uksize upfirst upsize} {
+        lappend lines "let $name = vector($size)"
+    }
+    set searches {}
+    set points {}
+    set index 0
+    foreach unit $units {
+        set cqref [dogwatch::optional $unit cqref -1]
+        set plan [dogwatch::optional $unit plan]
+        set first [llength $searches]
+        set angles {}
+        foreach search $plan {
+            set angle [dict get $search angle]
+            set from 0
+            if {[dict exists $search from]} {
+                set position [lsearch -exact $angles [dict get $search from]]
+                if {$position < 0} {
+                    error "search at $angle degrees is seeded from [dict get $search from], which is not traced before it"
+                }
+                set from [expr {$first + $position + 1}]
+            }
+            lappend searches [dict merge $search [dict create from $from]]
+            lappend angles $angle
+        }
+        set rays 0
+        foreach angle $angles {
+            if {$angle != 0 && $angle != 90} {
+                set rays 1
+            }
+        }
+        if {$rays && (0 ni $angles || 90 ni $angles)} {
+            if {![dict exists $unit s0] || ![dict exists $unit h0]} {
+                error "rays without a traced corner need s0 and h0"
+            }
+        }
+        set values [list ucqref $cqref us0 [dogwatch::optional $unit s0 0] uh0 [dogwatch::optional $unit h0 0] \
+            ukfirst $first uksize [llength $plan] upfirst [llength $points] \
+            upsize [llength [dogwatch::optional $unit points]]]
+        foreach {name value} $values {
+            lappend lines "let $name\[$index\] = [dogwatch::spice::number $value]"
+        }
+        lappend points {*}[dogwatch::optional $unit points]
+        incr index
+    }
+
+    # searches of every unit
+    set count [llength $searches]
+    set size [expr {max($count, 2)}]
+    lappend lines "let nsearch = $count" "let ang = vector($size)" "let seedval = vector($size)" \
+        "let seedfrom = vector($size)" "let rolev = vector($size)" "let cr = vector($size)" "let cr = 0 * cr" \
+        "let stepval = vector($size)" "let stepval = 0 * stepval"
+    set index 0
+    foreach search $searches {
         set angle [dict get $search angle]
         set seed -1e9
         if {[dict exists $search seed] && [dict get $search seed] ne ""} {
             set seed [dict get $search seed]
         }
-        set from 0
-        if {[dict exists $search from]} {
-            set position [lsearch -exact $angles [dict get $search from]]
-            if {$position < 0} {
-                error "search at $angle degrees is seeded from [dict get $search from], which is not traced before it"
-            }
-            set from [expr {$position + 1}]
-        }
         lappend lines "let ang\[$index\] = [dogwatch::spice::number $angle]" \
-            "let seedval\[$index\] = [dogwatch::spice::number $seed]" "let seedfrom\[$index\] = $from"
+            "let seedval\[$index\] = [dogwatch::spice::number $seed]" "let seedfrom\[$index\] = [dict get $search from]" \
+            "let rolev\[$index\] = [role_code [dogwatch::optional $search role traced]]"
         if {[dict exists $search step]} {
             set step [dict get $search step]
             if {![string is double -strict $step] || $step <= 0} {
@@ -330,27 +404,10 @@ proc dogwatch::contour::plan_lines {job} {
             }
             lappend lines "let stepval\[$index\] = [dogwatch::spice::number $step]"
         }
-        lappend angles $angle
         incr index
     }
-    set rays 0
-    foreach angle $angles {
-        if {$angle != 0 && $angle != 90} {
-            set rays 1
-        }
-    }
-    if {$rays && (0 ni $angles || 90 ni $angles)} {
-        if {![dict exists $job s0] || ![dict exists $job h0]} {
-            error "rays without a traced corner need s0 and h0"
-        }
-    }
-    foreach key {s0 h0} {
-        set value 0
-        if {[dict exists $job $key]} {
-            set value [dict get $job $key]
-        }
-        lappend lines "let $key = [dogwatch::spice::number $value]"
-    }
+
+    # direct points of every unit
     set count [llength $points]
     set size [expr {max($count, 2)}]
     lappend lines "let npoint = $count" "let ps = vector($size)" "let ph = vector($size)" \
@@ -364,18 +421,12 @@ proc dogwatch::contour::plan_lines {job} {
         }
         incr index
     }
+
     # narrowing probes allowed beyond a bisection's count
-    variable spare
     if {![string is integer -strict $spare]} {
         error "spare narrowing probes must be a whole number, got '$spare'"
     }
     lappend lines "let spare = $spare"
-    if {[dict exists $job cqref]} {
-        set phase [expr {[llength $plan] > 0 ? 1 : 2}]
-        lappend lines "let cqref = [dogwatch::spice::number [dict get $job cqref]]" "let phase = $phase"
-    } else {
-        lappend lines "let cqref = -1" "let phase = 0"
-    }
     return [join $lines \n]
 }
 
@@ -389,14 +440,6 @@ proc dogwatch::contour::deck {job {name deck}} {
     variable options
     set conventions [dict get $job conventions]
     set vdd [dict get $job vdd]
-    set clock_ramp [ramp $conventions [dict get $job clock_slew] rise]
-    set data_ramp [ramp $conventions [dict get $job data_slew] rise]
-    if {[dict exists $job relaxed]} {
-        set relaxed [dict get $job relaxed]
-    } else {
-        set relaxed [expr {$data_ramp + 1000.0}]
-    }
-    set step [largest_step $job]
     set simulator [dogwatch::optional $job options $options]
     set high [dogwatch::optional $job store_hold $store_hold]
     set low [dogwatch::optional $job gap $gap]
@@ -414,21 +457,17 @@ proc dogwatch::contour::deck {job {name deck}} {
         VDD [dogwatch::spice::number $vdd] \
         CLK_BASE 0 CLK_PEAK [dogwatch::spice::number $vdd] \
         K_CLK [dogwatch::spice::number [expr {[dict get $conventions input_rise] / 100.0}]] \
-        T_CLK [dogwatch::spice::number $clock_ramp] \
         T_STORE [dogwatch::spice::number [ramp $conventions $store_slew rise]] \
-        T_DATA [dogwatch::spice::number $data_ramp] \
         INSTANCE [instance $job] \
         LOAD [dogwatch::spice::number [dict get $job load]] \
         PUSH [dogwatch::spice::number [expr {[dict get $conventions pushout] / 100.0}]] \
-        T_STEP [dogwatch::spice::number $step] \
         TOLERANCE [dogwatch::spice::number $tolerance] \
         STORE_HOLD [dogwatch::spice::number $high] \
         GAP [dogwatch::spice::number $low] \
         SETTLE_BASE [dogwatch::spice::number $settle_base] \
         SETTLE_CQ [dogwatch::spice::number $settle_cq] \
-        RELAXED [dogwatch::spice::number $relaxed] \
         PAIR $pair PAIR_COMMAND $pair_command PAIR_FILE $name.pair.raw SEARCHES $name.searches \
-        PLAN [plan_lines $job]]
+        PLAN "[plan_lines $job]\n[slew_lines $job]"]
     lassign [pulse_settings $job $conventions $vdd] settings plan
     dict for {key value} $settings {
         dict set map $key [dogwatch::spice::number $value]
@@ -492,7 +531,17 @@ proc dogwatch::contour::pair_command {name} {
 # Runs one deck and returns its reference, search results and direct points. A failed
 # search or reference stops with the name of what failed.
 proc dogwatch::contour::run {job folder name} {
+    variable roles
+    file mkdir $folder
     file delete [file join $folder $name.searches] [file join $folder $name.pair.raw]
+    set prior [dogwatch::optional $job prior]
+    if {[llength $prior] > 0} {
+        set channel [open [file join $folder $name.searches] w]
+        foreach search $prior {
+            puts $channel [search_line $search]
+        }
+        close $channel
+    }
     set text [dogwatch::spice::run [deck $job $name] $folder $name]
     set source [file join $folder $name.log]
     set end [dogwatch::spice::record $text end $source]
@@ -505,44 +554,93 @@ proc dogwatch::contour::run {job folder name} {
         }
         error "$source: [dict get $job title]: $what"
     }
-    set result [dict create probes [dict get $end probes] log $source deck [file join $folder $name.sp] \
-        cpu_seconds $dogwatch::spice::cpu_seconds]
-    if {[dict exists $job cqref]} {
-        dict set result cqref [dict get $job cqref]
-        dict set result relaxed [dict get $job relaxed]
-    } else {
-        set reference [dogwatch::spice::record $text ref $source]
-        dict set result cqref [dict get $reference cq]
-        dict set result relaxed [dict get $reference relaxed]
-        dict set result doublings [dict get $reference doublings]
-    }
+    set units [units $job]
+    set references [dogwatch::spice::records $text ref $source]
     set searches [dogwatch::spice::records $text result $source]
-    set plan [dogwatch::optional $job plan]
-    if {[llength $searches] != [llength $plan]} {
-        error "$source: expected [llength $plan] search results, found [llength $searches]"
-    }
-    foreach search $searches expected $plan {
-        if {abs([dict get $search angle] - [dict get $expected angle]) > 1e-9} {
-            error "$source: search [dict get $search k] traced [dict get $search angle] degrees, expected [dict get $expected angle]"
-        }
-    }
-    dict set result searches $searches
-    set points [dogwatch::optional $job points]
     set direct [dogwatch::spice::records $text direct $source]
-    if {[dict exists $job pair] && [dict get $job pair]} {
-        set pair [dogwatch::spice::record $text pair $source]
-        set points [lrepeat [dict get $pair points] {}]
-    }
-    if {[llength $direct] != [llength $points]} {
-        error "$source: expected [llength $points] direct runs, found [llength $direct]"
-    }
-    dict set result direct $direct
     set probes [dogwatch::spice::records $text probe $source]
     foreach record [concat $probes $direct] {
         check_probe $record $source
     }
-    dict set result probe_lines [llength $probes]
-    return $result
+    set paired [expr {[dict exists $job pair] && [dict get $job pair]}]
+    if {$paired && [llength $units] != 1} {
+        error "$source: a tightness pair needs a deck of one slew pair, this one has [llength $units]"
+    }
+    set results {}
+    set index 0
+    foreach unit $units {
+        set result [dict create]
+        if {[dict exists $unit cqref]} {
+            dict set result cqref [dict get $unit cqref]
+            dict set result relaxed [dict get $unit relaxed]
+        } else {
+            set reference [of_unit $references $index]
+            if {[llength $reference] != 1} {
+                error "$source: expected one 'DW ref' line of slew pair $index, found [llength $reference]"
+            }
+            set reference [lindex $reference 0]
+            dict set result cqref [dict get $reference cq]
+            dict set result relaxed [dict get $reference relaxed]
+            dict set result doublings [dict get $reference doublings]
+        }
+        set plan [dogwatch::optional $unit plan]
+        set found [of_unit $searches $index]
+        if {[llength $found] != [llength $plan]} {
+            error "$source: expected [llength $plan] search results of slew pair $index, found [llength $found]"
+        }
+        set named {}
+        foreach search $found expected $plan {
+            if {abs([dict get $search angle] - [dict get $expected angle]) > 1e-9} {
+                error "$source: search [dict get $search k] traced [dict get $search angle] degrees, expected [dict get $expected angle]"
+            }
+            set role [lindex $roles [dict get $search role]]
+            if {$role ne [dogwatch::optional $expected role traced]} {
+                error "$source: search [dict get $search k] came back as [dict get $search role], not as its planned role"
+            }
+            lappend named [dict replace [dict remove $search u] role $role]
+        }
+        dict set result searches $named
+        set points [dogwatch::optional $unit points]
+        if {$paired} {
+            set pair [dogwatch::spice::record $text pair $source]
+            set points [lrepeat [dict get $pair points] {}]
+        }
+        set ran [of_unit $direct $index]
+        if {[llength $ran] != [llength $points]} {
+            error "$source: expected [llength $points] direct runs of slew pair $index, found [llength $ran]"
+        }
+        dict set result direct $ran
+        dict set result probe_lines [llength [of_unit $probes $index]]
+        lappend results $result
+        incr index
+    }
+    set common [dict create probes [dict get $end probes] log $source deck [file join $folder $name.sp] \
+        cpu_seconds $dogwatch::spice::cpu_seconds]
+    if {![dict exists $job units]} {
+        return [dict merge $common [lindex $results 0]]
+    }
+    return [dict merge $common [dict create units $results]]
+}
+
+# The records of one slew pair of a deck
+proc dogwatch::contour::of_unit {records index} {
+    return [lmap record $records {
+        if {![dict exists $record u]} {
+            error "log line [dict get $record line] names no slew pair"
+        }
+        expr {[dict get $record u] == $index ? $record : [continue]}
+    }]
+}
+
+# A search result as the deck writes it to its side file, for a later deck whose
+# tightness pair fits every ray of the contour
+proc dogwatch::contour::search_line {search} {
+    set fields {}
+    foreach key {k angle s h xl xh probes} {
+        lappend fields $key=[dogwatch::spice::number [dict get $search $key]]
+    }
+    lappend fields role=[role_code [dict get $search role]] u=0
+    return "DW result [join $fields]"
 }
 
 # Each simulated point must carry a known class, a clock-to-Q where it captured, and a
@@ -601,23 +699,99 @@ proc dogwatch::contour::full_plan {{seed {}} {turn 0}} {
         error "interior ray turn must be a count, got '$turn'"
     }
     set plan [list \
-        [dict create angle 0 seed $s0] \
-        [dict create angle 90 seed $h0] \
-        [dict create angle 45 seed $c] \
-        [dict create angle 35 from 45] \
-        [dict create angle 55 from 45] \
-        [dict create angle 20 from 35] \
-        [dict create angle 27.5 from 20] \
-        [dict create angle 70 from 55] \
-        [dict create angle 10 from 20] \
-        [dict create angle 80 from 70] \
-        [dict create angle 5 from 10] \
-        [dict create angle 85 from 80]]
+        [dict create angle 0 seed $s0 role s0] \
+        [dict create angle 90 seed $h0 role h0] \
+        [dict create angle 45 seed $c role traced]]
+    foreach {angle from} {35 45 55 45 20 35 27.5 20 70 55 10 20 80 70 5 10 85 80} {
+        lappend plan [dict create angle $angle from $from role traced]
+    }
     foreach {angle from} [concat $outside $beside] {
-        lappend plan [dict create angle $angle from $from]
+        lappend plan [dict create angle $angle from $from role unseen]
     }
     set choices [expr {[dict size $interior]}]
     set angle [lindex [dict keys $interior] [expr {$turn % $choices}]]
-    lappend plan [dict create angle $angle from [dict get $interior $angle]]
+    lappend plan [dict create angle $angle from [dict get $interior $angle] role unseen]
     return $plan
+}
+
+# ADAPTIVE RAYS
+
+# The next ray to join a contour's traced rays, from the roles of its rays and the miss
+# of each unseen ray against the fit. The worst unseen ray past the limit joins (the
+# lower angle of two that miss alike), and two new unseen rays bisect the intervals on
+# either side of it. A ray that joins outside an outer ray becomes the outer ray, and
+# its new unseen rays lie half a degree further out and halfway back to the old outer
+# ray. Returns a dict whose action is none, refused (the contour has had its
+# insertions) or insert, with the angle that joins and the new unseen angles.
+proc dogwatch::contour::insertion {rays misses count} {
+    variable insert_miss
+    variable insertions
+    variable outer_step
+    set traced {}
+    set angles {}
+    foreach ray $rays {
+        lassign $ray angle role
+        if {![string is double -strict $angle]} {
+            error "ray angle is not a number: '$angle'"
+        }
+        role_code $role
+        lappend angles $angle
+        if {$role eq "traced"} {
+            lappend traced $angle
+        }
+    }
+    if {[llength $traced] == 0} {
+        error "contour has no traced ray to insert beside"
+    }
+    set worst {}
+    dict for {angle miss} $misses {
+        if {![string is double -strict $angle]} {
+            error "miss given at '$angle', which is no angle"
+        }
+        if {![string is double -strict $miss] || $miss < 0} {
+            error "unseen ray at $angle degrees has no miss: '$miss'"
+        }
+        set position [lsearch -real -exact $angles $angle]
+        if {$position < 0 || [lindex $rays $position 1] ne "unseen"} {
+            error "miss given at $angle degrees, which is no unseen ray of the contour"
+        }
+        if {$miss > $insert_miss && ($worst eq "" || $miss > [lindex $worst 1]
+                || ($miss == [lindex $worst 1] && $angle < [lindex $worst 0]))} {
+            set worst [list $angle $miss]
+        }
+    }
+    if {$worst eq ""} {
+        return [dict create action none]
+    }
+    lassign $worst angle miss
+    if {$count >= $insertions} {
+        return [dict create action refused angle $angle miss $miss \
+            reason "the unseen ray at $angle degrees misses the fit by [format %.2f $miss] ps after $count insertions"]
+    }
+    set traced [lsort -real $traced]
+    set low [lindex $traced 0]
+    set high [lindex $traced end]
+    if {$angle < $low} {
+        set candidates [list [expr {$angle - $outer_step}] [expr {($angle + $low) / 2.0}]]
+    } elseif {$angle > $high} {
+        set candidates [list [expr {($angle + $high) / 2.0}] [expr {$angle + $outer_step}]]
+    } else {
+        set below [lindex [lmap value $traced {expr {$value < $angle ? $value : [continue]}}] end]
+        set above [lindex [lmap value $traced {expr {$value > $angle ? $value : [continue]}}] 0]
+        set candidates [list [expr {($below + $angle) / 2.0}] [expr {($angle + $above) / 2.0}]]
+    }
+    set unseen {}
+    foreach candidate $candidates {
+        if {$candidate <= 0 || $candidate >= 90 || [lsearch -real -exact $angles $candidate] >= 0} {
+            continue
+        }
+        lappend unseen $candidate
+    }
+
+    # A ray with no interval left to bisect would join with nothing to validate it.
+    if {[llength $unseen] == 0} {
+        return [dict create action refused angle $angle miss $miss \
+            reason "the unseen ray at $angle degrees misses the fit by [format %.2f $miss] ps, and no new unseen ray fits beside it"]
+    }
+    return [dict create action insert angle $angle miss $miss unseen $unseen]
 }

@@ -23,10 +23,7 @@ proc dogwatch::contours::rows {result corner netlist} {
     set rows {}
     foreach search [dict get $result searches] {
         set angle [dict get $search angle]
-        set role traced
-        if {[dogwatch::contour::is_unseen $angle]} {
-            set role unseen
-        }
+        set role [role_of $search]
         set row [list [dict get $job cell] $corner $netlist [dict get $job data] [dict get $job related] \
             [dict get $job edges] $side [fmt [expr {[dict get $job clock_slew] / 1000.0}]] \
             [fmt [expr {[dict get $job data_slew] / 1000.0}]] [fmt [expr {[dict get $job load] * 1e12}]]]
@@ -39,6 +36,24 @@ proc dogwatch::contours::rows {result corner netlist} {
         lappend rows $row
     }
     return $rows
+}
+
+# The role of a search as its trace decided it: s0, h0, traced, unseen or tightness.
+# A deck prints the role's code, a record holds its name.
+proc dogwatch::contours::role_of {search} {
+    if {![dict exists $search role]} {
+        error "search at [dogwatch::optional $search angle ?] degrees has no role"
+    }
+    set role [dict get $search role]
+    if {[string is integer -strict $role]} {
+        set name [lindex $dogwatch::contour::roles $role]
+        if {$role < 0 || $name eq ""} {
+            error "unknown role code '$role'"
+        }
+        return $name
+    }
+    dogwatch::contour::role_code $role
+    return $role
 }
 
 # SIDE STATES
@@ -131,7 +146,7 @@ proc dogwatch::contours::read {path} {
             }
             dict set row $key $value
         }
-        if {[dict get $row role] ni {traced unseen}} {
+        if {[dict get $row role] ni $dogwatch::contour::roles} {
             error "$path:$number: unknown role '[dict get $row role]'"
         }
         dict lappend contours [key $row] $row
@@ -176,7 +191,8 @@ proc dogwatch::contours::conventions_of {rows} {
     return $result
 }
 
-# The fit of one contour from its traced rows, and its unseen rows
+# The fit of one contour from its s0, h0 and traced rows, and its unseen rows. Each row
+# plays the role that it records, whatever its angle. Tightness rows take no part.
 proc dogwatch::contours::model {rows} {
     set s0 {}
     set h0 {}
@@ -184,14 +200,23 @@ proc dogwatch::contours::model {rows} {
     set unseen {}
     foreach row $rows {
         set angle [expr {double([dict get $row angle])}]
-        if {[dict get $row role] eq "unseen"} {
-            lappend unseen [list $angle [dict get $row high_ps]]
-        } elseif {$angle == 0} {
-            set s0 [dict get $row setup_ps]
-        } elseif {$angle == 90} {
-            set h0 [dict get $row hold_ps]
-        } else {
-            lappend rays [list $angle [dict get $row high_ps]]
+        switch -- [dict get $row role] {
+            unseen {lappend unseen [list $angle [dict get $row high_ps]]}
+            s0 {
+                if {$s0 ne ""} {
+                    error "contour at line [dict get $row line] has a second s0 row"
+                }
+                set s0 [dict get $row setup_ps]
+            }
+            h0 {
+                if {$h0 ne ""} {
+                    error "contour at line [dict get $row line] has a second h0 row"
+                }
+                set h0 [dict get $row hold_ps]
+            }
+            traced {lappend rays [list $angle [dict get $row high_ps]]}
+            tightness {}
+            default {error "contour row at line [dict get $row line] has unknown role '[dict get $row role]'"}
         }
     }
     if {$s0 eq "" || $h0 eq ""} {

@@ -18,11 +18,6 @@ proc dogwatch::validate::run {cell_name corner_name path workers} {
     set cell [dogwatch::characterise::cell_config $cell_name]
     set contours [dogwatch::contours::read $path]
     dogwatch::check::sides $contours $path
-    if {[info exists ::env(SIGNOFF_HEADER)]} {
-        set model_lines ".include \"$::env(SIGNOFF_HEADER)\""
-    } else {
-        set model_lines [dogwatch::characterise::model_lines $corner]
-    }
     if {[info exists ::env(SIGNOFF_NETLIST)]} {
         set netlist [file normalize $::env(SIGNOFF_NETLIST)]
     } else {
@@ -33,6 +28,17 @@ proc dogwatch::validate::run {cell_name corner_name path workers} {
     }
     set folder [file join $dogwatch::root build validate $corner_name $cell_name]
     file delete -force $folder
+
+    # trimmed models, under signoff cut from the header that it hands over
+    set header [dogwatch::liberty::read [dogwatch::characterise::header_path]]
+    set shape [dict replace [dogwatch::characterise::job_shape $cell_name $cell $corner \
+        [dogwatch::contour::conventions [dict get $header header] 10]] netlist $netlist]
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set model_lines [dogwatch::models::bench_lines $::env(SIGNOFF_HEADER) $netlist $cell_name $shape \
+            [file join $folder models]]
+    } else {
+        set model_lines [dogwatch::models::lines $cell_name $netlist $corner_name $corner $shape]
+    }
     set jobs {}
     set models [dict create]
     set index 0
@@ -51,10 +57,10 @@ proc dogwatch::validate::run {cell_name corner_name path workers} {
         set plan {}
         foreach point $unseen {
             lassign $point angle radius
-            lappend plan [dict create angle $angle seed [seed $angle $radius] step $first_step]
+            lappend plan [dict create angle $angle seed [seed $angle $radius] step $first_step role unseen]
         }
         set conventions [dogwatch::contours::conventions_of $rows]
-        set base [dogwatch::characterise::base_job $cell_name $cell $corner $conventions]
+        set base [dogwatch::characterise::job_shape $cell_name $cell $corner $conventions]
         set work [dict merge $base [dict create title "$cell_name unseen rays $key" netlist $netlist \
             model_lines $model_lines data [dict get $first pin] related [dict get $first related] \
             edges [dict get $first edges] side [dogwatch::contours::side_dict [dict get $first side]] \

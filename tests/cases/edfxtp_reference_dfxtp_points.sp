@@ -1,5 +1,5 @@
-* dog-watch clock to Q dw_dfxtp_1 clock to Q, written by the deck generator of commit 8d3315c, 3 points
-.lib "PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* dog-watch clock to Q dw_dfxtp_1 clock to Q, written by the deck generator of commit 8d3315c, trimmed models, 3 points
+.include "ROOT/build/models/tt_025C_1v80/dw_dfxtp_1.lib"
 .temp 25
 .include "ROOT/cells/dw_dfxtp_1.spice"
 
