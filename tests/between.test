@@ -541,17 +541,23 @@ proc logs_of {folder} {
     lsort [glob -nocomplain -directory [file join $::scratch $folder runs] */*.log]
 }
 
-proc shared_run {cache folder workers} {
+proc shared_run {cache folder units} {
     set dogwatch::between::cache [file join $::scratch $cache]
-    dogwatch::between::run $::shared_pairs tt_025C_1v80 $::conventions $workers [file join $::scratch $folder]
+    set kept $dogwatch::between::deck_units
+    set dogwatch::between::deck_units $units
+    try {
+        dogwatch::between::run $::shared_pairs tt_025C_1v80 $::conventions 3 [file join $::scratch $folder]
+    } finally {
+        set dogwatch::between::deck_units $kept
+    }
 }
 
 proc brief {judged} {
     lmap pair $judged {list [dict get $pair margin] [dict get $pair found] [dict get $pair class] [dict get $pair verdict]}
 }
 
-test shared-one-deck {with one worker the three pairs run as three units of one deck} -body {
-    set one_deck [shared_run cache_shared shared_one 1]
+test shared-one-deck {with three slew pairs a deck the three pairs run as three units of one deck} -body {
+    set one_deck [shared_run cache_shared shared_one 3]
     set logs [logs_of shared_one]
     set text [dogwatch::spice::readfile [lindex $logs 0]]
     list [llength $logs] [lsort -unique [lmap pair $one_deck {file tail [dict get $pair shared]}]] \
@@ -559,14 +565,18 @@ test shared-one-deck {with one worker the three pairs run as three units of one 
         [regexp -all -line {^DW ref } $text]
 } -result {1 dw_dfxtp_1.D.rise_fall.between.deck1.log 1 {u=0 u=1 u=2} 3}
 
-test shared-dealt {with three workers each pair gets a deck of its own and the same result} -body {
-    set dealt [shared_run cache_dealt shared_dealt 3]
+test shared-dealt {with one slew pair a deck each pair gets a deck of its own and the same result} -body {
+    set dealt [shared_run cache_dealt shared_dealt 1]
     set counts [lmap log [logs_of shared_dealt] {
         set text [dogwatch::spice::readfile $log]
         list [regexp -all -line {^Circuit: } $text] [regexp -all -line {^DW result } $text]
     }]
     list $counts [expr {[brief $dealt] eq [brief $one_deck]}]
 } -result {{{1 1} {1 1} {1 1}} 1}
+
+test shared-units-garbled {a deck size that is no positive count is refused} -body {
+    shared_run cache_garbled shared_garbled 0
+} -returnCodes error -result {slew pairs a between-point deck must be a positive count, got '0'}
 
 test shared-kept {each pair's result is kept under its own digest beside its own small deck} -body {
     set dogwatch::between::cache [file join $::scratch cache_shared]

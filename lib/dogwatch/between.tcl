@@ -3,6 +3,7 @@ namespace eval dogwatch::between {
     variable cache [file join $dogwatch::root build cache between]
     variable agreement 0.01     ;# ps, search margin against the direct run's class
     variable models {}          ;# digests of model files, by path
+    variable deck_units 4       ;# slew pairs a shared deck
 }
 
 # POINTS BETWEEN THE GRID
@@ -144,9 +145,11 @@ proc dogwatch::between::deck_name {pair} {
 
 # Runs a search at every pair and returns the pairs with their margin, the contour point
 # found, the direct run at the pair and the verdict. A search that fails stops the check.
-# The searches of one pin, edge pair and side state share a deck, which loads the models
-# once and finds each slew pair's reference once. A group is dealt over as many decks as
-# keep every worker busy, because one deck runs its searches one after the other.
+# The searches of one pin, edge pair and side state share decks, each of which loads the
+# models once and finds each of its slew pairs' reference once. A group is dealt in turn
+# over decks of at most deck_units slew pairs, because one deck runs its searches one
+# after the other. The count is fixed, so the decks and their results do not depend on
+# the number of workers.
 # A result is kept under the digest of the small deck that runs its pair alone, with
 # the netlist and device models, and a later check whose small deck is the same byte for
 # byte takes it instead of running ngspice again. That small deck is the one a finding
@@ -162,7 +165,6 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
     set digests [dict create]
     set supplies [dict create]
     set groups [dict create]
-    set fresh 0
     foreach pair $pairs {
         set id [deck_name $pair]
         if {[dict exists $leads $id]} {
@@ -177,14 +179,16 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
         if {![file readable [file join $cache $digest.result]]} {
             dict lappend groups [list [dict get $pair cell] [dict get $pair pin] [dict get $pair edges] [dict get $pair side]] \
                 [list $id $work]
-            incr fresh
         }
     }
     set jobs {}
     set members [dict create]
-    set size [expr {max(1, int(ceil(double($fresh) / $workers)))}]
+    variable deck_units
+    if {![string is integer -strict $deck_units] || $deck_units < 1} {
+        error "slew pairs a between-point deck must be a positive count, got '$deck_units'"
+    }
     dict for {group entries} $groups {
-        set count [expr {int(ceil(double([llength $entries]) / $size))}]
+        set count [expr {int(ceil(double([llength $entries]) / $deck_units))}]
         for {set deck 0} {$deck < $count} {incr deck} {
             set share [lmap index [range $deck [llength $entries] $count] {lindex $entries $index}]
             set id [join [concat [lrange $group 0 2] [expr {[lindex $group 3] eq "none" ? {} : [lindex $group 3]}] between deck[expr {$deck + 1}]] .]
