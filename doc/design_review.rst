@@ -255,3 +255,60 @@ findings, DR-12 to DR-16. Those whose part is not built yet stand on
        ``tests/characterise.test``: a pair 0.01 ps off the fit's is refused, and a
        missing or garbled search file gives no pair. The characterisation of the CI
        sample in every CI run, with its decks counted in ``doc/method.rst``.
+
+Review of the changes after the between-point work
+--------------------------------------------------
+
+A third review read the plan after the between-point check left every dfxtp setup and
+hold arc out and reported five findings, DR-17 to DR-21. DR-19 to DR-21 belong to the
+carry of the written pair, which is not built yet and stands on ``signoff/pending``
+with the left-out arcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 42 42
+
+   * - id
+     - severity
+     - fix
+     - covered by
+   * - DR-17
+     - high
+     - An unseen ray that misses the fit by more than 1.5 ps joins the traced rays of
+       its contour, and two new unseen rays bisect the intervals beside it. A ray that
+       joins outside an outer ray becomes the outer ray, and its new unseen rays lie
+       half a degree further out and halfway back. Two insertions a contour at most,
+       and a contour still more than 2 ps off is not written and leaves its arc out.
+     - ``tests/deck.test`` (``insert-inner``, ``insert-outer-low``,
+       ``insert-outer-high``, ``insert-below``, ``insert-above``, ``insert-count``,
+       ``insert-worst``): misses of 1.49 and 1.51 ps, both outer sides and a third
+       insertion refused by count. ``tests/characterise.test`` (``adapt-*``,
+       ``collect-past-limit``, ``collect-within-limit``). The dw_edfxtp_1 contour that
+       missed by 2.54 ps, traced alone by ``dogwatch trace`` and searched again by the
+       contour bench, and the insertion counts of the CI sample in ``doc/method.rst``.
+   * - DR-18
+     - high
+     - Each contour row records its role (s0, h0, traced, unseen, tightness) as the
+       trace decided it. The deck prints the role of each search from its plan, and
+       the fit, the contour bench, the checker and the writer take it from the row.
+     - ``tests/contours.test`` (``model-role-traced``, ``model-role-zero``,
+       ``model-role-tightness``, ``read-roles``): a row at 4.5 degrees with the role
+       traced enters the fit, one at 0 degrees with the role traced is refused rather
+       than taken as s0. ``tests/deck.test`` (``insert-fixed-angle``): after 4.5 and
+       7.5 degrees join, 6.25 and 8.75 degrees are the unseen rays.
+   * - DR-19
+     - high
+     - The tightness run takes place after the carry, on pairs read back from the
+       written library.
+     - not built: the carry stands on ``signoff/pending``
+   * - DR-20
+     - high
+     - Between-point results are committed beside the contours under a digest that
+       holds no machine path.
+     - not built: stands on ``signoff/pending``. The digest of a kept result now covers
+       the device-model file that the deck reads (``tests/between.test``,
+       ``digest-models``).
+   * - DR-21
+     - medium
+     - The carry is the larger of zero and the largest time to add, plus 0.25 ps.
+     - not built: the carry stands on ``signoff/pending``

@@ -200,6 +200,68 @@ first side state's contour alone, and ``must_stay_glitch_passed`` passes a must-
 point whenever Q ends at its preload rail, so that a glitch which comes back is never
 failed.
 
+Device models
+-------------
+
+Every deck of a cell reads a trimmed copy of the kit's models, because loading the
+whole corner section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` costs
+about 4 s of every deck. ``dogwatch::models`` reads the section with every file that it
+includes (119 files at tt), keeps every statement that is not a subcircuit or a model
+card, and keeps the subcircuits and model cards that the netlist reaches through X and
+M lines, directly or through other kept subcircuits, with the bins of each model, whole
+and in their order. The result is ``build/models/CORNER/NETLIST.lib``, whose first
+lines name the generator and every source file. The kit's hd cells reach nfet_01v8,
+pfet_01v8_hvt and special_nfet_01v8, the team's cells the first two. A netlist that
+reaches a device which the section does not define, a missing include and a garbled
+section fail by name.
+
+Before a deck reads the trimmed file, one transient of the cell runs with the full
+section and with the trimmed file (``decks/models.sp``). It gives four clock edges,
+holds each other input high for its own time so that the flop stores a 1 and a 0, and
+reads Q 20, 40, 80 and 150 ps after each edge and the supply charge of each clock
+period, 20 figures in all, at 15 digits from a 1 ps grid because ``meas`` rounds to
+seven. Every figure must agree to 1e-6 relative, else the run stops by name. The
+figures and both load times are kept as ``build/models/CORNER/NETLIST.check``. The
+contour bench cuts its own file from the model lines of the header that ``signoff``
+hands it and compares it with that header in the same way. ``dogwatch path`` reads the
+whole section, because its netlist is a whole design that runs once.
+
+On 2026-12-22 the characterisation of the CI sample (under Runs), the contour bench's
+search of one dw_edfxtp_1 contour (under Enable flops) and a first run of the generator
+on the kit's enable flop found, each beside other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - lines of the trimmed file
+     - largest relative difference
+     - model load, full section (s)
+     - model load, trimmed (s)
+   * - ``cells/dw_dfxtp_1.spice``
+     - 12798
+     - 0
+     - 4.01
+     - 0.077
+   * - ``cells/dw_edfxtp_1.spice``
+     - 12798
+     - 0
+     - 4.44
+     - 0.080
+   * - ``build/extracted/sky130_fd_sc_hd__dfxtp_1.spice``
+     - 13344
+     - 0
+     - 3.97
+     - 0.076
+   * - ``build/extracted/sky130_fd_sc_hd__edfxtp_1.spice``
+     - 13344
+     - 0
+     - 3.38
+     - 0.098
+
+The load is ngspice's own netlist loading time (``rusage netloadtime``). The trimmed
+files hold the very cards of the section, so every figure was equal to the last digit.
+
 Search
 ------
 
@@ -221,6 +283,23 @@ failing and a passing point.
   of a pin and edge pair from the slowest data slew, so the nine contours of a 3 x 3
   grid validate every inner interval, the six of the two slower data slews all but the
   last.
+
+Each search carries its role (s0, h0, traced or unseen) from the plan into the deck's
+result line and from there into the contour file, and the fit, the contour bench, the
+checker and the writer take the role from the row, never from the angle.
+
+Where an unseen ray misses the fit by more than 1.5 ps, three quarters of the 2 ps
+limit, it joins the traced rays of that contour. One more deck then searches two new
+unseen rays, which bisect the intervals between the joined ray and its traced
+neighbours, and runs the tightness pair of the new fit. Its searches are seeded at the
+new fit with a first step of 1 ps, and the deck is given s0, h0 and the reference of
+the first one. A ray that joins outside an outer ray becomes the outer ray, and its new
+unseen rays lie half a degree further out and halfway back to the old outer ray, so
+the contour keeps an unseen ray outside each outer ray. The worst unseen ray joins
+first, and a contour takes at most two such insertions. A contour whose unseen rays
+still miss by more than 2 ps is not written, and its arc is left out with the angle and
+the miss. A ray that joins costs one deck of two searches and two direct points, on
+that contour alone, where a fixed ray costs a search on every contour.
 
 The ray at 27.5 degrees was added where an unseen ray missed. With nine traced rays,
 the characterisation of this change found the unseen ray at 27 degrees 2.14 ps off the
@@ -491,16 +570,26 @@ interval too, and at the centre of every grid cell. The axes are read in the ord
 table's template names them, and the setup and hold tables of a pair are interpolated
 on the union of their grids. A 3 x 3 grid gives 16 pairs an edge pair.
 
-Each pair gets one search along 45 degrees, in a deck of its own at the pair's slews.
-The deck first finds the reference clock-to-Q at those slews, as a contour deck does.
+Each pair gets one search along 45 degrees at the pair's slews, after the reference
+clock-to-Q at those slews, as a contour deck finds it. The searches of one pin, edge
+pair and side state share decks of up to four slew pairs. A shared deck loads the
+models once and runs its slew pairs in turn, each with its own ramps, time step,
+relaxed time and reference, and prints every line with the index of its slew pair.
+Four is a fixed count rather than one deck a group, because one deck runs its searches
+one after the other: the first round of a dfxtp cell has two groups of 16 searches,
+which one deck a group would run on two workers. Being a count, it keeps the decks, and
+so the results, the same whatever the number of workers.
 The ray starts a lead behind the pair, (s + h) / 2 when that is positive plus 100 ps,
 where s + h is not positive and the start fails by definition, and its seed puts the
 first probe on the pair itself. The search stops at 0.25 ps like every other, and a
 direct run at the pair follows it. The margin is the time that can be taken off both
 entries before the pair reaches the contour, counted from the passing end of the
 bracket, so a pair whose margin is negative is optimistic and needs that much more on
-both. A search result is kept under the MD5 digest of its deck and netlist text, and a
-later check with the same deck takes it instead of running ngspice again.
+both. A search result is kept under the MD5 digest of the small deck that runs its pair
+alone, with the netlist text and the SHA-256 digest of the model file that the deck
+reads, and a later check whose small deck is the same takes it instead of running
+ngspice again. The small deck is written beside the result, and it is the deck that a
+finding names, so that a finding can still be run again by hand.
 
 The search was compared with a traced contour at one point. At CLK 0.01 ns and D
 0.5 ns (rise_fall) of the committed dw_dfxtp_1 contours of 7bfa2c9, a pair 10 ps inside
@@ -995,6 +1084,19 @@ validate -cell dw_edfxtp_1 -contours`` with its rows, five workers) found 340.16
 against the fit's 342.70 ps, 2.539 ps. The next worst unseen miss of the cell is 1.712
 ps, at 7.5 degrees on DE rise_fall in D1-Q0 at CLK 1 ns and DE 1.5 ns. The cell stays
 on ``signoff/pending`` with that error.
+
+On 2026-12-22 that contour was traced again alone, with the adaptive rays (under
+Search) and the trimmed models, by ``dogwatch trace dw_edfxtp_1 -pin DE -edges
+fall_rise -side D1-Q0 -clock 0.01 -data 1.5``, from the full brackets and beside the
+characterisation of the CI sample. Its unseen ray at 15 degrees missed the first fit by
+2.407 ps and joined the traced rays, and the new unseen rays at 12.5 and 17.5 degrees
+lie 0.374 and 0.252 ps from the new fit. The worst unseen miss of the contour is now
+0.765 ps, at 4.5 degrees. The two decks took 193 probes and 273.0 CPU seconds. The
+contour bench's search on the rows that the trace wrote (``dogwatch validate -cell
+dw_edfxtp_1 -contours`` with that file, six workers) found a worst distance of 0.891
+ps over the six unseen rays, at 4.5 degrees (480.64 ps against the fit's 481.53 ps),
+where it had found 2.539 ps at 15 degrees. The rest of the cell has not been traced
+with this method yet, so its library is still not committed.
 
 Release sign-off
 ----------------
