@@ -937,8 +937,65 @@ for byte, with 16 searches a contour and eight workers a cell.
 
 Over both cells a traced point took 5.73 probes, against 10.81 before. The kit cell's
 searches for s0, h0 and the 45 degree ray start furthest from their boundary, because
-their seeds come from the neighbouring slew pair. A contour still costs more than the
-30 CPU seconds of the plan, which stands on ``signoff/pending``.
+their seeds come from the neighbouring slew pair.
+
+The CI sample was characterised twice more on 2026-12-22, on one eight-core machine,
+both cells at once with three workers each: first with the code of b6a9be4, then with
+the trimmed models, the shared between-point decks and the adaptive rays of fbb521e and
+its next commit. Both runs gave the same contours, libraries and reports byte for byte
+(the contour rows now carry their roles), and the committed files are those of the
+second run. No contour took an inserted ray, because the worst unseen miss of the
+sample is 1.448 ps, under the 1.5 ps insertion limit. This machine runs the same code
+about twice as fast as the one of the runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - dw_dfxtp_1, b6a9be4
+     - dw_dfxtp_1, trimmed and shared
+     - sky130_fd_sc_hd__dfxtp_1, b6a9be4
+     - sky130_fd_sc_hd__dfxtp_1, trimmed and shared
+     - target
+   * - CPU seconds per contour
+     - 33.6
+     - 31.4
+     - 38.4
+     - 35.3
+     - 30
+   * - CPU seconds per search between grid points
+     - 7.4
+     - 3.0
+     - 7.3
+     - 3.3
+     - 8
+   * - decks of the between-point searches
+     - 156
+     - 39
+     - 150
+     - 38
+     -
+   * - model load per deck (s)
+     - 4.01
+     - 0.077
+     - 3.97
+     - 0.076
+     - under 1
+   * - wall seconds of the characterisation
+     - 1209
+     - 811
+     - 1315
+     - 897
+     -
+
+Each cell traced 50 contours and searched 156 (dw_dfxtp_1) and 150 pairs between grid
+points in both runs. The model loads are ngspice's netlist loading time of the full
+section and of the trimmed file in the comparison run (under Device models); the first
+run loaded the full section in every deck. A between-point search now costs less than
+half, because its deck used to spend more on the model load than on its probes. A
+contour saves its one load, about a tenth of its cost, and the rest are its 17
+searches of about six probes each, so a contour still costs more than 30 CPU seconds,
+which stands on ``signoff/pending``.
 
 Enable flops
 ------------
