@@ -1171,6 +1171,17 @@ SIGNOFF PASS with no open item: contour_error 1.372 ps (dw_dfxtp_1) and 1.448 ps
 5.20%. ``dogwatch release record`` wrote ``reports/signoff.md`` from their reports.
 They hold the two dfxtp_1 libraries only, the committed ones.
 
+The change that brought the trimmed models, the shared between-point decks, the
+adaptive rays and the roles of the contour rows rewrote the code and the contour files,
+so both ran again on 2026-12-22 with ``make release`` on commit 5029760, one after the
+other with eight workers and the machine to themselves. The contour bench now reads
+its own trimmed file, cut from the header that ``signoff`` hands it. team-release took
+286 s in its spec check and kit-release 327 s, and both ended SIGNOFF PASS with no open
+item: contour_error 1.372 ps (dw_dfxtp_1) and 1.448 ps (sky130_fd_sc_hd__dfxtp_1) over
+250 unseen points each, the same as before, as the contours are, and a kit median
+error of 5.20%. The record was written again on the next commit, 02cdf23, which
+changed only this note and the pending list, so that its commit is not a dirty tree.
+
 CI
 --
 

@@ -203,6 +203,9 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
         }
     }
     set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
+    if {[llength $jobs] > 0} {
+        write_text [file join $cache .spiceinit] "set num_threads=1\n"
+    }
     dict for {deck status} $outcome {
         if {[dict get $status status] ne "ok"} {
             error "between-point deck $deck failed: [dogwatch::characterise::last_line [dict get $status output]]"
@@ -217,7 +220,6 @@ proc dogwatch::between::run {pairs corner_name conventions workers folder} {
             set digest [dict get $digests $id]
             set small [file join $cache $digest.sp]
             write_text $small [dogwatch::contour::deck [dict get $works $id] $id]
-            write_text [file join $cache .spiceinit] "set num_threads=1\n"
             dict set unit deck $small
             dict set unit log [dict get $result log]
             dict set unit cpu_seconds $share
@@ -253,11 +255,11 @@ proc dogwatch::between::write_text {path text} {
 # The small deck's text, with the netlist and the digest of every model file that it
 # reads. A model file's digest is taken once a process, which never rewrites it.
 proc dogwatch::between::digest {work id} {
+    variable models
     package require md5
     set text [dogwatch::contour::deck $work $id]
     append text \n [dogwatch::spice::readfile [dict get $work netlist]]
     foreach {-> path} [regexp -all -inline -line -nocase {^\.(?:include|inc|lib)\s+"([^"]+)"} [dict get $work model_lines]] {
-        variable models
         if {![dict exists $models $path]} {
             dict set models $path [dogwatch::release::digest_file $path]
         }

@@ -355,10 +355,11 @@ proc dogwatch::characterise::summarise {searches} {
 
 proc dogwatch::characterise::write_dict {path value} {
     file mkdir [file dirname $path]
-    set channel [open $path.part w]
+    set part $path.[pid].part
+    set channel [open $part w]
     puts $channel $value
     close $channel
-    file rename -force $path.part $path
+    file rename -force $part $path
 }
 
 proc dogwatch::characterise::read_dict {path} {

@@ -184,7 +184,7 @@ proc dogwatch::commands::characterise {arguments} {
     set record [dogwatch::characterise::run $name $corner_name [workers $values] [option $values pushout 10]]
     say "record [dict get $record path]"
     set netlist [file rootname [file tail [dict get $record netlist]]]
-    set check [dogwatch::characterise::read_dict [file join $dogwatch::root build models $corner_name $netlist.check]]
+    set check [dogwatch::characterise::read_dict [file join $dogwatch::models::folder $corner_name $netlist.check]]
     say [format "%s: trimmed models build/models/%s/%s.lib, largest relative difference %.3g, model load %.3f s full and %.3f s trimmed" \
         $name $corner_name $netlist [dict get $check largest_difference] {*}[dict get $check load_seconds]]
     dict with record statistics {

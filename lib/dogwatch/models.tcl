@@ -3,6 +3,7 @@ namespace eval dogwatch::models {
     variable deepest 50         ;# include levels, to stop a file that includes itself
     variable sections {}        ;# statements and files by path and section, this process
     variable made {}            ;# deck lines by netlist and corner, this process
+    variable folder [file join $dogwatch::root build models]
 }
 
 proc dogwatch::models::combined {} {
@@ -415,12 +416,15 @@ proc dogwatch::models::text_of {statements} {
 }
 
 # Writes the file through a new name, so a reader never sees half of it
+# Processes that need the same trimmed file at once each write it whole under a name of
+# their own and rename it into place, so a reader never sees half a file.
 proc dogwatch::models::write {path text} {
     file mkdir [file dirname $path]
-    set channel [open $path.new w]
+    set part $path.[pid].new
+    set channel [open $part w]
     puts -nonewline $channel $text
     close $channel
-    file rename -force $path.new $path
+    file rename -force $part $path
 }
 
 # COMPARISON
@@ -571,19 +575,20 @@ proc dogwatch::models::first_lines {what files} {
 }
 
 # Writes the trimmed file and its check record in folder, runs the comparison and
-# returns the trimmed file's include line with the extra lines after it. The record of
-# an earlier run is removed first, so a failed comparison leaves none.
+# returns the trimmed file's include line with the extra lines after it. A failed
+# comparison removes the record of an earlier run. Another process may cut the same
+# file meanwhile, and writes the same text.
 proc dogwatch::models::cut {models what netlist cell job folder full_lines extra} {
     set root [file rootname [file tail $netlist]]
     set path [file join $folder $root.lib]
     set record_path [file join $folder $root.check]
-    file delete $record_path
     set kept [trim [dict get $models statements] [readfile $netlist] $netlist $what]
     set files [dict get $models files]
     write $path "[first_lines "$what for $netlist" $files][text_of $kept]"
     set trimmed_lines ".include \"$path\"$extra"
     if {[catch {check "$cell, [file tail $path]" $full_lines $trimmed_lines \
             $netlist $cell $job [file join $folder runs [pid]] $root} record]} {
+        file delete $record_path
         error "$path: $record"
     }
     dict set record sources $files
@@ -598,6 +603,7 @@ proc dogwatch::models::cut {models what netlist cell job folder full_lines extra
 # gives the same measurements with the full section, and once a process.
 proc dogwatch::models::lines {cell netlist corner_name corner job} {
     variable made
+    variable folder
     set netlist [file normalize $netlist]
     set key [list lines $netlist $corner_name]
     if {[dict exists $made $key]} {
@@ -608,7 +614,7 @@ proc dogwatch::models::lines {cell netlist corner_name corner job} {
     set temp [dict get $corner temp]
     set what "section $section of $combined"
     dict set made $key [cut [flatten $combined $section] $what $netlist $cell $job \
-        [file join $dogwatch::root build models $corner_name] ".lib \"$combined\" $section\n.temp $temp" "\n.temp $temp"]
+        [file join $folder $corner_name] ".lib \"$combined\" $section\n.temp $temp" "\n.temp $temp"]
     return [dict get $made $key]
 }
 

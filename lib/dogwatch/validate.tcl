@@ -30,9 +30,7 @@ proc dogwatch::validate::run {cell_name corner_name path workers} {
     file delete -force $folder
 
     # trimmed models, under signoff cut from the header that it hands over
-    set header [dogwatch::liberty::read [dogwatch::characterise::header_path]]
-    set shape [dict replace [dogwatch::characterise::job_shape $cell_name $cell $corner \
-        [dogwatch::contour::conventions [dict get $header header] 10]] netlist $netlist]
+    set shape [dict replace [dogwatch::characterise::job_shape $cell_name $cell $corner {}] netlist $netlist]
     if {[info exists ::env(SIGNOFF_HEADER)]} {
         set model_lines [dogwatch::models::bench_lines $::env(SIGNOFF_HEADER) $netlist $cell_name $shape \
             [file join $folder models]]
