@@ -1201,20 +1201,23 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - seconds, 769f146, eight cores
      - seconds, 1642626, eight cores
      - seconds, 3014310, eight cores
-     - budget on two cores
+     - seconds, 4af7d56, eight cores
+     - budget on eight cores
    * - tools, pending list, ``signoff extract``
      - 3
      - 2
      - 3
      - 2
      - 6
-     - 70
+     - 3
+     - 60
    * - unit tests
      - 111
      - 79
      - 85
      - 85
      - 117
+     - 56
      - 120
    * - characterise the CI sample (both cells)
      - 615
@@ -1222,7 +1225,8 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 851
      - 1562
      - 1864
-     - 600
+     - 716
+     - 900
    * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit,
        and the comparison of the kit report
      - 24
@@ -1230,6 +1234,7 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 20
      - 123
      - 137
+     - 38
      - 180
    * - Verilog models, mapping, timing, SDF and the timed path
      - not built
@@ -1237,23 +1242,37 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - not built
      - 58
      - 91
-     - 300
+     - 33
+     - 120
    * - ``signoff run signoff/team.toml`` and ``signoff/kit.toml``
      - 956
      - 961
      - 1375
      - 1759
      - 1826
-     - 1500
+     - 620
+     - 900
    * - whole run
      - 1709
      - 3207
      - 2334
      - 3589
      - 4042
-     - 2770
+     - 1467
+     - 2400
 
-The two-core budget of the whole run adds up the steps. The run of 3014310 added the
+The budget is that of the plan, 40 minutes on eight cores for the whole run, which
+leaves a third of the 60 minutes that CI allows for growth and for a shared machine.
+The run of 4af7d56 (2026-12-22, a clean clone with an empty HOME, a run of the unit
+tests at lower priority beside it for about a minute of its characterisation) is the
+first with the trimmed models and the shared between-point decks. Its
+unit-test step failed: two tests of ``tests/models.test`` read the check record of
+``build/models`` while another test file, run at the same time, trimmed the same netlist
+and had removed that record first. Each process now writes the file and its record under
+a name of its own and renames them into place, and the models test keeps a folder of
+its own. Every other step passed, both configurations ended SIGNOFF PASS, and the
+characterisation took 716 s, within its 15 minutes, as did every step and the whole run.
+The two-core budget of the earlier runs added up the steps. The run of 3014310 added the
 release-record step to the first row (3 s of its 6) and the enable flop's sign-off
 faults to the last but one; its whole run includes the time between steps. The CI run
 of the same commit on record took 4351 s and failed in the sign-off step, because the
