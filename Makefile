@@ -21,7 +21,7 @@ qa: extract
 	done
 	for cell in $(QA_CELLS); do \
 		$(DOGWATCH) check $(KIT_LIB) -contours liberty/$(CORNER)/$$cell.contour.csv \
-			-report build/qa/$(CORNER)/$$cell.md -j $(JOBS) || exit 1; \
+			-measured liberty/$(CORNER)/$$cell.lib -report build/qa/$(CORNER)/$$cell.md -j $(JOBS) || exit 1; \
 		echo "findings on the kit's $$cell tables: build/qa/$(CORNER)/$$cell.md"; \
 	done
 

@@ -557,7 +557,12 @@ file's tables and dog-watch's own measurement of the same cell at the same corne
 conventions, the record that ``-record`` names. Where max_capacitance lies between two
 loads, the value there is interpolated and judged too, and loads past it are never
 judged. A record of another cell, corner, netlist or convention, or one that is
-garbled or lacks a transition table, fails the check by name.
+garbled or lacks a transition table, fails the check by name. Where no characterisation
+ran, ``-measured`` reads the same measurement back from the library that dog-watch wrote
+of the cell: its first comment names the netlist and the corner, and its clock-to-Q
+transition tables are those of the record. ``make qa`` checks the kit's Liberty this
+way against the committed contours and library, and its report of
+sky130_fd_sc_hd__dfxtp_1 is the committed one byte for byte.
 
 Between grid points
 -------------------

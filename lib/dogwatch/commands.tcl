@@ -5,7 +5,7 @@ namespace eval dogwatch::commands {
   characterise CELL [-corner NAME] [-j N] [-pushout PCT]
   trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE] [-corner NAME] [-pushout PCT] [-out FOLDER]
   write CELL [-corner NAME] [-out FOLDER]
-  check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-report FILE] [-own] [-pushout PCT] [-j N]
+  check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-measured WRITTEN ...] [-report FILE] [-own] [-pushout PCT] [-j N]
   validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
   path -liberty FILE [-liberty FILE ...] [-corner NAME] [-out FOLDER] [-case FILE]
   verilog CELL [-corner NAME] [-out FOLDER]
@@ -285,7 +285,7 @@ proc dogwatch::commands::write {arguments} {
 
 proc dogwatch::commands::check {arguments} {
     variable exit_status
-    lassign [options $arguments {contours list report value own flag record list pushout value j value}] values positional
+    lassign [options $arguments {contours list report value own flag record list measured list pushout value j value}] values positional
     if {[llength $positional] != 1} {
         usage "check takes one Liberty file"
     }
@@ -293,8 +293,17 @@ proc dogwatch::commands::check {arguments} {
         usage "check needs -contours"
     }
     set path [lindex $positional 0]
+
+    # a library that dog-watch wrote gives its measurement as a record
+    set records [option $values record {}]
+    foreach written [option $values measured {}] {
+        set record [dogwatch::check::written_record $written [option $values pushout 10]]
+        set record_path [file join $dogwatch::root build check measured [dict get $record corner] [dict get $record cell].tcl]
+        dogwatch::characterise::write_dict $record_path $record
+        lappend records $record_path
+    }
     set findings [dogwatch::findings::run $path [dict get $values contours] \
-        [option $values pushout 10] [workers $values] [option $values record {}] \
+        [option $values pushout 10] [workers $values] $records \
         [option $values report {}] [option $values own 0]]
     set count [llength $findings]
     say "$count finding[expr {$count == 1 ? {} : {s}}] in $path"
