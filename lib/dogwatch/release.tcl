@@ -97,16 +97,7 @@ proc dogwatch::release::cell_files {root} {
         if {[file tail $path] eq "corners.tcl"} {
             continue
         }
-        set child [interp create]
-        set failed [catch {
-            $child eval {set cells [dict create]; set corners [dict create]; set description {}}
-            $child eval [list source $path]
-            set cells [$child eval {set cells}]
-        } message]
-        interp delete $child
-        if {$failed} {
-            error "config/[file tail $path]: $message"
-        }
+        set cells [config_variable $path cells]
         dict for {cell description} $cells {
             if {[dict exists $found $cell]} {
                 error "cell $cell is described in both [dict get $found $cell config] and config/[file tail $path]"
@@ -120,19 +111,24 @@ proc dogwatch::release::cell_files {root} {
     return $found
 }
 
-# The process section of the combined models that a corner of config/corners.tcl reads
-proc dogwatch::release::corner_section {root corner} {
-    set path [file join $root config corners.tcl]
+# One variable that a file of config/ sets, read in an interpreter of its own
+proc dogwatch::release::config_variable {path name} {
     set child [interp create]
     set failed [catch {
-        $child eval {set corners [dict create]}
+        $child eval {set cells [dict create]; set corners [dict create]; set description {}}
         $child eval [list source $path]
-        set corners [$child eval {set corners}]
+        set value [$child eval [list set $name]]
     } message]
     interp delete $child
     if {$failed} {
-        error "config/corners.tcl: $message"
+        error "config/[file tail $path]: $message"
     }
+    return $value
+}
+
+# The process section of the combined models that a corner of config/corners.tcl reads
+proc dogwatch::release::corner_section {root corner} {
+    set corners [config_variable [file join $root config corners.tcl] corners]
     if {![dict exists $corners $corner process]} {
         error "config/corners.tcl gives no process for corner $corner"
     }
