@@ -415,7 +415,6 @@ proc dogwatch::models::text_of {statements} {
     return $text
 }
 
-# Writes the file through a new name, so a reader never sees half of it
 # Processes that need the same trimmed file at once each write it whole under a name of
 # their own and rename it into place, so a reader never sees half a file.
 proc dogwatch::models::write {path text} {
