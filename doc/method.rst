@@ -1184,12 +1184,13 @@ file, cut from the header that ``signoff`` hands it. On commit 5029760 team-rele
 took 286 s in its spec check and kit-release 327 s. Each later code change of the same
 work needed both again: a0b5ebd (trimmed files written under a name of each process),
 274 s and 298 s, and c0612b7 (``dogwatch check -measured`` for ``make qa``, and one
-reader of the config files in the release record), 255 s and 283 s. Each
-time both ended SIGNOFF PASS with no open item: contour_error 1.372 ps (dw_dfxtp_1) and
-1.448 ps (sky130_fd_sc_hd__dfxtp_1) over 250 unseen points each, the same as before, as
-the contours are, and a kit median error of 5.20%. The record of the last run was
-written on the commit after c0612b7, which changed only this note, so that its commit
-is not a dirty tree.
+reader of the config files in the release record), 255 s and 283 s, and aa5ec3f (one
+comment in the model trimmer), 277 s and 300 s. Each time both ended SIGNOFF PASS with
+no open item: contour_error 1.372 ps (dw_dfxtp_1) and 1.448 ps
+(sky130_fd_sc_hd__dfxtp_1) over 250 unseen points each, the same as before, as the
+contours are, and a kit median error of 5.20%. The record of the last run was written
+on the commit after aa5ec3f, which changed only this note, so that its commit is not a
+dirty tree.
 
 CI
 --
