@@ -147,7 +147,7 @@ test job-side-state {the search runs in the pair's side state} -body {
     set conventions [dogwatch::contour::conventions [dict get [dogwatch::liberty::read [dogwatch::characterise::header_path]] header] 10]
     lmap side {D1-Q0 DE1 none} {
         set pair [dict create cell dw_edfxtp_1 pin DE related CLK edges rise_fall side $side clock_slew 0.255 data_slew 0.5 \
-            setup 120.0 hold -20.0 row [dict create load_pf 0.00131045]]
+            where data setup 120.0 hold -20.0 row [dict create load_pf 0.00131045]]
         dict get [lindex [dogwatch::between::job $pair tt_025C_1v80 $conventions] 0] side
     }
 } -result {{D 1 Q 0} {DE 1} {}}
@@ -156,7 +156,7 @@ test job-side-state {the search runs in the pair's side state} -body {
 
 test job-first-probe {the 45 degree ray starts a lead behind the pair and its seed is the pair} -body {
     set pair [dict create cell dw_dfxtp_1 pin D related CLK edges rise_fall side none clock_slew 0.255 data_slew 0.5 \
-        setup 120.0 hold -20.0 row [dict create load_pf 0.00131045]]
+        where data setup 120.0 hold -20.0 row [dict create load_pf 0.00131045]]
     set conventions [dogwatch::contour::conventions [dict get [dogwatch::liberty::read [dogwatch::characterise::header_path]] header] 10]
     lassign [dogwatch::between::job $pair tt_025C_1v80 $conventions] work lead
     set seed [dict get [lindex [dict get $work plan] 0] seed]
@@ -317,18 +317,18 @@ proc concave_checked {clocks datas} {
 
 test refine-concave {a concave table whose data middles fall short gains those slews} -body {
     set grids [dict create {D rise_fall} {{0.01 0.5 1.5} {0.01 0.5 1.5}}]
-    lassign [dogwatch::characterise::refine $grids [concave_checked {0.01 0.5 1.5} {0.01 0.5 1.5}] 5] grids added unresolved
-    list [dict get $grids {D rise_fall}] $added [dict size $unresolved]
-} -result {{{0.01 0.5 1.5} {0.01 0.255 0.5 1 1.5}} {{D rise_fall data 0.255} {D rise_fall data 1}} 0}
+    lassign [dogwatch::characterise::refine $grids [concave_checked {0.01 0.5 1.5} {0.01 0.5 1.5}] 5] grids added
+    list [dict get $grids {D rise_fall}] $added
+} -result {{{0.01 0.5 1.5} {0.01 0.255 0.5 1 1.5}} {{D rise_fall data 0.255} {D rise_fall data 1}}}
 
 test refine-safe {a table whose middles are all safe is not refined} -body {
     set grids [dict create {D rise_fall} {{0.01 0.5 1.5} {0.01 0.5 1.5}}]
     set checked [lmap pair [concave_checked {0.01 0.5 1.5} {0.01 0.5 1.5}] {
         dict replace $pair margin 0.01 verdict safe
     }]
-    lassign [dogwatch::characterise::refine $grids $checked 5] grids added unresolved
-    list [dict get $grids {D rise_fall}] $added [dict size $unresolved]
-} -result {{{0.01 0.5 1.5} {0.01 0.5 1.5}} {} 0}
+    lassign [dogwatch::characterise::refine $grids $checked 5] grids added
+    list [dict get $grids {D rise_fall}] $added
+} -result {{{0.01 0.5 1.5} {0.01 0.5 1.5}} {}}
 
 proc optimistic {clock data where margin} {
     dict create pin D edges rise_fall side none related CLK clock_slew $clock data_slew $data where $where \
@@ -343,30 +343,37 @@ test refine-worst-first {with one slot left the worse pair's slew is added, whic
     list $first $second
 } -result {{{D rise_fall data 1.0}} {{D rise_fall data 1.0}}}
 
-test refine-full-axis {an axis at five points adds nothing and leaves the pair unresolved} -body {
+test refine-full-axis {an axis at five points adds nothing, and the carry takes the pair} -body {
     set grids [dict create {D rise_fall} {{0.01 0.5 1.5} {0.01 0.1 0.2 0.5 1.5}}]
-    lassign [dogwatch::characterise::refine $grids [list [optimistic 0.01 1.0 data -0.01]] 5] grids added unresolved
-    list $added [dict keys $unresolved] [dict get $grids {D rise_fall}]
-} -result {{} {{D rise_fall}} {{0.01 0.5 1.5} {0.01 0.1 0.2 0.5 1.5}}}
+    lassign [dogwatch::characterise::refine $grids [list [optimistic 0.01 1.0 data -3.0]] 5] grids added
+    list $added [dict get $grids {D rise_fall}]
+} -result {{} {{0.01 0.5 1.5} {0.01 0.1 0.2 0.5 1.5}}}
+
+test refine-limit {a need just over 2 ps refines, one just under or at 2 ps is left to the carry} -body {
+    set grids [dict create {D rise_fall} {{0.01 0.5 1.5} {0.01 0.5 1.5}}]
+    lmap margin {-2.01 -2.0 -1.99} {
+        lindex [dogwatch::characterise::refine $grids [list [optimistic 0.01 1.0 data $margin]] 5] 1
+    }
+} -result {{{D rise_fall data 1.0}} {} {}}
 
 test refine-centre-after-middle {a centre whose data middle is added in the same round adds nothing more} -body {
     set grids [dict create {D rise_fall} {{0.01 0.5 1.5} {0.01 0.5 1.5}}]
-    set pairs [list [optimistic 1.0 0.255 centre -9.0] [optimistic 0.01 0.255 data -1.0]]
+    set pairs [list [optimistic 1.0 0.255 centre -9.0] [optimistic 0.01 0.255 data -3.0]]
     list [lindex [dogwatch::characterise::refine $grids $pairs 5] 1] [lindex [dogwatch::characterise::refine $grids [lreverse $pairs] 5] 1]
 } -result {{{D rise_fall data 0.255}} {{D rise_fall data 0.255}}}
 
 test refine-centre {an optimistic cell centre alone adds both of its slews} -body {
     set grids [dict create {D rise_fall} {{0.01 0.5 1.5} {0.01 0.5 1.5}}]
-    lindex [dogwatch::characterise::refine $grids [list [optimistic 1.0 0.255 centre -1.0]] 5] 1
+    lindex [dogwatch::characterise::refine $grids [list [optimistic 1.0 0.255 centre -3.0]] 5] 1
 } -result {{D rise_fall clock 1.0} {D rise_fall data 0.255}}
 
 test refine-clock {an optimistic clock middle adds the clock slew} -body {
     set grids [dict create {D rise_fall} {{0.01 0.5 1.5} {0.01 0.5 1.5}}]
-    lindex [dogwatch::characterise::refine $grids [list [optimistic 0.255 0.5 clock -0.01]] 5] 0
+    lindex [dogwatch::characterise::refine $grids [list [optimistic 0.255 0.5 clock -2.5]] 5] 0
 } -result {{D rise_fall} {{0.01 0.255 0.5 1.5} {0.01 0.5 1.5}}}
 
 test refine-unknown-group {a pair of an edge pair without a grid is refused} -body {
-    dogwatch::characterise::refine [dict create {D fall_rise} {{0.01} {0.01}}] [list [optimistic 0.255 0.5 clock -1.0]] 5
+    dogwatch::characterise::refine [dict create {D fall_rise} {{0.01} {0.01}}] [list [optimistic 0.255 0.5 clock -3.0]] 5
 } -returnCodes error -match glob -result {*has no grid}
 
 test refine-converges {after refinement the concave table's worst middle is closer to the curve, by hand -15.2 and -9.2 ps} -body {

@@ -37,9 +37,9 @@ proc readfile {path} {
     return $text
 }
 
-# The hand-written OpenSTA log with one line replaced
-proc sta_log {pattern replacement} {
-    set text [readfile [case path_sta.txt]]
+# An OpenSTA log with one line replaced, by default the hand-written one
+proc sta_log {pattern replacement {name path_sta.txt}} {
+    set text [readfile [case $name]]
     if {[regsub -line -- $pattern $text $replacement edited] != 1} {
         error "pattern $pattern matches no line"
     }
@@ -346,6 +346,143 @@ test sta-no-instances {a log without instance lines fails} -body {
     dogwatch::path::sta_result $text sta.log
 } -returnCodes error -result {sta.log: no linked instances}
 
+# CAPTURE_CHECKS
+# path_sta_checked.txt is the log of the constrained test library, with the setup
+# line at 96 and the hold line at 103.
+proc checked_log {pattern replacement} {
+    return [sta_log $pattern $replacement path_sta_checked.txt]
+}
+
+test checks-both {setup and hold of the fixed path at the capture D} -body {
+    set checks [dogwatch::path::capture_checks [readfile [case path_sta_checked.txt]] sta.log]
+    lmap kind {setup hold} {
+        dict with checks $kind {list $pin $margin $slack $verdict $line}
+    }
+} -result {{_44_/D 0.077480 3.210228 MET 96} {_44_/D -0.037332 0.749541 MET 103}}
+
+test checks-zero-slack {a slack of exactly zero is met} -body {
+    set checks [dogwatch::path::capture_checks [checked_log {slack=0\.749541$} slack=0.000000] sta.log]
+    dict get $checks hold verdict
+} -result MET
+
+test checks-negative-slack {a slack just below zero is violated} -body {
+    set checks [dogwatch::path::capture_checks [checked_log {slack=3\.210228$} slack=-0.000001] sta.log]
+    list [dict get $checks setup verdict] [dict get $checks hold verdict]
+} -result {VIOLATED MET}
+
+test checks-no-setup {a capture D without a setup check fails} -body {
+    dogwatch::path::capture_checks [checked_log {^DW check kind=setup .*$} {DW check kind=setup pin=_44_/D paths=0}] sta.log
+} -returnCodes error -result {sta.log: the capture D pin _44_/D has no setup check (unconstrained endpoint)}
+
+test checks-no-hold {a capture D without a hold check fails} -body {
+    dogwatch::path::capture_checks [checked_log {^DW check kind=hold .*$} {DW check kind=hold pin=_44_/D paths=0}] sta.log
+} -returnCodes error -result {sta.log: the capture D pin _44_/D has no hold check (unconstrained endpoint)}
+
+test checks-no-line {a log without the hold line fails} -body {
+    dogwatch::path::capture_checks [checked_log {^DW check kind=hold .*$} {}] sta.log
+} -returnCodes error -result {sta.log: no hold check line for the capture D pin}
+
+test checks-old-log {a log from before the checks fails} -body {
+    dogwatch::path::capture_checks [readfile [case path_sta.txt]] sta.log
+} -returnCodes error -result {sta.log: no setup check line for the capture D pin}
+
+test checks-garbled-slack {a slack that is not a number fails} -body {
+    dogwatch::path::capture_checks [checked_log {slack=3\.210228$} slack=3.21x] sta.log
+} -returnCodes error -result {sta.log:96: setup slack is not a number: '3.21x'}
+
+test checks-garbled-line {a check line without its fields fails} -body {
+    dogwatch::path::capture_checks [checked_log {^DW check kind=hold .*$} {DW check kind=hold _44_/D}] sta.log
+} -returnCodes error -result {sta.log:103: unparsed check line}
+
+test checks-wrong-role {a min path that ends at a removal check fails} -body {
+    dogwatch::path::capture_checks [checked_log {role=hold} role=removal] sta.log
+} -returnCodes error -result {sta.log:103: the hold path to _44_/D ends at a removal check}
+
+test checks-twice {a second setup line fails} -body {
+    dogwatch::path::capture_checks [checked_log {^(DW check kind=setup .*)$} "\\1\n\\1"] sta.log
+} -returnCodes error -result {sta.log:97: a second setup check line}
+
+# SDF_CHECKS
+proc listed {entries} {
+    lmap entry [dogwatch::path::negative_limits $entries] {
+        dict with entry {list $instance $check $ports $values}
+    }
+}
+
+test sdf-counter {the SDF OpenSTA wrote for the constrained test library} -body {
+    set entries [dogwatch::path::sdf_checks [case path_sdf_counter.sdf]]
+    set negatives [dogwatch::path::negative_limits $entries]
+    list [llength $entries] [dogwatch::path::check_counts $entries] [llength $negatives] \
+        [lsort -unique [lmap entry $negatives {dict get $entry check}]] [dict get [lindex $negatives 0] line]
+} -result {44 {HOLD 22 SETUP 22} 22 HOLD 345}
+
+test sdf-hold-first {a negative HOLD ahead of a negative SETUP, each listed, zero not} -body {
+    listed [dogwatch::path::sdf_checks [case path_sdf_hold_first.sdf]]
+} -result {{_43_ HOLD {{(posedge D)} {(posedge CLK)}} (-0.0001::0.0020)} {_43_ SETUP {{(negedge D)} {(posedge CLK)}} (0.0915:-0.0010:0.0922)}}
+
+test sdf-setup-first {a negative SETUP ahead of a negative HOLD, each listed} -body {
+    listed [dogwatch::path::sdf_checks [case path_sdf_setup_first.sdf]]
+} -result {{_44_ SETUP {{(negedge D)} {(posedge CLK)}} (-0.0120::-0.0110)} {_44_ HOLD {{(posedge D)} {(posedge CLK)}} (-0.0373::-0.0375)}}
+
+test sdf-setuphold {a negative hold in SETUPHOLD is read but not listed} -body {
+    set entries [dogwatch::path::sdf_checks [case path_sdf_setuphold.sdf]]
+    list [dogwatch::path::check_counts $entries] [dict get [lindex $entries 1] values] \
+        [dict get [lindex $entries 1] pins] [listed $entries]
+} -result {{SETUPHOLD 2 WIDTH 1} {(0.0915::0.0922) (-0.0215::-0.0222)} {D CLK} {}}
+
+test sdf-garbled {a value that is not a number fails with the count read} -body {
+    dogwatch::path::sdf_checks [case path_sdf_garbled.sdf]
+} -returnCodes error -match glob -result {*path_sdf_garbled.sdf:11: HOLD entry of _44_: '(-0.0373:x:-0.0375)' is not a value (1 TIMINGCHECK entry read before it)}
+
+test sdf-no-value {an entry without its value fails} -body {
+    dogwatch::path::sdf_checks [case path_sdf_no_value.sdf]
+} -returnCodes error -match glob -result {*path_sdf_no_value.sdf:11: HOLD entry of _44_ has 2 fields, fewer than its ports and values (1 *}
+
+test sdf-unknown-check {an unknown timing check fails} -body {
+    dogwatch::path::sdf_checks [case path_sdf_unknown_check.sdf]
+} -returnCodes error -match glob -result {*path_sdf_unknown_check.sdf:11: unknown timing check 'HOLDUP' in _44_ (1 *}
+
+test sdf-truncated {an unclosed group fails} -body {
+    dogwatch::path::sdf_checks [case path_sdf_truncated.sdf]
+} -returnCodes error -match glob -result {*path_sdf_truncated.sdf:11: unclosed '(' (0 TIMINGCHECK entries read before it)}
+
+test sdf-no-checks {an SDF without TIMINGCHECK fails} -body {
+    dogwatch::path::sdf_checks [case path_sdf_no_checks.sdf]
+} -returnCodes error -match glob -result {*path_sdf_no_checks.sdf: no TIMINGCHECK entries}
+
+test sdf-missing {a missing SDF fails} -body {
+    dogwatch::path::sdf_checks [case path_sdf_absent.sdf]
+} -returnCodes error -match glob -result {SDF */path_sdf_absent.sdf not found}
+
+test sdf-capture {SETUP and HOLD at the capture D pass} -body {
+    dogwatch::path::sdf_capture [dogwatch::path::sdf_checks [case path_sdf_counter.sdf]] _44_/D counter.sdf
+} -result {}
+
+test sdf-capture-setuphold {a SETUPHOLD stands for both} -body {
+    dogwatch::path::sdf_capture [dogwatch::path::sdf_checks [case path_sdf_setuphold.sdf]] _44_/D counter.sdf
+} -result {}
+
+test sdf-capture-no-hold {a capture D without a HOLD entry fails} -body {
+    set entries [lmap entry [dogwatch::path::sdf_checks [case path_sdf_counter.sdf]] {
+        if {[dict get $entry check] eq "HOLD"} continue
+        set entry
+    }]
+    dogwatch::path::sdf_capture $entries _44_/D counter.sdf
+} -returnCodes error -result {counter.sdf: no HOLD entry for the capture D pin _44_/D}
+
+test sdf-capture-other-pin {entries of another pin do not count} -body {
+    dogwatch::path::sdf_capture [dogwatch::path::sdf_checks [case path_sdf_counter.sdf]] _44_/SCD counter.sdf
+} -returnCodes error -result {counter.sdf: no SETUP entry for the capture D pin _44_/SCD}
+
+test sdf-text-escapes {a quoted string and an escaped bracket stay whole} -body {
+    set tree [dogwatch::path::sdf_tree "(CELL (CELLTYPE \"a (b)\")\n (INSTANCE count\\\[3\\\]))" text]
+    lmap node [lindex $tree 0 1] {dogwatch::path::sdf_text $node}
+} -result {CELL {(CELLTYPE "a (b)")} {(INSTANCE count\[3\])}}
+
+test sdf-unbalanced {a closing bracket too many fails} -body {
+    dogwatch::path::sdf_tree "(DELAYFILE)\n)" text
+} -returnCodes error -result {text:2: unbalanced ')'}
+
 # CHECK_MAPPING
 proc instance {name cell} {
     return [dict create name $name cell $cell pins {}]
@@ -560,5 +697,31 @@ test spice-garbled-delay {a delay that is not a number fails} -body {
 test spice-no-record {a log without the path record fails} -body {
     dogwatch::path::spice_result "tclock = 3.6e-08\n" path.log $rise_case 1.8 $middles
 } -returnCodes error -result {path.log: expected one 'DW path' line, found 0}
+
+# CONSTRAINED TIMING
+# OpenSTA on the counter mapped with the constrained test library, the written SDF and
+# its read-back, without ngspice. The library's setup row at a CLK transition of
+# 0.1 ns runs from 0.075 to 0.085 ns and its hold row from -0.035 to -0.045 ns.
+test timing-constrained {both checks from the written tables, the same arrival, SDF read back} -body {
+    set folder [file join $scratch constrained]
+    file mkdir $folder
+    set case [dogwatch::path::load_case [file join $root tests cases counter_path.tcl]]
+    set library [file join $root tests cases dw_dfxtp_1.constrained.lib]
+    set kit [dogwatch::path::kit_without [dogwatch::path::kit_liberty tt_025C_1v80] dw_dfxtp_1 \
+        [file join $folder kit_gates.lib]]
+    set mapped [dogwatch::path::map $case [list $library] $kit $folder]
+    set sdf [file join $folder counter.sdf]
+    set written [dogwatch::path::timing $case [list $library] $kit $mapped $folder sta $sdf write]
+    set entries [dogwatch::path::sdf_checks $sdf]
+    dogwatch::path::sdf_capture $entries _44_/D $sdf
+    set readback [dogwatch::path::timing $case [list $library] $kit $mapped $folder sta_sdf $sdf read]
+    set setup [dict get $written checks setup margin]
+    set hold [dict get $written checks hold margin]
+    list [dict get $written arrival] [expr {$setup > 0.075 && $setup < 0.085}] \
+        [expr {$hold > -0.045 && $hold < -0.035}] [llength $entries] \
+        [llength [dogwatch::path::negative_limits $entries]] \
+        [expr {abs([dict get $readback arrival] - [dict get $written arrival]) < 0.001}] \
+        [dict get $readback checks setup verdict] [dict get $readback checks hold verdict]
+} -result {0.712292 1 1 44 22 1 MET MET}
 
 tcltest::cleanupTests

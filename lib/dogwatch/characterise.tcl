@@ -3,6 +3,9 @@ namespace eval dogwatch::characterise {
     variable tight_extra 2.0    ;# ps past the guard where the cell must fail
     variable most_points 5      ;# slews on a constraint axis after refinement
     variable fit_limit 2.0      ;# ps, largest unseen miss of a written contour
+    variable refine_limit 2.0   ;# ps, time to add past which a slew joins its grid
+    variable carry_stop 0.25    ;# ps, the search's stop, added to every carry
+    variable carry_rounds 3
 }
 
 # CONFIGURATION
@@ -393,7 +396,8 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     file delete -force $folder $runs
     file mkdir $results
     set started [clock milliseconds]
-    set state [dict create summaries {} failures {} rows {} probes 0 decks 0 seconds 0.0 cpu 0.0 traced {} joint {} inserted {}]
+    set state [dict create summaries {} failures {} rows {} probes 0 decks 0 seconds 0.0 cpu 0.0 traced {} joint {} inserted {} carries {}]
+    set unresolved [dict create]
 
     # contours on the start grid and clock-to-Q
     set grids [start_grids $cell]
@@ -430,24 +434,14 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     set between_cpu 0.0
     set between_count 0
     set between_logs {}
-    set unresolved [dict create]
     for {set round 1} {1} {incr round} {
         set record [with_constraints $record $cell $grids $state]
         set checked [between_check $record $state $corner_name $conventions $workers \
             [file join $folder between round$round] $known]
-        foreach pair $checked {
-            set id [between_key $pair]
-            if {![dict exists $known $id]} {
-                dict set known $id $pair
-                incr between_count
-                set between_cpu [expr {$between_cpu + [dict get $pair cpu_seconds]}]
-                lappend between_logs [dict get $pair shared]
-            }
-        }
-        lassign [refine $grids $checked $most_points] grids added unresolved
+        lassign [tally $checked $known $between_count $between_cpu $between_logs] known between_count between_cpu between_logs
+        lassign [refine $grids $checked $most_points] grids added
         lappend history [dict create round $round searched [llength $checked] \
-            optimistic [llength [lsearch -all -exact [lmap pair $checked {dict get $pair verdict}] optimistic]] \
-            added $added unresolved [dict keys $unresolved]]
+            optimistic [llength [optimistic_pairs $checked]] added $added]
         if {[llength $added] == 0} {
             break
         }
@@ -457,17 +451,48 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
         set state [joint $state $cell $corner $grids $results $runs $workers [file join $folder joint$round]]
     }
 
+    # the written pairs carry what refinement left
+    variable carry_rounds
+    set carried {}
+    for {set round 1} {$round <= $carry_rounds} {incr round} {
+        set groups [lsort -unique [lmap pair [optimistic_pairs $checked] {list [dict get $pair pin] [dict get $pair edges]}]]
+        if {[llength $groups] == 0} {
+            break
+        }
+        dict set state carries [carry $grids $checked [dict get $state carries] $groups]
+        set record [with_constraints $record $cell $grids $state]
+        set checked [between_check $record $state $corner_name $conventions $workers \
+            [file join $folder between carry$round] $known]
+        lassign [tally $checked $known $between_count $between_cpu $between_logs] known between_count between_cpu between_logs
+        lappend carried [dict create round $round arcs $groups searched [llength $checked] \
+            optimistic [llength [optimistic_pairs $checked]]]
+    }
+
     # an arc still optimistic between its points is left out
+    foreach pair [optimistic_pairs $checked] {
+        dict lappend unresolved [list [dict get $pair pin] [dict get $pair edges]] $pair
+    }
     dict for {group pairs} $unresolved {
         lassign $group pin edges
         set worst [worst_pair $pairs]
         dict set state failures "$pin.$edges.between" \
-            "between grid points at [dict get $worst related] [format %g [dict get $worst clock_slew]] ns, $pin [format %g [dict get $worst data_slew]] ns the interpolated pair needs [format %.2f [expr {-[dict get $worst margin]}]] ps more on both setup and hold, and the grid already has $most_points points on that axis"
+            "between grid points at [dict get $worst related] [format %g [dict get $worst clock_slew]] ns, $pin [format %g [dict get $worst data_slew]] ns the interpolated pair needs [format %.2f [expr {-[dict get $worst margin]}]] ps more on both setup and hold after [llength $carried] rounds of carry"
+    }
+
+    # tightness of the written pairs, read back from the library
+    set record [with_constraints $record $cell $grids $state]
+    set tight [tightness_check $record $state $cell $corner_name $conventions $workers [file join $folder tightness]]
+    lassign [tally $tight $known $between_count $between_cpu $between_logs] known between_count between_cpu between_logs
+    dict for {group reason} [tight_failures $tight] {
+        lassign $group pin edges
+        dict set state failures "$pin.$edges.tightness" $reason
     }
     set record [with_constraints $record $cell $grids $state]
     dict set record grids $grids
     dict set record refinement $history
-    dict set record between [lmap pair $checked {dict remove $pair row}]
+    dict set record carry_rounds $carried
+    dict set record carries [dict get $state carries]
+    dict set record between [lmap pair [concat $checked $tight] {dict remove $pair row}]
     dict set record contour_rows [sorted_rows [dict get $state rows]]
     dict set record failures [dict get $state failures]
     dict set record contours [dict map {id summary} [dict get $state summaries] {dict remove $summary model}]
@@ -596,13 +621,32 @@ proc dogwatch::characterise::sorted_rows {rows} {
 }
 
 proc dogwatch::characterise::with_constraints {record cell grids state} {
-    dict set record constraints [arcs $cell $grids [dict get $state summaries] [dict get $state failures] [dict get $state joint]]
+    dict set record constraints [arcs $cell $grids [dict get $state summaries] [dict get $state failures] \
+        [dict get $state joint] [dict get $state carries]]
     return $record
+}
+
+# Searches counted once however many rounds read them
+proc dogwatch::characterise::tally {checked known count cpu logs} {
+    foreach pair $checked {
+        set id [between_key $pair]
+        if {![dict exists $known $id]} {
+            dict set known $id $pair
+            incr count
+            set cpu [expr {$cpu + [dict get $pair cpu_seconds]}]
+            lappend logs [dict get $pair shared]
+        }
+    }
+    return [list $known $count $cpu $logs]
+}
+
+proc dogwatch::characterise::optimistic_pairs {checked} {
+    return [lmap pair $checked {expr {[dict get $pair verdict] eq "optimistic" ? $pair : [continue]}}]
 }
 
 proc dogwatch::characterise::between_key {pair} {
     return [list [dict get $pair pin] [dict get $pair edges] [dict get $pair side] [dict get $pair clock_slew] \
-        [dict get $pair data_slew] [dict get $pair setup] [dict get $pair hold]]
+        [dict get $pair data_slew] [dict get $pair where] [dict get $pair setup] [dict get $pair hold]]
 }
 
 # The checker's between-point rule on the tables as they would be written: the library
@@ -636,17 +680,17 @@ proc dogwatch::characterise::between_check {record state corner_name conventions
     }]
 }
 
-# Grid points added where an interpolated pair is optimistic: the slew of an interval
-# middle, worst pair first, while the axis has fewer than the most points. A cell centre
-# adds both of its slews, unless the round already added either, because a table that
-# bends along one axis also puts the centres on that axis outside. Returns the new
-# grids, what was added and, by pin and edge pair, the optimistic pairs that no point
-# could be added for.
+# Grid points added where an interpolated pair needs more than the refinement limit:
+# the slew of an interval middle, worst pair first, while the axis has fewer than the
+# most points. A cell centre adds both of its slews, unless the round already added
+# either, because a table that bends along one axis also puts the centres on that axis
+# outside. A smaller need is left to the carry. Returns the new grids and what was added.
 proc dogwatch::characterise::refine {grids checked most} {
+    variable refine_limit
     set added {}
-    set unresolved [dict create]
     set order [lsort -real -index 1 [lmap pair $checked {
-        expr {[dict get $pair verdict] eq "optimistic" ? [list [expr {[dict get $pair where] eq "centre"}] [dict get $pair margin] $pair] : [continue]}
+        expr {[dict get $pair verdict] eq "optimistic" && -[dict get $pair margin] > $refine_limit
+            ? [list [expr {[dict get $pair where] eq "centre"}] [dict get $pair margin] $pair] : [continue]}
     }]]
     set order [lsort -integer -index 0 $order]
     foreach entry $order {
@@ -667,14 +711,9 @@ proc dogwatch::characterise::refine {grids checked most} {
         if {[dict get $pair where] in {data centre}} {
             lappend wanted data [dict get $pair data_slew]
         }
-        set grew 0
         foreach {axis slew} $wanted {
             set list [expr {$axis eq "clock" ? $clocks : $datas}]
-            if {[lsearch -real -exact $list $slew] >= 0} {
-                set grew 1
-                continue
-            }
-            if {[llength $list] >= $most} {
+            if {[lsearch -real -exact $list $slew] >= 0 || [llength $list] >= $most} {
                 continue
             }
             set list [lsort -real [concat $list [list $slew]]]
@@ -684,14 +723,182 @@ proc dogwatch::characterise::refine {grids checked most} {
                 set datas $list
             }
             lappend added [list {*}$group $axis $slew]
-            set grew 1
-        }
-        if {!$grew} {
-            dict lappend unresolved $group $pair
         }
         dict set grids $group [list $clocks $datas]
     }
-    return [list $grids $added $unresolved]
+    return [list $grids $added]
+}
+
+# THE CARRY
+
+# Carries of the grid points of the given pins and edge pairs, added to those already
+# carried. A grid point carries the larger of zero and the largest time to add among the
+# checked points of the grid cells that touch it, plus the search's stop. Each checked
+# point lies in one cell, or on the edge between two, and reads only corners of those.
+proc dogwatch::characterise::carry {grids checked carries groups} {
+    variable carry_stop
+    foreach group $groups {
+        if {![dict exists $grids $group]} {
+            error "carry of [join $group { }], which has no grid"
+        }
+        lassign [dict get $grids $group] clocks datas
+        set needs [dict create]
+        foreach pair $checked {
+            if {[list [dict get $pair pin] [dict get $pair edges]] ne $group} {
+                continue
+            }
+            set need [expr {-[dict get $pair margin]}]
+            foreach cell [cells_of $clocks $datas [dict get $pair clock_slew] [dict get $pair data_slew] [dict get $pair where]] {
+                if {![dict exists $needs $cell] || $need > [dict get $needs $cell]} {
+                    dict set needs $cell $need
+                }
+            }
+        }
+        for {set i 0} {$i < [llength $clocks]} {incr i} {
+            for {set j 0} {$j < [llength $datas]} {incr j} {
+                set largest {}
+                foreach cell [list [list [expr {$i - 1}] [expr {$j - 1}]] [list [expr {$i - 1}] $j] [list $i [expr {$j - 1}]] [list $i $j]] {
+                    if {[dict exists $needs $cell] && ($largest eq "" || [dict get $needs $cell] > $largest)} {
+                        set largest [dict get $needs $cell]
+                    }
+                }
+                if {$largest eq ""} {
+                    error "grid point [lindex $clocks $i] ns, [lindex $datas $j] ns of [join $group { }] touches no checked point"
+                }
+                set point [list [format %g [lindex $clocks $i]] [format %g [lindex $datas $j]]]
+                set before 0.0
+                if {[dict exists $carries $group $point]} {
+                    set before [dict get $carries $group $point]
+                }
+                dict set carries $group $point [expr {$before + max(0.0, $largest) + $carry_stop}]
+            }
+        }
+    }
+    return $carries
+}
+
+# The grid cells, by the index of their lower corner, that a checked point lies in: the
+# one of a cell centre, and both cells beside an interval middle, or one at the border
+proc dogwatch::characterise::cells_of {clocks datas clock data where} {
+    set lower [list [interval_of $clocks $clock] [interval_of $datas $data]]
+    set on [list [lsearch -real -exact $clocks $clock] [lsearch -real -exact $datas $data]]
+    switch -- $where {
+        centre {
+            if {[lindex $lower 0] < 0 || [lindex $lower 1] < 0} {
+                error "cell centre at $clock ns, $data ns lies off the grid"
+            }
+            return [list $lower]
+        }
+        clock {
+            set i [lindex $lower 0]
+            set j [lindex $on 1]
+            set count [llength $datas]
+        }
+        data {
+            set i [lindex $lower 1]
+            set j [lindex $on 0]
+            set count [llength $clocks]
+        }
+        default {error "unknown between-point position '$where'"}
+    }
+    if {$i < 0 || $j < 0} {
+        error "interval middle at $clock ns, $data ns lies off the grid"
+    }
+    set cells {}
+    foreach k [list [expr {$j - 1}] $j] {
+        if {$k < 0 || $k > $count - 2} {
+            continue
+        }
+        lappend cells [expr {$where eq "clock" ? [list $i $k] : [list $k $i]}]
+    }
+    if {[llength $cells] == 0} {
+        error "interval middle at $clock ns, $data ns borders no grid cell"
+    }
+    return $cells
+}
+
+# Index of the interval that holds a value strictly between two grid points, else -1
+proc dogwatch::characterise::interval_of {values value} {
+    for {set i 0} {$i < [llength $values] - 1} {incr i} {
+        if {$value > [lindex $values $i] && $value < [lindex $values [expr {$i + 1}]]} {
+            return $i
+        }
+    }
+    return -1
+}
+
+# TIGHTNESS AFTER THE CARRY
+
+# Every written grid pair is read back from the library and run in the between-point
+# decks of its side state: at the pair and at its inward pair.
+proc dogwatch::characterise::tightness_check {record state cell corner_name conventions workers folder} {
+    set name [dict get $record cell]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder $name.lib]
+    dogwatch::writer::library $record [header_path] $path
+    set csv [file join $folder $name.contour.csv]
+    dogwatch::contours::write $csv "tightness run of $name" [sorted_rows [dict get $state rows]]
+    set library [dogwatch::liberty::read_cells $path [list $name]]
+    set time_scale [expr {[dict get $library header time_unit] / 1e-12}]
+    set tightness [tightness_inputs $cell $record $state]
+    set pairs [dogwatch::between::grid_pairs $library $name [dogwatch::contours::read $csv] $time_scale $tightness]
+    return [dogwatch::between::run $pairs $corner_name $conventions $workers [file join $folder runs]]
+}
+
+# Carry and guard of each written grid pair, by pin, edge pair, side state and slews.
+# A pin with side states is written at its joint pair, with the joint guard.
+proc dogwatch::characterise::tightness_inputs {cell record state} {
+    set tightness [dict create]
+    foreach arc [dict get $record constraints] {
+        if {[dict get $arc status] ne "written" || [dict get $arc timing_type] ne "setup_rising"} {
+            continue
+        }
+        set pin [dict get $arc pin]
+        set edges [dict get $arc edges]
+        set sides [dict get $cell constrained $pin sides]
+        set table [dict get $arc table]
+        foreach clock [dict get $table index_1] {
+            foreach data [dict get $table index_2] {
+                set point [list [format %g $clock] [format %g $data]]
+                set carried 0.0
+                if {[dict exists $state carries [list $pin $edges] $point]} {
+                    set carried [dict get $state carries [list $pin $edges] $point]
+                }
+                foreach side $sides {
+                    if {[llength $sides] > 1} {
+                        set guard [dict get $state joint [joint_key $pin $edges $clock $data] guard]
+                    } else {
+                        set guard [dict get $state summaries [contour_key $pin $edges $side $clock $data] guard]
+                    }
+                    # rounded as the results file writes them, so that a check finds the same decks
+                    dict set tightness [list $pin $edges [dogwatch::contours::side_text $side] {*}$point] \
+                        [list [format %.4f $carried] [format %.4f $guard]]
+                }
+            }
+        }
+    }
+    return $tightness
+}
+
+# Reasons by pin and edge pair where a grid pair is not tight in its side states
+proc dogwatch::characterise::tight_failures {pairs} {
+    set points [dict create]
+    foreach pair $pairs {
+        dict lappend points [list [dict get $pair pin] [dict get $pair edges] [dict get $pair clock_slew] [dict get $pair data_slew]] $pair
+    }
+    set reasons [dict create]
+    dict for {point group} $points {
+        lassign $point pin edges clock data
+        set verdict [dogwatch::between::tight_joint $group]
+        if {$verdict eq "tight"} {
+            continue
+        }
+        set first [lindex $group 0]
+        set text [expr {$verdict eq "failing" ? "fails at its written pair" : "passes [format %.2f [expr {[dict get $first carry] + ([dict get $first guard] + $dogwatch::characterise::tight_extra) * sqrt(0.5)}]] ps inside it on both entries, so it is not tight"}]
+        dict lappend reasons [list $pin $edges] "the written pair at [dict get $first related] [format %g $clock] ns, $pin [format %g $data] ns ([format %.1f [dict get $first setup]], [format %.1f [dict get $first hold]]) ps $text"
+    }
+    return [dict map {group texts} $reasons {join $texts "; "}]
 }
 
 # JOINT PAIRS OF SIDE STATES
@@ -886,7 +1093,7 @@ proc dogwatch::characterise::last_line {text} {
 # Setup and hold tables of every constrained pin on the grid of its edge pair. An arc
 # whose contours did not all trace, fit and pass the tightness run, or whose pairs
 # between grid points stay optimistic, is left out with the reason.
-proc dogwatch::characterise::arcs {cell grids summaries failures {joint {}}} {
+proc dogwatch::characterise::arcs {cell grids summaries failures {joint {}} {carries {}}} {
     set arcs {}
     dict for {pin arc} [dict get $cell constrained] {
         set related [dict get $arc related]
@@ -895,14 +1102,17 @@ proc dogwatch::characterise::arcs {cell grids summaries failures {joint {}}} {
             foreach {role kind} [dict get $dogwatch::check::edge_tables $edges] {
                 set values {}
                 set reasons {}
-                if {[dict exists $failures $pin.$edges.between]} {
-                    lappend reasons [dict get $failures $pin.$edges.between]
+                foreach rule {between tightness} {
+                    if {[dict exists $failures $pin.$edges.$rule]} {
+                        lappend reasons [dict get $failures $pin.$edges.$rule]
+                    }
                 }
                 set sides [dict get $arc sides]
                 foreach clock $clocks {
                     set row {}
                     foreach data $datas {
                         set worst {}
+                        set carried [carried $carries $pin $edges $clock $data]
                         if {[llength $sides] > 1} {
                             set key [joint_key $pin $edges $clock $data]
                             foreach side $sides {
@@ -916,7 +1126,7 @@ proc dogwatch::characterise::arcs {cell grids summaries failures {joint {}}} {
                             } elseif {![dict exists $joint $key]} {
                                 lappend reasons "$key: no joint pair"
                             } else {
-                                set worst [expr {[dict get $joint $key $role] / 1000.0}]
+                                set worst [expr {([dict get $joint $key $role] + $carried) / 1000.0}]
                             }
                             lappend row $worst
                             continue
@@ -931,7 +1141,7 @@ proc dogwatch::characterise::arcs {cell grids summaries failures {joint {}}} {
                                 lappend reasons "$key: not traced"
                                 continue
                             }
-                            set value [expr {[dict get $summaries $key $role] / 1000.0}]
+                            set value [expr {([dict get $summaries $key $role] + $carried) / 1000.0}]
                             if {$worst eq "" || $value > $worst} {
                                 set worst $value
                             }
@@ -953,4 +1163,13 @@ proc dogwatch::characterise::arcs {cell grids summaries failures {joint {}}} {
         }
     }
     return $arcs
+}
+
+# The carry of a grid point in ps, zero where its arc carries nothing
+proc dogwatch::characterise::carried {carries pin edges clock data} {
+    set point [list [format %g $clock] [format %g $data]]
+    if {[dict exists $carries [list $pin $edges] $point]} {
+        return [dict get $carries [list $pin $edges] $point]
+    }
+    return 0.0
 }

@@ -5,7 +5,7 @@ namespace eval dogwatch::commands {
   characterise CELL [-corner NAME] [-j N] [-pushout PCT]
   trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE] [-corner NAME] [-pushout PCT] [-out FOLDER]
   write CELL [-corner NAME] [-out FOLDER]
-  check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-measured WRITTEN ...] [-report FILE] [-own] [-pushout PCT] [-j N]
+  check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-measured WRITTEN ...] [-between FILE ...] [-report FILE] [-own] [-pushout PCT] [-j N]
   validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
   path -liberty FILE [-liberty FILE ...] [-corner NAME] [-out FOLDER] [-case FILE]
   verilog CELL [-corner NAME] [-out FOLDER]
@@ -268,6 +268,13 @@ proc dogwatch::commands::write {arguments} {
     set library [dogwatch::writer::library $record [dogwatch::characterise::header_path] [file join $folder $name.lib]]
     dogwatch::contours::write [file join $folder $name.contour.csv] "dogwatch write $name -corner $corner" \
         [dict get $record contour_rows]
+    set written [lmap arc [dict get $record constraints] {
+        expr {[dict get $arc status] eq "written" ? [list [dict get $arc pin] [dict get $arc edges]] : [continue]}
+    }]
+    dogwatch::between::write_results [file join $folder $name.between.csv] "dogwatch write $name -corner $corner" \
+        [lmap pair [dogwatch::optional $record between] {
+            expr {[list [dict get $pair pin] [dict get $pair edges]] in $written ? $pair : [continue]}
+        }]
     say "wrote $library"
     set contours [dogwatch::contours::read [file join $folder $name.contour.csv]]
     foreach entry [dogwatch::contours::unseen_by_angle $contours] {
@@ -285,7 +292,7 @@ proc dogwatch::commands::write {arguments} {
 
 proc dogwatch::commands::check {arguments} {
     variable exit_status
-    lassign [options $arguments {contours list report value own flag record list measured list pushout value j value}] values positional
+    lassign [options $arguments {contours list report value own flag record list measured list between list pushout value j value}] values positional
     if {[llength $positional] != 1} {
         usage "check takes one Liberty file"
     }
@@ -304,7 +311,7 @@ proc dogwatch::commands::check {arguments} {
     }
     set findings [dogwatch::findings::run $path [dict get $values contours] \
         [option $values pushout 10] [workers $values] $records \
-        [option $values report {}] [option $values own 0]]
+        [option $values report {}] [option $values own 0] [option $values between {}]]
     set count [llength $findings]
     say "$count finding[expr {$count == 1 ? {} : {s}}] in $path"
     foreach finding $findings {

@@ -4,7 +4,7 @@ namespace eval dogwatch::findings {
 
 # Checks one Liberty file against contour files, runs a direct deck at every pair,
 # and writes the report when a path is given. Returns the findings.
-proc dogwatch::findings::run {path contour_files pushout_default workers record_paths report own} {
+proc dogwatch::findings::run {path contour_files pushout_default workers record_paths report own {between_files {}}} {
     set contours [dict create]
     set origins [dict create]
     foreach file $contour_files {
@@ -107,30 +107,86 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
         lappend findings [finding {*}$group]
     }
 
-    # interpolated pairs between the grid points
+    # committed between-point results, taken where a deck's digest matches
+    set results {}
+    if {[llength $between_files] == 0} {
+        foreach file $contour_files {
+            set beside [file join [file dirname $file] [regsub {\.contour\.csv$} [file tail $file] {}].between.csv]
+            if {$beside ne $file && [file exists $beside]} {
+                lappend between_files $beside
+            }
+        }
+    }
+    foreach file $between_files {
+        lappend results {*}[dogwatch::between::read_results $file]
+    }
+    set known [dogwatch::between::known $results]
+
+    # interpolated pairs between the grid points, and the tightness of written pairs
     # A library that dog-watch wrote fails on one optimistic grid pair already, so its
     # points between are then not searched, and the check says so.
     set between {}
+    set grid {}
     foreach cell $cells {
         lappend between {*}[dogwatch::between::pairs $library $cell $contours $time_scale]
+        if {$own && [llength [dogwatch::between::groups $library $cell $contours]] > 0} {
+            if {[llength $results] == 0} {
+                error "$path: $cell has setup and hold tables, but no between-point results give their carries and guards"
+            }
+            lappend grid {*}[dogwatch::between::grid_pairs $library $cell $contours $time_scale [dogwatch::between::tightness_of $results]]
+        }
     }
     set failing [grid_failing $pairs]
     set between_note "The file has no setup and hold tables for the traced edge pairs, so no pair lies between grid points."
+    set tight {}
     if {$own && $failing > 0} {
-        dogwatch::commands::say "  [llength $between] pairs between grid points not searched: $failing pairs at the grid points are optimistic"
-        set between_note "No pair between the grid points was searched, because $failing pairs at the grid points of this library, which dog-watch wrote, are optimistic already."
+        dogwatch::commands::say "  [llength $between] pairs between grid points and [llength $grid] tightness runs not made: $failing pairs at the grid points are optimistic"
+        set between_note "No pair between the grid points was searched and no tightness run was made, because $failing pairs at the grid points of this library, which dog-watch wrote, are optimistic already."
         set between {}
     } else {
-        set between [dogwatch::between::run $between $corner $conventions $workers $folder.between]
+        set checked [dogwatch::between::run [concat $between $grid] $corner $conventions $workers $folder.between $known]
+        set between [lmap pair $checked {expr {[dict get $pair where] ne "grid" ? $pair : [continue]}}]
+        set tight [lmap pair $checked {expr {[dict get $pair where] eq "grid" ? $pair : [continue]}}]
+        set taken [llength [lmap pair $checked {expr {[dict get $pair digest] in [dict keys $known] ? 1 : [continue]}}]]
+        dogwatch::commands::say "  [llength $checked] between-point and tightness runs, $taken taken from committed results"
     }
     foreach group [optimistic $between {cell pin related edges clock_slew data_slew where}] {
         lappend findings [dogwatch::between::finding {*}$group]
     }
+    lappend findings {*}[loose $tight]
     if {$report ne ""} {
-        dogwatch::report::write $report $path $corner $conventions $pairs [concat $findings $left] $transitions $between $own $between_note
+        dogwatch::report::write $report $path $corner $conventions $pairs [concat $findings $left] $transitions $between $own $between_note $tight
     }
     foreach item $left {
         dogwatch::commands::say "  left out, as the file states: [dict get $item cell] [dict get $item text]"
+    }
+    return $findings
+}
+
+# A finding for each written grid pair that is not tight over its side states
+proc dogwatch::findings::loose {tight} {
+    set findings {}
+    foreach pair $tight {
+        dict lappend points [list [dict get $pair cell] [dict get $pair pin] [dict get $pair edges] \
+            [dict get $pair clock_slew] [dict get $pair data_slew]] $pair
+    }
+    if {![info exists points]} {
+        return {}
+    }
+    dict for {point group} $points {
+        set verdict [dogwatch::between::tight_joint $group]
+        if {$verdict eq "tight"} {
+            continue
+        }
+        set first [lindex $group 0]
+        set runs [join [lmap pair $group {
+            expr {[dict get $pair side] eq "none" ? [dict get $pair run] : "[dict get $pair side]: [dict get $pair run]"}
+        }] "; "]
+        lassign [dict get $first inward_pair] inward_setup inward_hold
+        set what [expr {$verdict eq "failing" ? "fails at the pair" : "passes at the inward pair ([format %.1f $inward_setup], [format %.1f $inward_hold]) ps, carry [format %.2f [dict get $first carry]] ps and guard [format %.2f [dict get $first guard]] ps plus 2 ps inside it"}]
+        lappend findings [dict create rule "tightness" cell [dict get $first cell] pin [dict get $first pin] \
+            sides [lmap pair $group {dict get $pair side}] \
+            text "[dict get $first edges] written pair at [dict get $first related] [format %g [dict get $first clock_slew]] ns, [dict get $first pin] [format %g [dict get $first data_slew]] ns ([format %.1f [dict get $first setup]], [format %.1f [dict get $first hold]]) ps is not tight: the cell $what, $runs"]
     }
     return $findings
 }

@@ -4,6 +4,10 @@ namespace eval dogwatch::path {
     variable supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
     variable max_step 10e-12        ;# s, transient step limit of the path deck
     variable case_keys {design top sdc clock launch capture edge inputs}
+    variable check_shapes {
+        SETUP {2 1} HOLD {2 1} SETUPHOLD {2 2} RECOVERY {2 1} REMOVAL {2 1} RECREM {2 2}
+        SKEW {2 1} NOCHANGE {2 2} WIDTH {1 1} PERIOD {1 1}
+    }                               ;# ports and values of each SDF timing check
 }
 
 # CASE AND CONSTRAINTS
@@ -332,7 +336,51 @@ proc dogwatch::path::timing {case libraries kit mapped folder name sdf mode} {
         DOGWATCH_SDF $sdf \
         DOGWATCH_SDF_MODE $mode] \
         [list sta -no_init -exit [file join $dogwatch::root sta time.tcl]]]
-    return [sta_result $text [file join $folder $name.log]]
+    set source [file join $folder $name.log]
+    set checks [capture_checks $text $source]
+    return [dict merge [sta_result $text $source] [dict create checks $checks]]
+}
+
+# Setup and hold of the fixed path at the capture D, from the DW check lines
+proc dogwatch::path::capture_checks {text source} {
+    set checks [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match "DW check*" $line]} {
+            continue
+        }
+        if {[regexp {^DW check kind=(setup|hold) pin=(\S+) paths=0$} $line -> kind pin]} {
+            set entry [dict create pin $pin line $number]
+        } elseif {[regexp {^DW check kind=(setup|hold) pin=(\S+) role=(\S+) margin=(\S+) slack=(\S+)$} $line \
+                -> kind pin role margin slack]} {
+            foreach {name value} [list margin $margin slack $slack] {
+                if {![dogwatch::spice::is_number $value]} {
+                    error "$source:$number: $kind $name is not a number: '$value'"
+                }
+            }
+            if {$role ne $kind} {
+                error "$source:$number: the $kind path to $pin ends at a $role check"
+            }
+            set entry [dict create pin $pin margin $margin slack $slack \
+                verdict [expr {$slack < 0 ? {VIOLATED} : {MET}}] line $number]
+        } else {
+            error "$source:$number: unparsed check line"
+        }
+        if {[dict exists $checks $kind]} {
+            error "$source:$number: a second $kind check line"
+        }
+        dict set checks $kind $entry
+    }
+    foreach kind {setup hold} {
+        if {![dict exists $checks $kind]} {
+            error "$source: no $kind check line for the capture D pin"
+        }
+        if {![dict exists $checks $kind slack]} {
+            error "$source: the capture D pin [dict get $checks $kind pin] has no $kind check (unconstrained endpoint)"
+        }
+    }
+    return $checks
 }
 
 proc dogwatch::path::sta_result {text source} {
@@ -409,6 +457,251 @@ proc dogwatch::path::gates {timed written} {
         }
     }
     return [llength $seen]
+}
+
+# SDF TIMING CHECKS
+
+# The SDF as nested nodes, {group children line} or {word text line}
+proc dogwatch::path::sdf_tree {text source} {
+    set pattern {\(|\)|"(?:[^"\\]|\\.)*"|(?:[^\s()"\\]|\\.)+}
+    set stack [list {}]
+    set opened {}
+    set line 1
+    set last 0
+    foreach span [regexp -all -inline -indices -- $pattern $text] {
+        lassign $span start end
+        set gap [string range $text $last [expr {$start - 1}]]
+        if {[string trim $gap] ne ""} {
+            error "$source:$line: unreadable text '[string range [string trim $gap] 0 19]'"
+        }
+        incr line [regexp -all {\n} $gap]
+        set token [string range $text $start $end]
+        if {$token eq "("} {
+            lappend stack {}
+            lappend opened $line
+        } elseif {$token eq ")"} {
+            if {[llength $stack] == 1} {
+                error "$source:$line: unbalanced ')'"
+            }
+            set node [list group [lindex $stack end] [lindex $opened end]]
+            set stack [lrange $stack 0 end-1]
+            set opened [lrange $opened 0 end-1]
+            lset stack end end+1 $node
+        } else {
+            lset stack end end+1 [list word $token $line]
+        }
+        incr line [regexp -all {\n} $token]
+        set last [expr {$end + 1}]
+    }
+    set tail [string trim [string range $text $last end]]
+    if {$tail ne ""} {
+        error "$source:$line: unreadable text '[string range $tail 0 19]'"
+    }
+    if {[llength $stack] > 1} {
+        error "$source:[lindex $opened end]: unclosed '('"
+    }
+    return [lindex $stack 0]
+}
+
+proc dogwatch::path::sdf_text {node} {
+    lassign $node type content
+    if {$type eq "word"} {
+        return $content
+    }
+    return "([join [lmap child $content {sdf_text $child}] { }])"
+}
+
+# First word of a group, upper case, or empty
+proc dogwatch::path::sdf_head {node} {
+    lassign $node type content
+    if {$type ne "group" || [llength $content] == 0 || [lindex $content 0 0] ne "word"} {
+        return {}
+    }
+    return [string toupper [lindex $content 0 1]]
+}
+
+# Port of a check as a bare name, an edge and a name, or either under COND
+proc dogwatch::path::sdf_port {node {conditional 1}} {
+    lassign $node type content
+    if {$type eq "word"} {
+        return [lindex $node 1]
+    }
+    set head [sdf_head $node]
+    if {$head in {POSEDGE NEGEDGE 01 10 0Z Z1 1Z Z0} && [llength $content] == 2
+            && [lindex $content 1 0] eq "word"} {
+        return [lindex $content 1 1]
+    }
+    if {$head eq "COND" && $conditional && [llength $content] >= 3} {
+        return [sdf_port [lindex $content end] 0]
+    }
+    return -code error "not a port"
+}
+
+# The numbers of a value, a single one or a triple with empty parts allowed
+proc dogwatch::path::sdf_value {node} {
+    lassign $node type content
+    if {$type ne "group" || [llength $content] > 1} {
+        return -code error "not a value"
+    }
+    if {[llength $content] == 0} {
+        return {}
+    }
+    lassign [lindex $content 0] kind text
+    set parts [split $text :]
+    if {$kind ne "word" || [llength $parts] ni {1 3}} {
+        return -code error "not a value"
+    }
+    set numbers {}
+    foreach part $parts {
+        if {$part eq "" && [llength $parts] == 3} {
+            continue
+        }
+        if {![dogwatch::spice::is_number $part]} {
+            return -code error "not a value"
+        }
+        lappend numbers $part
+    }
+    if {[llength $numbers] == 0} {
+        return -code error "not a value"
+    }
+    return $numbers
+}
+
+proc dogwatch::path::sdf_entry {node instance source} {
+    variable check_shapes
+    lassign $node type content line
+    if {$type ne "group"} {
+        error "$source:$line: TIMINGCHECK of $instance holds the bare word '$content'"
+    }
+    set check [sdf_head $node]
+    if {![dict exists $check_shapes $check]} {
+        error "$source:$line: unknown timing check '[sdf_text [lindex $content 0]]' in $instance"
+    }
+    lassign [dict get $check_shapes $check] port_count value_count
+    set fields [lrange $content 1 end]
+    if {[llength $fields] < $port_count + $value_count} {
+        error "$source:$line: $check entry of $instance has [llength $fields] fields, fewer than its ports and values"
+    }
+    set ports {}
+    set pins {}
+    foreach field [lrange $fields 0 [expr {$port_count - 1}]] {
+        if {[catch {sdf_port $field} pin]} {
+            error "$source:$line: $check entry of $instance: '[sdf_text $field]' is not a port"
+        }
+        lappend ports [sdf_text $field]
+        lappend pins $pin
+    }
+    set values {}
+    set numbers {}
+    foreach field [lrange $fields $port_count [expr {$port_count + $value_count - 1}]] {
+        if {[catch {sdf_value $field} found]} {
+            error "$source:$line: $check entry of $instance: '[sdf_text $field]' is not a value"
+        }
+        lappend values [sdf_text $field]
+        lappend numbers $found
+    }
+    foreach field [lrange $fields [expr {$port_count + $value_count}] end] {
+        if {!($check in {SETUPHOLD RECREM} && [sdf_head $field] in {SCOND CCOND})} {
+            error "$source:$line: $check entry of $instance: unexpected '[sdf_text $field]'"
+        }
+    }
+    return [dict create instance $instance check $check ports $ports pins $pins \
+        values $values numbers $numbers line $line]
+}
+
+# Every entry in the TIMINGCHECK groups of the SDF. None at all fails, and a failure
+# says how many entries were read before it.
+proc dogwatch::path::sdf_checks {path} {
+    if {![file readable $path]} {
+        error "SDF $path not found"
+    }
+    set entries {}
+    if {[catch {sdf_entries $path} message]} {
+        set count [llength $entries]
+        error "$message ($count TIMINGCHECK entr[expr {$count == 1 ? {y} : {ies}}] read before it)"
+    }
+    if {[llength $entries] == 0} {
+        error "$path: no TIMINGCHECK entries"
+    }
+    return $entries
+}
+
+# Appends to the caller's entries, so that a failure leaves the count read
+proc dogwatch::path::sdf_entries {path} {
+    upvar 1 entries entries
+    set tree [sdf_tree [dogwatch::spice::readfile $path] $path]
+    if {[llength $tree] != 1 || [sdf_head [lindex $tree 0]] ne "DELAYFILE"} {
+        error "$path: not one DELAYFILE group"
+    }
+    foreach cell [lindex $tree 0 1] {
+        if {[sdf_head $cell] ne "CELL"} {
+            continue
+        }
+        set instance {}
+        foreach part [lindex $cell 1] {
+            switch -- [sdf_head $part] {
+                INSTANCE {
+                    set names [lmap child [lrange [lindex $part 1] 1 end] {sdf_text $child}]
+                    set instance [expr {[llength $names] == 0 ? {top} : [join $names { }]}]
+                }
+                TIMINGCHECK {
+                    if {$instance eq ""} {
+                        error "$path:[lindex $part 2]: TIMINGCHECK before the cell's INSTANCE"
+                    }
+                    foreach entry [lrange [lindex $part 1] 1 end] {
+                        lappend entries [sdf_entry $entry $instance $path]
+                    }
+                }
+            }
+        }
+    }
+}
+
+# SETUP and HOLD entries with a negative number in any value. IEEE 1497 allows
+# negative limits in SETUPHOLD and RECREM only, and some simulators refuse them elsewhere.
+proc dogwatch::path::negative_limits {entries} {
+    set found {}
+    foreach entry $entries {
+        if {[dict get $entry check] ni {SETUP HOLD}} {
+            continue
+        }
+        foreach number [concat {*}[dict get $entry numbers]] {
+            if {$number < 0} {
+                lappend found $entry
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# Entry counts by check, in name order
+proc dogwatch::path::check_counts {entries} {
+    set counts [dict create]
+    foreach entry $entries {
+        dict incr counts [dict get $entry check]
+    }
+    return [lsort -stride 2 -index 0 $counts]
+}
+
+# The SDF must check the capture D for setup and hold, as OpenSTA did.
+proc dogwatch::path::sdf_capture {entries pin source} {
+    set instance [file dirname $pin]
+    set port [file tail $pin]
+    foreach check {SETUP HOLD} {
+        set found 0
+        foreach entry $entries {
+            if {[string map {\\ {}} [dict get $entry instance]] eq $instance
+                    && [dict get $entry check] in [list $check SETUPHOLD]
+                    && [string map {\\ {}} [lindex [dict get $entry pins] 0]] eq $port} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "$source: no $check entry for the capture D pin $pin"
+        }
+    }
 }
 
 # COMPARISON
@@ -775,6 +1068,11 @@ proc dogwatch::path::run {libraries corner_name folder {case_path {}}} {
     if {![file readable $sdf]} {
         error "OpenSTA wrote no SDF at $sdf"
     }
+    set checks [dict get $timed checks]
+    set entries [sdf_checks $sdf]
+    sdf_capture $entries [dict get $checks setup pin] $sdf
+    set negatives [negative_limits $entries]
+    print_checks $checks $conventions $sdf $entries $negatives
     lappend stages timing [lap started]
     set readback [timing $case $normalised $kit_gates $mapped $folder sta_sdf $sdf read]
     variable sdf_agreement
@@ -816,5 +1114,30 @@ proc dogwatch::path::run {libraries corner_name folder {case_path {}}} {
     set verdict [compare $sta $spice]
     return [dict merge $verdict [dict create sta $sta spice $spice \
         gates $gate_count mapping $mapping slacks [dict get $timed slacks] points [dict get $timed points] \
-        cpu_seconds $dogwatch::spice::cpu_seconds stages $stages]]
+        checks $checks sdf_checks [dict create entries [llength $entries] counts [check_counts $entries] \
+        negatives $negatives] cpu_seconds $dogwatch::spice::cpu_seconds stages $stages]]
+}
+
+# Printed as soon as they are known, because the command prints the rest of the result
+# only after the ngspice run.
+proc dogwatch::path::print_checks {checks conventions sdf entries negatives} {
+    set scale [expr {[dict get $conventions time_unit] / 1e-9}]
+    foreach kind {setup hold} {
+        set check [dict get $checks $kind]
+        say [format "capture %s check at %s: library %s time %.4f ns, slack %.4f ns (%s)" $kind \
+            [dict get $check pin] $kind [expr {[dict get $check margin] * $scale}] \
+            [expr {[dict get $check slack] * $scale}] [dict get $check verdict]]
+    }
+    set counts [lmap {check count} [check_counts $entries] {format {%d %s} $count $check}]
+    say "SDF [file tail $sdf]: [llength $entries] TIMINGCHECK entries read ([join $counts {, }]),\
+        [llength $negatives] with a negative limit in SETUP or HOLD"
+    foreach entry $negatives {
+        say "negative [dict get $entry check] limit: [dict get $entry instance] [join [dict get $entry ports] { }]\
+            [join [dict get $entry values] { }]"
+    }
+}
+
+proc dogwatch::path::say {text} {
+    puts $text
+    flush stdout
 }
