@@ -62,7 +62,8 @@ path: extract
 library: characterise write
 	mkdir -p liberty/$(CORNER)
 	for cell in $(CELLS); do \
-		cp build/liberty/$(CORNER)/$$cell.lib build/liberty/$(CORNER)/$$cell.contour.csv liberty/$(CORNER)/ || exit 1; \
+		cp build/liberty/$(CORNER)/$$cell.lib build/liberty/$(CORNER)/$$cell.contour.csv \
+			build/liberty/$(CORNER)/$$cell.between.csv liberty/$(CORNER)/ || exit 1; \
 	done
 	$(MAKE) verilog TEAM_CELLS="$(filter $(TEAM_CELLS),$(CELLS))"
 	for cell in $(filter $(KIT_CELLS),$(CELLS)); do \

@@ -97,6 +97,19 @@ reports_same() {
     return $status
 }
 
+# The committed between-point results must be the ones this run searched, byte for byte.
+between_same() {
+    local cell committed rebuilt status=0
+    for cell in dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1; do
+        committed=liberty/$corner/$cell.between.csv
+        rebuilt=build/liberty/$corner/$cell.between.csv
+        [ -r "$rebuilt" ] || { echo "no rebuilt between-point results at $rebuilt"; status=1; continue; }
+        [ -r "$committed" ] || { echo "no committed between-point results at $committed"; status=1; continue; }
+        diff -u "$committed" "$rebuilt" || status=1
+    done
+    return $status
+}
+
 # The committed Verilog models must be the ones generated from the committed libraries.
 verilog_same() {
     local cell status=0
@@ -170,6 +183,7 @@ step "check the rebuilt sample" own_rebuilt
 step "check every committed library" own_committed
 step "check the kit Liberty" kit_report
 step "committed reports are the rebuilt ones" reports_same
+step "committed between-point results are the rebuilt ones" between_same
 step "Verilog models are the generated ones" verilog_same
 step "mapping, timing, SDF and the timed path" timed_path
 step "signoff run team and kit" signoff_both

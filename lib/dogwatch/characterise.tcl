@@ -455,7 +455,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     variable carry_rounds
     set carried {}
     for {set round 1} {$round <= $carry_rounds} {incr round} {
-        set groups [lsort -unique [lmap pair [optimistic_pairs $checked] {list [dict get $pair pin] [dict get $pair edges]}]]
+        set groups [carried_arcs $checked]
         if {[llength $groups] == 0} {
             break
         }
@@ -638,6 +638,12 @@ proc dogwatch::characterise::tally {checked known count cpu logs} {
         }
     }
     return [list $known $count $cpu $logs]
+}
+
+# Pins and edge pairs with an optimistic pair, which carry; an arc that is safe
+# everywhere carries nothing
+proc dogwatch::characterise::carried_arcs {checked} {
+    return [lsort -unique [lmap pair [optimistic_pairs $checked] {list [dict get $pair pin] [dict get $pair edges]}]]
 }
 
 proc dogwatch::characterise::optimistic_pairs {checked} {

@@ -4,10 +4,11 @@ namespace eval dogwatch::path {
     variable supplies {VPWR vdd VPB vdd VGND 0 VNB 0}
     variable max_step 10e-12        ;# s, transient step limit of the path deck
     variable case_keys {design top sdc clock launch capture edge inputs}
+    # Ports and values of each SDF timing check
     variable check_shapes {
         SETUP {2 1} HOLD {2 1} SETUPHOLD {2 2} RECOVERY {2 1} REMOVAL {2 1} RECREM {2 2}
         SKEW {2 1} NOCHANGE {2 2} WIDTH {1 1} PERIOD {1 1}
-    }                               ;# ports and values of each SDF timing check
+    }
 }
 
 # CASE AND CONSTRAINTS
@@ -657,8 +658,9 @@ proc dogwatch::path::sdf_entries {path} {
     }
 }
 
-# SETUP and HOLD entries with a negative number in any value. IEEE 1497 allows
-# negative limits in SETUPHOLD and RECREM only, and some simulators refuse them elsewhere.
+# SETUP and HOLD entries with a negative number in any value. The SDF standard
+# (IEEE 1497) allows a negative limit in SETUPHOLD but not in SETUP or HOLD, and some
+# simulators refuse one there.
 proc dogwatch::path::negative_limits {entries} {
     set found {}
     foreach entry $entries {
