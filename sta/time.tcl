@@ -42,17 +42,33 @@ set capture_d [get_pins [get_full_name $capture]/D]
 set through -$::env(DOGWATCH_LAUNCH_SENSE)_through
 set to -$::env(DOGWATCH_CAPTURE_SENSE)_to
 
-set ends [find_timing_paths -from [get_pins [get_full_name $launch]/CLK] $through $launch_q \
-    $to $capture_d -unconstrained -path_delay max]
-if {[llength $ends] != 1} {
-    error "found [llength $ends] paths from $::env(DOGWATCH_LAUNCH) to the D pin of the $::env(DOGWATCH_CAPTURE) flop"
+set from [get_pins [get_full_name $launch]/CLK]
+set pin [get_full_name $capture_d]
+
+# Without a setup or hold arc at the capture D the path is not found at all, so the
+# missing check is printed as paths=0 for dogwatch path to name. The points and the
+# arrival compared with ngspice are those of the max path.
+foreach {kind delay} {setup max hold min} {
+    set ends [find_timing_paths -from $from $through $launch_q $to $capture_d -path_delay $delay]
+    if {[llength $ends] > 1} {
+        error "found [llength $ends] paths from $::env(DOGWATCH_LAUNCH) to the D pin of the $::env(DOGWATCH_CAPTURE) flop"
+    }
+    if {[llength $ends] == 0} {
+        puts "DW check kind=$kind pin=$pin paths=0"
+        continue
+    }
+    set end [lindex $ends 0]
+    puts [format "DW check kind=%s pin=%s role=%s margin=%.6f slack=%.6f" $kind $pin [$end check_role] \
+        [sta::time_sta_ui [$end margin]] [sta::time_sta_ui [$end slack]]]
+    if {$delay eq "max"} {
+        foreach point [get_property $end points] {
+            set point_pin [get_property $point pin]
+            puts "DW point pin=[get_full_name $point_pin] cell=[get_property [get_cells -of_objects $point_pin] ref_name] arrival=[format %.6f [get_property $point arrival]]"
+        }
+    }
 }
-foreach point [get_property [lindex $ends 0] points] {
-    set pin [get_property $point pin]
-    puts "DW point pin=[get_full_name $pin] cell=[get_property [get_cells -of_objects $pin] ref_name] arrival=[format %.6f [get_property $point arrival]]"
-}
-report_checks -from [get_pins [get_full_name $launch]/CLK] $through $launch_q $to $capture_d \
-    -unconstrained -digits 4 -fields {slew cap input_pins}
+report_checks -from $from $through $launch_q $to $capture_d -path_delay min_max \
+    -format full_clock -digits 4 -fields {slew cap input_pins}
 
 if {$sdf_mode eq "write"} {
     write_sdf -digits 4 $sdf
