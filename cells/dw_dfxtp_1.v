@@ -16,7 +16,9 @@ module dw_dfxtp_1 (CLK, D, Q);
         // cell_rise and cell_fall at CLK 0.1225 ns, Q 0.0090 pF
         (posedge CLK => (Q +: D)) = (0.294, 0.299);
 
-        // Setup and hold of posedge D at posedge CLK are left out of the library, so no $setuphold is written
-        // Setup and hold of negedge D at posedge CLK are left out of the library, so no $setuphold is written
+        // setup_rising and hold_rising rise_constraint at CLK 0.5000 ns, D 0.5000 ns
+        $setuphold(posedge CLK, posedge D, 0.155, 0.106);
+        // setup_rising and hold_rising fall_constraint at CLK 0.5000 ns, D 0.5000 ns
+        $setuphold(posedge CLK, negedge D, 0.218, -0.009);
     endspecify
 endmodule

@@ -261,8 +261,8 @@ Review of the changes after the between-point work
 
 A third review read the plan after the between-point check left every dfxtp setup and
 hold arc out and reported five findings, DR-17 to DR-21. DR-19 to DR-21 belong to the
-carry of the written pair, which is not built yet and stands on ``signoff/pending``
-with the left-out arcs.
+carry of the written pair, which the dfxtp libraries use since their setup and hold arcs
+are written.
 
 .. list-table::
    :header-rows: 1
@@ -299,16 +299,33 @@ with the left-out arcs.
    * - DR-19
      - high
      - The tightness run takes place after the carry, on pairs read back from the
-       written library.
-     - not built: the carry stands on ``signoff/pending``
+       written library, in the between-point decks of each pin, edge pair and side
+       state. The cell must pass at each written grid pair and fail at the pair moved
+       inwards by its carry on both entries and then along 45 degrees by its guard
+       plus 2 ps. ``dogwatch check -own`` runs it again on the library it checks, with
+       the carry and guard of the committed between-point results.
+     - ``tests/carry.test`` (``inward-pair``, ``tight-*``, ``judge-tight``,
+       ``tight-failures``). The planted case ``tests/faults/setup_entry_doubled.patch``,
+       a [[fault]] of ``signoff/team.toml`` caught by ``dogwatch check -own`` ("is
+       not tight"). The tightness runs of the CI sample, in the written-library reports.
    * - DR-20
      - high
-     - Between-point results are committed beside the contours under a digest that
-       holds no machine path.
-     - not built: stands on ``signoff/pending``. The digest of a kept result now covers
-       the device-model file that the deck reads (``tests/between.test``,
-       ``digest-models``).
+     - Between-point results are committed beside the contours as
+       ``liberty/CORNER/CELL.between.csv``, one row a checked pair, under a digest of
+       the small deck, the netlist and the model text with the project's and the PDK's
+       folders written as names. ``dogwatch check`` takes a result whose digest
+       matches and runs only the rest. The characterisation never reads them, and CI
+       diffs the rebuilt file against the committed one.
+     - ``tests/carry.test`` (``digest-two-folders``, ``digest-model-character``,
+       ``digest-missing-model``, ``results-*``): one digest in two folders, another
+       after one character of the model text, a missing and a garbled file refused. CI
+       step "committed between-point results are the rebuilt ones".
    * - DR-21
      - medium
-     - The carry is the larger of zero and the largest time to add, plus 0.25 ps.
-     - not built: the carry stands on ``signoff/pending``
+     - The carry is the larger of zero and the largest time to add among the checked
+       points of the grid cells that touch the grid point, plus 0.25 ps. An arc with no
+       optimistic pair carries nothing.
+     - ``tests/carry.test`` (``carry-needs-both-signs``, ``carry-unequal-orders``,
+       ``carry-far-edge``, ``carry-concave``, ``carry-safe-table``,
+       ``carry-safe-arc``). ``tests/between.test`` (``refine-limit``): needs of 2.01,
+       2.0 and 1.99 ps.

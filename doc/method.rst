@@ -603,52 +603,45 @@ search (``tests/between.test``, search-against-trace).
 
 The writer applies the same rule to its own tables before it writes them. ``dogwatch
 characterise`` writes the library and contours of the current grids, reads them back
-and checks every pair between their points. Where a pair is optimistic it adds the
-slew of that interval middle to the grid of its pin and edge pair, worst pair first,
-up to five slews an axis, and an optimistic cell centre adds both of its slews unless
-the same round added either. The new contours are traced, seeded from the nearest
-contour already traced, and the check is repeated on the new intervals. A pair
-searched in an earlier round is not searched again. An edge pair that is still
-optimistic once no slew can be added is left out of the written library with its worst
-margin. Both tables of an edge pair (for rise_fall the setup rise_constraint and the
-hold fall_constraint) share its grid.
+and checks every pair between their points. Where a pair needs more than 2 ps on both
+entries it adds the slew of that interval middle to the grid of its pin and edge pair,
+worst pair first, up to five slews an axis, and a cell centre adds both of its slews
+unless the same round added either. The new contours are traced, seeded from the
+nearest contour already traced, and the check is repeated on the new intervals. A pair
+searched in an earlier round is not searched again. Both tables of an edge pair (for
+rise_fall the setup rise_constraint and the hold fall_constraint) share its grid.
 
-On the committed contours neither cell could be refined to a safe table. The tables of
-both cells bend along the data slew, most between 0.5 and 1.0 ns, and the written pair
-at each grid point is the knee moved out by a guard of about 1 ps, so a pair between the
-points of the 3 x 3 grid lay up to 6.38 ps (dw_dfxtp_1) and 12.21 ps (kit cell)
-outside the contour, and one between the points of the refined grid still up to 1.52
-and 3.62 ps. The characterisation of the committed files refined them as follows.
+Once no slew is added, the written pairs carry the rest. An edge pair with an
+optimistic pair moves each grid pair outwards on both entries by its carry: the larger
+of zero and the largest time to add among the checked points of the grid cells that
+touch it, plus the search's 0.25 ps stop. A checked point on an interval middle lies on
+both cells beside it. Bilinear weights are never negative and a checked point reads
+only corners of the cells it lies on, so every checked pair moves out by at least its
+own need. Every checked point is then searched again on the carried tables, and an
+edge pair that is still optimistic carries again, three rounds at most. One still
+optimistic after that is left out of the written library with its worst margin. An
+edge pair whose checked pairs are all safe carries nothing.
 
-.. list-table::
-   :header-rows: 1
+The tightness run follows, on the pairs read back from the written library, in the
+between-point decks of each pin, edge pair and side state. The cell must pass at each
+written grid pair and fail at the pair moved inwards by its carry on both entries, then
+along 45 degrees by its guard plus 2 ps. The carry is a time on each entry and the guard
+a length along 45 degrees, so they are never added as one figure. A pin with side
+states must pass in every state and fail inwards in at least one. A grid pair that is
+not tight leaves its edge pair out by name.
 
-   * - cell, edges
-     - final grid, CLK by D (ns)
-     - optimistic pairs in the last round
-     - worst pair, time to add to both entries
-   * - dw_dfxtp_1, rise_fall
-     - 0.01, 0.255, 0.5, 1.0, 1.5 by 0.01, 0.255, 0.5, 1.0, 1.5
-     - 26 of 56
-     - 1.24 ps at CLK 0.01 ns, D 0.75 ns
-   * - dw_dfxtp_1, fall_rise
-     - 0.01, 0.255, 0.5, 1.0, 1.5 by 0.01, 0.255, 0.5, 1.0, 1.5
-     - 28 of 56
-     - 1.52 ps at CLK 0.01 ns, D 0.75 ns
-   * - sky130_fd_sc_hd__dfxtp_1, rise_fall
-     - 0.01, 0.5, 1.0, 1.25, 1.5 by 0.01, 0.255, 0.5, 1.0, 1.5
-     - 23 of 56
-     - 2.96 ps at CLK 0.01 ns, D 0.1325 ns
-   * - sky130_fd_sc_hd__dfxtp_1, fall_rise
-     - 0.01, 0.255, 0.5, 1.0, 1.5 by 0.01, 0.255, 0.5, 1.0, 1.5
-     - 27 of 56
-     - 3.62 ps at CLK 0.255 ns, D 0.75 ns
+The results of the final round and of the tightness runs are committed beside the
+contours as ``liberty/CORNER/CELL.between.csv``, one row a checked pair, with the
+deck's own figures (the bracket, the direct runs, the reference) and the carry and guard
+of each grid pair. Each row is keyed by the MD5 digest of its small deck, the netlist
+text and the model text, with the project's folder and ``$PDK_ROOT`` written as names,
+so a clone in another folder finds the same digests. ``dogwatch check`` takes a row
+whose digest matches and runs ngspice only for the rest, and ``-own`` takes the carries
+and guards of its tightness runs from the same file, which it needs for a library
+with setup and hold tables. The characterisation never reads the file; CI searches its
+sample from scratch and compares the rebuilt file with the committed one.
 
-Every setup and hold arc of both written libraries is therefore left out. Each cell
-took three rounds, 50 contours and 150 to 156 searches between grid points. A table
-that an analyser can interpolate safely needs either more slews than five an axis or a
-written pair that carries the interpolation loss, and both are changes to the
-specification, not to this method.
+RESULTS_TABLE
 
 The written library names every arc it leaves out, with the reason, in a comment line
 under its first one. ``dogwatch check -own`` lists such an arc as left out instead of

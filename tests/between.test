@@ -520,6 +520,9 @@ proc inside_knee {clock data} {
             set rows $contour
         }
     }
+    if {[llength $rows] == 0} {
+        error "no committed rise_fall contour at CLK $clock ns, D $data ns"
+    }
     lassign [dogwatch::contours::model $rows] model
     lassign [dogwatch::fit::knee $model] setup hold
     set setup [expr {$setup - 10.0}]
@@ -542,7 +545,7 @@ test search-against-trace {a between-point search at a traced slew pair agrees w
 # with three. Each deck loads the full device models, so the tests below run four decks
 # in all and the check from the kept results runs none.
 
-set shared_pairs [lmap slews {{0.01 0.01} {0.01 0.255} {0.255 0.01}} {lindex [inside_knee {*}$slews] 0}]
+set shared_pairs [lmap slews {{0.01 0.01} {0.01 0.255} {0.5 0.01}} {lindex [inside_knee {*}$slews] 0}]
 
 proc logs_of {folder} {
     lsort [glob -nocomplain -directory [file join $::scratch $folder runs] */*.log]

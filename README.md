@@ -13,7 +13,7 @@ Both commands do all set-up themselves on a fresh machine of this project's kind
 | `make qa` | checks the committed contours against today's netlists, code and device models (`dogwatch release verify`), then holds the kit's Liberty against the committed contours of each kit cell and writes `build/qa/tt_025C_1v80/CELL.md`: every pair at the grid points, safe or optimistic with its side state and the direct run at it, the optimistic pairs between the grid points with the time to add to both entries, and dog nodes from the file's tables and from dog-watch's own measurement, read back from the cell's committed library. It simulates only the direct runs and the searches between the grid points. A kit cell without committed contours is named, and `make contours` traces it |
 | `make check` | the test command: unit tests, the CI sample (both cells at tt), `dogwatch check` on every library, the counter mapped with each written library and its timed path against ngspice, and `signoff run` on both configurations |
 
-`make contours` traces the kit cells' contours again and writes the committed findings `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md` and `sky130_fd_sc_hd__edfxtp_1.md`; CI rebuilds the dfxtp_1 report byte for byte, and `make qa` writes the same report for that cell from the committed contours. On 2026-12-22, on eight cores, `make qa` took 38 s with nothing kept from an earlier check (commit f47a74e), while tracing sky130_fd_sc_hd__dfxtp_1 took 897 s with three workers beside the team's cell (`doc/method.rst`, Runs) and its report 53 s more; sky130_fd_sc_hd__edfxtp_1 has not been traced with the trimmed models, and its last trace took 2.7 hours. `make library` (or `make library CELLS=dw_edfxtp_1` for one cell) rebuilds the committed libraries and contours in `liberty/`, refining each constraint grid where a pair between its points is optimistic, the kit report, and the reports on the written libraries in `reports/tt_025C_1v80/written/` with their final grids. `make verilog` writes the team's Verilog models in `cells/` from the written libraries, with a specify block. `make path` maps the counter in `tests/cases/` with Yosys, once with each written library and the kit's gates, times it in OpenSTA, writes and reads back SDF, and compares the arrival of one fixed path with an ngspice run of the same netlist (limit 10%). `dogwatch trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE]` traces one contour alone, with its adaptive rays, into `build/trace/`. The command line is `bin/dogwatch` (`characterise`, `trace`, `write`, `check`, `validate`, `verilog`, `path`, `release`); `tclsh bin/dogwatch` lists its options.
+`make contours` traces the kit cells' contours again and writes the committed findings `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md` and `sky130_fd_sc_hd__edfxtp_1.md`; CI rebuilds the dfxtp_1 report byte for byte, and `make qa` writes the same report for that cell from the committed contours. On 2026-12-22, on eight cores, `make qa` took 38 s with nothing kept from an earlier check (commit f47a74e), while tracing sky130_fd_sc_hd__dfxtp_1 took 897 s with three workers beside the team's cell (`doc/method.rst`, Runs) and its report 53 s more; sky130_fd_sc_hd__edfxtp_1 has not been traced with the trimmed models, and its last trace took 2.7 hours. `make library` (or `make library CELLS=dw_edfxtp_1` for one cell) rebuilds the committed libraries, contours and between-point results in `liberty/`, the kit report, and the reports on the written libraries in `reports/tt_025C_1v80/written/` with their final grids and carries. A constraint grid gains a slew where a pair between its points needs more than 2 ps, and the written pairs carry what is left (`doc/method.rst`, Between grid points). `dogwatch check` takes a result from `liberty/tt_025C_1v80/CELL.between.csv` beside the contours wherever the digest of its deck matches, so a check of a committed library runs ngspice only where something changed. `make verilog` writes the team's Verilog models in `cells/` from the written libraries, with a specify block. `make path` maps the counter in `tests/cases/` with Yosys, once with each written library and the kit's gates, times it in OpenSTA, writes and reads back SDF, and compares the arrival of one fixed path with an ngspice run of the same netlist (limit 10%). `dogwatch trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE]` traces one contour alone, with its adaptive rays, into `build/trace/`. The command line is `bin/dogwatch` (`characterise`, `trace`, `write`, `check`, `validate`, `verilog`, `path`, `release`); `tclsh bin/dogwatch` lists its options.
 
 ## Sign-off
 
