@@ -5,8 +5,8 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | record | value |
 |---|---|
-| commit | 299db9f |
-| date | 2026-12-22 07:10:55 UTC |
+| commit | ed1df24 |
+| date | 2026-12-22 18:41:31 UTC |
 
 ## team-release
 
@@ -17,7 +17,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | run | signoff run |
 | signoff version | 1.6c |
 | spec.contour_error | 1.372 |
-| spec.contour_points | 250.0 |
+| spec.contour_points | 200.0 |
 | kit_median_error | not in report.json |
 
 ### Open items of team-release
@@ -29,14 +29,14 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | input | value |
 |---|---|
-| liberty/tt_025C_1v80/dw_dfxtp_1.lib | 7c9380a33cc4e881453405518710fd091c2c369c28a6452dbe79689197435e23 |
-| liberty/tt_025C_1v80/dw_dfxtp_1.contour.csv | e4a49bf7871df84c66ea80504a18dcd7830da1cd1005db6fcd2f8240b43b5356 |
+| liberty/tt_025C_1v80/dw_dfxtp_1.lib | 631705762dd5c6e5ad915cca2ec0481951a9bdf5aebd109f9cca1b7e6b0d7cac |
+| liberty/tt_025C_1v80/dw_dfxtp_1.contour.csv | 1ae76de693dedd2dc0adf39b4aa80a7826f3f4b7f63e6fd7a8e308578f79c7ad |
 | cells/dw_dfxtp_1.spice | 3830feac1e65821d07cf42ebfbd7a51adffa1fd6b47340c10e32391ed6b244bd |
 | config/dfxtp.tcl | add7d6fab4f22582f93a17c3a452b46019d84b5da73329e5c3f54aa6deff548b |
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
 | decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d23b368835decfc2455a1feb404da9d77e9433cf2a3d126d6790be78429338e8 |
+| lib/dogwatch/ | 56852b5abbf98b88cde15f563ec9e1ad4b412f65e354c79145a5eab61b6da4f1 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
@@ -49,9 +49,10 @@ Each committed library below was judged by `signoff run` on its release configur
 | verdict | SIGNOFF PASS |
 | run | signoff run |
 | signoff version | 1.6c |
+| kit_median_error_tt_025C_1v80_constraints_pct | 164.78638770177255 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 5.195580696815941 |
 | spec.contour_error | 1.448 |
-| spec.contour_points | 250.0 |
+| spec.contour_points | 200.0 |
 
 ### Open items of kit-release
 
@@ -62,14 +63,14 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | input | value |
 |---|---|
-| liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib | 01a7c0b77cd642491d7a0ce7a2a3c4b52a9430bdaa156fea94960e2d122de8b8 |
-| liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.contour.csv | c8e60d0688367df04d15b1905bca29f58d4e6139bfa2a307a4b90a11a3a04470 |
+| liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib | 743a3f89de0ece4be98c2267dd6c7fb0a3567744bd0a53283c7526fcf4ea7c23 |
+| liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.contour.csv | 9710a8957b6bd25fbd6ad92602f685663a06505b8e12c5d90ddc1d91d11a6b33 |
 | build/extracted/sky130_fd_sc_hd__dfxtp_1.spice | 934a28e7c3a24bec9491dc0efab9596ee5e841e2ef32e890a73ec14197c902c2 |
 | config/dfxtp.tcl | add7d6fab4f22582f93a17c3a452b46019d84b5da73329e5c3f54aa6deff548b |
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
 | decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d23b368835decfc2455a1feb404da9d77e9433cf2a3d126d6790be78429338e8 |
+| lib/dogwatch/ | 56852b5abbf98b88cde15f563ec9e1ad4b412f65e354c79145a5eab61b6da4f1 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
