@@ -472,6 +472,16 @@ proc dogwatch::between::tight_verdict {classes} {
     return [expr {$inside != 0 ? "tight" : "loose"}]
 }
 
+# Tightness runs by cell, pin, edge pair and slew pair, each with its side states
+proc dogwatch::between::by_grid_point {pairs} {
+    set points [dict create]
+    foreach pair $pairs {
+        dict lappend points [list [dict get $pair cell] [dict get $pair pin] [dict get $pair edges] \
+            [dict get $pair clock_slew] [dict get $pair data_slew]] $pair
+    }
+    return $points
+}
+
 # Verdicts of the grid pairs of one pin, edge pair and slew pair over its side states:
 # the cell must pass at the written pair in every state and fail inwards in one
 proc dogwatch::between::tight_joint {pairs} {

@@ -655,22 +655,29 @@ proc dogwatch::characterise::between_key {pair} {
         [dict get $pair data_slew] [dict get $pair where] [dict get $pair setup] [dict get $pair hold]]
 }
 
-# The checker's between-point rule on the tables as they would be written: the library
-# and its contours are written and read back, so the pairs are those an analyser reads
-# from the file. A pair searched in an earlier round is not searched again.
-proc dogwatch::characterise::between_check {record state corner_name conventions workers folder known} {
+# The library and contours as they would be written, read back as a check reads them:
+# the library, the contours and the library's time unit in ps
+proc dogwatch::characterise::read_back {record state folder generator} {
     set name [dict get $record cell]
     file delete -force $folder
     file mkdir $folder
     set path [file join $folder $name.lib]
     dogwatch::writer::library $record [header_path] $path
     set csv [file join $folder $name.contour.csv]
-    dogwatch::contours::write $csv "between-point check of $name" [sorted_rows [dict get $state rows]]
+    dogwatch::contours::write $csv $generator [sorted_rows [dict get $state rows]]
     set library [dogwatch::liberty::read_cells $path [list $name]]
-    set time_scale [expr {[dict get $library header time_unit] / 1e-12}]
+    return [list $library [dogwatch::contours::read $csv] [expr {[dict get $library header time_unit] / 1e-12}]]
+}
+
+# The checker's between-point rule on the tables as they would be written: the library
+# and its contours are written and read back, so the pairs are those an analyser reads
+# from the file. A pair searched in an earlier round is not searched again.
+proc dogwatch::characterise::between_check {record state corner_name conventions workers folder known} {
+    set name [dict get $record cell]
+    lassign [read_back $record $state $folder "between-point check of $name"] library contours time_scale
     set pairs {}
     set fresh {}
-    foreach pair [dogwatch::between::pairs $library $name [dogwatch::contours::read $csv] $time_scale] {
+    foreach pair [dogwatch::between::pairs $library $name $contours $time_scale] {
         lappend pairs $pair
         if {![dict exists $known [between_key $pair]]} {
             lappend fresh $pair
@@ -839,16 +846,8 @@ proc dogwatch::characterise::interval_of {values value} {
 # decks of its side state: at the pair and at its inward pair.
 proc dogwatch::characterise::tightness_check {record state cell corner_name conventions workers folder} {
     set name [dict get $record cell]
-    file delete -force $folder
-    file mkdir $folder
-    set path [file join $folder $name.lib]
-    dogwatch::writer::library $record [header_path] $path
-    set csv [file join $folder $name.contour.csv]
-    dogwatch::contours::write $csv "tightness run of $name" [sorted_rows [dict get $state rows]]
-    set library [dogwatch::liberty::read_cells $path [list $name]]
-    set time_scale [expr {[dict get $library header time_unit] / 1e-12}]
-    set tightness [tightness_inputs $cell $record $state]
-    set pairs [dogwatch::between::grid_pairs $library $name [dogwatch::contours::read $csv] $time_scale $tightness]
+    lassign [read_back $record $state $folder "tightness run of $name"] library contours time_scale
+    set pairs [dogwatch::between::grid_pairs $library $name $contours $time_scale [tightness_inputs $cell $record $state]]
     return [dogwatch::between::run $pairs $corner_name $conventions $workers [file join $folder runs]]
 }
 
@@ -889,13 +888,9 @@ proc dogwatch::characterise::tightness_inputs {cell record state} {
 
 # Reasons by pin and edge pair where a grid pair is not tight in its side states
 proc dogwatch::characterise::tight_failures {pairs} {
-    set points [dict create]
-    foreach pair $pairs {
-        dict lappend points [list [dict get $pair pin] [dict get $pair edges] [dict get $pair clock_slew] [dict get $pair data_slew]] $pair
-    }
     set reasons [dict create]
-    dict for {point group} $points {
-        lassign $point pin edges clock data
+    dict for {point group} [dogwatch::between::by_grid_point $pairs] {
+        lassign $point cell pin edges clock data
         set verdict [dogwatch::between::tight_joint $group]
         if {$verdict eq "tight"} {
             continue

@@ -152,7 +152,11 @@ proc dogwatch::check::pairs {library cell contours time_scale {constrained {}}} 
         }
     }
     if {[dict size $constrained] > 0} {
-        coverage $cell $contours $keys $tables $constrained
+        set uncovered [coverage $cell $contours $keys $tables $constrained]
+        if {[llength $uncovered] > 0} {
+            lappend findings [dict create rule "uncovered pair" cell $cell \
+                text "has no contour for [llength $uncovered] pairs of its tables, which cannot be checked: [join [lrange $uncovered 0 3] {; }][expr {[llength $uncovered] > 4 ? {; ...} : {}}]"]
+        }
     }
 
     # pairs
@@ -232,6 +236,7 @@ proc dogwatch::check::must_stay {rows} {
 
 # A configured cell must have a contour in each of its pin's side states at every grid
 # point of the file's tables, because a pair that no contour covers would go unchecked.
+# Returns the grid points that no contour covers.
 proc dogwatch::check::coverage {cell contours keys tables constrained} {
     set traced [dict create]
     foreach key $keys {
@@ -282,9 +287,7 @@ proc dogwatch::check::coverage {cell contours keys tables constrained} {
             }
         }
     }
-    if {[llength $missing] > 0} {
-        error "$cell has no contour for [llength $missing] pairs of its tables, which cannot be checked: [join [lrange $missing 0 3] {; }][expr {[llength $missing] > 4 ? {; ...} : {}}]"
-    }
+    return $missing
 }
 
 # DELAYS AND SLEWS

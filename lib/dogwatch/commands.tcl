@@ -317,7 +317,7 @@ proc dogwatch::commands::check {arguments} {
     foreach finding $findings {
         say "  [dict get $finding rule]: [dict get $finding cell] [dict get $finding text]"
     }
-    if {[option $values own 0] && $count > 0} {
+    if {([option $values own 0] && $count > 0) || [llength [dogwatch::findings::uncovered $findings]] > 0} {
         set exit_status 1
     }
 }

@@ -126,28 +126,36 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
     # A library that dog-watch wrote fails on one optimistic grid pair already, so its
     # points between are then not searched, and the check says so.
     set between {}
-    set grid {}
+    set written {}
     foreach cell $cells {
         lappend between {*}[dogwatch::between::pairs $library $cell $contours $time_scale]
         if {$own && [llength [dogwatch::between::groups $library $cell $contours]] > 0} {
             if {[llength $results] == 0} {
                 error "$path: $cell has setup and hold tables, but no between-point results give their carries and guards"
             }
-            lappend grid {*}[dogwatch::between::grid_pairs $library $cell $contours $time_scale [dogwatch::between::tightness_of $results]]
+            lappend written $cell
         }
     }
     set failing [grid_failing $pairs]
     set between_note "The file has no setup and hold tables for the traced edge pairs, so no pair lies between grid points."
     set tight {}
-    if {$own && $failing > 0} {
-        dogwatch::commands::say "  [llength $between] pairs between grid points and [llength $grid] tightness runs not made: $failing pairs at the grid points are optimistic"
+    if {[llength [uncovered $findings]] > 0} {
+        dogwatch::commands::say "  [llength $between] pairs between grid points and the tightness runs not made: table pairs without a contour"
+        set between_note "No pair between the grid points was searched and no tightness run was made, because pairs of the tables have no contour."
+        set between {}
+    } elseif {$own && $failing > 0} {
+        dogwatch::commands::say "  [llength $between] pairs between grid points and the tightness runs not made: $failing pairs at the grid points are optimistic"
         set between_note "No pair between the grid points was searched and no tightness run was made, because $failing pairs at the grid points of this library, which dog-watch wrote, are optimistic already."
         set between {}
     } else {
+        set grid {}
+        foreach cell $written {
+            lappend grid {*}[dogwatch::between::grid_pairs $library $cell $contours $time_scale [dogwatch::between::tightness_of $results]]
+        }
         set checked [dogwatch::between::run [concat $between $grid] $corner $conventions $workers $folder.between $known]
         set between [lmap pair $checked {expr {[dict get $pair where] ne "grid" ? $pair : [continue]}}]
         set tight [lmap pair $checked {expr {[dict get $pair where] eq "grid" ? $pair : [continue]}}]
-        set taken [llength [lmap pair $checked {expr {[dict get $pair digest] in [dict keys $known] ? 1 : [continue]}}]]
+        set taken [llength [lmap pair $checked {expr {[dict exists $known [dict get $pair digest]] ? 1 : [continue]}}]]
         dogwatch::commands::say "  [llength $checked] between-point and tightness runs, $taken taken from committed results"
     }
     foreach group [optimistic $between {cell pin related edges clock_slew data_slew where}] {
@@ -163,17 +171,15 @@ proc dogwatch::findings::run {path contour_files pushout_default workers record_
     return $findings
 }
 
+# Findings of table pairs that no contour covers, which fail any check
+proc dogwatch::findings::uncovered {findings} {
+    return [lmap finding $findings {expr {[dict get $finding rule] eq "uncovered pair" ? $finding : [continue]}}]
+}
+
 # A finding for each written grid pair that is not tight over its side states
 proc dogwatch::findings::loose {tight} {
     set findings {}
-    foreach pair $tight {
-        dict lappend points [list [dict get $pair cell] [dict get $pair pin] [dict get $pair edges] \
-            [dict get $pair clock_slew] [dict get $pair data_slew]] $pair
-    }
-    if {![info exists points]} {
-        return {}
-    }
-    dict for {point group} $points {
+    dict for {point group} [dogwatch::between::by_grid_point $tight] {
         set verdict [dogwatch::between::tight_joint $group]
         if {$verdict eq "tight"} {
             continue
