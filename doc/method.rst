@@ -641,6 +641,17 @@ and guards of its tightness runs from the same file, which it needs for a librar
 with setup and hold tables. The characterisation never reads the file; CI searches its
 sample from scratch and compares the rebuilt file with the committed one.
 
+The writer's two faults of the specification are caught by the value they write. Each
+``[[fault]]`` of both sample configurations rebuilds the library from the measurement
+in ``build/`` with ``dogwatch write`` and runs ``dogwatch check -own`` on it, which must
+name an optimistic pair. Swapping rise and fall on the setup arc also moves a table onto
+the other edge pair's grid, whose slews that edge pair never traced, so the check names
+those table pairs as uncovered, a finding that fails any check, and still names the
+optimistic pairs at the traced slews (23 and 31 of them for dw_dfxtp_1 with the two
+faults, by hand on a copy of the tree on 2026-12-22). A third planted case,
+``tests/faults/setup_entry_doubled.patch``, doubles the first setup entry, which only
+the tightness run can see ("is not tight").
+
 The characterisation of the committed files (2026-12-22, code of c75ea05 with the test
 fix of the commit that committed them, both cells at once with eight workers each on
 eight cores) gave the grids and carries below. Each cell traced 40 contours. Refinement
