@@ -648,7 +648,7 @@ name an optimistic pair. Swapping rise and fall on the setup arc also moves a ta
 the other edge pair's grid, whose slews that edge pair never traced, so the check names
 those table pairs as uncovered, a finding that fails any check, and still names the
 optimistic pairs at the traced slews (23 and 31 of them for dw_dfxtp_1 with the two
-faults, by hand on a copy of the tree on 2026-12-22). A third planted case,
+faults, in a check of a patched copy of the tree on 2026-12-22). A third planted case,
 ``tests/faults/setup_entry_doubled.patch``, doubles the first setup entry, which only
 the tightness run can see ("is not tight").
 

@@ -5,8 +5,8 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | record | value |
 |---|---|
-| commit | ed1df24 |
-| date | 2026-12-22 18:41:31 UTC |
+| commit | ebabff9 |
+| date | 2026-12-22 20:03:58 UTC |
 
 ## team-release
 
@@ -36,7 +36,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
 | decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | 56852b5abbf98b88cde15f563ec9e1ad4b412f65e354c79145a5eab61b6da4f1 |
+| lib/dogwatch/ | 9612fc9903fa6f913869cb8d91e69da37bdd3594bb08cb4856dfd83cd3497816 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
@@ -70,7 +70,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
 | decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | 56852b5abbf98b88cde15f563ec9e1ad4b412f65e354c79145a5eab61b6da4f1 |
+| lib/dogwatch/ | 9612fc9903fa6f913869cb8d91e69da37bdd3594bb08cb4856dfd83cd3497816 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
