@@ -56,6 +56,7 @@ proc fresh {{kit_report kit_report}} {
     foreach cell {dw_dfxtp_1 sky130_fd_sc_hd__dfxtp_1} {
         file copy [case $cell.lib] [file join $root liberty tt_025C_1v80 $cell.lib]
         file copy [case $cell.contour.csv] [file join $root liberty tt_025C_1v80 $cell.contour.csv]
+        put [file join $root liberty tt_025C_1v80 $cell.between.csv] "# stand-in between-point results of $cell\n"
     }
     file copy [case sky130_fd_sc_hd__dfxtp_1.spice] [file join $root build extracted sky130_fd_sc_hd__dfxtp_1.spice]
     file copy [case models.lib.spice] [file join $root pdk sky130A libs.tech combined sky130.lib.spice]
@@ -199,7 +200,8 @@ test record-inputs {each library records its own netlist and config, the shared 
     set root [recorded [fresh]]
 } -body {
     dict keys [dict get [dogwatch::release::parse [file join $root reports signoff.md]] configurations kit-release libraries $library_kit]
-} -result [list $library_kit liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.contour.csv build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
+} -result [list $library_kit liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.contour.csv \
+    liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.between.csv build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
     config/dfxtp.tcl config/corners.tcl liberty/header.lib decks/ lib/dogwatch/ \
     {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} {$PDK_ROOT/sky130A/libs.tech/combined sources of section tt} \
     {ngspice -v}]
@@ -267,8 +269,8 @@ test verify-clean {a record just written verifies, one line a library} -setup {
     set root [recorded [fresh]]
 } -body {
     dogwatch::release::verify $root [file join $root reports signoff.md]
-} -result [list {} [list "$library_team: 11 inputs as recorded, SIGNOFF OPEN (team-release)" \
-    "$library_kit: 11 inputs as recorded, SIGNOFF PASS (kit-release)"]]
+} -result [list {} [list "$library_team: 12 inputs as recorded, SIGNOFF OPEN (team-release)" \
+    "$library_kit: 12 inputs as recorded, SIGNOFF PASS (kit-release)"]]
 
 test verify-netlist {an edited netlist fails, naming it} -setup {
     set root [recorded [fresh]]
@@ -277,6 +279,20 @@ test verify-netlist {an edited netlist fails, naming it} -setup {
 } -body {
     verify $root
 } -result [list "$library_team: cells/dw_dfxtp_1.spice differs from the record"]
+
+test verify-between {edited between-point results fail, naming them} -setup {
+    set root [recorded [fresh]]
+    edit $root liberty/tt_025C_1v80/dw_dfxtp_1.between.csv "stand-in" "edited"
+} -body {
+    verify $root
+} -result [list "$library_team: liberty/tt_025C_1v80/dw_dfxtp_1.between.csv differs from the record"]
+
+test record-between-missing {a library without its between-point results is not recorded} -setup {
+    set root [fresh]
+    file delete [file join $root liberty tt_025C_1v80 sky130_fd_sc_hd__dfxtp_1.between.csv]
+} -body {
+    record $root
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__dfxtp_1.between.csv: no readable file at *}
 
 test verify-extracted {a different extraction of a kit cell fails, naming it} -setup {
     set root [recorded [fresh]]

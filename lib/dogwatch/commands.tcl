@@ -6,7 +6,7 @@ namespace eval dogwatch::commands {
   trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE] [-corner NAME] [-pushout PCT] [-out FOLDER]
   write CELL [-corner NAME] [-out FOLDER]
   check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-measured WRITTEN ...] [-between FILE ...] [-report FILE] [-own] [-pushout PCT] [-j N]
-  validate -cell CELL [-corner NAME] [-contours FILE] [-j N]
+  validate -cell CELL [-cell CELL ...] [-corner NAME] [-contours FILE ...] [-j N]
   path -liberty FILE [-liberty FILE ...] [-corner NAME] [-out FOLDER] [-case FILE]
   verilog CELL [-corner NAME] [-out FOLDER]
   release record CONFIG [CONFIG ...] | release verify [RECORD]
@@ -326,14 +326,21 @@ proc dogwatch::commands::check {arguments} {
 
 proc dogwatch::commands::validate {arguments} {
     variable exit_status
-    lassign [options $arguments {cell value corner value contours value j value}] values positional
+    lassign [options $arguments {cell list corner value contours list j value}] values positional
     if {![dict exists $values cell] || [llength $positional] > 0} {
-        usage "validate takes -cell"
+        usage "validate takes -cell, once for each cell"
     }
-    set cell [dict get $values cell]
+    set cells [dict get $values cell]
     set corner [option $values corner [option [array get ::env] SIGNOFF_CORNER tt_025C_1v80]]
-    set contours [option $values contours [file join $dogwatch::root liberty $corner $cell.contour.csv]]
-    lassign [dogwatch::validate::run $cell $corner $contours [workers $values]] worst count
+    set paths [option $values contours [lmap cell $cells {file join $dogwatch::root liberty $corner $cell.contour.csv}]]
+    if {[llength $paths] != [llength $cells]} {
+        usage "validate takes one -contours for each -cell, or none"
+    }
+    set pairs {}
+    foreach cell $cells path $paths {
+        lappend pairs $cell $path
+    }
+    lassign [dogwatch::validate::run_cells $pairs $corner [workers $values]] worst count
     say "worst_error_ps = [format %.3f $worst]"
     say "unseen_points = $count"
 }

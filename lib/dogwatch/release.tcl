@@ -167,6 +167,7 @@ proc dogwatch::release::inputs {root library cells} {
         error "no file of config/ describes $cell"
     }
     set contours [file rootname $library].contour.csv
+    set between [file rootname $library].between.csv
     set netlist [dict get $cells $cell netlist]
     set config [dict get $cells $cell config]
     if {![info exists ::env(PDK_ROOT)]} {
@@ -174,7 +175,7 @@ proc dogwatch::release::inputs {root library cells} {
     }
     set section [corner_section $root [file tail [file dirname $library]]]
     set result {}
-    foreach label [list $library $contours $netlist $config config/corners.tcl liberty/header.lib decks/ lib/dogwatch/ $models "$sources $section" {ngspice -v}] {
+    foreach label [list $library $contours $between $netlist $config config/corners.tcl liberty/header.lib decks/ lib/dogwatch/ $models "$sources $section" {ngspice -v}] {
         if {$label eq $models} {
             set script {digest_file [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]}
         } elseif {$label eq "$sources $section"} {

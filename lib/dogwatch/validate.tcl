@@ -12,71 +12,91 @@ namespace eval dogwatch::validate {
 # stops of the search, since the seed lies within a stop of a boundary when this
 # simulation is the characterisation's; the steps after it grow threefold.
 proc dogwatch::validate::run {cell_name corner_name path workers} {
+    return [run_cells [list $cell_name $path] $corner_name $workers]
+}
+
+# The same over several cells at once, given as {cell contour-file} pairs, in one pool of
+# workers. The netlist that the environment names then holds every cell's subckt (a
+# signoff bench that lists the cells hands over one netlist of all of them); each cell's
+# trimmed models are cut for that cell alone. Returns the worst distance over all the
+# cells and the count of unseen points over all of them.
+proc dogwatch::validate::run_cells {pairs corner_name workers} {
     variable first_stops
+    if {[llength $pairs] == 0 || [llength $pairs] % 2 != 0} {
+        error "the contour bench takes pairs of a cell and its contour file, not '$pairs'"
+    }
     set first_step [expr {$first_stops * $dogwatch::contour::tolerance}]
     set corner [dogwatch::characterise::corner_config $corner_name]
-    set cell [dogwatch::characterise::cell_config $cell_name]
-    set contours [dogwatch::contours::read $path]
-    dogwatch::check::sides $contours $path
-    if {[info exists ::env(SIGNOFF_NETLIST)]} {
-        set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-    } else {
-        set netlist [dogwatch::characterise::netlist_path $cell]
-    }
     if {[info exists ::env(SIGNOFF_VDD)]} {
         dict set corner vdd $::env(SIGNOFF_VDD)
     }
-    set folder [file join $dogwatch::root build validate $corner_name $cell_name]
-    file delete -force $folder
-
-    # trimmed models, under signoff cut from the header that it hands over
-    set shape [dict replace [dogwatch::characterise::job_shape $cell_name $cell $corner {}] netlist $netlist]
-    if {[info exists ::env(SIGNOFF_HEADER)]} {
-        set model_lines [dogwatch::models::bench_lines $::env(SIGNOFF_HEADER) $netlist $cell_name $shape \
-            [file join $folder models]]
-    } else {
-        set model_lines [dogwatch::models::lines $cell_name $netlist $corner_name $corner $shape]
+    set names [dict keys $pairs]
+    if {[llength $names] != [llength $pairs] / 2} {
+        error "the contour bench names a cell twice: [lmap {name path} $pairs {set name}]"
     }
+    set folder [file join $dogwatch::root build validate $corner_name [join $names +]]
+    file delete -force $folder
     set jobs {}
     set models [dict create]
     set index 0
-    dict for {key rows} $contours {
-        set first [lindex $rows 0]
-        if {[dict get $first cell] ne $cell_name} {
-            error "$path:[dict get $first line]: contour of [dict get $first cell] in the file of $cell_name"
+    foreach {cell_name path} $pairs {
+        set cell [dogwatch::characterise::cell_config $cell_name]
+        set contours [dogwatch::contours::read $path]
+        dogwatch::check::sides $contours $path
+        if {[info exists ::env(SIGNOFF_NETLIST)]} {
+            set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+        } else {
+            set netlist [dogwatch::characterise::netlist_path $cell]
         }
-        if {[dict get $first corner] ne $corner_name} {
-            error "$path:[dict get $first line]: contour traced at [dict get $first corner], not $corner_name"
+        # trimmed models, under signoff cut from the header that it hands over
+        set shape [dict replace [dogwatch::characterise::job_shape $cell_name $cell $corner {}] netlist $netlist]
+        if {[info exists ::env(SIGNOFF_HEADER)]} {
+            set model_lines [dogwatch::models::bench_lines $::env(SIGNOFF_HEADER) $netlist $cell_name $shape \
+                [file join $folder models $cell_name]]
+        } else {
+            set model_lines [dogwatch::models::lines $cell_name $netlist $corner_name $corner $shape]
         }
-        lassign [dogwatch::contours::model $rows] model unseen
-        if {[llength $unseen] == 0} {
-            error "$path: contour $key has no unseen point"
+        if {[dict size $contours] == 0} {
+            error "$path: no contour of $cell_name"
         }
-        set plan {}
-        foreach point $unseen {
-            lassign $point angle radius
-            lappend plan [dict create angle $angle seed [seed $angle $radius] step $first_step role unseen]
+        dict for {key rows} $contours {
+            set first [lindex $rows 0]
+            if {[dict get $first cell] ne $cell_name} {
+                error "$path:[dict get $first line]: contour of [dict get $first cell] in the file of $cell_name"
+            }
+            if {[dict get $first corner] ne $corner_name} {
+                error "$path:[dict get $first line]: contour traced at [dict get $first corner], not $corner_name"
+            }
+            lassign [dogwatch::contours::model $rows] model unseen
+            if {[llength $unseen] == 0} {
+                error "$path: contour $key has no unseen point"
+            }
+            set plan {}
+            foreach point $unseen {
+                lassign $point angle radius
+                lappend plan [dict create angle $angle seed [seed $angle $radius] step $first_step role unseen]
+            }
+            set conventions [dogwatch::contours::conventions_of $rows]
+            set base [dogwatch::characterise::job_shape $cell_name $cell $corner $conventions]
+            set work [dict merge $base [dict create title "$cell_name unseen rays $key" netlist $netlist \
+                model_lines $model_lines data [dict get $first pin] related [dict get $first related] \
+                edges [dict get $first edges] side [dogwatch::contours::side_dict [dict get $first side]] \
+                clock_slew [expr {[dict get $first clock_slew_ns] * 1000.0}] \
+                data_slew [expr {[dict get $first data_slew_ns] * 1000.0}] load [expr {[dict get $first load_pf] * 1e-12}] \
+                s0 [dict get $model s0] h0 [dict get $model h0] plan $plan]]
+            incr index
+            set id contour$index
+            dict set models $id [list $cell_name $key $model]
+            lappend jobs [dict create id $id kind direct work $work runs [file join $folder runs] results [file join $folder results]]
         }
-        set conventions [dogwatch::contours::conventions_of $rows]
-        set base [dogwatch::characterise::job_shape $cell_name $cell $corner $conventions]
-        set work [dict merge $base [dict create title "$cell_name unseen rays $key" netlist $netlist \
-            model_lines $model_lines data [dict get $first pin] related [dict get $first related] \
-            edges [dict get $first edges] side [dogwatch::contours::side_dict [dict get $first side]] \
-            clock_slew [expr {[dict get $first clock_slew_ns] * 1000.0}] \
-            data_slew [expr {[dict get $first data_slew_ns] * 1000.0}] load [expr {[dict get $first load_pf] * 1e-12}] \
-            s0 [dict get $model s0] h0 [dict get $model h0] plan $plan]]
-        incr index
-        set id contour$index
-        dict set models $id [list $key $model]
-        lappend jobs [dict create id $id kind direct work $work runs [file join $folder runs] results [file join $folder results]]
     }
     set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
     set worst 0.0
     set count 0
     dict for {id entry} $models {
-        lassign $entry key model
+        lassign $entry cell_name key model
         if {[dict get $outcome $id status] ne "ok"} {
-            error "unseen search of contour $key failed: [dogwatch::characterise::last_line [dict get $outcome $id output]]"
+            error "unseen search of contour $key of $cell_name failed: [dogwatch::characterise::last_line [dict get $outcome $id output]]"
         }
         set result [dogwatch::characterise::read_dict [file join $folder results $id.result]]
         foreach search [dict get $result searches] {
