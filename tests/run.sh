@@ -113,7 +113,7 @@ between_same() {
 # The committed Verilog models must be the ones generated from the committed libraries.
 verilog_same() {
     local cell status=0
-    for cell in dw_dfxtp_1; do
+    for cell in dw_dfxtp_1 dw_edfxtp_1; do
         tclsh bin/dogwatch verilog $cell -corner $corner -out build/verilog || return 1
         diff -u cells/$cell.v build/verilog/$cell.v || status=1
     done

@@ -203,6 +203,9 @@ proc dogwatch::commands::characterise {arguments} {
         set added [dict get $step added]
         say "refinement round [dict get $step round]: [dict get $step searched] pairs between grid points, [dict get $step optimistic] optimistic, added [expr {[llength $added] ? [join [lmap entry $added {join $entry { }}] {, }] : {none}}]"
     }
+    foreach step [dict get $record carry_rounds] {
+        say "carry round [dict get $step round] of [join [lmap arc [dict get $step arcs] {join $arc { }}] {, }]: [dict get $step searched] pairs between grid points, [dict get $step optimistic] optimistic"
+    }
     dict for {group grid} [dict get $record grids] {
         lassign $grid clocks datas
         say "grid of [join $group { }]: [dict get $record clock] slews [join $clocks {, }] ns, [lindex $group 0] slews [join $datas {, }] ns"
