@@ -1,4 +1,7 @@
-# Enable flip-flops of the first release
+# Enable flip-flops of the first release. The kit cell keeps the load grid of its own
+# Liberty tables, which ends at its max_capacitance of 0.171214 pF, so that the written
+# tables reach that load and the kit's tables are compared at their own points; the
+# team's cell takes the shared grid below, that of the D flip-flops.
 set enable_cells {
     dw_edfxtp_1 {
         set team
@@ -9,6 +12,7 @@ set enable_cells {
         set kit
         netlist build/extracted/sky130_fd_sc_hd__edfxtp_1.spice
         area 30.0288
+        delay_index_2 {0.0005 0.00132251 0.00349805 0.00925239 0.0244727 0.0647307 0.171214}
     }
 }
 

@@ -305,4 +305,34 @@ test digest-missing-model {a model file that is not there fails} -body {
     dogwatch::between::digest $work x
 } -returnCodes error -match glob -result {model file *nomodels.lib of a between-point deck not found}
 
+# REPORT OF TIGHTNESS OVER SIDE STATES
+# A grid pair of DE is tight when it passes in both side states and fails inwards in one.
+proc tight_run {side clock verdict} {
+    dict create cell dw_edfxtp_1 pin DE edges rise_fall side $side clock_slew $clock data_slew 0.5 \
+        setup 200.0 hold 10.0 carry 1.0 guard 1.0 inward_pair {197.5 7.5} verdict $verdict run deck.sp
+}
+
+proc joint_line {runs} {
+    lsearch -inline -glob [dogwatch::report::carries $runs] "A grid pair is tight*"
+}
+
+test report-joint-tight {a pair loose in one state and tight in the other is a tight grid pair, in either order} -body {
+    list [joint_line [list [tight_run D1-Q0 0.01 loose] [tight_run D0-Q1 0.01 tight]]] \
+        [joint_line [list [tight_run D1-Q0 0.01 tight] [tight_run D0-Q1 0.01 loose]]]
+} -result [lrepeat 2 {A grid pair is tight when it passes in every side state of its pin and fails at its inward pair in at least one, so a run that is loose in one state may belong to a tight pair: 1 of 1 grid pairs are tight.}]
+
+test report-joint-loose {a pair loose in both states is not tight, beside a tight one} -body {
+    joint_line [list [tight_run D1-Q0 0.01 loose] [tight_run D0-Q1 0.01 loose] \
+        [tight_run D1-Q0 0.5 tight] [tight_run D0-Q1 0.5 tight]]
+} -match glob -result {*: 1 of 2 grid pairs are tight.}
+
+test report-joint-failing {a pair that fails in one state is not tight} -body {
+    joint_line [list [tight_run D1-Q0 0.01 failing] [tight_run D0-Q1 0.01 tight]]
+} -match glob -result {*: 0 of 1 grid pairs are tight.}
+
+test report-joint-plain {runs without side states give no such line} -body {
+    set runs [list [dict replace [tight_run none 0.01 tight] pin D]]
+    joint_line $runs
+} -result {}
+
 tcltest::cleanupTests

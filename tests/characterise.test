@@ -386,6 +386,12 @@ test reason-empty {empty output is named as such} -body {
     dogwatch::characterise::last_line ""
 } -result {the job printed nothing}
 
+test config-kit-load-grid {the kit enable flop takes the load grid of its own Liberty tables, the team's the shared one} -body {
+    list [lindex [dict get [dogwatch::characterise::cell_config sky130_fd_sc_hd__edfxtp_1] delay_index_2] end] \
+        [lindex [dict get [dogwatch::characterise::cell_config dw_edfxtp_1] delay_index_2] end] \
+        [lindex [dict get [dogwatch::characterise::cell_config sky130_fd_sc_hd__dfxtp_1] delay_index_2] end]
+} -result {0.171214 0.162058 0.162058}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$failed > 0} {

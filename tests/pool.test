@@ -185,6 +185,18 @@ test after-cycle {jobs that wait for each other are failed at once} -body {
 } -result {{one failed two failed} 0}
 
 # tcltest resets its counters in cleanupTests, so the count is taken first
+test cores-thread-count {a thread count of 1 for each simulator, as signoff sets it for its benches, is not the core count} -setup {
+    set kept [array get ::env OMP_NUM_THREADS]
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+    set plain [dogwatch::pool::cores]
+} -body {
+    set ::env(OMP_NUM_THREADS) 1
+    expr {[dogwatch::pool::cores] == $plain}
+} -cleanup {
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+    array set ::env $kept
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 tcltest::cleanupTests
 if {$failed > 0} {

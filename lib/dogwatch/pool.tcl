@@ -2,8 +2,11 @@ namespace eval dogwatch::pool {
     variable state
 }
 
+# The cores that this process may use. OMP_NUM_THREADS is a thread count for each
+# simulator process (signoff sets it to 1 for its benches), not a count of processes,
+# and nproc would take it for the core count, so it is left out here.
 proc dogwatch::pool::cores {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    if {![catch {exec env -u OMP_NUM_THREADS nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count
     }
     return 1

@@ -290,8 +290,16 @@ proc dogwatch::report::carries {tight} {
         }
     }
     set count [llength [lsearch -all -exact [lmap pair $tight {dict get $pair verdict}] tight]]
-    lappend lines "" "$count of [llength $tight] tightness runs are tight." ""
+    lappend lines "" "$count of [llength $tight] tightness runs are tight."
     set sided [sided $tight]
+    if {$sided} {
+        # a grid pair of a pin with side states is judged over all of them
+        set points [dogwatch::between::by_grid_point $tight]
+        set verdicts [lmap {point pairs} $points {dogwatch::between::tight_joint $pairs}]
+        set joint [llength [lsearch -all -exact $verdicts tight]]
+        lappend lines "A grid pair is tight when it passes in every side state of its pin and fails at its inward pair in at least one, so a run that is loose in one state may belong to a tight pair: $joint of [dict size $points] grid pairs are tight."
+    }
+    lappend lines ""
     lappend lines "| [expr {$sided ? "pin | side state | " : ""}]edges | CLK slew (ns) | [expr {$sided ? "pin" : "D"}] slew (ns) | setup (ps) | hold (ps) | carry (ps) | guard (ps) | inward pair (ps) | verdict | runs |"
     lappend lines "|[string repeat ---| [expr {$sided ? 12 : 10}]]"
     foreach pair $tight {
