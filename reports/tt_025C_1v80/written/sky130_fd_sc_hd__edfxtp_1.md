@@ -49,76 +49,76 @@ A pin with side states is held against the contour of each state, so each pair o
 | DE | D1-Q0 | fall_rise | 1.5 | 0.75 | 731.8 | 12.3 | safe | -2.46 | 7.4 | 726.9 | not run |
 | DE | D1-Q0 | fall_rise | 1.5 | 1 | 857.8 | 4.0 | safe | -2.54 | -1.1 | 852.7 | not run |
 | DE | D1-Q0 | fall_rise | 1.5 | 1.5 | 1065.2 | -0.7 | safe | -2.13 | -5.0 | 1060.9 | not run |
-| DE | D0-Q1 | rise_fall | 0.01 | 0.01 | 392.1 | -81.6 | safe | -1.03 | -83.6 | 390.0 | not run |
+| DE | D0-Q1 | rise_fall | 0.01 | 0.01 | 392.0 | -81.6 | safe | -1.02 | -83.6 | 390.0 | not run |
 | DE | D0-Q1 | rise_fall | 0.01 | 0.5 | 432.7 | -124.7 | safe | -1.19 | -134.1 | 431.3 | not run |
-| DE | D0-Q1 | rise_fall | 0.01 | 0.75 | 501.6 | -149.4 | safe | -47.45 | -274.5 | 443.8 | not run |
+| DE | D0-Q1 | rise_fall | 0.01 | 0.75 | 501.6 | -149.4 | safe | -47.46 | -274.5 | 443.8 | not run |
 | DE | D0-Q1 | rise_fall | 0.01 | 1 | 561.6 | -179.4 | safe | -77.93 | -349.0 | 453.1 | not run |
 | DE | D0-Q1 | rise_fall | 0.01 | 1.5 | 651.5 | -237.8 | safe | -109.97 | -454.7 | 470.0 | not run |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.01 | 307.7 | -2.1 | safe | -1.08 | -4.3 | 305.6 | not run |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.5 | 341.2 | -38.1 | safe | -12.21 | -72.9 | 324.1 | not run |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.75 | 420.0 | -75.5 | safe | -52.57 | -196.5 | 338.3 | not run |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.01 | 307.6 | -2.2 | safe | -0.97 | -4.1 | 305.7 | not run |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.5 | 341.2 | -38.1 | safe | -12.22 | -72.9 | 324.1 | not run |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.75 | 420.0 | -75.5 | safe | -52.58 | -196.5 | 338.3 | not run |
 | DE | D0-Q1 | rise_fall | 0.5 | 1 | 482.4 | -108.9 | safe | -77.17 | -272.0 | 351.3 | not run |
 | DE | D0-Q1 | rise_fall | 0.5 | 1.5 | 576.5 | -172.9 | safe | -106.58 | -382.9 | 381.8 | not run |
-| DE | D0-Q1 | rise_fall | 1.5 | 0.01 | 277.9 | 39.5 | safe | -1.09 | 37.3 | 275.7 | not run |
-| DE | D0-Q1 | rise_fall | 1.5 | 0.5 | 338.4 | -23.3 | safe | -25.12 | -80.9 | 294.4 | not run |
+| DE | D0-Q1 | rise_fall | 1.5 | 0.01 | 277.5 | 39.6 | safe | -0.99 | 37.6 | 275.5 | not run |
+| DE | D0-Q1 | rise_fall | 1.5 | 0.5 | 338.4 | -23.3 | safe | -25.13 | -80.9 | 294.4 | not run |
 | DE | D0-Q1 | rise_fall | 1.5 | 0.75 | 419.0 | -65.1 | safe | -60.17 | -191.8 | 310.4 | not run |
-| DE | D0-Q1 | rise_fall | 1.5 | 1 | 481.8 | -102.1 | safe | -81.05 | -264.4 | 329.1 | not run |
-| DE | D0-Q1 | rise_fall | 1.5 | 1.5 | 576.6 | -170.8 | safe | -107.57 | -375.9 | 370.0 | not run |
-| DE | D1-Q0 | rise_fall | 0.01 | 0.01 | 392.1 | -81.6 | safe | -65.57 | -177.7 | 226.3 | not run |
+| DE | D0-Q1 | rise_fall | 1.5 | 1 | 481.8 | -102.1 | safe | -81.08 | -264.4 | 329.0 | not run |
+| DE | D0-Q1 | rise_fall | 1.5 | 1.5 | 576.5 | -170.8 | safe | -107.57 | -375.9 | 370.0 | not run |
+| DE | D1-Q0 | rise_fall | 0.01 | 0.01 | 392.0 | -81.6 | safe | -65.57 | -177.7 | 226.3 | not run |
 | DE | D1-Q0 | rise_fall | 0.01 | 0.5 | 432.7 | -124.7 | safe | -1.19 | -127.1 | 430.3 | not run |
 | DE | D1-Q0 | rise_fall | 0.01 | 0.75 | 501.6 | -149.4 | safe | -1.63 | -152.7 | 498.3 | not run |
 | DE | D1-Q0 | rise_fall | 0.01 | 1 | 561.6 | -179.4 | safe | -2.26 | -183.9 | 557.1 | not run |
-| DE | D1-Q0 | rise_fall | 0.01 | 1.5 | 651.5 | -237.8 | safe | -1.81 | -241.5 | 647.9 | not run |
-| DE | D1-Q0 | rise_fall | 0.5 | 0.01 | 307.7 | -2.1 | safe | -57.22 | -81.2 | 149.7 | not run |
+| DE | D1-Q0 | rise_fall | 0.01 | 1.5 | 651.5 | -237.8 | safe | -1.81 | -241.4 | 647.9 | not run |
+| DE | D1-Q0 | rise_fall | 0.5 | 0.01 | 307.6 | -2.2 | safe | -57.13 | -81.1 | 149.8 | not run |
 | DE | D1-Q0 | rise_fall | 0.5 | 0.5 | 341.2 | -38.1 | safe | -1.31 | -40.7 | 338.5 | not run |
 | DE | D1-Q0 | rise_fall | 0.5 | 0.75 | 420.0 | -75.5 | safe | -1.54 | -78.6 | 416.9 | not run |
 | DE | D1-Q0 | rise_fall | 0.5 | 1 | 482.4 | -108.9 | safe | -2.20 | -113.3 | 478.0 | not run |
 | DE | D1-Q0 | rise_fall | 0.5 | 1.5 | 576.5 | -172.9 | safe | -1.81 | -176.5 | 572.9 | not run |
-| DE | D1-Q0 | rise_fall | 1.5 | 0.01 | 277.9 | 39.5 | safe | -51.54 | -28.7 | 135.1 | not run |
+| DE | D1-Q0 | rise_fall | 1.5 | 0.01 | 277.5 | 39.6 | safe | -51.52 | -28.6 | 134.9 | not run |
 | DE | D1-Q0 | rise_fall | 1.5 | 0.5 | 338.4 | -23.3 | safe | -1.18 | -25.7 | 336.1 | not run |
 | DE | D1-Q0 | rise_fall | 1.5 | 0.75 | 419.0 | -65.1 | safe | -1.51 | -68.1 | 416.0 | not run |
-| DE | D1-Q0 | rise_fall | 1.5 | 1 | 481.8 | -102.1 | safe | -2.14 | -106.4 | 477.5 | not run |
-| DE | D1-Q0 | rise_fall | 1.5 | 1.5 | 576.6 | -170.8 | safe | -2.08 | -175.0 | 572.4 | not run |
+| DE | D1-Q0 | rise_fall | 1.5 | 1 | 481.8 | -102.1 | safe | -2.17 | -106.4 | 477.5 | not run |
+| DE | D1-Q0 | rise_fall | 1.5 | 1.5 | 576.5 | -170.8 | safe | -2.08 | -175.0 | 572.4 | not run |
 | D | DE1 | fall_rise | 0.01 | 0.01 | 349.6 | -16.7 | safe | -1.11 | -18.9 | 347.4 | not run |
 | D | DE1 | fall_rise | 0.01 | 0.5 | 710.3 | -42.8 | safe | -1.90 | -46.6 | 706.5 | not run |
 | D | DE1 | fall_rise | 0.01 | 0.75 | 851.2 | -33.1 | safe | -2.05 | -37.2 | 847.1 | not run |
-| D | DE1 | fall_rise | 0.01 | 1 | 966.7 | -18.9 | safe | -2.65 | -24.2 | 961.4 | not run |
-| D | DE1 | fall_rise | 0.01 | 1.5 | 1153.5 | 15.2 | safe | -2.32 | 10.6 | 1148.9 | not run |
-| D | DE1 | fall_rise | 0.5 | 0.01 | 268.0 | 58.8 | safe | -1.13 | 56.6 | 265.7 | not run |
+| D | DE1 | fall_rise | 0.01 | 1 | 966.6 | -18.9 | safe | -2.65 | -24.2 | 961.4 | not run |
+| D | DE1 | fall_rise | 0.01 | 1.5 | 1153.5 | 15.2 | safe | -2.31 | 10.6 | 1148.9 | not run |
+| D | DE1 | fall_rise | 0.5 | 0.01 | 267.9 | 58.8 | safe | -1.13 | 56.6 | 265.7 | not run |
 | D | DE1 | fall_rise | 0.5 | 0.5 | 664.2 | -4.4 | safe | -2.03 | -8.4 | 660.2 | not run |
 | D | DE1 | fall_rise | 0.5 | 0.75 | 811.1 | -3.5 | safe | -2.23 | -8.0 | 806.6 | not run |
 | D | DE1 | fall_rise | 0.5 | 1 | 928.6 | 8.1 | safe | -2.67 | 2.7 | 923.3 | not run |
 | D | DE1 | fall_rise | 0.5 | 1.5 | 1111.6 | 46.5 | safe | -2.44 | 41.6 | 1106.8 | not run |
-| D | DE1 | fall_rise | 1.5 | 0.01 | 237.8 | 100.6 | safe | -1.17 | 98.2 | 235.4 | not run |
+| D | DE1 | fall_rise | 1.5 | 0.01 | 237.7 | 100.6 | safe | -1.17 | 98.2 | 235.4 | not run |
 | D | DE1 | fall_rise | 1.5 | 0.5 | 656.5 | 14.2 | safe | -2.31 | 9.6 | 651.9 | not run |
 | D | DE1 | fall_rise | 1.5 | 0.75 | 822.9 | -2.4 | safe | -2.12 | -6.6 | 818.7 | not run |
-| D | DE1 | fall_rise | 1.5 | 1 | 960.6 | -13.0 | safe | -2.26 | -17.5 | 956.1 | not run |
-| D | DE1 | fall_rise | 1.5 | 1.5 | 1175.3 | -12.1 | safe | -2.33 | -16.8 | 1170.6 | not run |
+| D | DE1 | fall_rise | 1.5 | 1 | 960.5 | -13.0 | safe | -2.26 | -17.5 | 956.0 | not run |
+| D | DE1 | fall_rise | 1.5 | 1.5 | 1175.3 | -12.1 | safe | -2.33 | -16.7 | 1170.6 | not run |
 | D | DE1 | rise_fall | 0.01 | 0.01 | 139.6 | -0.5 | safe | -3.66 | -7.5 | 132.6 | not run |
 | D | DE1 | rise_fall | 0.01 | 0.255 | 337.5 | -59.5 | safe | -3.84 | -67.1 | 329.8 | not run |
-| D | DE1 | rise_fall | 0.01 | 0.5 | 456.3 | -100.8 | safe | -4.70 | -110.2 | 446.9 | not run |
-| D | DE1 | rise_fall | 0.01 | 1 | 598.4 | -166.3 | safe | -4.30 | -174.9 | 589.8 | not run |
-| D | DE1 | rise_fall | 0.01 | 1.5 | 688.7 | -226.7 | safe | -2.35 | -231.4 | 684.0 | not run |
+| D | DE1 | rise_fall | 0.01 | 0.5 | 455.4 | -99.9 | safe | -4.71 | -109.3 | 446.0 | not run |
+| D | DE1 | rise_fall | 0.01 | 1 | 598.4 | -166.3 | safe | -4.31 | -174.9 | 589.8 | not run |
+| D | DE1 | rise_fall | 0.01 | 1.5 | 688.7 | -226.7 | safe | -2.36 | -231.4 | 684.0 | not run |
 | D | DE1 | rise_fall | 0.1325 | 0.01 | 113.2 | 24.2 | safe | -3.67 | 17.1 | 106.1 | not run |
 | D | DE1 | rise_fall | 0.1325 | 0.255 | 302.3 | -26.3 | safe | -3.92 | -34.1 | 294.5 | not run |
-| D | DE1 | rise_fall | 0.1325 | 0.5 | 420.8 | -67.7 | safe | -4.73 | -77.2 | 411.4 | not run |
-| D | DE1 | rise_fall | 0.1325 | 1 | 565.7 | -136.5 | safe | -4.28 | -145.0 | 557.2 | not run |
+| D | DE1 | rise_fall | 0.1325 | 0.5 | 420.9 | -67.7 | safe | -4.74 | -77.2 | 411.4 | not run |
+| D | DE1 | rise_fall | 0.1325 | 1 | 565.7 | -136.4 | safe | -4.29 | -145.0 | 557.2 | not run |
 | D | DE1 | rise_fall | 0.1325 | 1.5 | 655.6 | -196.5 | safe | -2.46 | -201.4 | 650.7 | not run |
 | D | DE1 | rise_fall | 0.255 | 0.01 | 105.4 | 34.2 | safe | -3.57 | 27.2 | 98.4 | not run |
 | D | DE1 | rise_fall | 0.255 | 0.255 | 280.7 | -6.5 | safe | -3.81 | -14.1 | 273.1 | not run |
-| D | DE1 | rise_fall | 0.255 | 0.5 | 398.1 | -48.7 | safe | -4.41 | -57.5 | 389.3 | not run |
-| D | DE1 | rise_fall | 0.255 | 1 | 543.1 | -117.6 | safe | -4.16 | -125.8 | 534.8 | not run |
-| D | DE1 | rise_fall | 0.255 | 1.5 | 634.1 | -179.6 | safe | -2.06 | -183.7 | 630.0 | not run |
+| D | DE1 | rise_fall | 0.255 | 0.5 | 398.1 | -48.7 | safe | -4.43 | -57.5 | 389.3 | not run |
+| D | DE1 | rise_fall | 0.255 | 1 | 543.1 | -117.6 | safe | -4.13 | -125.8 | 534.8 | not run |
+| D | DE1 | rise_fall | 0.255 | 1.5 | 634.1 | -179.5 | safe | -2.06 | -183.7 | 629.9 | not run |
 | D | DE1 | rise_fall | 0.5 | 0.01 | 98.3 | 48.2 | safe | -3.11 | 42.0 | 92.2 | not run |
-| D | DE1 | rise_fall | 0.5 | 0.255 | 263.3 | 10.5 | safe | -3.32 | 3.8 | 256.7 | not run |
-| D | DE1 | rise_fall | 0.5 | 0.5 | 378.7 | -31.6 | safe | -4.38 | -40.3 | 370.0 | not run |
-| D | DE1 | rise_fall | 0.5 | 1 | 524.0 | -102.6 | safe | -4.15 | -110.9 | 515.7 | not run |
+| D | DE1 | rise_fall | 0.5 | 0.255 | 263.3 | 10.5 | safe | -3.32 | 3.9 | 256.7 | not run |
+| D | DE1 | rise_fall | 0.5 | 0.5 | 378.7 | -31.6 | safe | -4.35 | -40.3 | 370.1 | not run |
+| D | DE1 | rise_fall | 0.5 | 1 | 524.0 | -102.6 | safe | -4.17 | -110.9 | 515.7 | not run |
 | D | DE1 | rise_fall | 0.5 | 1.5 | 616.2 | -166.5 | safe | -2.16 | -170.8 | 611.9 | not run |
 | D | DE1 | rise_fall | 1.5 | 0.01 | 104.2 | 71.7 | safe | -2.12 | 67.5 | 100.0 | not run |
 | D | DE1 | rise_fall | 1.5 | 0.255 | 254.4 | 30.3 | safe | -2.70 | 24.9 | 249.0 | not run |
-| D | DE1 | rise_fall | 1.5 | 0.5 | 381.5 | -25.4 | safe | -4.19 | -33.7 | 373.1 | not run |
-| D | DE1 | rise_fall | 1.5 | 1 | 531.2 | -106.5 | safe | -4.62 | -115.7 | 522.0 | not run |
-| D | DE1 | rise_fall | 1.5 | 1.5 | 625.5 | -177.0 | safe | -2.41 | -181.8 | 620.7 | not run |
+| D | DE1 | rise_fall | 1.5 | 0.5 | 381.4 | -25.4 | safe | -4.17 | -33.7 | 373.2 | not run |
+| D | DE1 | rise_fall | 1.5 | 1 | 531.1 | -106.5 | safe | -4.60 | -115.7 | 522.0 | not run |
+| D | DE1 | rise_fall | 1.5 | 1.5 | 625.4 | -177.0 | safe | -2.38 | -181.8 | 620.7 | not run |
 
 ## Between grid points
 
@@ -186,152 +186,152 @@ A pin with side states is held against the contour of each state, so each pair o
 | DE | D1-Q0 | fall_rise | 1 | 0.625 | centre | 655.0 | 13.7 | safe | -0.32 | (654.6, 13.4) | direct run: Q held its rail, largest excursion 0.0% of VDD (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.fall_rise.D1-Q0.between.CLK1.DE0.625.s655.0.h13.7.sp) |
 | DE | D1-Q0 | fall_rise | 1 | 0.875 | centre | 784.8 | 8.1 | safe | -1.09 | (783.7, 7.0) | direct run: Q held its rail, largest excursion 0.0% of VDD (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.fall_rise.D1-Q0.between.CLK1.DE0.875.s784.8.h8.1.sp) |
 | DE | D1-Q0 | fall_rise | 1 | 1.25 | centre | 939.0 | 15.3 | safe | -1.55 | (937.4, 13.8) | direct run: Q held its rail, largest excursion 0.0% of VDD (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.fall_rise.D1-Q0.between.CLK1.DE1.25.s939.0.h15.3.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 0.01 | clock | 349.9 | -41.8 | safe | -1.42 | (348.5, -43.3) | direct run: captured on time, clock-to-Q 442.9 ps (+6.1% against 417.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.01.s349.9.h-41.8.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 0.5 | clock | 386.9 | -81.4 | safe | -18.38 | (368.5, -99.8) | direct run: captured on time, clock-to-Q 426.1 ps (+2.1% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.5.s386.9.h-81.4.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 0.75 | clock | 460.8 | -112.5 | safe | -56.98 | (403.8, -169.5) | direct run: captured on time, clock-to-Q 418.7 ps (+0.3% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.75.s460.8.h-112.5.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 1 | clock | 522.0 | -144.2 | safe | -80.71 | (441.3, -224.9) | direct run: captured on time, clock-to-Q 419.3 ps (+0.5% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE1.s522.0.h-144.2.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 1.5 | clock | 614.0 | -205.4 | safe | -109.98 | (504.0, -315.3) | direct run: captured on time, clock-to-Q 420.2 ps (+0.7% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE1.5.s614.0.h-205.4.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 0.01 | clock | 292.8 | 18.7 | safe | -0.28 | (292.5, 18.4) | direct run: captured on time, clock-to-Q 575.4 ps (+8.6% against 529.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.01.s292.8.h18.7.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 0.5 | clock | 339.8 | -30.7 | safe | -21.31 | (318.5, -52.0) | direct run: captured on time, clock-to-Q 536.9 ps (+1.4% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.5.s339.8.h-30.7.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 0.75 | clock | 419.5 | -70.3 | safe | -57.60 | (361.9, -127.9) | direct run: captured on time, clock-to-Q 532.3 ps (+0.5% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.75.s419.5.h-70.3.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 1 | clock | 482.1 | -105.5 | safe | -79.72 | (402.4, -185.2) | direct run: captured on time, clock-to-Q 532.2 ps (+0.5% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE1.s482.1.h-105.5.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 1.5 | clock | 576.5 | -171.9 | safe | -107.34 | (469.2, -279.2) | direct run: captured on time, clock-to-Q 532.0 ps (+0.5% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE1.5.s576.5.h-171.9.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 0.255 | data | 412.4 | -103.1 | safe | -0.46 | (411.9, -103.6) | direct run: captured on time, clock-to-Q 370.5 ps (+9.6% against 337.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.01.DE0.255.s412.4.h-103.1.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 0.625 | data | 467.1 | -137.1 | safe | -25.05 | (442.1, -162.1) | direct run: captured on time, clock-to-Q 346.0 ps (+2.4% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.01.DE0.625.s467.1.h-137.1.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 0.875 | data | 531.6 | -164.4 | safe | -63.90 | (467.7, -228.3) | direct run: captured on time, clock-to-Q 340.2 ps (+0.7% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.01.DE0.875.s531.6.h-164.4.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 1.25 | data | 606.6 | -208.6 | safe | -93.82 | (512.8, -302.4) | direct run: captured on time, clock-to-Q 341.0 ps (+0.9% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.01.DE1.25.s606.6.h-208.6.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.255 | data | 324.5 | -20.1 | safe | -4.64 | (319.8, -24.7) | direct run: captured on time, clock-to-Q 492.0 ps (+5.4% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.5.DE0.255.s324.5.h-20.1.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.625 | data | 380.6 | -56.8 | safe | -33.33 | (347.2, -90.1) | direct run: captured on time, clock-to-Q 472.5 ps (+1.2% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.5.DE0.625.s380.6.h-56.8.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.875 | data | 451.2 | -92.2 | safe | -65.69 | (385.5, -157.9) | direct run: captured on time, clock-to-Q 469.8 ps (+0.6% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.5.DE0.875.s451.2.h-92.2.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 1.25 | data | 529.5 | -140.9 | safe | -91.34 | (438.1, -232.2) | direct run: captured on time, clock-to-Q 470.1 ps (+0.7% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.5.DE1.25.s529.5.h-140.9.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 0.255 | data | 308.2 | 8.1 | safe | -12.07 | (296.1, -4.0) | direct run: captured on time, clock-to-Q 579.7 ps (+1.9% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.5.DE0.255.s308.2.h8.1.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 0.625 | data | 378.7 | -44.2 | safe | -43.25 | (335.5, -87.5) | direct run: captured on time, clock-to-Q 572.7 ps (+0.7% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.5.DE0.625.s378.7.h-44.2.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 0.875 | data | 450.4 | -83.6 | safe | -71.22 | (379.2, -154.8) | direct run: captured on time, clock-to-Q 571.8 ps (+0.5% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.5.DE0.875.s450.4.h-83.6.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 1.25 | data | 529.2 | -136.5 | safe | -93.74 | (435.4, -230.2) | direct run: captured on time, clock-to-Q 571.0 ps (+0.4% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.5.DE1.25.s529.2.h-136.5.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 0.255 | centre | 368.4 | -61.6 | safe | -10.77 | (357.6, -72.4) | direct run: captured on time, clock-to-Q 426.0 ps (+2.1% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.255.s368.4.h-61.6.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 0.625 | centre | 423.8 | -96.9 | safe | -38.51 | (385.3, -135.5) | direct run: captured on time, clock-to-Q 419.3 ps (+0.5% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.625.s423.8.h-96.9.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 0.875 | centre | 491.4 | -128.3 | safe | -69.61 | (421.8, -197.9) | direct run: captured on time, clock-to-Q 419.0 ps (+0.4% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.875.s491.4.h-128.3.sp) |
-| DE | D0-Q1 | rise_fall | 0.255 | 1.25 | centre | 568.0 | -174.8 | safe | -94.70 | (473.3, -269.5) | direct run: captured on time, clock-to-Q 419.8 ps (+0.6% against 417.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE1.25.s568.0.h-174.8.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 0.255 | centre | 316.3 | -6.0 | safe | -9.86 | (306.4, -15.9) | direct run: captured on time, clock-to-Q 541.1 ps (+2.2% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.255.s316.3.h-6.0.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 0.625 | centre | 379.7 | -50.5 | safe | -40.25 | (339.4, -90.8) | direct run: captured on time, clock-to-Q 532.9 ps (+0.7% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.625.s379.7.h-50.5.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 0.875 | centre | 450.8 | -87.9 | safe | -69.32 | (381.5, -157.3) | direct run: captured on time, clock-to-Q 532.3 ps (+0.5% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.875.s450.8.h-87.9.sp) |
-| DE | D0-Q1 | rise_fall | 1 | 1.25 | centre | 529.3 | -138.7 | safe | -92.94 | (436.4, -231.6) | direct run: captured on time, clock-to-Q 532.1 ps (+0.5% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE1.25.s529.3.h-138.7.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 0.01 | clock | 349.9 | -41.8 | safe | -56.45 | (293.4, -98.3) | direct run: captured on time, clock-to-Q 392.4 ps (-0.2% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.01.s349.9.h-41.8.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 0.5 | clock | 386.9 | -81.4 | safe | -1.70 | (385.2, -83.1) | direct run: captured on time, clock-to-Q 408.4 ps (+3.9% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.5.s386.9.h-81.4.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 0.75 | clock | 460.8 | -112.5 | safe | -2.06 | (458.7, -114.6) | direct run: captured on time, clock-to-Q 408.8 ps (+4.0% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.75.s460.8.h-112.5.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 1 | clock | 522.0 | -144.2 | safe | -2.57 | (519.5, -146.8) | direct run: captured on time, clock-to-Q 407.7 ps (+3.7% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE1.s522.0.h-144.2.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 1.5 | clock | 614.0 | -205.4 | safe | -2.11 | (611.9, -207.5) | direct run: captured on time, clock-to-Q 412.5 ps (+4.9% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE1.5.s614.0.h-205.4.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 0.01 | clock | 292.8 | 18.7 | safe | -50.87 | (242.0, -32.2) | direct run: captured on time, clock-to-Q 502.4 ps (-0.4% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.01.s292.8.h18.7.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 0.5 | clock | 339.8 | -30.7 | safe | -1.67 | (338.1, -32.4) | direct run: captured on time, clock-to-Q 515.8 ps (+2.3% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.5.s339.8.h-30.7.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 0.75 | clock | 419.5 | -70.3 | safe | -2.28 | (417.2, -72.6) | direct run: captured on time, clock-to-Q 515.8 ps (+2.3% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.75.s419.5.h-70.3.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 1 | clock | 482.1 | -105.5 | safe | -3.18 | (478.9, -108.7) | direct run: captured on time, clock-to-Q 514.6 ps (+2.0% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE1.s482.1.h-105.5.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 1.5 | clock | 576.5 | -171.9 | safe | -3.08 | (573.5, -174.9) | direct run: captured on time, clock-to-Q 519.5 ps (+3.0% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE1.5.s576.5.h-171.9.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 0.255 | data | 412.4 | -103.1 | safe | -32.10 | (380.3, -135.2) | direct run: captured on time, clock-to-Q 307.8 ps (-1.5% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.01.DE0.255.s412.4.h-103.1.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 0.625 | data | 467.1 | -137.1 | safe | -0.21 | (466.9, -137.3) | direct run: captured on time, clock-to-Q 338.5 ps (+8.3% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.01.DE0.625.s467.1.h-137.1.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 0.875 | data | 531.6 | -164.4 | safe | -1.24 | (530.4, -165.7) | direct run: captured on time, clock-to-Q 330.7 ps (+5.9% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.01.DE0.875.s531.6.h-164.4.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 1.25 | data | 606.6 | -208.6 | safe | -0.38 | (606.2, -209.0) | direct run: captured on time, clock-to-Q 339.5 ps (+8.7% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.01.DE1.25.s606.6.h-208.6.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 0.255 | data | 324.5 | -20.1 | safe | -29.27 | (295.2, -49.4) | direct run: captured on time, clock-to-Q 438.4 ps (-1.0% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.5.DE0.255.s324.5.h-20.1.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 0.625 | data | 380.6 | -56.8 | safe | -0.36 | (380.2, -57.2) | direct run: captured on time, clock-to-Q 476.6 ps (+7.6% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.5.DE0.625.s380.6.h-56.8.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 0.875 | data | 451.2 | -92.2 | safe | -1.10 | (450.1, -93.4) | direct run: captured on time, clock-to-Q 468.4 ps (+5.8% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.5.DE0.875.s451.2.h-92.2.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 1.25 | data | 529.5 | -140.9 | safe | -0.18 | (529.3, -141.1) | direct run: captured on time, clock-to-Q 481.8 ps (+8.8% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.5.DE1.25.s529.5.h-140.9.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 0.255 | data | 308.2 | 8.1 | safe | -28.30 | (279.9, -20.2) | direct run: captured on time, clock-to-Q 532.9 ps (-1.6% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.5.DE0.255.s308.2.h8.1.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 0.625 | data | 378.7 | -44.2 | safe | -0.25 | (378.5, -44.5) | direct run: captured on time, clock-to-Q 580.1 ps (+7.1% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.5.DE0.625.s378.7.h-44.2.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 0.875 | data | 450.4 | -83.6 | safe | -1.27 | (449.2, -84.9) | direct run: captured on time, clock-to-Q 561.2 ps (+3.6% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.5.DE0.875.s450.4.h-83.6.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 1.25 | data | 529.2 | -136.5 | safe | -0.72 | (528.5, -137.2) | direct run: captured on time, clock-to-Q 575.5 ps (+6.2% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.5.DE1.25.s529.2.h-136.5.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 0.255 | centre | 368.4 | -61.6 | safe | -29.04 | (339.4, -90.7) | direct run: captured on time, clock-to-Q 390.3 ps (-0.7% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.255.s368.4.h-61.6.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 0.625 | centre | 423.8 | -96.9 | safe | -0.87 | (423.0, -97.8) | direct run: captured on time, clock-to-Q 417.4 ps (+6.2% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.625.s423.8.h-96.9.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 0.875 | centre | 491.4 | -128.3 | safe | -1.58 | (489.8, -129.9) | direct run: captured on time, clock-to-Q 412.3 ps (+4.9% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.875.s491.4.h-128.3.sp) |
-| DE | D1-Q0 | rise_fall | 0.255 | 1.25 | centre | 568.0 | -174.8 | safe | -0.70 | (567.3, -175.5) | direct run: captured on time, clock-to-Q 422.4 ps (+7.4% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE1.25.s568.0.h-174.8.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 0.255 | centre | 316.3 | -6.0 | safe | -27.61 | (288.7, -33.6) | direct run: captured on time, clock-to-Q 498.3 ps (-1.2% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.255.s316.3.h-6.0.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 0.625 | centre | 379.7 | -50.5 | safe | -0.99 | (378.7, -51.5) | direct run: captured on time, clock-to-Q 526.7 ps (+4.4% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.625.s379.7.h-50.5.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 0.875 | centre | 450.8 | -87.9 | safe | -2.16 | (448.7, -90.1) | direct run: captured on time, clock-to-Q 518.7 ps (+2.8% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.875.s450.8.h-87.9.sp) |
-| DE | D1-Q0 | rise_fall | 1 | 1.25 | centre | 529.3 | -138.7 | safe | -1.62 | (527.7, -140.3) | direct run: captured on time, clock-to-Q 527.1 ps (+4.5% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE1.25.s529.3.h-138.7.sp) |
-| D | DE1 | fall_rise | 0.255 | 0.01 | clock | 308.8 | 21.1 | safe | -1.75 | (307.0, 19.3) | direct run: captured on time, clock-to-Q 440.9 ps (+5.7% against 417.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.01.s308.8.h21.1.sp) |
-| D | DE1 | fall_rise | 0.255 | 0.5 | clock | 687.3 | -23.6 | safe | -3.73 | (683.5, -27.3) | direct run: captured on time, clock-to-Q 436.3 ps (+4.6% against 417.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.5.s687.3.h-23.6.sp) |
-| D | DE1 | fall_rise | 0.255 | 0.75 | clock | 831.1 | -18.3 | safe | -3.18 | (827.9, -21.5) | direct run: captured on time, clock-to-Q 441.2 ps (+5.7% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.75.s831.1.h-18.3.sp) |
-| D | DE1 | fall_rise | 0.255 | 1 | clock | 947.6 | -5.4 | safe | -3.36 | (944.3, -8.8) | direct run: captured on time, clock-to-Q 442.2 ps (+6.0% against 417.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D1.s947.6.h-5.4.sp) |
-| D | DE1 | fall_rise | 0.255 | 1.5 | clock | 1132.6 | 30.9 | safe | -2.77 | (1129.8, 28.1) | direct run: captured on time, clock-to-Q 446.4 ps (+7.0% against 417.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D1.5.s1132.6.h30.9.sp) |
-| D | DE1 | fall_rise | 1 | 0.01 | clock | 252.9 | 79.7 | safe | -0.23 | (252.6, 79.5) | direct run: captured on time, clock-to-Q 577.0 ps (+8.9% against 529.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.01.s252.9.h79.7.sp) |
-| D | DE1 | fall_rise | 1 | 0.5 | clock | 660.3 | 4.9 | safe | -1.98 | (658.4, 2.9) | direct run: captured on time, clock-to-Q 559.2 ps (+5.6% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.5.s660.3.h4.9.sp) |
-| D | DE1 | fall_rise | 1 | 0.75 | clock | 817.0 | -3.0 | safe | -2.47 | (814.5, -5.4) | direct run: captured on time, clock-to-Q 562.6 ps (+6.3% against 529.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.75.s817.0.h-3.0.sp) |
-| D | DE1 | fall_rise | 1 | 1 | clock | 944.6 | -2.5 | safe | -3.98 | (940.6, -6.5) | direct run: captured on time, clock-to-Q 559.7 ps (+5.7% against 529.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D1.s944.6.h-2.5.sp) |
-| D | DE1 | fall_rise | 1 | 1.5 | clock | 1143.4 | 17.2 | safe | -3.74 | (1139.7, 13.5) | direct run: captured on time, clock-to-Q 561.8 ps (+6.2% against 529.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D1.5.s1143.4.h17.2.sp) |
-| D | DE1 | fall_rise | 0.01 | 0.255 | data | 530.0 | -29.8 | safe | -10.07 | (519.9, -39.8) | direct run: captured on time, clock-to-Q 339.0 ps (+0.3% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.01.D0.255.s530.0.h-29.8.sp) |
-| D | DE1 | fall_rise | 0.01 | 0.625 | data | 780.7 | -38.0 | safe | -0.25 | (780.5, -38.2) | direct run: captured on time, clock-to-Q 370.1 ps (+9.5% against 337.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.01.D0.625.s780.7.h-38.0.sp) |
-| D | DE1 | fall_rise | 0.01 | 0.875 | data | 908.9 | -26.0 | safe | -1.35 | (907.6, -27.3) | direct run: captured on time, clock-to-Q 365.9 ps (+8.3% against 337.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.01.D0.875.s908.9.h-26.0.sp) |
-| D | DE1 | fall_rise | 0.01 | 1.25 | data | 1060.1 | -1.8 | safe | -0.26 | (1059.8, -2.1) | direct run: captured on time, clock-to-Q 370.4 ps (+9.7% against 337.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.01.D1.25.s1060.1.h-1.8.sp) |
-| D | DE1 | fall_rise | 0.5 | 0.255 | data | 466.1 | 27.2 | safe | -9.40 | (456.7, 17.8) | direct run: captured on time, clock-to-Q 467.2 ps (+0.1% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.5.D0.255.s466.1.h27.2.sp) |
-| D | DE1 | fall_rise | 0.5 | 0.625 | data | 737.7 | -4.0 | safe | -0.47 | (737.2, -4.4) | direct run: captured on time, clock-to-Q 509.8 ps (+9.2% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.5.D0.625.s737.7.h-4.0.sp) |
-| D | DE1 | fall_rise | 0.5 | 0.875 | data | 869.8 | 2.3 | safe | -1.56 | (868.3, 0.7) | direct run: captured on time, clock-to-Q 504.0 ps (+8.0% against 466.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.5.D0.875.s869.8.h2.3.sp) |
-| D | DE1 | fall_rise | 0.5 | 1.25 | data | 1020.1 | 27.3 | safe | -0.39 | (1019.7, 26.9) | direct run: captured on time, clock-to-Q 510.8 ps (+9.4% against 466.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.5.D1.25.s1020.1.h27.3.sp) |
-| D | DE1 | fall_rise | 1.5 | 0.255 | data | 447.1 | 57.4 | safe | -11.42 | (435.7, 45.9) | direct run: captured on time, clock-to-Q 568.5 ps (-0.1% against 568.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.5.D0.255.s447.1.h57.4.sp) |
-| D | DE1 | fall_rise | 1.5 | 0.625 | data | 739.7 | 5.9 | safe | -0.35 | (739.3, 5.5) | direct run: captured on time, clock-to-Q 617.9 ps (+8.6% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.5.D0.625.s739.7.h5.9.sp) |
-| D | DE1 | fall_rise | 1.5 | 0.875 | data | 891.7 | -7.7 | safe | -0.86 | (890.9, -8.6) | direct run: captured on time, clock-to-Q 614.4 ps (+8.0% against 568.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.5.D0.875.s891.7.h-7.7.sp) |
-| D | DE1 | fall_rise | 1.5 | 1.25 | data | 1067.9 | -12.6 | safe | -0.24 | (1067.7, -12.8) | direct run: captured on time, clock-to-Q 622.9 ps (+9.5% against 568.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.5.D1.25.s1067.9.h-12.6.sp) |
-| D | DE1 | fall_rise | 0.255 | 0.255 | centre | 498.0 | -1.3 | safe | -11.94 | (486.1, -13.2) | direct run: captured on time, clock-to-Q 415.9 ps (-0.3% against 417.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.255.s498.0.h-1.3.sp) |
-| D | DE1 | fall_rise | 0.255 | 0.625 | centre | 759.2 | -21.0 | safe | -1.95 | (757.2, -22.9) | direct run: captured on time, clock-to-Q 446.1 ps (+6.9% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.625.s759.2.h-21.0.sp) |
-| D | DE1 | fall_rise | 0.255 | 0.875 | centre | 889.4 | -11.9 | safe | -2.41 | (887.0, -14.3) | direct run: captured on time, clock-to-Q 445.5 ps (+6.8% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.875.s889.4.h-11.9.sp) |
-| D | DE1 | fall_rise | 0.255 | 1.25 | centre | 1040.1 | 12.7 | safe | -1.01 | (1039.1, 11.7) | direct run: captured on time, clock-to-Q 453.1 ps (+8.6% against 417.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D1.25.s1040.1.h12.7.sp) |
-| D | DE1 | fall_rise | 1 | 0.255 | centre | 456.6 | 42.3 | safe | -10.31 | (446.3, 32.0) | direct run: captured on time, clock-to-Q 527.9 ps (-0.3% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.255.s456.6.h42.3.sp) |
-| D | DE1 | fall_rise | 1 | 0.625 | centre | 738.7 | 1.0 | safe | -0.29 | (738.4, 0.7) | direct run: captured on time, clock-to-Q 578.1 ps (+9.2% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.625.s738.7.h1.0.sp) |
-| D | DE1 | fall_rise | 1 | 0.875 | centre | 880.8 | -2.7 | safe | -2.14 | (878.6, -4.9) | direct run: captured on time, clock-to-Q 567.0 ps (+7.1% against 529.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.875.s880.8.h-2.7.sp) |
-| D | DE1 | fall_rise | 1 | 1.25 | centre | 1044.0 | 7.4 | safe | -1.87 | (1042.1, 5.5) | direct run: captured on time, clock-to-Q 570.6 ps (+7.8% against 529.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D1.25.s1044.0.h7.4.sp) |
-| D | DE1 | rise_fall | 0.07125 | 0.01 | clock | 126.4 | 11.9 | safe | -3.82 | (122.6, 8.0) | direct run: captured on time, clock-to-Q 337.5 ps (+0.9% against 334.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.01.s126.4.h11.9.sp) |
-| D | DE1 | rise_fall | 0.07125 | 0.255 | clock | 319.9 | -42.9 | safe | -3.63 | (316.3, -46.5) | direct run: captured on time, clock-to-Q 339.8 ps (+1.5% against 334.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.255.s319.9.h-42.9.sp) |
-| D | DE1 | rise_fall | 0.07125 | 0.5 | clock | 438.6 | -84.3 | safe | -4.47 | (434.1, -88.7) | direct run: captured on time, clock-to-Q 340.9 ps (+1.9% against 334.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.5.s438.6.h-84.3.sp) |
-| D | DE1 | rise_fall | 0.07125 | 1 | clock | 582.1 | -151.4 | safe | -4.03 | (578.0, -155.4) | direct run: captured on time, clock-to-Q 345.3 ps (+3.2% against 334.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D1.s582.1.h-151.4.sp) |
-| D | DE1 | rise_fall | 0.07125 | 1.5 | clock | 672.1 | -211.6 | safe | -2.07 | (670.1, -213.7) | direct run: captured on time, clock-to-Q 353.5 ps (+5.6% against 334.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D1.5.s672.1.h-211.6.sp) |
-| D | DE1 | rise_fall | 0.19375 | 0.01 | clock | 109.3 | 29.2 | safe | -3.64 | (105.7, 25.6) | direct run: captured on time, clock-to-Q 378.5 ps (+0.6% against 376.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.01.s109.3.h29.2.sp) |
-| D | DE1 | rise_fall | 0.19375 | 0.255 | clock | 291.5 | -16.4 | safe | -3.98 | (287.5, -20.4) | direct run: captured on time, clock-to-Q 380.5 ps (+1.1% against 376.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.255.s291.5.h-16.4.sp) |
-| D | DE1 | rise_fall | 0.19375 | 0.5 | clock | 409.5 | -58.2 | safe | -4.63 | (404.9, -62.9) | direct run: captured on time, clock-to-Q 382.9 ps (+1.7% against 376.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.5.s409.5.h-58.2.sp) |
-| D | DE1 | rise_fall | 0.19375 | 1 | clock | 554.4 | -127.0 | safe | -4.24 | (550.2, -131.2) | direct run: captured on time, clock-to-Q 387.4 ps (+2.9% against 376.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D1.s554.4.h-127.0.sp) |
-| D | DE1 | rise_fall | 0.19375 | 1.5 | clock | 644.8 | -188.0 | safe | -2.35 | (642.5, -190.4) | direct run: captured on time, clock-to-Q 396.3 ps (+5.3% against 376.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D1.5.s644.8.h-188.0.sp) |
-| D | DE1 | rise_fall | 0.3775 | 0.01 | clock | 101.9 | 41.2 | safe | -3.37 | (98.5, 37.8) | direct run: captured on time, clock-to-Q 423.0 ps (+0.5% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.01.s101.9.h41.2.sp) |
-| D | DE1 | rise_fall | 0.3775 | 0.255 | clock | 272.0 | 2.0 | safe | -3.88 | (268.1, -1.9) | direct run: captured on time, clock-to-Q 423.4 ps (+0.6% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.255.s272.0.h2.0.sp) |
-| D | DE1 | rise_fall | 0.3775 | 0.5 | clock | 388.4 | -40.2 | safe | -4.61 | (383.8, -44.8) | direct run: captured on time, clock-to-Q 426.9 ps (+1.4% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.5.s388.4.h-40.2.sp) |
-| D | DE1 | rise_fall | 0.3775 | 1 | clock | 533.5 | -110.1 | safe | -4.34 | (529.2, -114.4) | direct run: captured on time, clock-to-Q 432.0 ps (+2.7% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D1.s533.5.h-110.1.sp) |
-| D | DE1 | rise_fall | 0.3775 | 1.5 | clock | 625.1 | -173.0 | safe | -2.28 | (622.9, -175.3) | direct run: captured on time, clock-to-Q 442.7 ps (+5.2% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D1.5.s625.1.h-173.0.sp) |
-| D | DE1 | rise_fall | 1 | 0.01 | clock | 101.3 | 60.0 | safe | -2.31 | (99.0, 57.6) | direct run: captured on time, clock-to-Q 510.7 ps (+1.3% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.01.s101.3.h60.0.sp) |
-| D | DE1 | rise_fall | 1 | 0.255 | clock | 258.9 | 20.4 | safe | -3.10 | (255.8, 17.3) | direct run: captured on time, clock-to-Q 503.6 ps (-0.1% against 504.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.255.s258.9.h20.4.sp) |
-| D | DE1 | rise_fall | 1 | 0.5 | clock | 380.1 | -28.5 | safe | -4.90 | (375.2, -33.4) | direct run: captured on time, clock-to-Q 505.4 ps (+0.2% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.5.s380.1.h-28.5.sp) |
-| D | DE1 | rise_fall | 1 | 1 | clock | 527.6 | -104.6 | safe | -5.48 | (522.1, -110.0) | direct run: captured on time, clock-to-Q 510.8 ps (+1.3% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D1.s527.6.h-104.6.sp) |
-| D | DE1 | rise_fall | 1 | 1.5 | clock | 620.8 | -171.8 | safe | -3.35 | (617.5, -175.1) | direct run: captured on time, clock-to-Q 521.1 ps (+3.3% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D1.5.s620.8.h-171.8.sp) |
-| D | DE1 | rise_fall | 0.01 | 0.1325 | data | 238.5 | -30.0 | safe | -0.45 | (238.1, -30.4) | direct run: captured on time, clock-to-Q 333.0 ps (+6.6% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.01.D0.1325.s238.5.h-30.0.sp) |
-| D | DE1 | rise_fall | 0.01 | 0.3775 | data | 396.9 | -80.1 | safe | -1.56 | (395.3, -81.7) | direct run: captured on time, clock-to-Q 326.5 ps (+4.5% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.01.D0.3775.s396.9.h-80.1.sp) |
-| D | DE1 | rise_fall | 0.01 | 0.75 | data | 527.3 | -133.5 | safe | -0.49 | (526.8, -134.0) | direct run: captured on time, clock-to-Q 337.5 ps (+8.0% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.01.D0.75.s527.3.h-133.5.sp) |
-| D | DE1 | rise_fall | 0.01 | 1.25 | data | 643.5 | -196.5 | safe | -1.55 | (642.0, -198.0) | direct run: captured on time, clock-to-Q 332.3 ps (+6.4% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.01.D1.25.s643.5.h-196.5.sp) |
-| D | DE1 | rise_fall | 0.1325 | 0.1325 | data | 207.8 | -1.0 | safe | -0.34 | (207.4, -1.4) | direct run: captured on time, clock-to-Q 380.2 ps (+6.6% against 356.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.1325.D0.1325.s207.8.h-1.0.sp) |
-| D | DE1 | rise_fall | 0.1325 | 0.3775 | data | 361.6 | -47.0 | safe | -1.64 | (359.9, -48.6) | direct run: captured on time, clock-to-Q 372.1 ps (+4.4% against 356.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.1325.D0.3775.s361.6.h-47.0.sp) |
-| D | DE1 | rise_fall | 0.1325 | 0.75 | data | 493.3 | -102.1 | safe | -0.54 | (492.7, -102.6) | direct run: captured on time, clock-to-Q 385.2 ps (+8.0% against 356.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.1325.D0.75.s493.3.h-102.1.sp) |
-| D | DE1 | rise_fall | 0.1325 | 1.25 | data | 610.7 | -166.5 | safe | -1.55 | (609.1, -168.0) | direct run: captured on time, clock-to-Q 378.7 ps (+6.2% against 356.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.1325.D1.25.s610.7.h-166.5.sp) |
-| D | DE1 | rise_fall | 0.255 | 0.1325 | data | 193.0 | 13.8 | safe | -0.65 | (192.4, 13.2) | direct run: captured on time, clock-to-Q 412.0 ps (+4.8% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.255.D0.1325.s193.0.h13.8.sp) |
-| D | DE1 | rise_fall | 0.255 | 0.3775 | data | 339.4 | -27.6 | safe | -1.54 | (337.8, -29.2) | direct run: captured on time, clock-to-Q 410.3 ps (+4.3% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.255.D0.3775.s339.4.h-27.6.sp) |
-| D | DE1 | rise_fall | 0.255 | 0.75 | data | 470.6 | -83.1 | safe | -0.19 | (470.4, -83.3) | direct run: captured on time, clock-to-Q 427.7 ps (+8.8% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.255.D0.75.s470.6.h-83.1.sp) |
-| D | DE1 | rise_fall | 0.255 | 1.25 | data | 588.6 | -148.6 | safe | -1.32 | (587.3, -149.9) | direct run: captured on time, clock-to-Q 419.2 ps (+6.6% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.255.D1.25.s588.6.h-148.6.sp) |
-| D | DE1 | rise_fall | 0.5 | 0.1325 | data | 180.8 | 29.3 | safe | -1.22 | (179.6, 28.1) | direct run: captured on time, clock-to-Q 453.0 ps (+2.3% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.5.D0.1325.s180.8.h29.3.sp) |
-| D | DE1 | rise_fall | 0.5 | 0.3775 | data | 321.0 | -10.6 | safe | -1.43 | (319.6, -12.0) | direct run: captured on time, clock-to-Q 460.1 ps (+3.9% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.5.D0.3775.s321.0.h-10.6.sp) |
-| D | DE1 | rise_fall | 0.5 | 0.75 | data | 451.4 | -67.1 | safe | -0.33 | (451.0, -67.4) | direct run: captured on time, clock-to-Q 479.5 ps (+8.3% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.5.D0.75.s451.4.h-67.1.sp) |
-| D | DE1 | rise_fall | 0.5 | 1.25 | data | 570.1 | -134.6 | safe | -1.36 | (568.7, -135.9) | direct run: captured on time, clock-to-Q 470.9 ps (+6.3% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.5.D1.25.s570.1.h-134.6.sp) |
-| D | DE1 | rise_fall | 1.5 | 0.1325 | data | 179.3 | 51.0 | safe | -4.42 | (174.9, 46.6) | direct run: captured on time, clock-to-Q 536.1 ps (-1.0% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.5.D0.1325.s179.3.h51.0.sp) |
-| D | DE1 | rise_fall | 1.5 | 0.3775 | data | 317.9 | 2.4 | safe | -0.69 | (317.3, 1.8) | direct run: captured on time, clock-to-Q 561.2 ps (+3.6% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.5.D0.3775.s317.9.h2.4.sp) |
-| D | DE1 | rise_fall | 1.5 | 0.75 | data | 456.3 | -65.9 | safe | -0.69 | (455.6, -66.6) | direct run: captured on time, clock-to-Q 570.8 ps (+5.4% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.5.D0.75.s456.3.h-65.9.sp) |
-| D | DE1 | rise_fall | 1.5 | 1.25 | data | 578.3 | -141.8 | safe | -1.87 | (576.4, -143.6) | direct run: captured on time, clock-to-Q 563.5 ps (+4.0% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.5.D1.25.s578.3.h-141.8.sp) |
-| D | DE1 | rise_fall | 0.07125 | 0.1325 | centre | 223.2 | -15.5 | safe | -0.30 | (222.9, -15.8) | direct run: captured on time, clock-to-Q 359.9 ps (+7.6% against 334.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.1325.s223.2.h-15.5.sp) |
-| D | DE1 | rise_fall | 0.07125 | 0.3775 | centre | 379.2 | -63.6 | safe | -1.35 | (377.9, -64.9) | direct run: captured on time, clock-to-Q 350.9 ps (+4.9% against 334.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.3775.s379.2.h-63.6.sp) |
-| D | DE1 | rise_fall | 0.07125 | 0.75 | centre | 510.3 | -117.8 | safe | -0.30 | (510.0, -118.1) | direct run: captured on time, clock-to-Q 364.1 ps (+8.8% against 334.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.75.s510.3.h-117.8.sp) |
-| D | DE1 | rise_fall | 0.07125 | 1.25 | centre | 627.1 | -181.5 | safe | -1.30 | (625.8, -182.8) | direct run: captured on time, clock-to-Q 357.1 ps (+6.7% against 334.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D1.25.s627.1.h-181.5.sp) |
-| D | DE1 | rise_fall | 0.19375 | 0.1325 | centre | 200.4 | 6.4 | safe | -0.64 | (199.8, 5.8) | direct run: captured on time, clock-to-Q 395.7 ps (+5.1% against 376.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.1325.s200.4.h6.4.sp) |
-| D | DE1 | rise_fall | 0.19375 | 0.3775 | centre | 350.5 | -37.3 | safe | -1.77 | (348.7, -39.1) | direct run: captured on time, clock-to-Q 391.8 ps (+4.1% against 376.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.3775.s350.5.h-37.3.sp) |
-| D | DE1 | rise_fall | 0.19375 | 0.75 | centre | 481.9 | -92.6 | safe | -0.48 | (481.5, -93.1) | direct run: captured on time, clock-to-Q 407.1 ps (+8.2% against 376.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.75.s481.9.h-92.6.sp) |
-| D | DE1 | rise_fall | 0.19375 | 1.25 | centre | 599.6 | -157.5 | safe | -1.53 | (598.1, -159.1) | direct run: captured on time, clock-to-Q 400.0 ps (+6.3% against 376.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D1.25.s599.6.h-157.5.sp) |
-| D | DE1 | rise_fall | 0.3775 | 0.1325 | centre | 186.9 | 21.6 | safe | -1.10 | (185.8, 20.5) | direct run: captured on time, clock-to-Q 433.8 ps (+3.1% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.1325.s186.9.h21.6.sp) |
-| D | DE1 | rise_fall | 0.3775 | 0.3775 | centre | 330.2 | -19.1 | safe | -1.72 | (328.5, -20.8) | direct run: captured on time, clock-to-Q 436.1 ps (+3.6% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.3775.s330.2.h-19.1.sp) |
-| D | DE1 | rise_fall | 0.3775 | 0.75 | centre | 461.0 | -75.1 | safe | -0.60 | (460.4, -75.7) | direct run: captured on time, clock-to-Q 453.1 ps (+7.7% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.75.s461.0.h-75.1.sp) |
-| D | DE1 | rise_fall | 0.3775 | 1.25 | centre | 579.3 | -141.6 | safe | -1.51 | (577.8, -143.1) | direct run: captured on time, clock-to-Q 446.3 ps (+6.1% against 420.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D1.25.s579.3.h-141.6.sp) |
-| D | DE1 | rise_fall | 1 | 0.1325 | centre | 180.1 | 40.2 | safe | -2.74 | (177.3, 37.4) | direct run: captured on time, clock-to-Q 502.6 ps (-0.3% against 504.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.1325.s180.1.h40.2.sp) |
-| D | DE1 | rise_fall | 1 | 0.3775 | centre | 319.5 | -4.1 | safe | -1.61 | (317.9, -5.7) | direct run: captured on time, clock-to-Q 516.0 ps (+2.3% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.3775.s319.5.h-4.1.sp) |
-| D | DE1 | rise_fall | 1 | 0.75 | centre | 453.8 | -66.5 | safe | -1.69 | (452.1, -68.2) | direct run: captured on time, clock-to-Q 524.2 ps (+3.9% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.75.s453.8.h-66.5.sp) |
-| D | DE1 | rise_fall | 1 | 1.25 | centre | 574.2 | -138.2 | safe | -2.79 | (571.4, -141.0) | direct run: captured on time, clock-to-Q 522.4 ps (+3.6% against 504.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D1.25.s574.2.h-138.2.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 0.01 | clock | 349.8 | -41.9 | safe | -1.38 | (348.4, -43.3) | direct run: captured on time, clock-to-Q 443.4 ps (+6.2% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.01.s349.8.h-41.9.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 0.5 | clock | 386.9 | -81.4 | safe | -18.38 | (368.5, -99.8) | direct run: captured on time, clock-to-Q 426.3 ps (+2.1% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.5.s386.9.h-81.4.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 0.75 | clock | 460.8 | -112.5 | safe | -56.98 | (403.8, -169.5) | direct run: captured on time, clock-to-Q 418.9 ps (+0.3% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.75.s460.8.h-112.5.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 1 | clock | 522.0 | -144.2 | safe | -80.71 | (441.3, -224.9) | direct run: captured on time, clock-to-Q 419.4 ps (+0.5% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE1.s522.0.h-144.2.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 1.5 | clock | 614.0 | -205.4 | safe | -109.98 | (504.0, -315.3) | direct run: captured on time, clock-to-Q 420.4 ps (+0.7% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE1.5.s614.0.h-205.4.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 0.01 | clock | 292.5 | 18.7 | safe | -0.21 | (292.3, 18.5) | direct run: captured on time, clock-to-Q 577.3 ps (+9.0% against 529.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.01.s292.5.h18.7.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 0.5 | clock | 339.8 | -30.7 | safe | -21.31 | (318.5, -52.0) | direct run: captured on time, clock-to-Q 537.0 ps (+1.4% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.5.s339.8.h-30.7.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 0.75 | clock | 419.5 | -70.3 | safe | -57.61 | (361.9, -127.9) | direct run: captured on time, clock-to-Q 532.4 ps (+0.5% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.75.s419.5.h-70.3.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 1 | clock | 482.1 | -105.5 | safe | -79.73 | (402.4, -185.2) | direct run: captured on time, clock-to-Q 532.3 ps (+0.5% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE1.s482.1.h-105.5.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 1.5 | clock | 576.5 | -171.8 | safe | -107.34 | (469.2, -279.2) | direct run: captured on time, clock-to-Q 532.1 ps (+0.5% against 529.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE1.5.s576.5.h-171.8.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 0.255 | data | 412.4 | -103.1 | safe | -0.47 | (411.9, -103.6) | direct run: captured on time, clock-to-Q 370.7 ps (+9.6% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.01.DE0.255.s412.4.h-103.1.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 0.625 | data | 467.1 | -137.1 | safe | -25.06 | (442.1, -162.1) | direct run: captured on time, clock-to-Q 346.2 ps (+2.4% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.01.DE0.625.s467.1.h-137.1.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 0.875 | data | 531.6 | -164.4 | safe | -63.90 | (467.7, -228.3) | direct run: captured on time, clock-to-Q 340.4 ps (+0.7% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.01.DE0.875.s531.6.h-164.4.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 1.25 | data | 606.6 | -208.6 | safe | -93.82 | (512.8, -302.4) | direct run: captured on time, clock-to-Q 341.2 ps (+0.9% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.01.DE1.25.s606.6.h-208.6.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.255 | data | 324.4 | -20.1 | safe | -4.58 | (319.8, -24.7) | direct run: captured on time, clock-to-Q 492.4 ps (+5.4% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.5.DE0.255.s324.4.h-20.1.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.625 | data | 380.6 | -56.8 | safe | -33.33 | (347.2, -90.1) | direct run: captured on time, clock-to-Q 472.7 ps (+1.2% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.5.DE0.625.s380.6.h-56.8.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.875 | data | 451.2 | -92.2 | safe | -65.70 | (385.5, -157.9) | direct run: captured on time, clock-to-Q 470.0 ps (+0.6% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.5.DE0.875.s451.2.h-92.2.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 1.25 | data | 529.5 | -140.9 | safe | -91.34 | (438.1, -232.2) | direct run: captured on time, clock-to-Q 470.3 ps (+0.7% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.5.DE1.25.s529.5.h-140.9.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 0.255 | data | 308.0 | 8.1 | safe | -11.98 | (296.0, -3.8) | direct run: captured on time, clock-to-Q 580.0 ps (+1.9% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.5.DE0.255.s308.0.h8.1.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 0.625 | data | 378.7 | -44.2 | safe | -43.25 | (335.5, -87.5) | direct run: captured on time, clock-to-Q 572.9 ps (+0.7% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.5.DE0.625.s378.7.h-44.2.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 0.875 | data | 450.4 | -83.6 | safe | -71.23 | (379.2, -154.8) | direct run: captured on time, clock-to-Q 571.9 ps (+0.5% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.5.DE0.875.s450.4.h-83.6.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 1.25 | data | 529.2 | -136.5 | safe | -93.75 | (435.4, -230.2) | direct run: captured on time, clock-to-Q 571.2 ps (+0.4% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.5.DE1.25.s529.2.h-136.5.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 0.255 | centre | 368.4 | -61.6 | safe | -10.74 | (357.6, -72.4) | direct run: captured on time, clock-to-Q 426.2 ps (+2.1% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.255.s368.4.h-61.6.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 0.625 | centre | 423.8 | -96.9 | safe | -38.51 | (385.3, -135.4) | direct run: captured on time, clock-to-Q 419.5 ps (+0.5% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.625.s423.8.h-96.9.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 0.875 | centre | 491.4 | -128.3 | safe | -69.61 | (421.8, -197.9) | direct run: captured on time, clock-to-Q 419.1 ps (+0.4% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE0.875.s491.4.h-128.3.sp) |
+| DE | D0-Q1 | rise_fall | 0.255 | 1.25 | centre | 568.0 | -174.8 | safe | -94.70 | (473.3, -269.5) | direct run: captured on time, clock-to-Q 420.0 ps (+0.6% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK0.255.DE1.25.s568.0.h-174.8.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 0.255 | centre | 316.2 | -6.0 | safe | -9.78 | (306.4, -15.8) | direct run: captured on time, clock-to-Q 541.4 ps (+2.2% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.255.s316.2.h-6.0.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 0.625 | centre | 379.7 | -50.5 | safe | -40.25 | (339.4, -90.8) | direct run: captured on time, clock-to-Q 533.0 ps (+0.7% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.625.s379.7.h-50.5.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 0.875 | centre | 450.8 | -87.9 | safe | -69.33 | (381.5, -157.3) | direct run: captured on time, clock-to-Q 532.4 ps (+0.5% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE0.875.s450.8.h-87.9.sp) |
+| DE | D0-Q1 | rise_fall | 1 | 1.25 | centre | 529.3 | -138.7 | safe | -92.94 | (436.4, -231.6) | direct run: captured on time, clock-to-Q 532.3 ps (+0.5% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.between.CLK1.DE1.25.s529.3.h-138.7.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 0.01 | clock | 349.8 | -41.9 | safe | -56.41 | (293.4, -98.3) | direct run: captured on time, clock-to-Q 392.5 ps (-0.2% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.01.s349.8.h-41.9.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 0.5 | clock | 386.9 | -81.4 | safe | -1.70 | (385.2, -83.1) | direct run: captured on time, clock-to-Q 408.5 ps (+3.9% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.5.s386.9.h-81.4.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 0.75 | clock | 460.8 | -112.5 | safe | -2.06 | (458.7, -114.5) | direct run: captured on time, clock-to-Q 408.9 ps (+4.0% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.75.s460.8.h-112.5.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 1 | clock | 522.0 | -144.2 | safe | -2.57 | (519.5, -146.8) | direct run: captured on time, clock-to-Q 407.8 ps (+3.7% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE1.s522.0.h-144.2.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 1.5 | clock | 614.0 | -205.4 | safe | -2.11 | (611.9, -207.5) | direct run: captured on time, clock-to-Q 412.7 ps (+4.9% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE1.5.s614.0.h-205.4.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 0.01 | clock | 292.5 | 18.7 | safe | -50.82 | (241.7, -32.1) | direct run: captured on time, clock-to-Q 502.5 ps (-0.4% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.01.s292.5.h18.7.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 0.5 | clock | 339.8 | -30.7 | safe | -1.67 | (338.1, -32.4) | direct run: captured on time, clock-to-Q 515.9 ps (+2.3% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.5.s339.8.h-30.7.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 0.75 | clock | 419.5 | -70.3 | safe | -2.28 | (417.2, -72.6) | direct run: captured on time, clock-to-Q 515.9 ps (+2.3% against 504.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.75.s419.5.h-70.3.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 1 | clock | 482.1 | -105.5 | safe | -3.20 | (478.9, -108.7) | direct run: captured on time, clock-to-Q 514.7 ps (+2.0% against 504.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE1.s482.1.h-105.5.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 1.5 | clock | 576.5 | -171.8 | safe | -3.08 | (573.5, -174.9) | direct run: captured on time, clock-to-Q 519.6 ps (+3.0% against 504.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE1.5.s576.5.h-171.8.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 0.255 | data | 412.4 | -103.1 | safe | -32.10 | (380.2, -135.2) | direct run: captured on time, clock-to-Q 307.9 ps (-1.5% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.01.DE0.255.s412.4.h-103.1.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 0.625 | data | 467.1 | -137.1 | safe | -0.21 | (466.9, -137.3) | direct run: captured on time, clock-to-Q 338.6 ps (+8.3% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.01.DE0.625.s467.1.h-137.1.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 0.875 | data | 531.6 | -164.4 | safe | -1.25 | (530.4, -165.7) | direct run: captured on time, clock-to-Q 330.9 ps (+5.9% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.01.DE0.875.s531.6.h-164.4.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 1.25 | data | 606.6 | -208.6 | safe | -0.38 | (606.2, -209.0) | direct run: captured on time, clock-to-Q 339.6 ps (+8.7% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.01.DE1.25.s606.6.h-208.6.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 0.255 | data | 324.4 | -20.1 | safe | -29.14 | (295.2, -49.3) | direct run: captured on time, clock-to-Q 438.5 ps (-1.0% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.5.DE0.255.s324.4.h-20.1.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 0.625 | data | 380.6 | -56.8 | safe | -0.43 | (380.1, -57.2) | direct run: captured on time, clock-to-Q 476.7 ps (+7.6% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.5.DE0.625.s380.6.h-56.8.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 0.875 | data | 451.2 | -92.2 | safe | -1.11 | (450.1, -93.3) | direct run: captured on time, clock-to-Q 468.5 ps (+5.8% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.5.DE0.875.s451.2.h-92.2.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 1.25 | data | 529.5 | -140.9 | safe | -0.18 | (529.3, -141.1) | direct run: captured on time, clock-to-Q 481.9 ps (+8.8% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.5.DE1.25.s529.5.h-140.9.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 0.255 | data | 308.0 | 8.1 | safe | -28.29 | (279.7, -20.2) | direct run: captured on time, clock-to-Q 533.0 ps (-1.6% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.5.DE0.255.s308.0.h8.1.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 0.625 | data | 378.7 | -44.2 | safe | -0.25 | (378.5, -44.5) | direct run: captured on time, clock-to-Q 580.2 ps (+7.1% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.5.DE0.625.s378.7.h-44.2.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 0.875 | data | 450.4 | -83.6 | safe | -1.28 | (449.2, -84.9) | direct run: captured on time, clock-to-Q 561.2 ps (+3.6% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.5.DE0.875.s450.4.h-83.6.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 1.25 | data | 529.2 | -136.5 | safe | -0.72 | (528.5, -137.2) | direct run: captured on time, clock-to-Q 575.4 ps (+6.2% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.5.DE1.25.s529.2.h-136.5.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 0.255 | centre | 368.4 | -61.6 | safe | -29.02 | (339.3, -90.7) | direct run: captured on time, clock-to-Q 390.4 ps (-0.7% against 393.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.255.s368.4.h-61.6.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 0.625 | centre | 423.8 | -96.9 | safe | -0.87 | (423.0, -97.8) | direct run: captured on time, clock-to-Q 417.5 ps (+6.1% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.625.s423.8.h-96.9.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 0.875 | centre | 491.4 | -128.3 | safe | -1.58 | (489.8, -129.9) | direct run: captured on time, clock-to-Q 412.4 ps (+4.8% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE0.875.s491.4.h-128.3.sp) |
+| DE | D1-Q0 | rise_fall | 0.255 | 1.25 | centre | 568.0 | -174.8 | safe | -0.70 | (567.3, -175.5) | direct run: captured on time, clock-to-Q 422.5 ps (+7.4% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK0.255.DE1.25.s568.0.h-174.8.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 0.255 | centre | 316.2 | -6.0 | safe | -27.57 | (288.6, -33.6) | direct run: captured on time, clock-to-Q 498.4 ps (-1.2% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.255.s316.2.h-6.0.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 0.625 | centre | 379.7 | -50.5 | safe | -0.99 | (378.7, -51.5) | direct run: captured on time, clock-to-Q 526.8 ps (+4.4% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.625.s379.7.h-50.5.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 0.875 | centre | 450.8 | -87.9 | safe | -2.17 | (448.7, -90.1) | direct run: captured on time, clock-to-Q 518.7 ps (+2.8% against 504.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE0.875.s450.8.h-87.9.sp) |
+| DE | D1-Q0 | rise_fall | 1 | 1.25 | centre | 529.3 | -138.7 | safe | -1.62 | (527.7, -140.3) | direct run: captured on time, clock-to-Q 527.1 ps (+4.5% against 504.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.between.CLK1.DE1.25.s529.3.h-138.7.sp) |
+| D | DE1 | fall_rise | 0.255 | 0.01 | clock | 308.8 | 21.1 | safe | -1.75 | (307.0, 19.3) | direct run: captured on time, clock-to-Q 441.1 ps (+5.7% against 417.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.01.s308.8.h21.1.sp) |
+| D | DE1 | fall_rise | 0.255 | 0.5 | clock | 687.3 | -23.6 | safe | -3.73 | (683.5, -27.3) | direct run: captured on time, clock-to-Q 436.5 ps (+4.6% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.5.s687.3.h-23.6.sp) |
+| D | DE1 | fall_rise | 0.255 | 0.75 | clock | 831.1 | -18.3 | safe | -3.18 | (827.9, -21.5) | direct run: captured on time, clock-to-Q 441.3 ps (+5.7% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.75.s831.1.h-18.3.sp) |
+| D | DE1 | fall_rise | 0.255 | 1 | clock | 947.6 | -5.4 | safe | -3.36 | (944.3, -8.8) | direct run: captured on time, clock-to-Q 442.4 ps (+6.0% against 417.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D1.s947.6.h-5.4.sp) |
+| D | DE1 | fall_rise | 0.255 | 1.5 | clock | 1132.6 | 30.9 | safe | -2.77 | (1129.8, 28.1) | direct run: captured on time, clock-to-Q 446.6 ps (+7.0% against 417.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D1.5.s1132.6.h30.9.sp) |
+| D | DE1 | fall_rise | 1 | 0.01 | clock | 252.8 | 79.7 | safe | -0.23 | (252.6, 79.5) | direct run: captured on time, clock-to-Q 577.2 ps (+8.9% against 529.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.01.s252.8.h79.7.sp) |
+| D | DE1 | fall_rise | 1 | 0.5 | clock | 660.3 | 4.9 | safe | -1.98 | (658.4, 2.9) | direct run: captured on time, clock-to-Q 559.4 ps (+5.6% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.5.s660.3.h4.9.sp) |
+| D | DE1 | fall_rise | 1 | 0.75 | clock | 817.0 | -3.0 | safe | -2.47 | (814.5, -5.4) | direct run: captured on time, clock-to-Q 562.8 ps (+6.3% against 529.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.75.s817.0.h-3.0.sp) |
+| D | DE1 | fall_rise | 1 | 1 | clock | 944.6 | -2.5 | safe | -3.98 | (940.6, -6.5) | direct run: captured on time, clock-to-Q 559.9 ps (+5.7% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D1.s944.6.h-2.5.sp) |
+| D | DE1 | fall_rise | 1 | 1.5 | clock | 1143.4 | 17.2 | safe | -3.74 | (1139.7, 13.5) | direct run: captured on time, clock-to-Q 562.0 ps (+6.2% against 529.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D1.5.s1143.4.h17.2.sp) |
+| D | DE1 | fall_rise | 0.01 | 0.255 | data | 530.0 | -29.8 | safe | -10.07 | (519.9, -39.8) | direct run: captured on time, clock-to-Q 339.1 ps (+0.3% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.01.D0.255.s530.0.h-29.8.sp) |
+| D | DE1 | fall_rise | 0.01 | 0.625 | data | 780.7 | -38.0 | safe | -0.25 | (780.5, -38.2) | direct run: captured on time, clock-to-Q 370.3 ps (+9.5% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.01.D0.625.s780.7.h-38.0.sp) |
+| D | DE1 | fall_rise | 0.01 | 0.875 | data | 908.9 | -26.0 | safe | -1.35 | (907.6, -27.3) | direct run: captured on time, clock-to-Q 366.1 ps (+8.3% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.01.D0.875.s908.9.h-26.0.sp) |
+| D | DE1 | fall_rise | 0.01 | 1.25 | data | 1060.1 | -1.8 | safe | -0.26 | (1059.8, -2.1) | direct run: captured on time, clock-to-Q 370.6 ps (+9.7% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.01.D1.25.s1060.1.h-1.8.sp) |
+| D | DE1 | fall_rise | 0.5 | 0.255 | data | 466.1 | 27.2 | safe | -9.40 | (456.7, 17.8) | direct run: captured on time, clock-to-Q 467.3 ps (+0.1% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.5.D0.255.s466.1.h27.2.sp) |
+| D | DE1 | fall_rise | 0.5 | 0.625 | data | 737.6 | -4.0 | safe | -0.47 | (737.2, -4.4) | direct run: captured on time, clock-to-Q 509.9 ps (+9.2% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.5.D0.625.s737.6.h-4.0.sp) |
+| D | DE1 | fall_rise | 0.5 | 0.875 | data | 869.8 | 2.3 | safe | -1.56 | (868.3, 0.7) | direct run: captured on time, clock-to-Q 504.2 ps (+8.0% against 467.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.5.D0.875.s869.8.h2.3.sp) |
+| D | DE1 | fall_rise | 0.5 | 1.25 | data | 1020.1 | 27.3 | safe | -0.39 | (1019.7, 26.9) | direct run: captured on time, clock-to-Q 511.0 ps (+9.4% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.5.D1.25.s1020.1.h27.3.sp) |
+| D | DE1 | fall_rise | 1.5 | 0.255 | data | 447.1 | 57.4 | safe | -11.42 | (435.7, 45.9) | direct run: captured on time, clock-to-Q 568.6 ps (-0.1% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.5.D0.255.s447.1.h57.4.sp) |
+| D | DE1 | fall_rise | 1.5 | 0.625 | data | 739.7 | 5.9 | safe | -0.35 | (739.3, 5.5) | direct run: captured on time, clock-to-Q 618.0 ps (+8.6% against 568.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.5.D0.625.s739.7.h5.9.sp) |
+| D | DE1 | fall_rise | 1.5 | 0.875 | data | 891.7 | -7.7 | safe | -0.85 | (890.9, -8.6) | direct run: captured on time, clock-to-Q 614.6 ps (+8.0% against 568.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.5.D0.875.s891.7.h-7.7.sp) |
+| D | DE1 | fall_rise | 1.5 | 1.25 | data | 1067.9 | -12.6 | safe | -0.24 | (1067.7, -12.8) | direct run: captured on time, clock-to-Q 623.1 ps (+9.5% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.5.D1.25.s1067.9.h-12.6.sp) |
+| D | DE1 | fall_rise | 0.255 | 0.255 | centre | 498.0 | -1.3 | safe | -11.94 | (486.1, -13.2) | direct run: captured on time, clock-to-Q 416.0 ps (-0.3% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.255.s498.0.h-1.3.sp) |
+| D | DE1 | fall_rise | 0.255 | 0.625 | centre | 759.2 | -21.0 | safe | -1.95 | (757.2, -22.9) | direct run: captured on time, clock-to-Q 446.3 ps (+6.9% against 417.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.625.s759.2.h-21.0.sp) |
+| D | DE1 | fall_rise | 0.255 | 0.875 | centre | 889.4 | -11.9 | safe | -2.41 | (887.0, -14.3) | direct run: captured on time, clock-to-Q 445.7 ps (+6.8% against 417.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D0.875.s889.4.h-11.9.sp) |
+| D | DE1 | fall_rise | 0.255 | 1.25 | centre | 1040.1 | 12.7 | safe | -1.01 | (1039.1, 11.7) | direct run: captured on time, clock-to-Q 453.3 ps (+8.6% against 417.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK0.255.D1.25.s1040.1.h12.7.sp) |
+| D | DE1 | fall_rise | 1 | 0.255 | centre | 456.6 | 42.3 | safe | -10.31 | (446.3, 32.0) | direct run: captured on time, clock-to-Q 528.1 ps (-0.3% against 529.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.255.s456.6.h42.3.sp) |
+| D | DE1 | fall_rise | 1 | 0.625 | centre | 738.7 | 1.0 | safe | -0.29 | (738.4, 0.7) | direct run: captured on time, clock-to-Q 578.3 ps (+9.2% against 529.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.625.s738.7.h1.0.sp) |
+| D | DE1 | fall_rise | 1 | 0.875 | centre | 880.8 | -2.7 | safe | -2.14 | (878.6, -4.9) | direct run: captured on time, clock-to-Q 567.2 ps (+7.1% against 529.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D0.875.s880.8.h-2.7.sp) |
+| D | DE1 | fall_rise | 1 | 1.25 | centre | 1044.0 | 7.4 | safe | -1.87 | (1042.1, 5.5) | direct run: captured on time, clock-to-Q 570.8 ps (+7.8% against 529.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.between.CLK1.D1.25.s1044.0.h7.4.sp) |
+| D | DE1 | rise_fall | 0.07125 | 0.01 | clock | 126.4 | 11.9 | safe | -3.81 | (122.6, 8.1) | direct run: captured on time, clock-to-Q 337.6 ps (+0.9% against 334.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.01.s126.4.h11.9.sp) |
+| D | DE1 | rise_fall | 0.07125 | 0.255 | clock | 319.9 | -42.9 | safe | -3.63 | (316.3, -46.5) | direct run: captured on time, clock-to-Q 339.9 ps (+1.5% against 334.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.255.s319.9.h-42.9.sp) |
+| D | DE1 | rise_fall | 0.07125 | 0.5 | clock | 438.1 | -83.8 | safe | -4.47 | (433.6, -88.3) | direct run: captured on time, clock-to-Q 341.0 ps (+1.9% against 334.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.5.s438.1.h-83.8.sp) |
+| D | DE1 | rise_fall | 0.07125 | 1 | clock | 582.1 | -151.4 | safe | -4.03 | (578.0, -155.4) | direct run: captured on time, clock-to-Q 345.4 ps (+3.2% against 334.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D1.s582.1.h-151.4.sp) |
+| D | DE1 | rise_fall | 0.07125 | 1.5 | clock | 672.1 | -211.6 | safe | -2.13 | (670.0, -213.7) | direct run: captured on time, clock-to-Q 353.6 ps (+5.6% against 334.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D1.5.s672.1.h-211.6.sp) |
+| D | DE1 | rise_fall | 0.19375 | 0.01 | clock | 109.3 | 29.2 | safe | -3.64 | (105.7, 25.6) | direct run: captured on time, clock-to-Q 378.7 ps (+0.6% against 376.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.01.s109.3.h29.2.sp) |
+| D | DE1 | rise_fall | 0.19375 | 0.255 | clock | 291.5 | -16.4 | safe | -3.98 | (287.5, -20.4) | direct run: captured on time, clock-to-Q 380.6 ps (+1.1% against 376.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.255.s291.5.h-16.4.sp) |
+| D | DE1 | rise_fall | 0.19375 | 0.5 | clock | 409.5 | -58.2 | safe | -4.65 | (404.8, -62.9) | direct run: captured on time, clock-to-Q 383.0 ps (+1.7% against 376.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.5.s409.5.h-58.2.sp) |
+| D | DE1 | rise_fall | 0.19375 | 1 | clock | 554.4 | -127.0 | safe | -4.24 | (550.2, -131.3) | direct run: captured on time, clock-to-Q 387.6 ps (+3.0% against 376.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D1.s554.4.h-127.0.sp) |
+| D | DE1 | rise_fall | 0.19375 | 1.5 | clock | 644.8 | -188.0 | safe | -2.36 | (642.5, -190.4) | direct run: captured on time, clock-to-Q 396.4 ps (+5.3% against 376.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D1.5.s644.8.h-188.0.sp) |
+| D | DE1 | rise_fall | 0.3775 | 0.01 | clock | 101.9 | 41.2 | safe | -3.37 | (98.5, 37.8) | direct run: captured on time, clock-to-Q 423.1 ps (+0.5% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.01.s101.9.h41.2.sp) |
+| D | DE1 | rise_fall | 0.3775 | 0.255 | clock | 272.0 | 2.0 | safe | -3.88 | (268.1, -1.9) | direct run: captured on time, clock-to-Q 423.6 ps (+0.6% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.255.s272.0.h2.0.sp) |
+| D | DE1 | rise_fall | 0.3775 | 0.5 | clock | 388.4 | -40.2 | safe | -4.61 | (383.8, -44.8) | direct run: captured on time, clock-to-Q 427.0 ps (+1.4% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.5.s388.4.h-40.2.sp) |
+| D | DE1 | rise_fall | 0.3775 | 1 | clock | 533.5 | -110.1 | safe | -4.34 | (529.2, -114.4) | direct run: captured on time, clock-to-Q 432.2 ps (+2.7% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D1.s533.5.h-110.1.sp) |
+| D | DE1 | rise_fall | 0.3775 | 1.5 | clock | 625.1 | -173.0 | safe | -2.28 | (622.8, -175.3) | direct run: captured on time, clock-to-Q 442.8 ps (+5.2% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D1.5.s625.1.h-173.0.sp) |
+| D | DE1 | rise_fall | 1 | 0.01 | clock | 101.3 | 60.0 | safe | -2.31 | (99.0, 57.6) | direct run: captured on time, clock-to-Q 510.8 ps (+1.3% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.01.s101.3.h60.0.sp) |
+| D | DE1 | rise_fall | 1 | 0.255 | clock | 258.9 | 20.4 | safe | -3.10 | (255.8, 17.3) | direct run: captured on time, clock-to-Q 503.8 ps (-0.1% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.255.s258.9.h20.4.sp) |
+| D | DE1 | rise_fall | 1 | 0.5 | clock | 380.1 | -28.5 | safe | -4.88 | (375.2, -33.4) | direct run: captured on time, clock-to-Q 505.5 ps (+0.2% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.5.s380.1.h-28.5.sp) |
+| D | DE1 | rise_fall | 1 | 1 | clock | 527.6 | -104.6 | safe | -5.48 | (522.1, -110.0) | direct run: captured on time, clock-to-Q 510.9 ps (+1.3% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D1.s527.6.h-104.6.sp) |
+| D | DE1 | rise_fall | 1 | 1.5 | clock | 620.8 | -171.8 | safe | -3.34 | (617.5, -175.1) | direct run: captured on time, clock-to-Q 521.3 ps (+3.3% against 504.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D1.5.s620.8.h-171.8.sp) |
+| D | DE1 | rise_fall | 0.01 | 0.1325 | data | 238.5 | -30.0 | safe | -0.45 | (238.1, -30.4) | direct run: captured on time, clock-to-Q 333.1 ps (+6.6% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.01.D0.1325.s238.5.h-30.0.sp) |
+| D | DE1 | rise_fall | 0.01 | 0.3775 | data | 396.4 | -79.7 | safe | -1.56 | (394.9, -81.3) | direct run: captured on time, clock-to-Q 326.7 ps (+4.5% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.01.D0.3775.s396.4.h-79.7.sp) |
+| D | DE1 | rise_fall | 0.01 | 0.75 | data | 526.9 | -133.1 | safe | -0.38 | (526.5, -133.5) | direct run: captured on time, clock-to-Q 337.8 ps (+8.1% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.01.D0.75.s526.9.h-133.1.sp) |
+| D | DE1 | rise_fall | 0.01 | 1.25 | data | 643.5 | -196.5 | safe | -1.48 | (642.1, -198.0) | direct run: captured on time, clock-to-Q 332.4 ps (+6.4% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.01.D1.25.s643.5.h-196.5.sp) |
+| D | DE1 | rise_fall | 0.1325 | 0.1325 | data | 207.8 | -1.0 | safe | -0.34 | (207.4, -1.4) | direct run: captured on time, clock-to-Q 380.4 ps (+6.6% against 356.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.1325.D0.1325.s207.8.h-1.0.sp) |
+| D | DE1 | rise_fall | 0.1325 | 0.3775 | data | 361.6 | -47.0 | safe | -1.65 | (359.9, -48.6) | direct run: captured on time, clock-to-Q 372.2 ps (+4.3% against 356.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.1325.D0.3775.s361.6.h-47.0.sp) |
+| D | DE1 | rise_fall | 0.1325 | 0.75 | data | 493.3 | -102.1 | safe | -0.55 | (492.7, -102.6) | direct run: captured on time, clock-to-Q 385.2 ps (+8.0% against 356.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.1325.D0.75.s493.3.h-102.1.sp) |
+| D | DE1 | rise_fall | 0.1325 | 1.25 | data | 610.7 | -166.5 | safe | -1.56 | (609.1, -168.0) | direct run: captured on time, clock-to-Q 378.8 ps (+6.2% against 356.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.1325.D1.25.s610.7.h-166.5.sp) |
+| D | DE1 | rise_fall | 0.255 | 0.1325 | data | 193.0 | 13.8 | safe | -0.65 | (192.4, 13.2) | direct run: captured on time, clock-to-Q 412.1 ps (+4.8% against 393.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.255.D0.1325.s193.0.h13.8.sp) |
+| D | DE1 | rise_fall | 0.255 | 0.3775 | data | 339.4 | -27.6 | safe | -1.56 | (337.8, -29.2) | direct run: captured on time, clock-to-Q 410.3 ps (+4.3% against 393.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.255.D0.3775.s339.4.h-27.6.sp) |
+| D | DE1 | rise_fall | 0.255 | 0.75 | data | 470.6 | -83.1 | safe | -0.19 | (470.4, -83.3) | direct run: captured on time, clock-to-Q 427.8 ps (+8.8% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.255.D0.75.s470.6.h-83.1.sp) |
+| D | DE1 | rise_fall | 0.255 | 1.25 | data | 588.6 | -148.6 | safe | -1.31 | (587.2, -149.9) | direct run: captured on time, clock-to-Q 419.5 ps (+6.6% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.255.D1.25.s588.6.h-148.6.sp) |
+| D | DE1 | rise_fall | 0.5 | 0.1325 | data | 180.8 | 29.3 | safe | -1.22 | (179.6, 28.1) | direct run: captured on time, clock-to-Q 453.2 ps (+2.3% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.5.D0.1325.s180.8.h29.3.sp) |
+| D | DE1 | rise_fall | 0.5 | 0.3775 | data | 321.0 | -10.6 | safe | -1.42 | (319.6, -12.0) | direct run: captured on time, clock-to-Q 460.3 ps (+3.9% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.5.D0.3775.s321.0.h-10.6.sp) |
+| D | DE1 | rise_fall | 0.5 | 0.75 | data | 451.4 | -67.1 | safe | -0.33 | (451.0, -67.4) | direct run: captured on time, clock-to-Q 479.6 ps (+8.3% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.5.D0.75.s451.4.h-67.1.sp) |
+| D | DE1 | rise_fall | 0.5 | 1.25 | data | 570.1 | -134.6 | safe | -1.37 | (568.7, -135.9) | direct run: captured on time, clock-to-Q 470.9 ps (+6.3% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.5.D1.25.s570.1.h-134.6.sp) |
+| D | DE1 | rise_fall | 1.5 | 0.1325 | data | 179.3 | 51.0 | safe | -4.41 | (174.9, 46.6) | direct run: captured on time, clock-to-Q 536.2 ps (-1.0% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.5.D0.1325.s179.3.h51.0.sp) |
+| D | DE1 | rise_fall | 1.5 | 0.3775 | data | 317.9 | 2.4 | safe | -0.67 | (317.3, 1.8) | direct run: captured on time, clock-to-Q 561.6 ps (+3.6% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.5.D0.3775.s317.9.h2.4.sp) |
+| D | DE1 | rise_fall | 1.5 | 0.75 | data | 456.3 | -66.0 | safe | -0.68 | (455.6, -66.6) | direct run: captured on time, clock-to-Q 571.4 ps (+5.5% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.5.D0.75.s456.3.h-66.0.sp) |
+| D | DE1 | rise_fall | 1.5 | 1.25 | data | 578.3 | -141.8 | safe | -1.82 | (576.5, -143.6) | direct run: captured on time, clock-to-Q 563.9 ps (+4.1% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.5.D1.25.s578.3.h-141.8.sp) |
+| D | DE1 | rise_fall | 0.07125 | 0.1325 | centre | 223.2 | -15.5 | safe | -0.30 | (222.9, -15.8) | direct run: captured on time, clock-to-Q 360.1 ps (+7.6% against 334.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.1325.s223.2.h-15.5.sp) |
+| D | DE1 | rise_fall | 0.07125 | 0.3775 | centre | 379.0 | -63.3 | safe | -1.34 | (377.7, -64.7) | direct run: captured on time, clock-to-Q 351.0 ps (+4.9% against 334.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.3775.s379.0.h-63.3.sp) |
+| D | DE1 | rise_fall | 0.07125 | 0.75 | centre | 510.1 | -117.6 | safe | -0.30 | (509.8, -117.9) | direct run: captured on time, clock-to-Q 364.2 ps (+8.8% against 334.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D0.75.s510.1.h-117.6.sp) |
+| D | DE1 | rise_fall | 0.07125 | 1.25 | centre | 627.1 | -181.5 | safe | -1.31 | (625.8, -182.8) | direct run: captured on time, clock-to-Q 357.2 ps (+6.7% against 334.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.07125.D1.25.s627.1.h-181.5.sp) |
+| D | DE1 | rise_fall | 0.19375 | 0.1325 | centre | 200.4 | 6.4 | safe | -0.64 | (199.8, 5.8) | direct run: captured on time, clock-to-Q 395.8 ps (+5.1% against 376.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.1325.s200.4.h6.4.sp) |
+| D | DE1 | rise_fall | 0.19375 | 0.3775 | centre | 350.5 | -37.3 | safe | -1.78 | (348.7, -39.1) | direct run: captured on time, clock-to-Q 391.9 ps (+4.1% against 376.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.3775.s350.5.h-37.3.sp) |
+| D | DE1 | rise_fall | 0.19375 | 0.75 | centre | 481.9 | -92.6 | safe | -0.48 | (481.5, -93.1) | direct run: captured on time, clock-to-Q 407.2 ps (+8.2% against 376.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D0.75.s481.9.h-92.6.sp) |
+| D | DE1 | rise_fall | 0.19375 | 1.25 | centre | 599.6 | -157.5 | safe | -1.53 | (598.1, -159.0) | direct run: captured on time, clock-to-Q 400.1 ps (+6.3% against 376.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.19375.D1.25.s599.6.h-157.5.sp) |
+| D | DE1 | rise_fall | 0.3775 | 0.1325 | centre | 186.9 | 21.6 | safe | -1.10 | (185.8, 20.5) | direct run: captured on time, clock-to-Q 433.9 ps (+3.1% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.1325.s186.9.h21.6.sp) |
+| D | DE1 | rise_fall | 0.3775 | 0.3775 | centre | 330.2 | -19.1 | safe | -1.71 | (328.5, -20.8) | direct run: captured on time, clock-to-Q 436.2 ps (+3.6% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.3775.s330.2.h-19.1.sp) |
+| D | DE1 | rise_fall | 0.3775 | 0.75 | centre | 461.0 | -75.1 | safe | -0.60 | (460.4, -75.7) | direct run: captured on time, clock-to-Q 453.2 ps (+7.7% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D0.75.s461.0.h-75.1.sp) |
+| D | DE1 | rise_fall | 0.3775 | 1.25 | centre | 579.3 | -141.6 | safe | -1.50 | (577.8, -143.1) | direct run: captured on time, clock-to-Q 446.4 ps (+6.1% against 420.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK0.3775.D1.25.s579.3.h-141.6.sp) |
+| D | DE1 | rise_fall | 1 | 0.1325 | centre | 180.1 | 40.2 | safe | -2.74 | (177.3, 37.4) | direct run: captured on time, clock-to-Q 502.7 ps (-0.3% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.1325.s180.1.h40.2.sp) |
+| D | DE1 | rise_fall | 1 | 0.3775 | centre | 319.5 | -4.1 | safe | -1.60 | (317.9, -5.7) | direct run: captured on time, clock-to-Q 516.2 ps (+2.3% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.3775.s319.5.h-4.1.sp) |
+| D | DE1 | rise_fall | 1 | 0.75 | centre | 453.8 | -66.5 | safe | -1.67 | (452.1, -68.2) | direct run: captured on time, clock-to-Q 524.5 ps (+4.0% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D0.75.s453.8.h-66.5.sp) |
+| D | DE1 | rise_fall | 1 | 1.25 | centre | 574.2 | -138.2 | safe | -2.78 | (571.4, -141.0) | direct run: captured on time, clock-to-Q 522.5 ps (+3.6% against 504.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.between.CLK1.D1.25.s574.2.h-138.2.sp) |
 
 ## Table grids
 
@@ -349,9 +349,9 @@ Once refinement adds no slew, each written grid pair carries the larger of zero 
 | pin | edges | grid pairs | largest carry (ps) | median carry (ps) |
 |---|---|---|---|---|
 | DE | fall_rise | 15 | 1.24 | 1.20 |
-| DE | rise_fall | 15 | 0.92 | 0.54 |
+| DE | rise_fall | 15 | 0.93 | 0.54 |
 | D | fall_rise | 15 | 1.39 | 1.22 |
-| D | rise_fall | 25 | 3.54 | 3.18 |
+| D | rise_fall | 25 | 3.55 | 3.18 |
 
 Carry of DE fall_rise (ps), CLK slew (ns) down, DE slew (ns) across:
 
@@ -365,9 +365,9 @@ Carry of DE rise_fall (ps), CLK slew (ns) down, DE slew (ns) across:
 
 | CLK slew | 0.01 | 0.5 | 0.75 | 1 | 1.5 |
 |---|---|---|---|---|---|
-| 0.01 | 0.25 | 0.50 | 0.50 | 0.92 | 0.92 |
-| 0.5 | 0.43 | 0.54 | 0.54 | 0.92 | 0.92 |
-| 1.5 | 0.43 | 0.54 | 0.54 | 0.92 | 0.92 |
+| 0.01 | 0.25 | 0.50 | 0.50 | 0.93 | 0.93 |
+| 0.5 | 0.32 | 0.54 | 0.54 | 0.93 | 0.93 |
+| 1.5 | 0.32 | 0.54 | 0.54 | 0.93 | 0.93 |
 
 Carry of D fall_rise (ps), CLK slew (ns) down, D slew (ns) across:
 
@@ -381,11 +381,11 @@ Carry of D rise_fall (ps), CLK slew (ns) down, D slew (ns) across:
 
 | CLK slew | 0.01 | 0.255 | 0.5 | 1 | 1.5 |
 |---|---|---|---|---|---|
-| 0.01 | 3.18 | 3.18 | 3.54 | 3.54 | 1.47 |
-| 0.1325 | 3.18 | 3.18 | 3.54 | 3.54 | 1.47 |
-| 0.255 | 3.06 | 3.06 | 3.35 | 3.35 | 1.22 |
-| 0.5 | 2.62 | 2.62 | 3.35 | 3.35 | 1.22 |
-| 1.5 | 1.66 | 2.19 | 3.25 | 3.25 | 1.17 |
+| 0.01 | 3.18 | 3.18 | 3.55 | 3.55 | 1.47 |
+| 0.1325 | 3.18 | 3.18 | 3.55 | 3.55 | 1.47 |
+| 0.255 | 3.06 | 3.06 | 3.32 | 3.32 | 1.22 |
+| 0.5 | 2.62 | 2.62 | 3.32 | 3.32 | 1.22 |
+| 1.5 | 1.66 | 2.19 | 3.22 | 3.22 | 1.15 |
 
 71 of 100 tightness runs are tight.
 A grid pair is tight when it passes in every side state of its pin and fails at its inward pair in at least one, so a run that is loose in one state may belong to a tight pair: 70 of 70 grid pairs are tight.
@@ -422,76 +422,76 @@ A grid pair is tight when it passes in every side state of its pin and fails at 
 | DE | D1-Q0 | fall_rise | 1.5 | 0.75 | 731.8 | 12.3 | 1.20 | 1.78 | (727.9, 8.4) | tight | at the pair: Q held its rail, largest excursion 0.0% of VDD; inward: Q left its rail by 100.0% of VDD and ended at the other rail (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.fall_rise.D1-Q0.tightness.CLK1.5.DE0.75.s731.8.h12.3.sp) |
 | DE | D1-Q0 | fall_rise | 1.5 | 1 | 857.8 | 4.0 | 1.24 | 1.84 | (853.8, 0.0) | tight | at the pair: Q held its rail, largest excursion 0.0% of VDD; inward: Q left its rail by 100.0% of VDD and ended at the other rail (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.fall_rise.D1-Q0.tightness.CLK1.5.DE1.s857.8.h4.0.sp) |
 | DE | D1-Q0 | fall_rise | 1.5 | 1.5 | 1065.2 | -0.7 | 1.24 | 1.25 | (1061.6, -4.3) | tight | at the pair: Q held its rail, largest excursion 0.0% of VDD; inward: Q left its rail by 100.0% of VDD and ended at the other rail (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.fall_rise.D1-Q0.tightness.CLK1.5.DE1.5.s1065.2.h-0.7.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 0.01 | 392.1 | -81.6 | 0.25 | 1.10 | (389.6, -84.0) | tight | at the pair: captured on time, clock-to-Q 362.2 ps (+7.2% against 337.9 ps); inward: captured late, clock-to-Q 378.3 ps (+12.0% against 337.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE0.01.s392.1.h-81.6.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 0.5 | 432.7 | -124.7 | 0.50 | 0.97 | (430.1, -127.3) | tight | at the pair: captured on time, clock-to-Q 368.9 ps (+9.2% against 338.0 ps); inward: captured late, clock-to-Q 372.9 ps (+10.3% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE0.5.s432.7.h-124.7.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 0.75 | 501.6 | -149.4 | 0.50 | 1.60 | (498.5, -152.5) | loose | at the pair: captured on time, clock-to-Q 340.5 ps (+0.8% against 338.0 ps); inward: captured on time, clock-to-Q 340.6 ps (+0.8% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE0.75.s501.6.h-149.4.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 1 | 561.6 | -179.4 | 0.92 | 1.89 | (558.0, -183.1) | loose | at the pair: captured on time, clock-to-Q 340.6 ps (+0.8% against 338.0 ps); inward: captured on time, clock-to-Q 340.5 ps (+0.7% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE1.s561.6.h-179.4.sp) |
-| DE | D0-Q1 | rise_fall | 0.01 | 1.5 | 651.5 | -237.8 | 0.92 | 1.25 | (648.3, -241.1) | loose | at the pair: captured on time, clock-to-Q 341.1 ps (+0.9% against 337.9 ps); inward: captured on time, clock-to-Q 341.1 ps (+0.9% against 337.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE1.5.s651.5.h-237.8.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.01 | 307.7 | -2.1 | 0.43 | 0.92 | (305.3, -4.6) | tight | at the pair: captured on time, clock-to-Q 500.6 ps (+7.2% against 467.0 ps); inward: captured late, clock-to-Q 539.7 ps (+15.6% against 467.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE0.01.s307.7.h-2.1.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.5 | 341.2 | -38.1 | 0.54 | 1.09 | (338.4, -40.8) | loose | at the pair: captured on time, clock-to-Q 487.2 ps (+4.3% against 466.9 ps); inward: captured on time, clock-to-Q 490.5 ps (+5.0% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE0.5.s341.2.h-38.1.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 0.75 | 420.0 | -75.5 | 0.54 | 1.41 | (417.0, -78.5) | loose | at the pair: captured on time, clock-to-Q 469.9 ps (+0.6% against 466.9 ps); inward: captured on time, clock-to-Q 469.9 ps (+0.6% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE0.75.s420.0.h-75.5.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 1 | 482.4 | -108.9 | 0.92 | 1.81 | (478.8, -112.6) | loose | at the pair: captured on time, clock-to-Q 469.9 ps (+0.6% against 466.9 ps); inward: captured on time, clock-to-Q 469.8 ps (+0.6% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE1.s482.4.h-108.9.sp) |
-| DE | D0-Q1 | rise_fall | 0.5 | 1.5 | 576.5 | -172.9 | 0.92 | 1.26 | (573.3, -176.1) | loose | at the pair: captured on time, clock-to-Q 470.3 ps (+0.7% against 466.9 ps); inward: captured on time, clock-to-Q 470.2 ps (+0.7% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE1.5.s576.5.h-172.9.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 0.01 | 277.9 | 39.5 | 0.43 | 0.95 | (275.4, 36.9) | tight | at the pair: captured on time, clock-to-Q 608.1 ps (+6.9% against 568.7 ps); inward: captured late, clock-to-Q 670.3 ps (+17.9% against 568.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE0.01.s277.9.h39.5.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 0.5 | 338.4 | -23.3 | 0.54 | 0.90 | (335.8, -25.9) | loose | at the pair: captured on time, clock-to-Q 575.3 ps (+1.1% against 568.8 ps); inward: captured on time, clock-to-Q 575.8 ps (+1.2% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE0.5.s338.4.h-23.3.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 0.75 | 419.0 | -65.1 | 0.54 | 1.38 | (416.1, -68.0) | loose | at the pair: captured on time, clock-to-Q 572.0 ps (+0.6% against 568.8 ps); inward: captured on time, clock-to-Q 571.9 ps (+0.6% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE0.75.s419.0.h-65.1.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 1 | 481.8 | -102.1 | 0.92 | 1.72 | (478.3, -105.7) | loose | at the pair: captured on time, clock-to-Q 571.4 ps (+0.5% against 568.8 ps); inward: captured on time, clock-to-Q 571.2 ps (+0.4% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE1.s481.8.h-102.1.sp) |
-| DE | D0-Q1 | rise_fall | 1.5 | 1.5 | 576.6 | -170.8 | 0.92 | 1.64 | (573.1, -174.3) | loose | at the pair: captured on time, clock-to-Q 570.4 ps (+0.3% against 568.8 ps); inward: captured on time, clock-to-Q 570.2 ps (+0.3% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE1.5.s576.6.h-170.8.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 0.01 | 392.1 | -81.6 | 0.25 | 1.10 | (389.6, -84.0) | loose | at the pair: captured on time, clock-to-Q 309.0 ps (-1.1% against 312.4 ps); inward: captured on time, clock-to-Q 309.1 ps (-1.1% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE0.01.s392.1.h-81.6.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 0.5 | 432.7 | -124.7 | 0.50 | 0.97 | (430.1, -127.3) | tight | at the pair: captured on time, clock-to-Q 328.4 ps (+5.1% against 312.4 ps); inward: captured late, clock-to-Q 420.0 ps (+34.4% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE0.5.s432.7.h-124.7.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 0.75 | 501.6 | -149.4 | 0.50 | 1.60 | (498.5, -152.5) | tight | at the pair: captured on time, clock-to-Q 327.5 ps (+4.8% against 312.4 ps); inward: captured late, clock-to-Q 390.6 ps (+25.0% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE0.75.s501.6.h-149.4.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 1 | 561.6 | -179.4 | 0.92 | 1.89 | (558.0, -183.1) | tight | at the pair: captured on time, clock-to-Q 326.0 ps (+4.4% against 312.4 ps); inward: captured late, clock-to-Q 381.6 ps (+22.1% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE1.s561.6.h-179.4.sp) |
-| DE | D1-Q0 | rise_fall | 0.01 | 1.5 | 651.5 | -237.8 | 0.92 | 1.25 | (648.3, -241.1) | tight | at the pair: captured on time, clock-to-Q 330.0 ps (+5.6% against 312.4 ps); inward: captured late, clock-to-Q 369.6 ps (+18.3% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE1.5.s651.5.h-237.8.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 0.01 | 307.7 | -2.1 | 0.43 | 0.92 | (305.3, -4.6) | loose | at the pair: captured on time, clock-to-Q 441.9 ps (-0.2% against 442.9 ps); inward: captured on time, clock-to-Q 442.1 ps (-0.2% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE0.01.s307.7.h-2.1.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 0.5 | 341.2 | -38.1 | 0.54 | 1.09 | (338.4, -40.8) | tight | at the pair: captured on time, clock-to-Q 460.0 ps (+3.9% against 442.9 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE0.5.s341.2.h-38.1.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 0.75 | 420.0 | -75.5 | 0.54 | 1.41 | (417.0, -78.5) | tight | at the pair: captured on time, clock-to-Q 463.6 ps (+4.7% against 442.9 ps); inward: captured late, clock-to-Q 704.0 ps (+59.0% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE0.75.s420.0.h-75.5.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 1 | 482.4 | -108.9 | 0.92 | 1.81 | (478.8, -112.6) | tight | at the pair: captured on time, clock-to-Q 461.1 ps (+4.1% against 442.9 ps); inward: captured late, clock-to-Q 583.9 ps (+31.8% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE1.s482.4.h-108.9.sp) |
-| DE | D1-Q0 | rise_fall | 0.5 | 1.5 | 576.5 | -172.9 | 0.92 | 1.26 | (573.3, -176.1) | tight | at the pair: captured on time, clock-to-Q 466.7 ps (+5.4% against 442.9 ps); inward: captured late, clock-to-Q 541.1 ps (+22.2% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE1.5.s576.5.h-172.9.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 0.01 | 277.9 | 39.5 | 0.43 | 0.95 | (275.4, 36.9) | loose | at the pair: captured on time, clock-to-Q 536.4 ps (-1.0% against 541.7 ps); inward: captured on time, clock-to-Q 536.5 ps (-1.0% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE0.01.s277.9.h39.5.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 0.5 | 338.4 | -23.3 | 0.54 | 0.90 | (335.8, -25.9) | tight | at the pair: captured on time, clock-to-Q 554.9 ps (+2.4% against 541.7 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE0.5.s338.4.h-23.3.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 0.75 | 419.0 | -65.1 | 0.54 | 1.38 | (416.1, -68.0) | tight | at the pair: captured on time, clock-to-Q 555.4 ps (+2.5% against 541.7 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE0.75.s419.0.h-65.1.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 1 | 481.8 | -102.1 | 0.92 | 1.72 | (478.3, -105.7) | tight | at the pair: captured on time, clock-to-Q 554.2 ps (+2.3% against 541.7 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE1.s481.8.h-102.1.sp) |
-| DE | D1-Q0 | rise_fall | 1.5 | 1.5 | 576.6 | -170.8 | 0.92 | 1.64 | (573.1, -174.3) | tight | at the pair: captured on time, clock-to-Q 560.2 ps (+3.4% against 541.7 ps); inward: captured late, clock-to-Q 776.7 ps (+43.4% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE1.5.s576.6.h-170.8.sp) |
-| D | DE1 | fall_rise | 0.01 | 0.01 | 349.6 | -16.7 | 0.25 | 1.22 | (347.1, -19.2) | tight | at the pair: captured on time, clock-to-Q 364.2 ps (+7.8% against 338.0 ps); inward: captured late, clock-to-Q 381.4 ps (+12.9% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D0.01.s349.6.h-16.7.sp) |
-| D | DE1 | fall_rise | 0.01 | 0.5 | 710.3 | -42.8 | 1.11 | 1.12 | (707.0, -46.2) | tight | at the pair: captured on time, clock-to-Q 361.1 ps (+6.8% against 338.0 ps); inward: captured late, clock-to-Q 382.1 ps (+13.0% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D0.5.s710.3.h-42.8.sp) |
-| D | DE1 | fall_rise | 0.01 | 0.75 | 851.2 | -33.1 | 1.11 | 1.34 | (847.7, -36.6) | tight | at the pair: captured on time, clock-to-Q 362.5 ps (+7.3% against 337.9 ps); inward: captured late, clock-to-Q 379.0 ps (+12.2% against 337.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D0.75.s851.2.h-33.1.sp) |
-| D | DE1 | fall_rise | 0.01 | 1 | 966.7 | -18.9 | 1.37 | 1.80 | (962.6, -22.9) | tight | at the pair: captured on time, clock-to-Q 362.1 ps (+7.2% against 337.8 ps); inward: captured late, clock-to-Q 377.8 ps (+11.8% against 337.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D1.s966.7.h-18.9.sp) |
-| D | DE1 | fall_rise | 0.01 | 1.5 | 1153.5 | 15.2 | 1.37 | 1.33 | (1149.8, 11.5) | tight | at the pair: captured on time, clock-to-Q 364.3 ps (+7.9% against 337.7 ps); inward: captured late, clock-to-Q 376.7 ps (+11.5% against 337.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D1.5.s1153.5.h15.2.sp) |
-| D | DE1 | fall_rise | 0.5 | 0.01 | 268.0 | 58.8 | 0.48 | 0.92 | (265.4, 56.3) | tight | at the pair: captured on time, clock-to-Q 500.9 ps (+7.3% against 467.0 ps); inward: captured late, clock-to-Q 539.1 ps (+15.4% against 467.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D0.01.s268.0.h58.8.sp) |
-| D | DE1 | fall_rise | 0.5 | 0.5 | 664.2 | -4.4 | 1.22 | 1.14 | (660.8, -7.8) | tight | at the pair: captured on time, clock-to-Q 497.3 ps (+6.5% against 466.9 ps); inward: captured late, clock-to-Q 525.6 ps (+12.6% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D0.5.s664.2.h-4.4.sp) |
-| D | DE1 | fall_rise | 0.5 | 0.75 | 811.1 | -3.5 | 1.22 | 1.43 | (807.4, -7.2) | tight | at the pair: captured on time, clock-to-Q 500.1 ps (+7.1% against 466.9 ps); inward: captured late, clock-to-Q 524.8 ps (+12.4% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D0.75.s811.1.h-3.5.sp) |
-| D | DE1 | fall_rise | 0.5 | 1 | 928.6 | 8.1 | 1.39 | 1.81 | (924.5, 4.0) | tight | at the pair: captured on time, clock-to-Q 498.6 ps (+6.8% against 466.8 ps); inward: captured late, clock-to-Q 523.1 ps (+12.1% against 466.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D1.s928.6.h8.1.sp) |
-| D | DE1 | fall_rise | 0.5 | 1.5 | 1111.6 | 46.5 | 1.39 | 1.48 | (1107.8, 42.6) | tight | at the pair: captured on time, clock-to-Q 501.6 ps (+7.5% against 466.7 ps); inward: captured late, clock-to-Q 522.6 ps (+12.0% against 466.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D1.5.s1111.6.h46.5.sp) |
-| D | DE1 | fall_rise | 1.5 | 0.01 | 237.8 | 100.6 | 0.48 | 0.98 | (235.2, 98.0) | tight | at the pair: captured on time, clock-to-Q 608.8 ps (+7.0% against 568.8 ps); inward: captured late, clock-to-Q 668.1 ps (+17.5% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D0.01.s237.8.h100.6.sp) |
-| D | DE1 | fall_rise | 1.5 | 0.5 | 656.5 | 14.2 | 1.22 | 1.53 | (652.7, 10.4) | tight | at the pair: captured on time, clock-to-Q 592.5 ps (+4.2% against 568.8 ps); inward: captured late, clock-to-Q 671.2 ps (+18.0% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D0.5.s656.5.h14.2.sp) |
-| D | DE1 | fall_rise | 1.5 | 0.75 | 822.9 | -2.4 | 1.22 | 1.27 | (819.3, -5.9) | tight | at the pair: captured on time, clock-to-Q 601.6 ps (+5.8% against 568.7 ps); inward: captured late, clock-to-Q 654.2 ps (+15.0% against 568.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D0.75.s822.9.h-2.4.sp) |
-| D | DE1 | fall_rise | 1.5 | 1 | 960.6 | -13.0 | 1.39 | 1.23 | (956.9, -16.7) | tight | at the pair: captured on time, clock-to-Q 605.9 ps (+6.5% against 568.7 ps); inward: captured late, clock-to-Q 645.0 ps (+13.4% against 568.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D1.s960.6.h-13.0.sp) |
-| D | DE1 | fall_rise | 1.5 | 1.5 | 1175.3 | -12.1 | 1.39 | 1.34 | (1171.5, -15.9) | tight | at the pair: captured on time, clock-to-Q 606.5 ps (+6.7% against 568.6 ps); inward: captured late, clock-to-Q 634.5 ps (+11.6% against 568.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D1.5.s1175.3.h-12.1.sp) |
-| D | DE1 | rise_fall | 0.01 | 0.01 | 139.6 | -0.5 | 3.18 | 0.67 | (134.6, -5.6) | tight | at the pair: captured on time, clock-to-Q 316.2 ps (+1.2% against 312.4 ps); inward: captured late, clock-to-Q 429.6 ps (+37.5% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D0.01.s139.6.h-0.5.sp) |
-| D | DE1 | rise_fall | 0.01 | 0.255 | 337.5 | -59.5 | 3.18 | 0.92 | (332.2, -64.7) | tight | at the pair: captured on time, clock-to-Q 316.8 ps (+1.4% against 312.4 ps); inward: captured late, clock-to-Q 441.3 ps (+41.2% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D0.255.s337.5.h-59.5.sp) |
-| D | DE1 | rise_fall | 0.01 | 0.5 | 456.3 | -100.8 | 3.54 | 1.65 | (450.2, -106.9) | tight | at the pair: captured on time, clock-to-Q 317.8 ps (+1.7% against 312.4 ps); inward: captured late, clock-to-Q 389.0 ps (+24.5% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D0.5.s456.3.h-100.8.sp) |
-| D | DE1 | rise_fall | 0.01 | 1 | 598.4 | -166.3 | 3.54 | 1.08 | (592.7, -172.0) | tight | at the pair: captured on time, clock-to-Q 321.8 ps (+3.0% against 312.4 ps); inward: captured late, clock-to-Q 370.2 ps (+18.5% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D1.s598.4.h-166.3.sp) |
-| D | DE1 | rise_fall | 0.01 | 1.5 | 688.7 | -226.7 | 1.47 | 1.25 | (684.9, -230.4) | tight | at the pair: captured on time, clock-to-Q 329.3 ps (+5.4% against 312.4 ps); inward: captured late, clock-to-Q 362.5 ps (+16.0% against 312.4 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D1.5.s688.7.h-226.7.sp) |
-| D | DE1 | rise_fall | 0.1325 | 0.01 | 113.2 | 24.2 | 3.18 | 0.69 | (108.2, 19.1) | tight | at the pair: captured on time, clock-to-Q 359.2 ps (+0.7% against 356.6 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D0.01.s113.2.h24.2.sp) |
-| D | DE1 | rise_fall | 0.1325 | 0.255 | 302.3 | -26.3 | 3.18 | 1.04 | (297.0, -31.6) | tight | at the pair: captured on time, clock-to-Q 361.4 ps (+1.3% against 356.6 ps); inward: captured late, clock-to-Q 677.2 ps (+89.9% against 356.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D0.255.s302.3.h-26.3.sp) |
-| D | DE1 | rise_fall | 0.1325 | 0.5 | 420.8 | -67.7 | 3.54 | 1.69 | (414.7, -73.9) | tight | at the pair: captured on time, clock-to-Q 362.8 ps (+1.7% against 356.6 ps); inward: captured late, clock-to-Q 453.2 ps (+27.1% against 356.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D0.5.s420.8.h-67.7.sp) |
-| D | DE1 | rise_fall | 0.1325 | 1 | 565.7 | -136.5 | 3.54 | 1.05 | (560.0, -142.2) | tight | at the pair: captured on time, clock-to-Q 367.2 ps (+3.0% against 356.6 ps); inward: captured late, clock-to-Q 425.3 ps (+19.3% against 356.6 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D1.s565.7.h-136.5.sp) |
-| D | DE1 | rise_fall | 0.1325 | 1.5 | 655.6 | -196.5 | 1.47 | 1.40 | (651.7, -200.4) | tight | at the pair: captured on time, clock-to-Q 375.1 ps (+5.2% against 356.5 ps); inward: captured late, clock-to-Q 415.7 ps (+16.6% against 356.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D1.5.s655.6.h-196.5.sp) |
-| D | DE1 | rise_fall | 0.255 | 0.01 | 105.4 | 34.2 | 3.06 | 0.72 | (100.4, 29.2) | tight | at the pair: captured on time, clock-to-Q 395.6 ps (+0.6% against 393.2 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D0.01.s105.4.h34.2.sp) |
-| D | DE1 | rise_fall | 0.255 | 0.255 | 280.7 | -6.5 | 3.06 | 1.06 | (275.4, -11.7) | tight | at the pair: captured on time, clock-to-Q 397.2 ps (+1.0% against 393.2 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D0.255.s280.7.h-6.5.sp) |
-| D | DE1 | rise_fall | 0.255 | 0.5 | 398.1 | -48.7 | 3.35 | 1.50 | (392.3, -54.6) | tight | at the pair: captured on time, clock-to-Q 400.3 ps (+1.8% against 393.2 ps); inward: captured late, clock-to-Q 522.5 ps (+32.9% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D0.5.s398.1.h-48.7.sp) |
-| D | DE1 | rise_fall | 0.255 | 1 | 543.1 | -117.6 | 3.35 | 1.14 | (537.5, -123.1) | tight | at the pair: captured on time, clock-to-Q 405.0 ps (+3.0% against 393.2 ps); inward: captured late, clock-to-Q 472.9 ps (+20.3% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D1.s543.1.h-117.6.sp) |
-| D | DE1 | rise_fall | 0.255 | 1.5 | 634.1 | -179.6 | 1.22 | 1.19 | (630.6, -183.0) | tight | at the pair: captured on time, clock-to-Q 415.3 ps (+5.6% against 393.2 ps); inward: captured late, clock-to-Q 460.5 ps (+17.1% against 393.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D1.5.s634.1.h-179.6.sp) |
-| D | DE1 | rise_fall | 0.5 | 0.01 | 98.3 | 48.2 | 2.62 | 0.69 | (93.8, 43.7) | tight | at the pair: captured on time, clock-to-Q 445.4 ps (+0.6% against 442.9 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D0.01.s98.3.h48.2.sp) |
-| D | DE1 | rise_fall | 0.5 | 0.255 | 263.3 | 10.5 | 2.62 | 0.99 | (258.6, 5.7) | tight | at the pair: captured on time, clock-to-Q 445.3 ps (+0.5% against 442.9 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D0.255.s263.3.h10.5.sp) |
-| D | DE1 | rise_fall | 0.5 | 0.5 | 378.7 | -31.6 | 3.35 | 1.45 | (373.0, -37.4) | tight | at the pair: captured on time, clock-to-Q 448.9 ps (+1.3% against 442.9 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D0.5.s378.7.h-31.6.sp) |
-| D | DE1 | rise_fall | 0.5 | 1 | 524.0 | -102.6 | 3.35 | 1.14 | (518.4, -108.2) | tight | at the pair: captured on time, clock-to-Q 454.8 ps (+2.7% against 442.9 ps); inward: captured late, clock-to-Q 540.9 ps (+22.1% against 442.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D1.s524.0.h-102.6.sp) |
-| D | DE1 | rise_fall | 0.5 | 1.5 | 616.2 | -166.5 | 1.22 | 1.32 | (612.6, -170.1) | tight | at the pair: captured on time, clock-to-Q 466.5 ps (+5.3% against 442.8 ps); inward: captured late, clock-to-Q 523.6 ps (+18.2% against 442.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D1.5.s616.2.h-166.5.sp) |
-| D | DE1 | rise_fall | 1.5 | 0.01 | 104.2 | 71.7 | 1.66 | 0.65 | (100.7, 68.2) | tight | at the pair: captured on time, clock-to-Q 549.5 ps (+1.4% against 541.7 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D0.01.s104.2.h71.7.sp) |
-| D | DE1 | rise_fall | 1.5 | 0.255 | 254.4 | 30.3 | 2.19 | 0.72 | (250.3, 26.2) | tight | at the pair: captured on time, clock-to-Q 539.4 ps (-0.4% against 541.7 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D0.255.s254.4.h30.3.sp) |
-| D | DE1 | rise_fall | 1.5 | 0.5 | 381.5 | -25.4 | 3.25 | 1.34 | (375.9, -31.0) | tight | at the pair: captured on time, clock-to-Q 541.3 ps (-0.1% against 541.7 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D0.5.s381.5.h-25.4.sp) |
-| D | DE1 | rise_fall | 1.5 | 1 | 531.2 | -106.5 | 3.25 | 1.94 | (525.1, -112.6) | tight | at the pair: captured on time, clock-to-Q 547.7 ps (+1.1% against 541.7 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D1.s531.2.h-106.5.sp) |
-| D | DE1 | rise_fall | 1.5 | 1.5 | 625.5 | -177.0 | 1.17 | 1.75 | (621.6, -180.8) | tight | at the pair: captured on time, clock-to-Q 561.9 ps (+3.7% against 541.7 ps); inward: captured late, clock-to-Q 685.7 ps (+26.6% against 541.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D1.5.s625.5.h-177.0.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 0.01 | 392.0 | -81.6 | 0.25 | 1.10 | (389.6, -84.0) | tight | at the pair: captured on time, clock-to-Q 362.4 ps (+7.2% against 338.1 ps); inward: captured late, clock-to-Q 378.5 ps (+12.0% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE0.01.s392.0.h-81.6.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 0.5 | 432.7 | -124.7 | 0.50 | 0.97 | (430.1, -127.3) | tight | at the pair: captured on time, clock-to-Q 369.1 ps (+9.2% against 338.1 ps); inward: captured late, clock-to-Q 373.1 ps (+10.3% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE0.5.s432.7.h-124.7.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 0.75 | 501.6 | -149.4 | 0.50 | 1.60 | (498.5, -152.5) | loose | at the pair: captured on time, clock-to-Q 340.7 ps (+0.8% against 338.1 ps); inward: captured on time, clock-to-Q 340.8 ps (+0.8% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE0.75.s501.6.h-149.4.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 1 | 561.6 | -179.4 | 0.93 | 1.89 | (558.0, -183.1) | loose | at the pair: captured on time, clock-to-Q 340.8 ps (+0.8% against 338.1 ps); inward: captured on time, clock-to-Q 340.6 ps (+0.7% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE1.s561.6.h-179.4.sp) |
+| DE | D0-Q1 | rise_fall | 0.01 | 1.5 | 651.5 | -237.8 | 0.93 | 1.25 | (648.3, -241.1) | loose | at the pair: captured on time, clock-to-Q 341.3 ps (+0.9% against 338.1 ps); inward: captured on time, clock-to-Q 341.2 ps (+0.9% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.01.DE1.5.s651.5.h-237.8.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.01 | 307.6 | -2.2 | 0.32 | 0.92 | (305.2, -4.6) | tight | at the pair: captured on time, clock-to-Q 501.8 ps (+7.4% against 467.2 ps); inward: captured late, clock-to-Q 539.9 ps (+15.6% against 467.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE0.01.s307.6.h-2.2.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.5 | 341.2 | -38.1 | 0.54 | 1.08 | (338.4, -40.8) | loose | at the pair: captured on time, clock-to-Q 487.4 ps (+4.3% against 467.1 ps); inward: captured on time, clock-to-Q 490.6 ps (+5.0% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE0.5.s341.2.h-38.1.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 0.75 | 420.0 | -75.5 | 0.54 | 1.41 | (417.0, -78.5) | loose | at the pair: captured on time, clock-to-Q 470.1 ps (+0.6% against 467.1 ps); inward: captured on time, clock-to-Q 470.0 ps (+0.6% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE0.75.s420.0.h-75.5.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 1 | 482.4 | -108.9 | 0.93 | 1.81 | (478.8, -112.6) | loose | at the pair: captured on time, clock-to-Q 470.1 ps (+0.6% against 467.1 ps); inward: captured on time, clock-to-Q 469.9 ps (+0.6% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE1.s482.4.h-108.9.sp) |
+| DE | D0-Q1 | rise_fall | 0.5 | 1.5 | 576.5 | -172.9 | 0.93 | 1.26 | (573.3, -176.1) | loose | at the pair: captured on time, clock-to-Q 470.5 ps (+0.7% against 467.1 ps); inward: captured on time, clock-to-Q 470.4 ps (+0.7% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK0.5.DE1.5.s576.5.h-172.9.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 0.01 | 277.5 | 39.6 | 0.32 | 0.95 | (275.1, 37.2) | tight | at the pair: captured on time, clock-to-Q 609.8 ps (+7.2% against 568.9 ps); inward: captured late, clock-to-Q 671.5 ps (+18.0% against 568.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE0.01.s277.5.h39.6.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 0.5 | 338.4 | -23.3 | 0.54 | 0.90 | (335.8, -25.9) | loose | at the pair: captured on time, clock-to-Q 575.5 ps (+1.1% against 569.0 ps); inward: captured on time, clock-to-Q 576.0 ps (+1.2% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE0.5.s338.4.h-23.3.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 0.75 | 419.0 | -65.1 | 0.54 | 1.37 | (416.1, -68.0) | loose | at the pair: captured on time, clock-to-Q 572.2 ps (+0.6% against 569.0 ps); inward: captured on time, clock-to-Q 572.1 ps (+0.6% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE0.75.s419.0.h-65.1.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 1 | 481.8 | -102.1 | 0.93 | 1.76 | (478.3, -105.7) | loose | at the pair: captured on time, clock-to-Q 571.6 ps (+0.5% against 569.0 ps); inward: captured on time, clock-to-Q 571.4 ps (+0.4% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE1.s481.8.h-102.1.sp) |
+| DE | D0-Q1 | rise_fall | 1.5 | 1.5 | 576.5 | -170.8 | 0.93 | 1.64 | (573.1, -174.3) | loose | at the pair: captured on time, clock-to-Q 570.6 ps (+0.3% against 569.0 ps); inward: captured on time, clock-to-Q 570.4 ps (+0.3% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D0-Q1.tightness.CLK1.5.DE1.5.s576.5.h-170.8.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 0.01 | 392.0 | -81.6 | 0.25 | 1.10 | (389.6, -84.0) | loose | at the pair: captured on time, clock-to-Q 309.1 ps (-1.1% against 312.5 ps); inward: captured on time, clock-to-Q 309.2 ps (-1.1% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE0.01.s392.0.h-81.6.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 0.5 | 432.7 | -124.7 | 0.50 | 0.97 | (430.1, -127.3) | tight | at the pair: captured on time, clock-to-Q 328.6 ps (+5.1% against 312.5 ps); inward: captured late, clock-to-Q 420.2 ps (+34.4% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE0.5.s432.7.h-124.7.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 0.75 | 501.6 | -149.4 | 0.50 | 1.60 | (498.5, -152.5) | tight | at the pair: captured on time, clock-to-Q 327.6 ps (+4.8% against 312.5 ps); inward: captured late, clock-to-Q 390.8 ps (+25.0% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE0.75.s501.6.h-149.4.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 1 | 561.6 | -179.4 | 0.93 | 1.89 | (558.0, -183.1) | tight | at the pair: captured on time, clock-to-Q 326.1 ps (+4.4% against 312.5 ps); inward: captured late, clock-to-Q 381.7 ps (+22.1% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE1.s561.6.h-179.4.sp) |
+| DE | D1-Q0 | rise_fall | 0.01 | 1.5 | 651.5 | -237.8 | 0.93 | 1.25 | (648.3, -241.1) | tight | at the pair: captured on time, clock-to-Q 330.1 ps (+5.6% against 312.5 ps); inward: captured late, clock-to-Q 369.8 ps (+18.3% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.01.DE1.5.s651.5.h-237.8.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 0.01 | 307.6 | -2.2 | 0.32 | 0.92 | (305.2, -4.6) | loose | at the pair: captured on time, clock-to-Q 442.0 ps (-0.2% against 443.0 ps); inward: captured on time, clock-to-Q 442.2 ps (-0.2% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE0.01.s307.6.h-2.2.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 0.5 | 341.2 | -38.1 | 0.54 | 1.08 | (338.4, -40.8) | tight | at the pair: captured on time, clock-to-Q 460.1 ps (+3.9% against 443.0 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE0.5.s341.2.h-38.1.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 0.75 | 420.0 | -75.5 | 0.54 | 1.41 | (417.0, -78.5) | tight | at the pair: captured on time, clock-to-Q 463.7 ps (+4.7% against 443.0 ps); inward: captured late, clock-to-Q 703.7 ps (+58.8% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE0.75.s420.0.h-75.5.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 1 | 482.4 | -108.9 | 0.93 | 1.81 | (478.8, -112.6) | tight | at the pair: captured on time, clock-to-Q 461.2 ps (+4.1% against 443.0 ps); inward: captured late, clock-to-Q 584.1 ps (+31.8% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE1.s482.4.h-108.9.sp) |
+| DE | D1-Q0 | rise_fall | 0.5 | 1.5 | 576.5 | -172.9 | 0.93 | 1.26 | (573.3, -176.1) | tight | at the pair: captured on time, clock-to-Q 466.9 ps (+5.4% against 443.0 ps); inward: captured late, clock-to-Q 541.3 ps (+22.2% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK0.5.DE1.5.s576.5.h-172.9.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 0.01 | 277.5 | 39.6 | 0.32 | 0.95 | (275.1, 37.2) | loose | at the pair: captured on time, clock-to-Q 536.5 ps (-1.0% against 541.8 ps); inward: captured on time, clock-to-Q 536.6 ps (-1.0% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE0.01.s277.5.h39.6.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 0.5 | 338.4 | -23.3 | 0.54 | 0.90 | (335.8, -25.9) | tight | at the pair: captured on time, clock-to-Q 555.1 ps (+2.4% against 541.8 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE0.5.s338.4.h-23.3.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 0.75 | 419.0 | -65.1 | 0.54 | 1.37 | (416.1, -68.0) | tight | at the pair: captured on time, clock-to-Q 555.5 ps (+2.5% against 541.8 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE0.75.s419.0.h-65.1.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 1 | 481.8 | -102.1 | 0.93 | 1.76 | (478.3, -105.7) | tight | at the pair: captured on time, clock-to-Q 554.1 ps (+2.3% against 541.8 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE1.s481.8.h-102.1.sp) |
+| DE | D1-Q0 | rise_fall | 1.5 | 1.5 | 576.5 | -170.8 | 0.93 | 1.64 | (573.1, -174.3) | tight | at the pair: captured on time, clock-to-Q 560.4 ps (+3.4% against 541.8 ps); inward: captured late, clock-to-Q 776.6 ps (+43.3% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.DE.rise_fall.D1-Q0.tightness.CLK1.5.DE1.5.s576.5.h-170.8.sp) |
+| D | DE1 | fall_rise | 0.01 | 0.01 | 349.6 | -16.7 | 0.25 | 1.22 | (347.1, -19.2) | tight | at the pair: captured on time, clock-to-Q 364.4 ps (+7.8% against 338.2 ps); inward: captured late, clock-to-Q 381.6 ps (+12.8% against 338.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D0.01.s349.6.h-16.7.sp) |
+| D | DE1 | fall_rise | 0.01 | 0.5 | 710.3 | -42.8 | 1.11 | 1.12 | (707.0, -46.2) | tight | at the pair: captured on time, clock-to-Q 361.2 ps (+6.8% against 338.1 ps); inward: captured late, clock-to-Q 382.2 ps (+13.0% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D0.5.s710.3.h-42.8.sp) |
+| D | DE1 | fall_rise | 0.01 | 0.75 | 851.2 | -33.1 | 1.11 | 1.34 | (847.7, -36.6) | tight | at the pair: captured on time, clock-to-Q 362.7 ps (+7.3% against 338.1 ps); inward: captured late, clock-to-Q 379.2 ps (+12.2% against 338.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D0.75.s851.2.h-33.1.sp) |
+| D | DE1 | fall_rise | 0.01 | 1 | 966.6 | -18.9 | 1.37 | 1.80 | (962.6, -22.9) | tight | at the pair: captured on time, clock-to-Q 362.2 ps (+7.2% against 338.0 ps); inward: captured late, clock-to-Q 378.0 ps (+11.8% against 338.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D1.s966.6.h-18.9.sp) |
+| D | DE1 | fall_rise | 0.01 | 1.5 | 1153.5 | 15.2 | 1.37 | 1.33 | (1149.8, 11.5) | tight | at the pair: captured on time, clock-to-Q 364.4 ps (+7.9% against 337.9 ps); inward: captured late, clock-to-Q 376.9 ps (+11.5% against 337.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.01.D1.5.s1153.5.h15.2.sp) |
+| D | DE1 | fall_rise | 0.5 | 0.01 | 267.9 | 58.8 | 0.48 | 0.92 | (265.4, 56.3) | tight | at the pair: captured on time, clock-to-Q 501.1 ps (+7.3% against 467.2 ps); inward: captured late, clock-to-Q 539.3 ps (+15.4% against 467.2 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D0.01.s267.9.h58.8.sp) |
+| D | DE1 | fall_rise | 0.5 | 0.5 | 664.2 | -4.4 | 1.22 | 1.14 | (660.8, -7.8) | tight | at the pair: captured on time, clock-to-Q 497.4 ps (+6.5% against 467.1 ps); inward: captured late, clock-to-Q 525.8 ps (+12.6% against 467.1 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D0.5.s664.2.h-4.4.sp) |
+| D | DE1 | fall_rise | 0.5 | 0.75 | 811.1 | -3.5 | 1.22 | 1.43 | (807.4, -7.2) | tight | at the pair: captured on time, clock-to-Q 500.3 ps (+7.1% against 467.0 ps); inward: captured late, clock-to-Q 525.0 ps (+12.4% against 467.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D0.75.s811.1.h-3.5.sp) |
+| D | DE1 | fall_rise | 0.5 | 1 | 928.6 | 8.1 | 1.39 | 1.81 | (924.5, 4.0) | tight | at the pair: captured on time, clock-to-Q 498.8 ps (+6.8% against 467.0 ps); inward: captured late, clock-to-Q 523.2 ps (+12.1% against 467.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D1.s928.6.h8.1.sp) |
+| D | DE1 | fall_rise | 0.5 | 1.5 | 1111.6 | 46.5 | 1.39 | 1.48 | (1107.8, 42.6) | tight | at the pair: captured on time, clock-to-Q 501.8 ps (+7.5% against 466.9 ps); inward: captured late, clock-to-Q 522.8 ps (+12.0% against 466.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK0.5.D1.5.s1111.6.h46.5.sp) |
+| D | DE1 | fall_rise | 1.5 | 0.01 | 237.7 | 100.6 | 0.48 | 0.98 | (235.2, 98.0) | tight | at the pair: captured on time, clock-to-Q 609.0 ps (+7.0% against 569.0 ps); inward: captured late, clock-to-Q 668.3 ps (+17.5% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D0.01.s237.7.h100.6.sp) |
+| D | DE1 | fall_rise | 1.5 | 0.5 | 656.5 | 14.2 | 1.22 | 1.53 | (652.7, 10.4) | tight | at the pair: captured on time, clock-to-Q 592.7 ps (+4.2% against 569.0 ps); inward: captured late, clock-to-Q 671.4 ps (+18.0% against 569.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D0.5.s656.5.h14.2.sp) |
+| D | DE1 | fall_rise | 1.5 | 0.75 | 822.9 | -2.4 | 1.22 | 1.27 | (819.3, -5.9) | tight | at the pair: captured on time, clock-to-Q 601.8 ps (+5.8% against 568.9 ps); inward: captured late, clock-to-Q 654.4 ps (+15.0% against 568.9 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D0.75.s822.9.h-2.4.sp) |
+| D | DE1 | fall_rise | 1.5 | 1 | 960.5 | -13.0 | 1.39 | 1.23 | (956.9, -16.7) | tight | at the pair: captured on time, clock-to-Q 606.1 ps (+6.5% against 568.8 ps); inward: captured late, clock-to-Q 645.2 ps (+13.4% against 568.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D1.s960.5.h-13.0.sp) |
+| D | DE1 | fall_rise | 1.5 | 1.5 | 1175.3 | -12.1 | 1.39 | 1.34 | (1171.5, -15.9) | tight | at the pair: captured on time, clock-to-Q 606.7 ps (+6.7% against 568.7 ps); inward: captured late, clock-to-Q 634.7 ps (+11.6% against 568.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.fall_rise.DE1.tightness.CLK1.5.D1.5.s1175.3.h-12.1.sp) |
+| D | DE1 | rise_fall | 0.01 | 0.01 | 139.6 | -0.5 | 3.18 | 0.67 | (134.6, -5.6) | tight | at the pair: captured on time, clock-to-Q 316.3 ps (+1.2% against 312.5 ps); inward: captured late, clock-to-Q 430.1 ps (+37.6% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D0.01.s139.6.h-0.5.sp) |
+| D | DE1 | rise_fall | 0.01 | 0.255 | 337.5 | -59.5 | 3.18 | 0.93 | (332.2, -64.7) | tight | at the pair: captured on time, clock-to-Q 317.0 ps (+1.4% against 312.5 ps); inward: captured late, clock-to-Q 441.6 ps (+41.3% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D0.255.s337.5.h-59.5.sp) |
+| D | DE1 | rise_fall | 0.01 | 0.5 | 455.4 | -99.9 | 3.55 | 1.64 | (449.3, -106.0) | tight | at the pair: captured on time, clock-to-Q 318.0 ps (+1.7% against 312.5 ps); inward: captured late, clock-to-Q 390.1 ps (+24.8% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D0.5.s455.4.h-99.9.sp) |
+| D | DE1 | rise_fall | 0.01 | 1 | 598.4 | -166.3 | 3.55 | 1.08 | (592.7, -172.1) | tight | at the pair: captured on time, clock-to-Q 322.0 ps (+3.0% against 312.5 ps); inward: captured late, clock-to-Q 371.2 ps (+18.8% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D1.s598.4.h-166.3.sp) |
+| D | DE1 | rise_fall | 0.01 | 1.5 | 688.7 | -226.7 | 1.47 | 1.25 | (684.9, -230.4) | tight | at the pair: captured on time, clock-to-Q 329.4 ps (+5.4% against 312.5 ps); inward: captured late, clock-to-Q 362.7 ps (+16.1% against 312.5 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.01.D1.5.s688.7.h-226.7.sp) |
+| D | DE1 | rise_fall | 0.1325 | 0.01 | 113.2 | 24.2 | 3.18 | 0.69 | (108.2, 19.1) | tight | at the pair: captured on time, clock-to-Q 359.3 ps (+0.7% against 356.7 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D0.01.s113.2.h24.2.sp) |
+| D | DE1 | rise_fall | 0.1325 | 0.255 | 302.3 | -26.3 | 3.18 | 1.04 | (297.0, -31.6) | tight | at the pair: captured on time, clock-to-Q 361.5 ps (+1.3% against 356.7 ps); inward: captured late, clock-to-Q 681.9 ps (+91.2% against 356.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D0.255.s302.3.h-26.3.sp) |
+| D | DE1 | rise_fall | 0.1325 | 0.5 | 420.9 | -67.7 | 3.55 | 1.69 | (414.7, -73.9) | tight | at the pair: captured on time, clock-to-Q 362.9 ps (+1.7% against 356.7 ps); inward: captured late, clock-to-Q 453.4 ps (+27.1% against 356.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D0.5.s420.9.h-67.7.sp) |
+| D | DE1 | rise_fall | 0.1325 | 1 | 565.7 | -136.4 | 3.55 | 1.05 | (560.0, -142.2) | tight | at the pair: captured on time, clock-to-Q 367.3 ps (+3.0% against 356.7 ps); inward: captured late, clock-to-Q 425.5 ps (+19.3% against 356.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D1.s565.7.h-136.4.sp) |
+| D | DE1 | rise_fall | 0.1325 | 1.5 | 655.6 | -196.5 | 1.47 | 1.40 | (651.7, -200.4) | tight | at the pair: captured on time, clock-to-Q 375.2 ps (+5.2% against 356.7 ps); inward: captured late, clock-to-Q 415.9 ps (+16.6% against 356.7 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.1325.D1.5.s655.6.h-196.5.sp) |
+| D | DE1 | rise_fall | 0.255 | 0.01 | 105.4 | 34.2 | 3.06 | 0.72 | (100.4, 29.2) | tight | at the pair: captured on time, clock-to-Q 395.7 ps (+0.6% against 393.4 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D0.01.s105.4.h34.2.sp) |
+| D | DE1 | rise_fall | 0.255 | 0.255 | 280.7 | -6.5 | 3.06 | 1.06 | (275.4, -11.7) | tight | at the pair: captured on time, clock-to-Q 397.3 ps (+1.0% against 393.4 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D0.255.s280.7.h-6.5.sp) |
+| D | DE1 | rise_fall | 0.255 | 0.5 | 398.1 | -48.7 | 3.32 | 1.57 | (392.3, -54.5) | tight | at the pair: captured on time, clock-to-Q 400.4 ps (+1.8% against 393.3 ps); inward: captured late, clock-to-Q 521.0 ps (+32.5% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D0.5.s398.1.h-48.7.sp) |
+| D | DE1 | rise_fall | 0.255 | 1 | 543.1 | -117.6 | 3.32 | 1.14 | (537.5, -123.1) | tight | at the pair: captured on time, clock-to-Q 405.2 ps (+3.0% against 393.3 ps); inward: captured late, clock-to-Q 473.1 ps (+20.3% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D1.s543.1.h-117.6.sp) |
+| D | DE1 | rise_fall | 0.255 | 1.5 | 634.1 | -179.5 | 1.22 | 1.19 | (630.6, -183.0) | tight | at the pair: captured on time, clock-to-Q 415.5 ps (+5.6% against 393.3 ps); inward: captured late, clock-to-Q 460.6 ps (+17.1% against 393.3 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.255.D1.5.s634.1.h-179.5.sp) |
+| D | DE1 | rise_fall | 0.5 | 0.01 | 98.3 | 48.2 | 2.62 | 0.69 | (93.8, 43.7) | tight | at the pair: captured on time, clock-to-Q 445.6 ps (+0.6% against 443.0 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D0.01.s98.3.h48.2.sp) |
+| D | DE1 | rise_fall | 0.5 | 0.255 | 263.3 | 10.5 | 2.62 | 0.99 | (258.6, 5.7) | tight | at the pair: captured on time, clock-to-Q 445.4 ps (+0.5% against 443.0 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D0.255.s263.3.h10.5.sp) |
+| D | DE1 | rise_fall | 0.5 | 0.5 | 378.7 | -31.6 | 3.32 | 1.45 | (373.0, -37.4) | tight | at the pair: captured on time, clock-to-Q 449.0 ps (+1.4% against 443.0 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D0.5.s378.7.h-31.6.sp) |
+| D | DE1 | rise_fall | 0.5 | 1 | 524.0 | -102.6 | 3.32 | 1.20 | (518.4, -108.2) | tight | at the pair: captured on time, clock-to-Q 454.8 ps (+2.7% against 443.0 ps); inward: captured late, clock-to-Q 540.9 ps (+22.1% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D1.s524.0.h-102.6.sp) |
+| D | DE1 | rise_fall | 0.5 | 1.5 | 616.2 | -166.5 | 1.22 | 1.32 | (612.6, -170.1) | tight | at the pair: captured on time, clock-to-Q 466.6 ps (+5.3% against 443.0 ps); inward: captured late, clock-to-Q 523.8 ps (+18.3% against 443.0 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK0.5.D1.5.s616.2.h-166.5.sp) |
+| D | DE1 | rise_fall | 1.5 | 0.01 | 104.2 | 71.7 | 1.66 | 0.65 | (100.7, 68.2) | tight | at the pair: captured on time, clock-to-Q 549.7 ps (+1.4% against 541.8 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D0.01.s104.2.h71.7.sp) |
+| D | DE1 | rise_fall | 1.5 | 0.255 | 254.4 | 30.3 | 2.19 | 0.72 | (250.3, 26.2) | tight | at the pair: captured on time, clock-to-Q 539.5 ps (-0.4% against 541.8 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D0.255.s254.4.h30.3.sp) |
+| D | DE1 | rise_fall | 1.5 | 0.5 | 381.4 | -25.4 | 3.22 | 1.34 | (375.9, -31.0) | tight | at the pair: captured on time, clock-to-Q 541.5 ps (-0.1% against 541.8 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D0.5.s381.4.h-25.4.sp) |
+| D | DE1 | rise_fall | 1.5 | 1 | 531.1 | -106.5 | 3.22 | 1.94 | (525.1, -112.6) | tight | at the pair: captured on time, clock-to-Q 547.9 ps (+1.1% against 541.8 ps); inward: wrong value captured (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D1.s531.1.h-106.5.sp) |
+| D | DE1 | rise_fall | 1.5 | 1.5 | 625.4 | -177.0 | 1.15 | 1.74 | (621.6, -180.8) | tight | at the pair: captured on time, clock-to-Q 562.2 ps (+3.8% against 541.8 ps); inward: captured late, clock-to-Q 685.8 ps (+26.6% against 541.8 ps) (build/check/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between/decks/sky130_fd_sc_hd__edfxtp_1.D.rise_fall.DE1.tightness.CLK1.5.D1.5.s625.4.h-177.0.sp) |
 
 ## Dog nodes
 
@@ -499,7 +499,7 @@ Every output transition is held against the pin's max_transition (else default_m
 
 | cell | pin | max_transition (ns) | max_capacitance (pF) | file tables | dog-watch's measurement |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__edfxtp_1 | Q | 1.5 | 0.14128 | CLK to Q rise_transition and fall_transition | CLK to Q at 7 CLK slews from 0.01 to 1.5 ns and 7 loads from 0.0005 to 0.14128 pF, the last interpolated |
+| sky130_fd_sc_hd__edfxtp_1 | Q | 1.5 | 0.14127 | CLK to Q rise_transition and fall_transition | CLK to Q at 7 CLK slews from 0.01 to 1.5 ns and 7 loads from 0.0005 to 0.14127 pF, the last interpolated |
 
 No output transition past the limit was found.
 
