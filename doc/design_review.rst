@@ -147,11 +147,15 @@ done.
        two crossing contours lies on their outer envelope in either order, and the
        tightness verdict needs a pass in both states. ``tests/check.test``: a pair
        inside one crossing contour and outside the other is named with that state, in
-       either order of the states. The characterisation of both enable flops, whose
-       joint pairs all passed their tightness runs in both states until the runs were
-       stopped before a library was written (``doc/method.rst``, Enable flops), and
-       the kit report ``reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.md``. The SCE pin of
-       the scan flop waits for that cell (``dog-watch:rule:select_pins``).
+       either order of the states. ``tests/carry.test`` (``report-joint-*``): a grid
+       pair loose in one state and tight in the other is tight, in either order, and
+       one loose in both or failing in one is not. The characterisation of both
+       committed enable-flop libraries of 2026-12-22, in which every grid pair is tight,
+       each DE pair over its two side states (81 of 81 grid pairs of dw_edfxtp_1, 70 of 70 of
+       the kit cell; ``doc/method.rst``, Enable flops), ``dogwatch check -own`` on both
+       libraries, which names no finding, and the kit report
+       ``reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.md``. The SCE pin of the scan flop
+       waits for that cell (``dog-watch:rule:select_pins``).
    * - 2
      - A glitch of almost half the supply on Q, where Q must stay or has already
        switched, passes a rule of "never crosses back".
@@ -222,16 +226,19 @@ findings, DR-12 to DR-16. Those whose part is not built yet stand on
        failing a side state with Q = 0 by name, and a search that saw only s + h <= 0
        failures failing by name. A plain deck of the test's own at one must-stay point
        and one DE high point of dw_edfxtp_1 gives the excursion and clock-to-Q of the
-       contour deck's direct runs. The characterisation of both enable flops, whose
-       preload checks all passed until the runs were stopped.
+       contour deck's direct runs. The characterisation of both committed enable-flop
+       libraries of 2026-12-22, whose preload checks all passed and whose must-stay
+       contours all traced (50 of dw_edfxtp_1, 30 of the kit cell).
    * - DR-14
      - high
      - The sign-off record holds every input checksum and the verdict of each library,
        and CI recomputes them.
      - ``tests/release.test``, on a copy: an edited netlist, deck, code file, device
-       model or extraction fails, a recorded SIGNOFF FAIL fails, and an OPEN whose
-       pending row was removed fails. The CI step "release record matches its inputs"
-       on ``reports/signoff.md``.
+       model, extraction or between-point results file fails, a recorded SIGNOFF FAIL
+       fails, and an OPEN whose pending row was removed fails. The CI step "release
+       record matches its inputs" on ``reports/signoff.md``, which records the four
+       committed libraries of both release configurations (``doc/method.rst``, Release
+       sign-off).
    * - DR-15
      - medium
      - Unseen rays outside each outer ray (4.5 and 85.5 degrees), between each outer

@@ -467,7 +467,8 @@ seconds, with a worst unseen-point error of 1.448 ps against 104.230 ps.
 A seed that close to the boundary makes a large first step wasteful where the margin
 sets no step, as on a must-stay contour (under Side states), so the bench's first step
 is four stops, 1 ps, and grows threefold from there. On six contours of the kit's
-sky130_fd_sc_hd__edfxtp_1 committed in 3014310 beside its kit report (CLK and DE or
+sky130_fd_sc_hd__edfxtp_1 traced in 3014310 (committed then beside its kit report, and
+removed once the cell's own contours were committed in ``liberty/``; CLK and DE or
 D 0.5 ns, one for each pin, edge pair and side state; two workers beside the
 characterisation), the two must-stay contours took 61 and 64 probes for their five
 unseen rays with the half-radius step and 27 each with the 1 ps step, the other four
@@ -1052,160 +1053,155 @@ which stands on ``signoff/pending``.
 Enable flops
 ------------
 
-Both enable flops were characterised on 2026-12-21 on the eight-core machine, beside
-each other with six workers each, from a copy of the working tree of this change. Its
-``lib/`` and ``decks/`` differ from the committed ones by one line, an unused variable
-declaration in the joint pair's procedure that was removed afterwards. Neither run was
-completed, and no enable-flop library is committed.
+Both enable flops are characterised with the method of the D flip-flops: the search,
+refinement where a pair between grid points needs more than 2 ps, the carry, and the
+tightness run after the carry, with the side states and the preload above. Each DE grid
+pair is the knee of the intersection of both side states' pass regions, and its
+tightness run passes in both states and fails inwards in at least one. The committed
+libraries hold all eight constraint arcs of each cell (setup_rising and hold_rising,
+rise_constraint and fall_constraint, for D and for DE), and none is left out.
 
-* dw_edfxtp_1 was stopped in the first refinement round, after 79 contours, so that
-  the kit cell could use the whole machine. Its DE low-pulse contour in side state
-  D0-Q1 at CLK and DE 0.01 ns had failed by the search limit at 20 degrees, and the
-  other eight contours of that side state, which are seeded from it, failed with it.
-  The passing excursion of Q was 0.01 to 0.02 V there, under 90% of the glitch limit,
-  so the search took its steps from the excursion margin and moved 0.3 ps a probe.
-  A must-stay search needs bisection only, which stands on ``signoff/pending``.
-* sky130_fd_sc_hd__edfxtp_1 was stopped in the searches between grid points of the
-  second refinement round, after 95 contours: the kit's 3 x 3 grid of every pin, edge
-  pair and side state, and 41 contours that the first round added. Every contour
-  traced, and every joint pair of DE passed its tightness run in both side states.
+The kit cell is characterised on the load grid of its own Liberty tables, which ends
+at its max_capacitance of 0.171214 pF; the team's cell takes the grid of the D
+flip-flops, which ends at 0.162058 pF. A first run of the kit cell on the D flip-flops'
+grid (2026-12-22, beside the team's cell) wrote a library whose clock-to-Q tables end
+short of the kit's max_capacitance, so ``dogwatch check`` could not judge the kit's Q
+for dog nodes up to that load from dog-watch's own measurement and refused by name.
+That library was not kept.
 
-The contours traced so far counted as follows, CPU seconds as under Runs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - pin, edge pair, side state
-     - contours
-     - CPU seconds per contour
-     - probes per traced point
-   * - sky130_fd_sc_hd__edfxtp_1
-     - D rise_fall and fall_rise, DE1
-     - 15 and 16
-     - 130.8 and 114.6
-     - 7.75 and 6.33
-   * - sky130_fd_sc_hd__edfxtp_1
-     - DE rise_fall, D1-Q0 and D0-Q1
-     - 16 and 16
-     - 180.9 and 153.9
-     - 7.85 and 6.26
-   * - sky130_fd_sc_hd__edfxtp_1
-     - DE fall_rise (must stay), D1-Q0 and D0-Q1
-     - 16 and 16
-     - 283.2 and 277.4
-     - 10.66 and 10.01
-   * - dw_edfxtp_1
-     - D rise_fall and fall_rise, DE1
-     - 15 and 25
-     - 101.2 and 91.7
-     - 5.66 and 4.90
-   * - dw_edfxtp_1
-     - DE rise_fall, D1-Q0 and D0-Q1
-     - 20 and 10
-     - 114.6 and 105.0
-     - 5.38 and 5.08
-   * - dw_edfxtp_1
-     - DE fall_rise (must stay), D1-Q0
-     - 9
-     - 230.7
-     - 9.35
-
-Over the kit cell a contour took 190.8 CPU seconds and a traced point 8.15 probes,
-and the 64 tightness decks of its joint pairs 686 CPU seconds in all. A DE contour
-carries the side move and the relaxed time before its pulse, and a must-stay probe
-runs 2 ns past its latest edge, so its transients are the longest. The excursion
-margin of a must-stay point is nearly 0 or nearly the whole swing, so its searches
-bisect, and they need about ten probes a point. At this cost the enable flop's
-characterisation with refinement is far over the CI budget, and no enable flop is in
-the CI sample.
-
-``dogwatch check`` held the kit's tt Liberty against the 95 contours of the kit cell,
-which are committed beside its report as
-``reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.contour.csv``. The check had no
-record of the characterisation, so its dog-node rule read the file's tables only.
-Every pair of the file is optimistic in every side state: 95 of 95 pairs at the traced
-slew pairs (the kit's grid and the slews that refinement added, read from the file's
-tables as an analyser would) and 96 of 96 pairs between the kit's grid points, 127
-findings in all. Every direct run at a DE low-pulse pair shows Q leaving its preload
-rail and ending at the other rail, and every other one a wrong value captured. The
-largest time to add to both entries at a traced slew pair is 491.3 ps (D
-``fall_rise``), 343.2 ps (D ``rise_fall``), 325.8 and 217.0 ps (DE ``rise_fall`` in
-D1-Q0 and D0-Q1) and 425.9 and 248.9 ps (DE ``fall_rise`` in D1-Q0 and D0-Q1).
-
-Both were characterised again on 2026-12-21 from 18:26 UTC, five workers each beside
-each other, from a copy of the working tree of the change after 3014310 taken before
-two of its edits: the module's reading of optional job keys moved into one procedure,
-and the deck's first-step vectors, which only the contour bench sets. With neither in
-use the characterisation's decks and results are the same. dw_edfxtp_1 had traced 129
-contours and their joint pairs in its first two rounds, among them the nine DE
-low-pulse contours of side state D0-Q1 that failed by the search limit in 3014310, and
-sky130_fd_sc_hd__edfxtp_1 94 contours, with no contour failed, when the machine was
-shut down at about 21:00 UTC. Their results were in the machine's scratch space and
-were lost, so neither run gave a library.
-
-dw_edfxtp_1 was characterised again from the committed code of 4d93bd1 (its ``lib/``,
-``decks/`` and ``config/`` are those of 00d5016), ``dogwatch characterise dw_edfxtp_1
--j 8`` from 21:56 UTC on 2026-12-21 to 00:42 UTC on 2026-12-22, beside both clean-clone
-CI runs (stopped for six minutes of the second), the kit cell's characterisation at the
-lowest priority until 00:07, when that was stopped with 21 contours traced, and
-``signoff run signoff/kit-release.toml`` from 00:22. All 150 contours traced, none failed,
-and all 100 tightness decks of the joint pairs of DE passed; the run took 9882 s of wall
-time and 25074 CPU seconds in its contour decks, with 456 searches between grid points
-at 27.3 CPU seconds a search. Three refinement rounds brought every grid to five slews
-an axis:
+dw_edfxtp_1 was characterised on 2026-12-22 from 20:43 to 21:45 UTC by ``dogwatch
+characterise dw_edfxtp_1 -j 8`` from the code of ee301cb (its ``lib/`` changed after
+only in the contour bench, the release record, the worker count's default, the
+command's printed lines and the report), beside the first run of the kit cell with
+eight workers of its own, on eight cores. sky130_fd_sc_hd__edfxtp_1 was characterised
+again on its own load grid, alone with eight workers, from 21:50 to 22:30 UTC on 2026-12-22, ``dogwatch characterise
+sky130_fd_sc_hd__edfxtp_1 -j 8`` from the code of 0380d41, with eight workers and the
+machine to itself but for ``signoff run signoff/team-release.toml`` from 21:57 to 22:05.
 
 .. list-table::
    :header-rows: 1
 
-   * - pin, edge pair, side state
-     - contours
-     - CPU seconds per contour
-     - probes per traced point
-   * - D rise_fall and fall_rise, DE1
-     - 25 and 25
-     - 90.8 and 73.3
-     - 5.31 and 4.67
-   * - DE rise_fall, D1-Q0 and D0-Q1
-     - 25 and 25
-     - 147.4 and 149.7
-     - 5.32 and 5.17
-   * - DE fall_rise (must stay), D1-Q0 and D0-Q1
-     - 25 and 25
-     - 264.5 and 277.3
-     - 9.14 and 9.90
+   * - figure
+     - dw_edfxtp_1
+     - sky130_fd_sc_hd__edfxtp_1
+   * - contours (contour decks)
+     - 122
+     - 100
+   * - probes, CPU seconds a contour
+     - 14650, 79.7
+     - 13810, 94.0
+   * - searches between grid points (decks), CPU seconds a search
+     - 744 (193), 6.2
+     - 590 (153), 6.8
+   * - refinement rounds, pairs checked and optimistic in the last
+     - 3; 264, 71, none over 2 ps
+     - 4; 206, 58, none over 2 ps
+   * - carry rounds, pairs optimistic after them
+     - 1; 0 of 264
+     - 1; 0 of 206
+   * - contours that took an inserted ray
+     - 4
+     - 18
+   * - worst unseen miss of the characterisation
+     - 1.417 ps (DE fall_rise, D1-Q0, CLK 0.01 ns, DE 1 ns, 7.5 degrees)
+     - 1.441 ps (D rise_fall, CLK 1.5 ns, D 1 ns, 4.5 degrees)
+   * - tightness runs tight; grid pairs tight over their side states
+     - 85 of 122; 81 of 81
+     - 71 of 100; 70 of 70
+   * - wall time
+     - 3761 s
+     - 2396 s
 
-Over the cell a contour took 167.2 CPU seconds and a traced point 6.58 probes. The DE
-low-pulse contour of side state D0-Q1 at CLK and DE 0.01 ns, which failed by the search
-limit in 3014310, traced its 17 searches in 162 probes and 186.3 CPU seconds, and the
-contours seeded from it traced as well.
+A DE run that is loose in one side state belongs to a grid pair that is tight in the
+other: its carry and guard are set by the other state's contour, which lies further
+out there.
 
-``dogwatch write`` kept the DE rise_fall arc (setup rise_constraint and hold
-fall_constraint of DE, the written pair on both side states' pass regions) and left out
-four: D rise_fall, whose worst pair between grid points needs 1.67 ps more on both
-entries (CLK 0.5 ns, D 0.75 ns); D fall_rise, 2.25 ps (CLK 0.01 ns, D 0.75 ns); and DE
-fall_rise, 2.19 ps (CLK 0.1325 ns, DE 0.01 ns). ``dogwatch check -own`` found no
-finding in that library. The library is not committed, because one contour misses the
-contour limit of 2 ps: on DE fall_rise in side state D1-Q0 at CLK 0.01 ns and DE 1.5
-ns, the characterisation's own unseen search at 15 degrees lies 2.413 ps from the fit,
-and a second run of the contour bench's search on that contour alone (``dogwatch
-validate -cell dw_edfxtp_1 -contours`` with its rows, five workers) found 340.16 ps
-against the fit's 342.70 ps, 2.539 ps. The next worst unseen miss of the cell is 1.712
-ps, at 7.5 degrees on DE rise_fall in D1-Q0 at CLK 1 ns and DE 1.5 ns. The cell stays
-on ``signoff/pending`` with that error.
+The final grids and carries, as the written-library reports
+``reports/tt_025C_1v80/written/dw_edfxtp_1.md`` and ``sky130_fd_sc_hd__edfxtp_1.md`` give
+them with the carry at every grid point:
 
-On 2026-12-22 that contour was traced again alone, with the adaptive rays (under
-Search) and the trimmed models, by ``dogwatch trace dw_edfxtp_1 -pin DE -edges
-fall_rise -side D1-Q0 -clock 0.01 -data 1.5``, from the full brackets and beside the
-characterisation of the CI sample. Its unseen ray at 15 degrees missed the first fit by
-2.407 ps and joined the traced rays, and the new unseen rays at 12.5 and 17.5 degrees
-lie 0.374 and 0.252 ps from the new fit. The worst unseen miss of the contour is now
-0.765 ps, at 4.5 degrees. The two decks took 193 probes and 273.0 CPU seconds. The
-contour bench's search on the rows that the trace wrote (``dogwatch validate -cell
-dw_edfxtp_1 -contours`` with that file, six workers) found a worst distance of 0.891
-ps over the six unseen rays, at 4.5 degrees (480.64 ps against the fit's 481.53 ps),
-where it had found 2.539 ps at 15 degrees. The rest of the cell has not been traced
-with this method yet, so its library is still not committed.
+.. list-table::
+   :header-rows: 1
+
+   * - cell, pin, edges
+     - final grid, CLK by pin (ns)
+     - largest carry
+     - median carry
+   * - dw_edfxtp_1, D, rise_fall
+     - 0.01, 0.5, 1.5 by 0.01, 0.255, 0.5, 1, 1.5
+     - 1.92 ps
+     - 1.23 ps
+   * - dw_edfxtp_1, D, fall_rise
+     - 0.01, 0.255, 0.5, 1, 1.5 by 0.01, 0.255, 0.5, 1, 1.5
+     - 2.50 ps
+     - 1.75 ps
+   * - dw_edfxtp_1, DE, rise_fall
+     - 0.01, 0.255, 0.5, 1.5 by 0.01, 0.5, 1, 1.5
+     - 1.76 ps
+     - 1.52 ps
+   * - dw_edfxtp_1, DE, fall_rise
+     - 0.01, 0.1325, 0.255, 0.5, 1.5 by 0.01, 0.255, 0.5, 1, 1.5
+     - 1.95 ps
+     - 1.44 ps
+   * - sky130_fd_sc_hd__edfxtp_1, D, rise_fall
+     - 0.01, 0.1325, 0.255, 0.5, 1.5 by 0.01, 0.255, 0.5, 1, 1.5
+     - 3.55 ps
+     - 3.18 ps
+   * - sky130_fd_sc_hd__edfxtp_1, D, fall_rise
+     - 0.01, 0.5, 1.5 by 0.01, 0.5, 0.75, 1, 1.5
+     - 1.39 ps
+     - 1.22 ps
+   * - sky130_fd_sc_hd__edfxtp_1, DE, rise_fall
+     - 0.01, 0.5, 1.5 by 0.01, 0.5, 0.75, 1, 1.5
+     - 0.93 ps
+     - 0.54 ps
+   * - sky130_fd_sc_hd__edfxtp_1, DE, fall_rise
+     - 0.01, 0.5, 1.5 by 0.01, 0.5, 0.75, 1, 1.5
+     - 1.24 ps
+     - 1.20 ps
+
+Per pin, edge pair and side state, the contours of dw_edfxtp_1 took these probes per
+traced point (from the committed contour file's probe counts): D rise_fall 5.42 and
+fall_rise 4.64 (DE1); DE rise_fall 5.22 (D1-Q0) and 5.14 (D0-Q1); DE fall_rise, where Q
+must stay, 9.20 (D1-Q0) and 9.86 (D0-Q1). A must-stay search bisects on the excursion
+margin (under Side states), so it needs about twice the probes of a clock-to-Q search.
+The kit cell's took D rise_fall 7.08 and fall_rise 5.93; DE rise_fall 7.62 (D1-Q0) and
+6.09 (D0-Q1); DE fall_rise 10.54 (D1-Q0) and 9.96 (D0-Q1). Its inserted rays were all at
+4.5 degrees, on contours of the longest data slews, where the first fit missed by 1.58
+to 2.01 ps.
+
+Earlier attempts, each with the search and decks of its day, are in the closing notes of
+the issues: on 2026-12-21 dw_edfxtp_1 traced 150 contours in 25074 CPU seconds (167.2 a
+contour) and left three arcs out between grid points, and one contour missed the contour
+limit at 15 degrees (2.539 ps by the bench's search). That contour took the 15 degree
+ray as an inserted ray in this run (it missed the first fit by 2.413 ps), and its worst
+unseen miss is now 0.957 ps, at 4.5 degrees.
+
+``dogwatch check`` holds the kit's tt Liberty against the committed contours of
+sky130_fd_sc_hd__edfxtp_1 in ``reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.md``, every
+pair at the traced slew pairs and between the kit's grid points, in every side state,
+with dog nodes read from the record of the characterisation. The check of 2026-12-22
+(``dogwatch check`` with ``-record``, four workers beside ``signoff run
+signoff/kit-release.toml``, 298 s) found 141 findings. All 100 rows at the traced slew pairs are
+optimistic: 70 pairs of the file at the slew pairs that the characterisation traced (the
+kit's 3 x 3 grid of each pin and edge pair and the slews that refinement added, read from
+the file's tables as an analyser would), the 30 pairs of DE in both side states. So are
+all 96 interpolated pairs between the kit's grid points. Every direct run at a DE low-pulse pair
+shows Q leaving its preload rail and ending at the other rail, and every other one a
+wrong value captured, except pairs whose setup plus hold is not positive, which are not
+simulated. The largest time to add to both entries at a traced slew pair is 491.3 ps
+(D ``fall_rise``, CLK and D 1.5 ns), 343.2 ps (D ``rise_fall``, CLK 0.01 ns, D 1.5 ns),
+325.8 and 217.0 ps (DE ``rise_fall`` in D1-Q0 and D0-Q1, CLK and DE 1.5 ns) and 425.9 and
+248.9 ps (DE ``fall_rise`` in D1-Q0 and D0-Q1, CLK and DE 1.5 ns). The kit's setup and
+hold are each measured with the other relaxed, so a pair of both at once lies inside the
+contour wherever the two interact. The dog-node rule finds Q's rise_transition, by
+dog-watch's own measurement on the extracted netlist, at 1.813 ns at the kit's
+max_capacitance of 0.171214 pF, past its max_transition of 1.503 ns, at all seven clock
+slews; the kit's own table gives 1.498 to 1.503 ns there. The measured rise transitions
+lie 6% (smallest load) to 21% (largest) above the kit's at every load, so the finding
+stands on the extracted netlist and its device
+models, which the reference check of the release configuration compares with the kit's
+tables at a median of 5.91% over all delays and slews.
 
 Release sign-off
 ----------------
@@ -1238,6 +1234,25 @@ no open item: contour_error 1.372 ps (dw_dfxtp_1) and 1.448 ps
 contours are, and a kit median error of 5.20%. The record of the last run was written
 on the commit after aa5ec3f, which changed only this note, so that its commit is not a
 dirty tree.
+
+With the enable flops committed, each release configuration names both cells of its
+side, and one contour bench searches every committed contour of both, in one pool with
+a worker a core. Signoff sets OMP_NUM_THREADS=1 for its benches, one thread a
+simulator process, and ``nproc`` takes that variable for the core count, so until this
+change the bench's pool ran a single worker; it now counts cores without it
+(``tests/pool.test``, cores-thread-count). Both configurations ran on 2026-12-22 on the
+code of 0380d41 (``lib/``, ``decks/`` and ``config/`` unchanged since): team-release from
+21:57 UTC beside the characterisation of the kit's enable flop, its spec check 464 s and
+the whole run 465 s, and kit-release from 22:34 UTC beside the kit report's check, its
+spec check 378 s and the whole run 379 s. Both ended SIGNOFF PASS. Team-release gave
+contour_error 1.417 ps over 814 unseen points (200 of dw_dfxtp_1 and 614 of
+dw_edfxtp_1; the worst on DE fall_rise in side state D1-Q0 at CLK 0.01 ns and DE 1 ns,
+7.5 degrees). Kit-release gave 1.515 ps over 718 unseen points (200 of
+sky130_fd_sc_hd__dfxtp_1 and 518 of sky130_fd_sc_hd__edfxtp_1; the worst on DE
+fall_rise in side state D1-Q0 at CLK 0.5 ns and DE 1.5 ns, 4.5 degrees, on signoff's own
+extraction, where the characterisation's unseen search had found less) and a kit median
+error of 5.91% over both cells' delays and slews. ``dogwatch release record`` wrote
+``reports/signoff.md`` from their reports, for the four committed libraries.
 
 CI
 --
