@@ -1274,6 +1274,7 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - seconds, 1642626, eight cores
      - seconds, 3014310, eight cores
      - seconds, 4af7d56, eight cores
+     - seconds, 4bca5a2, eight cores
      - budget on eight cores
    * - tools, pending list, ``signoff extract``
      - 3
@@ -1282,6 +1283,7 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 2
      - 6
      - 3
+     - 4
      - 60
    * - unit tests
      - 111
@@ -1290,6 +1292,7 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 85
      - 117
      - 56
+     - 60
      - 120
    * - characterise the CI sample (both cells)
      - 615
@@ -1298,6 +1301,7 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 1562
      - 1864
      - 716
+     - 668
      - 900
    * - ``dogwatch check`` on the rebuilt sample, the committed libraries and the kit,
        and the comparison of the kit report
@@ -1307,6 +1311,7 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 123
      - 137
      - 38
+     - 139
      - 180
    * - Verilog models, mapping, timing, SDF and the timed path
      - not built
@@ -1315,6 +1320,7 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 58
      - 91
      - 33
+     - 25
      - 120
    * - ``signoff run signoff/team.toml`` and ``signoff/kit.toml``
      - 956
@@ -1323,6 +1329,7 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 1759
      - 1826
      - 620
+     - 160
      - 900
    * - whole run
      - 1709
@@ -1331,7 +1338,15 @@ and the two-core run of d3cca84 was held to two of the eight cores by
      - 3589
      - 4042
      - 1467
+     - 1056
      - 2400
+
+The run of 4bca5a2 (2026-12-22, a clean clone with an empty HOME, shared/ beside it, the
+machine to itself) is the first with the enable flops committed: its checks of every
+committed library take the enable flops' between-point and tightness runs from their
+committed results (77 s for the four libraries), and its sign-off step took 160 s,
+against 600 s and more before, because the contour bench's pool now has a worker a core
+(under Release sign-off). Its first row includes the release record's check (2 s).
 
 The budget is that of the plan, 40 minutes on eight cores for the whole run, which
 leaves a third of the 60 minutes that CI allows for growth and for a shared machine.
