@@ -1074,9 +1074,9 @@ characterise dw_edfxtp_1 -j 8`` from the code of ee301cb (its ``lib/`` changed a
 only in the contour bench, the release record, the worker count's default, the
 command's printed lines and the report), beside the first run of the kit cell with
 eight workers of its own, on eight cores. sky130_fd_sc_hd__edfxtp_1 was characterised
-again on its own load grid, alone with eight workers, from 21:50 to 22:30 UTC on 2026-12-22, ``dogwatch characterise
-sky130_fd_sc_hd__edfxtp_1 -j 8`` from the code of 0380d41, with eight workers and the
-machine to itself but for ``signoff run signoff/team-release.toml`` from 21:57 to 22:05.
+again on its own load grid from 21:50 to 22:30 UTC on 2026-12-22 by ``dogwatch
+characterise sky130_fd_sc_hd__edfxtp_1 -j 8`` from the code of 0380d41, with the machine
+to itself but for ``signoff run signoff/team-release.toml`` from 21:57 to 22:05.
 
 .. list-table::
    :header-rows: 1
@@ -1112,9 +1112,9 @@ machine to itself but for ``signoff run signoff/team-release.toml`` from 21:57 t
      - 3761 s
      - 2396 s
 
-A DE run that is loose in one side state belongs to a grid pair that is tight in the
-other: its carry and guard are set by the other state's contour, which lies further
-out there.
+Every DE run that is loose in one side state belongs to a grid pair whose run in the
+other state fails inwards, so each such grid pair is tight by the joint rule: the joint
+pair follows the outer of the two contours, and the inner one then has room.
 
 The final grids and carries, as the written-library reports
 ``reports/tt_025C_1v80/written/dw_edfxtp_1.md`` and ``sky130_fd_sc_hd__edfxtp_1.md`` give

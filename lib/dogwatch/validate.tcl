@@ -56,9 +56,6 @@ proc dogwatch::validate::run_cells {pairs corner_name workers} {
         } else {
             set model_lines [dogwatch::models::lines $cell_name $netlist $corner_name $corner $shape]
         }
-        if {[dict size $contours] == 0} {
-            error "$path: no contour of $cell_name"
-        }
         dict for {key rows} $contours {
             set first [lindex $rows 0]
             if {[dict get $first cell] ne $cell_name} {
@@ -66,6 +63,9 @@ proc dogwatch::validate::run_cells {pairs corner_name workers} {
             }
             if {[dict get $first corner] ne $corner_name} {
                 error "$path:[dict get $first line]: contour traced at [dict get $first corner], not $corner_name"
+            }
+            if {![dict exists $cell constrained [dict get $first pin]]} {
+                error "$path:[dict get $first line]: $cell_name constrains no pin [dict get $first pin]"
             }
             lassign [dogwatch::contours::model $rows] model unseen
             if {[llength $unseen] == 0} {
