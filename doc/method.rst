@@ -1254,6 +1254,13 @@ extraction, where the characterisation's unseen search had found less) and a kit
 error of 5.91% over both cells' delays and slews. ``dogwatch release record`` wrote
 ``reports/signoff.md`` from their reports, for the four committed libraries.
 
+The review mend after it (the bench refuses a contour of a pin that its cell does not
+constrain) changed ``lib/dogwatch/``, so ``make release`` ran both again on 2026-12-22
+from 23:35 UTC on df67123, one after the other with the machine to themselves: spec
+checks 219 s (team) and 211 s (kit), the same verdicts and figures (1.417 ps over 814
+points, 1.515 ps over 718 points, kit median 5.91%). The record was written on the
+commit after df67123, which changed only this note and ``signoff/pending``.
+
 CI
 --
 
