@@ -5,8 +5,8 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | record | value |
 |---|---|
-| commit | 5369e6e |
-| date | 2026-12-22 22:44:07 UTC |
+| commit | 3779afc |
+| date | 2026-12-22 23:46:14 UTC |
 
 ## team-release
 
@@ -37,7 +37,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
 | decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d12549cfa95dc7b1e66ae3af72636592abc9fd33e6659258f17d8d39e36558a0 |
+| lib/dogwatch/ | d90f84626353fa518ee5a31c85c8c0410aa90a356b7528c108e222a2a5054586 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
@@ -54,7 +54,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
 | decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d12549cfa95dc7b1e66ae3af72636592abc9fd33e6659258f17d8d39e36558a0 |
+| lib/dogwatch/ | d90f84626353fa518ee5a31c85c8c0410aa90a356b7528c108e222a2a5054586 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
@@ -89,7 +89,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
 | decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d12549cfa95dc7b1e66ae3af72636592abc9fd33e6659258f17d8d39e36558a0 |
+| lib/dogwatch/ | d90f84626353fa518ee5a31c85c8c0410aa90a356b7528c108e222a2a5054586 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
@@ -106,7 +106,7 @@ Each committed library below was judged by `signoff run` on its release configur
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
 | decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d12549cfa95dc7b1e66ae3af72636592abc9fd33e6659258f17d8d39e36558a0 |
+| lib/dogwatch/ | d90f84626353fa518ee5a31c85c8c0410aa90a356b7528c108e222a2a5054586 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
