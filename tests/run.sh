@@ -110,6 +110,19 @@ between_same() {
     return $status
 }
 
+# The written DE pairs of both enable flops must hold from the side state at every age
+# of the grid, the DC state included, at the slews of tests/cases/side_ages.csv.
+side_ages() {
+    local cell status=0
+    for cell in dw_edfxtp_1 sky130_fd_sc_hd__edfxtp_1; do
+        tclsh bin/dogwatch ages liberty/$corner/$cell.lib -contours liberty/$corner/$cell.contour.csv \
+            -cases tests/cases/side_ages.csv -report build/ages/$cell.md -j "$jobs" > build/ages_$cell.txt 2>&1 || status=1
+        tail -n 1 build/ages_$cell.txt
+        grep -E 'optimistic$' build/ages_$cell.txt || true
+    done
+    return $status
+}
+
 # The committed Verilog models must be the ones generated from the committed libraries.
 verilog_same() {
     local cell status=0
@@ -184,6 +197,7 @@ step "check every committed library" own_committed
 step "check the kit Liberty" kit_report
 step "committed reports are the rebuilt ones" reports_same
 step "committed between-point results are the rebuilt ones" between_same
+step "enable flops hold their DE pairs at every side-state age" side_ages
 step "Verilog models are the generated ones" verilog_same
 step "mapping, timing, SDF and the timed path" timed_path
 step "signoff run team and kit" signoff_both

@@ -163,6 +163,7 @@ proc dogwatch::between::job {pair corner_name conventions} {
         side [dogwatch::contours::side_dict [dict get $pair side]] \
         clock_slew [expr {[dict get $pair clock_slew] * 1000.0}] data_slew [expr {[dict get $pair data_slew] * 1000.0}] \
         load [expr {[dict get $first load_pf] * 1e-12}]]]
+    set work [dogwatch::ages::apply $work [dict get $first age]]
     set at "[dict get $pair related] [dict get $pair clock_slew] ns, [dict get $pair pin] [dict get $pair data_slew] ns"
     if {[dict get $pair where] eq "grid"} {
         dict set work title "$cell_name [dict get $pair pin] [dict get $pair edges] tightness at $at"

@@ -127,8 +127,10 @@ proc dogwatch::characterise::nearest {pin edges side clock data clocks datas tra
 
 # Jobs for every grid point not yet traced. On the start grid each contour is seeded from
 # its neighbour at the next lower data slew, else clock slew, which runs first. A point
-# added by refinement is seeded from the nearest contour already traced.
-proc dogwatch::characterise::contour_jobs {name cell corner conventions grids {traced {}}} {
+# added by refinement is seeded from the nearest contour already traced. A side state
+# that moves a pin is traced at its age from ages, by pin, edge pair and side state, else
+# with the deck's own relaxed side move.
+proc dogwatch::characterise::contour_jobs {name cell corner conventions grids {traced {}} {ages {}}} {
     set base [base_job $name $cell $corner $conventions]
     set jobs {}
     dict for {pin arc} [dict get $cell constrained] {
@@ -159,13 +161,68 @@ proc dogwatch::characterise::contour_jobs {name cell corner conventions grids {t
                             clock_index $i data_index $j neighbour $neighbour \
                             pair [expr {[llength [dict get $arc sides]] == 1}] \
                             turn [expr {([llength $datas] - 1 - $j) * [llength $clocks] + $i}]]]
-                        lappend jobs $job
+                        lappend jobs [dogwatch::ages::apply $job [age_of $ages $job]]
                     }
                 }
             }
         }
     }
     return $jobs
+}
+
+proc dogwatch::characterise::age_of {ages job} {
+    set group [list [dict get $job data] [dict get $job edges] [dogwatch::contours::side_text [dict get $job side]]]
+    if {[dict exists $ages $group]} {
+        return [dict get $ages $group age]
+    }
+    return [expr {[dogwatch::ages::moves $job] ? "relaxed" : "none"}]
+}
+
+# SIDE-STATE AGES
+
+# Each side state that moves a pin is traced at the first slew pair of its grid from its
+# state at every age of the grid: s0, h0 and the 45 degree ray. The age whose 45 degree
+# point lies furthest out is the one its contours are traced at. Returns, by pin, edge
+# pair and side state, the age and the setup plus hold at each age.
+proc dogwatch::characterise::age_scan {name cell corner conventions grids runs results workers folder} {
+    set jobs {}
+    set groups [dict create]
+    set plan [list [dict create angle 0 role s0] [dict create angle 90 role h0] [dict create angle 45 role traced]]
+    foreach work [contour_jobs $name $cell $corner $conventions $grids] {
+        lassign [dict get $grids [list [dict get $work data] [dict get $work edges]]] clocks datas
+        if {[dict get $work clock_index] != 0 || [dict get $work data_index] != 0 || ![dogwatch::ages::moves $work]} {
+            continue
+        }
+        set group [list [dict get $work data] [dict get $work edges] [dogwatch::contours::side_text [dict get $work side]]]
+        foreach age $dogwatch::ages::grid {
+            set id [join [list {*}$group age $age] .]
+            set job [dogwatch::ages::apply [dict merge $work [dict create plan $plan pair 0 points {} \
+                title "[dict get $work title] age $age"]] $age]
+            lappend jobs [dict create id $id kind direct work $job runs $runs results $results]
+            dict set groups $group $age $id
+        }
+    }
+    if {[llength $jobs] == 0} {
+        return {}
+    }
+    set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]
+    set ages [dict create]
+    dict for {group ids} $groups {
+        set sums [dict create]
+        dict for {age id} $ids {
+            if {[dict get $outcome $id status] ne "ok"} {
+                error "$name [join $group { }] at age $age: [last_line [dict get $outcome $id output]]"
+            }
+            set result [read_dict [file join $results $id.result]]
+            foreach search [dict get $result searches] {
+                if {[dict get $search angle] == 45} {
+                    dict set sums $age [expr {[dict get $search s] + [dict get $search h]}]
+                }
+            }
+        }
+        dict set ages $group [dict create age [dogwatch::ages::worst $sums] sums $sums]
+    }
+    return $ages
 }
 
 # Every contour job of a cell at a corner under the team's conventions
@@ -284,8 +341,10 @@ proc dogwatch::characterise::retry_finer {job folder name} {
 # ONE CONTOUR ALONE
 
 # Traces one contour of a cell from the full brackets, with the interior unseen ray that
-# its place on the start grid gives it, and writes its rows and summary to a folder.
-proc dogwatch::characterise::trace {name corner_name pin edges side clock data pushout folder} {
+# its place on the start grid gives it, and writes its rows and summary to a folder. A
+# side state that moves a pin is traced at the given age, else at the age of the cell's
+# committed contours of that side state.
+proc dogwatch::characterise::trace {name corner_name pin edges side clock data pushout folder {age {}}} {
     set cell [cell_config $name]
     set corner [corner_config $corner_name]
     set header [dogwatch::liberty::read [header_path]]
@@ -302,7 +361,23 @@ proc dogwatch::characterise::trace {name corner_name pin edges side clock data p
     set datas [lsort -real -unique [concat $datas [list $data]]]
     dict set grids [list $pin $edges] [list $clocks $datas]
     set key [contour_key $pin $edges [dogwatch::contours::side_dict $side] $clock $data]
-    set jobs [contour_jobs $name $cell $corner $conventions $grids]
+    set group [list $pin $edges [dogwatch::contours::side_text [dogwatch::contours::side_dict $side]]]
+    if {$age eq ""} {
+        set committed [file join $dogwatch::root liberty $corner_name $name.contour.csv]
+        if {[file readable $committed]} {
+            dict for {other rows} [dogwatch::contours::read $committed] {
+                set first [lindex $rows 0]
+                if {[list [dict get $first pin] [dict get $first edges] [dict get $first side]] eq $group} {
+                    set age [dict get $first age]
+                }
+            }
+        }
+    }
+    set ages {}
+    if {$age ne ""} {
+        set ages [dict create $group [dict create age $age]]
+    }
+    set jobs [contour_jobs $name $cell $corner $conventions $grids {} $ages]
     set job [lsearch -inline -index 1 [lmap work $jobs {list $work [dict get $work key]}] $key]
     if {$job eq ""} {
         error "$name has no contour $key"
@@ -523,9 +598,9 @@ proc dogwatch::characterise::worst_pair {pairs} {
     return $worst
 }
 
-proc dogwatch::characterise::contour_batch {name cell corner conventions grids traced runs results} {
+proc dogwatch::characterise::contour_batch {name cell corner conventions grids traced runs results {ages {}}} {
     set jobs {}
-    foreach work [contour_jobs $name $cell $corner $conventions $grids $traced] {
+    foreach work [contour_jobs $name $cell $corner $conventions $grids $traced $ages] {
         set job [dict create id [dict get $work key] kind contour work $work runs $runs results $results]
         if {[dict get $work neighbour] ne "" && [dict get $work neighbour] ni $traced} {
             dict set job seeds [list [dict get $work neighbour]]
@@ -608,7 +683,7 @@ proc dogwatch::characterise::sorted_rows {rows} {
     set order {}
     dict for {id contour} $rows {
         set first [lindex $contour 0]
-        lappend order [list [join [lrange $first 3 6] |] [lindex $first 7] [lindex $first 8] $id]
+        lappend order [list [join [lrange $first 3 7] |] [lindex $first 8] [lindex $first 9] $id]
     }
     set order [lsort -real -index 2 $order]
     set order [lsort -real -index 1 $order]

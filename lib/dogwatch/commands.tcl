@@ -3,10 +3,11 @@ namespace eval dogwatch::commands {
     variable exit_status 0
     variable usage {usage: dogwatch COMMAND ...
   characterise CELL [-corner NAME] [-j N] [-pushout PCT]
-  trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE] [-corner NAME] [-pushout PCT] [-out FOLDER]
+  trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE] [-age AGE] [-corner NAME] [-pushout PCT] [-out FOLDER]
   write CELL [-corner NAME] [-out FOLDER]
   check LIBRARY -contours FILE [-contours FILE ...] [-record FILE ...] [-measured WRITTEN ...] [-between FILE ...] [-report FILE] [-own] [-pushout PCT] [-j N]
   validate -cell CELL [-cell CELL ...] [-corner NAME] [-contours FILE ...] [-j N]
+  ages LIBRARY -contours FILE -cases FILE [-report FILE] [-j N]
   path -liberty FILE [-liberty FILE ...] [-corner NAME] [-out FOLDER] [-case FILE]
   verilog CELL [-corner NAME] [-out FOLDER]
   release record CONFIG [CONFIG ...] | release verify [RECORD]
@@ -81,6 +82,7 @@ proc dogwatch::commands::main {argv} {
         write {write $arguments}
         check {check $arguments}
         validate {validate $arguments}
+        ages {ages $arguments}
         job {job $arguments}
         path {path $arguments}
         verilog {verilog $arguments}
@@ -220,7 +222,7 @@ proc dogwatch::commands::characterise {arguments} {
 # ONE CONTOUR
 
 proc dogwatch::commands::trace {arguments} {
-    lassign [options $arguments {corner value pin value edges value side value clock value data value pushout value out value}] values positional
+    lassign [options $arguments {corner value pin value edges value side value age value clock value data value pushout value out value}] values positional
     if {[llength $positional] != 1} {
         usage "trace takes one cell"
     }
@@ -241,7 +243,7 @@ proc dogwatch::commands::trace {arguments} {
         [dogwatch::contours::side_dict $side] [dict get $values clock] [dict get $values data]]
     set folder [option $values out [file join $dogwatch::root build trace $corner $name $key]]
     lassign [dogwatch::characterise::trace $name $corner [dict get $values pin] [dict get $values edges] $side \
-        [dict get $values clock] [dict get $values data] [option $values pushout 10] $folder] key result summary
+        [dict get $values clock] [dict get $values data] [option $values pushout 10] $folder [option $values age {}]] key result summary
     say "contour $key: [dict get $result probes] probes, [format %.1f [dict get $result cpu_seconds]] CPU seconds"
     foreach step [dict get $result insertions] {
         say "  ray at [dict get $step angle] degrees joined the traced rays (missed by [format %.3f [dict get $step miss]] ps), new unseen rays at [join [dict get $step unseen] { and }] degrees"
@@ -346,6 +348,34 @@ proc dogwatch::commands::validate {arguments} {
     lassign [dogwatch::validate::run_cells $pairs $corner [workers $values]] worst count
     say "worst_error_ps = [format %.3f $worst]"
     say "unseen_points = $count"
+}
+
+# WRITTEN PAIRS AT EVERY SIDE-STATE AGE
+
+proc dogwatch::commands::ages {arguments} {
+    variable exit_status
+    lassign [options $arguments {contours value cases value report value j value}] values positional
+    if {[llength $positional] != 1 || ![dict exists $values contours] || ![dict exists $values cases]} {
+        usage "ages takes one Liberty file, -contours and -cases"
+    }
+    set path [lindex $positional 0]
+    set bench [dogwatch::ages::bench $path [dict get $values contours] [dict get $values cases] [workers $values] \
+        [file join $dogwatch::root build ages bench [file rootname [file tail $path]]]]
+    set optimistic 0
+    foreach row [dict get $bench rows] {
+        say "[dict get $row pin] [dict get $row edges] [dict get $row side] CLK [format %g [dict get $row clock_slew]] ns, [dict get $row pin] [format %g [dict get $row data_slew]] ns, age [dict get $row age]: margin [format %.2f [dict get $row margin]] ps, [dict get $row verdict]"
+        if {[dict get $row verdict] ne "safe"} {
+            incr optimistic
+        }
+    }
+    if {[dict exists $values report]} {
+        dogwatch::between::write_text [dict get $values report] \
+            [dogwatch::ages::report $bench "dogwatch ages [file tail $path]"]
+    }
+    say "$optimistic of [llength [dict get $bench rows]] runs optimistic in $path"
+    if {$optimistic > 0} {
+        set exit_status 1
+    }
 }
 
 # TIMED PATH

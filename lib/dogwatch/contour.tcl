@@ -249,7 +249,7 @@ proc dogwatch::contour::side_waves {job plan vdd} {
     return [list [join $sources \n] [join $waves \n]]
 }
 
-proc dogwatch::contour::instance {job} {
+proc dogwatch::contour::instance {job {clock_node clk}} {
     set nodes {}
     set clock [dict get $job clock]
     set data [dict get $job data]
@@ -258,7 +258,7 @@ proc dogwatch::contour::instance {job} {
     set side [dogwatch::optional $job side]
     foreach port [dict get $job ports] {
         if {$port eq $clock} {
-            lappend nodes clk
+            lappend nodes $clock_node
         } elseif {$port eq $data} {
             lappend nodes d
         } elseif {$port eq $output} {
@@ -469,10 +469,21 @@ proc dogwatch::contour::deck {job {name deck}} {
         PAIR $pair PAIR_COMMAND $pair_command PAIR_FILE $name.pair.raw SEARCHES $name.searches \
         PLAN "[plan_lines $job]\n[slew_lines $job]"]
     lassign [pulse_settings $job $conventions $vdd] settings plan
+    if {[dict exists $job initial]} {
+        dict set settings D_PRE [dict get $settings D_BASE]
+        dict set settings P_MOVE 0
+        dict set settings S_MOVE 0
+        dict set map INSTANCE [instance $job clock_gated]
+        dict set map TITLE "[dict get $job title] from its side state aged [dict get $job age]"
+    }
     dict for {key value} $settings {
         dict set map $key [dogwatch::spice::number $value]
     }
     lassign [side_waves $job $plan $vdd] sources waves
+    if {[dict exists $job initial]} {
+        set sources [dogwatch::ages::held_sources $job $plan]
+        set waves "* no side pin moves"
+    }
     dict set map SIDE_SOURCES $sources
     dict set map SIDE_WAVES $waves
     return [dogwatch::spice::fill [dogwatch::spice::template contour] $map]

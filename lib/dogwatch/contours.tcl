@@ -2,7 +2,7 @@ package require csv
 
 namespace eval dogwatch::contours {
     variable columns {
-        cell corner netlist pin related edges side clock_slew_ns data_slew_ns load_pf
+        cell corner netlist pin related edges side age clock_slew_ns data_slew_ns load_pf
         input_rise input_fall output_rise output_fall lower_rise upper_rise lower_fall upper_fall
         derate pushout cqref_ps relaxed_ps angle role setup_ps hold_ps low_ps high_ps probes
     }
@@ -25,7 +25,7 @@ proc dogwatch::contours::rows {result corner netlist} {
         set angle [dict get $search angle]
         set role [role_of $search]
         set row [list [dict get $job cell] $corner $netlist [dict get $job data] [dict get $job related] \
-            [dict get $job edges] $side [fmt [expr {[dict get $job clock_slew] / 1000.0}]] \
+            [dict get $job edges] $side [dogwatch::optional $job age none] [fmt [expr {[dict get $job clock_slew] / 1000.0}]] \
             [fmt [expr {[dict get $job data_slew] / 1000.0}]] [fmt [expr {[dict get $job load] * 1e12}]]]
         foreach key $dogwatch::contours::conventions {
             lappend row [fmt [dict get $conventions $key]]
@@ -123,6 +123,7 @@ proc dogwatch::contours::read {path} {
     set number 0
     set header {}
     set contours [dict create]
+    set ages [dict create]
     foreach line $lines {
         incr number
         if {[string match "#*" $line] || [string trim $line] eq ""} {
@@ -148,6 +149,18 @@ proc dogwatch::contours::read {path} {
         }
         if {[dict get $row role] ni $dogwatch::contour::roles} {
             error "$path:$number: unknown role '[dict get $row role]'"
+        }
+        if {[catch {dogwatch::ages::check [dict get $row age]} message]} {
+            error "$path:$number: $message"
+        }
+
+        # one age for every contour of a pin, edge pair and side state
+        set group [join [list [dict get $row cell] [dict get $row pin] [dict get $row edges] [dict get $row side]] |]
+        if {[dict exists $ages $group] && [lindex [dict get $ages $group] 0] ne [dict get $row age]} {
+            error "$path:$number: age [dict get $row age] differs from [lindex [dict get $ages $group] 0] at line [lindex [dict get $ages $group] 1] of the same side state"
+        }
+        if {![dict exists $ages $group]} {
+            dict set ages $group [list [dict get $row age] $number]
         }
         dict lappend contours [key $row] $row
     }

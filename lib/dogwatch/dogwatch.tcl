@@ -14,6 +14,6 @@ proc dogwatch::optional {values key {default {}}} {
     return $default
 }
 
-foreach part {liberty table spice models pool fit contour contours delay characterise check between findings report validate writer netlist verilog path release commands} {
+foreach part {liberty table spice models pool fit contour ages contours delay characterise check between findings report validate writer netlist verilog path release commands} {
     source [file join $dogwatch::libdir $part.tcl]
 }

@@ -333,6 +333,7 @@ proc dogwatch::findings::direct {pairs corner_name conventions workers folder ev
             clock_slew [expr {[dict get $pair clock_slew] * 1000.0}] data_slew [expr {[dict get $pair data_slew] * 1000.0}] \
             load [expr {[dict get $first load_pf] * 1e-12}] cqref [dict get $first cqref_ps] \
             relaxed [dict get $first relaxed_ps] plan {} points [list [list [dict get $pair setup] [dict get $pair hold]]]]]
+        set work [dogwatch::ages::apply $work [dict get $first age]]
         lappend jobs [dict create id $id kind direct work $work runs $runs results $results]
     }
     set outcome [dogwatch::commands::run_jobs $jobs $workers $folder]

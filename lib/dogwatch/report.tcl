@@ -72,7 +72,26 @@ proc dogwatch::report::states_note {pairs} {
     if {$stay} {
         lappend lines "Where the side state must leave Q alone, the direct run gives Q's largest excursion from the rail that the preload stored, in % of VDD, instead of a clock-to-Q push-out, and the point passes while Q stays within [format %g $dogwatch::findings::glitch_pct]% of VDD of that rail."
     }
+    set ages [dict create]
+    foreach pair $pairs {
+        if {[dict exists $pair rows]} {
+            set first [lindex [dict get $pair rows] 0]
+            if {[dict get $first age] ne "none"} {
+                dict set ages "[dict get $pair pin] [dict get $pair edges] [dict get $pair side]" [age_text [dict get $first age]]
+            }
+        }
+    }
+    if {[dict size $ages] > 0} {
+        lappend lines "A side state that moves a pin is traced, and each of its direct runs made, from the state that it reaches at one age after the side move, the age at which its contour lies furthest out ([join [lmap {group age} $ages {expr {"$group at $age"}}] {, }])."
+    }
     return [join $lines " "]
+}
+
+proc dogwatch::report::age_text {age} {
+    if {[string is integer -strict $age]} {
+        return [expr {$age >= 1000 ? "[format %g [expr {$age / 1000.0}]] us" : "$age ns"}]
+    }
+    return [dict get {relaxed "the relaxed time" dc DC none none} $age]
 }
 
 proc dogwatch::report::write {path library corner conventions pairs findings transitions between {own 0} {between_note {}} {tight {}}} {

@@ -84,6 +84,7 @@ proc dogwatch::validate::run_cells {pairs corner_name workers} {
                 clock_slew [expr {[dict get $first clock_slew_ns] * 1000.0}] \
                 data_slew [expr {[dict get $first data_slew_ns] * 1000.0}] load [expr {[dict get $first load_pf] * 1e-12}] \
                 s0 [dict get $model s0] h0 [dict get $model h0] plan $plan]]
+            set work [dogwatch::ages::apply $work [dict get $first age]]
             incr index
             set id contour$index
             dict set models $id [list $cell_name $key $model]
