@@ -145,9 +145,9 @@ test pairs-side-garbled {a garbled side state fails by line} -body {
 
 test job-side-state {the search runs in the pair's side state} -body {
     set conventions [dogwatch::contour::conventions [dict get [dogwatch::liberty::read [dogwatch::characterise::header_path]] header] 10]
-    lmap side {D1-Q0 DE1 none} {
-        set pair [dict create cell dw_edfxtp_1 pin DE related CLK edges rise_fall side $side clock_slew 0.255 data_slew 0.5 \
-            where data setup 120.0 hold -20.0 row [dict create load_pf 0.00131045]]
+    lmap {cell pin side age} {dw_edfxtp_1 DE D1-Q0 relaxed dw_edfxtp_1 D DE1 none dw_dfxtp_1 D none none} {
+        set pair [dict create cell $cell pin $pin related CLK edges rise_fall side $side clock_slew 0.255 data_slew 0.5 \
+            where data setup 120.0 hold -20.0 row [dict create load_pf 0.00131045 age $age]]
         dict get [lindex [dogwatch::between::job $pair tt_025C_1v80 $conventions] 0] side
     }
 } -result {{D 1 Q 0} {DE 1} {}}
@@ -156,7 +156,7 @@ test job-side-state {the search runs in the pair's side state} -body {
 
 test job-first-probe {the 45 degree ray starts a lead behind the pair and its seed is the pair} -body {
     set pair [dict create cell dw_dfxtp_1 pin D related CLK edges rise_fall side none clock_slew 0.255 data_slew 0.5 \
-        where data setup 120.0 hold -20.0 row [dict create load_pf 0.00131045]]
+        where data setup 120.0 hold -20.0 row [dict create load_pf 0.00131045 age none]]
     set conventions [dogwatch::contour::conventions [dict get [dogwatch::liberty::read [dogwatch::characterise::header_path]] header] 10]
     lassign [dogwatch::between::job $pair tt_025C_1v80 $conventions] work lead
     set seed [dict get [lindex [dict get $work plan] 0] seed]
@@ -167,7 +167,7 @@ test job-first-probe {the 45 degree ray starts a lead behind the pair and its se
 
 test job-garbled {a pair that is not a number is refused} -body {
     set pair [dict create cell dw_dfxtp_1 pin D related CLK edges rise_fall side none clock_slew 0.255 data_slew 0.5 \
-        setup 12x hold -20.0 row [dict create load_pf 0.00131045]]
+        setup 12x hold -20.0 row [dict create load_pf 0.00131045 age none]]
     dogwatch::between::job $pair tt_025C_1v80 {}
 } -returnCodes error -match glob -result {*not a number: '12x'}
 
@@ -419,7 +419,7 @@ test nearest-none {no traced contour gives no seed} -body {
 set conventions [dogwatch::contour::conventions [dict get [dogwatch::liberty::read [dogwatch::characterise::header_path]] header] 10]
 proc kept_pair {setup} {
     dict create cell dw_dfxtp_1 pin D related CLK edges rise_fall side none clock_slew 0.255 data_slew 0.5 \
-        where data setup $setup hold 40.0 row [dict create load_pf 0.00131045]
+        where data setup $setup hold 40.0 row [dict create load_pf 0.00131045 age none]
 }
 proc digest_of {setup} {
     set pair [kept_pair $setup]

@@ -265,7 +265,7 @@ set conventions [dogwatch::contour::conventions [dict get [dogwatch::liberty::re
 # its own root
 proc copy_digest {folder model_text} {
     set pair [dict create cell dw_dfxtp_1 pin D related CLK edges rise_fall side none clock_slew 0.255 data_slew 0.5 \
-        where data setup 60.0 hold 40.0 row [dict create load_pf 0.00131045]]
+        where data setup 60.0 hold 40.0 row [dict create load_pf 0.00131045 age none]]
     lassign [dogwatch::between::job $pair tt_025C_1v80 $::conventions] work
     set root [file join $::scratch $folder]
     file mkdir [file join $root cells] [file join $root build models]
@@ -298,7 +298,7 @@ test digest-model-character {one character of the model text changes the digest}
 
 test digest-missing-model {a model file that is not there fails} -body {
     set pair [dict create cell dw_dfxtp_1 pin D related CLK edges rise_fall side none clock_slew 0.255 data_slew 0.5 \
-        where data setup 60.0 hold 40.0 row [dict create load_pf 0.00131045]]
+        where data setup 60.0 hold 40.0 row [dict create load_pf 0.00131045 age none]]
     lassign [dogwatch::between::job $pair tt_025C_1v80 $::conventions] work
     dict set work model_lines ".lib \"[file join $::scratch nomodels.lib]\" tt"
     set dogwatch::between::models {}

@@ -19,7 +19,7 @@ proc contour_rows {cell edges s0 h0 c} {
     set pi [expr {acos(-1.0)}]
     set relaxed 1016.67
     set base [dict create cell $cell corner tt_025C_1v80 netlist cells/$cell.spice pin D related CLK \
-        edges $edges side none clock_slew_ns 0.01 data_slew_ns 0.5 load_pf 0.00131045 \
+        edges $edges side none age none clock_slew_ns 0.01 data_slew_ns 0.5 load_pf 0.00131045 \
         input_rise 50 input_fall 50 output_rise 50 output_fall 50 lower_rise 20 upper_rise 80 \
         lower_fall 20 upper_fall 80 derate 1 pushout 10 cqref_ps 279.4 relaxed_ps $relaxed]
     set rows [list \
@@ -84,7 +84,7 @@ test round-conventions {conventions of one contour} -body {
 
 test read-short-row {a short row fails with its line} -body {
     dogwatch::contours::read [case short_row]
-} -returnCodes error -match glob -result {*contours_short_row.csv:4: 28 fields, expected 29}
+} -returnCodes error -match glob -result {*contours_short_row.csv:4: 29 fields, expected 30}
 
 test read-bad-number {a setup that is no number fails with its line} -body {
     dogwatch::contours::read [case bad_number]

@@ -11,10 +11,11 @@ namespace eval dogwatch::ages {
 # relaxed (the side move a relaxed time before the setup edge), a time in ns, or dc.
 
 proc dogwatch::ages::check {age} {
-    if {$age in {relaxed dc none} || ([string is integer -strict $age] && $age > 0)} {
+    variable grid
+    if {$age eq "none" || $age in $grid} {
         return $age
     }
-    error "side-state age '$age' is not relaxed, dc, none or a whole number of ns"
+    error "side-state age '$age' is not none or an age of the grid ([join $grid {, }])"
 }
 
 # Whether the job's side state moves a pin after the preload
@@ -365,7 +366,9 @@ proc dogwatch::ages::read_cases {path} {
                 error "$path:$number: $key is not a slew: '[dict get $case $key]'"
             }
         }
-        dogwatch::contours::side_dict [dict get $case side]
+        if {[catch {dogwatch::contours::side_dict [dict get $case side]} message]} {
+            error "$path:$number: $message"
+        }
         lappend cases $case
     }
     if {[llength $cases] == 0} {

@@ -82,7 +82,7 @@ proc dogwatch::report::states_note {pairs} {
         }
     }
     if {[dict size $ages] > 0} {
-        lappend lines "A side state that moves a pin is traced, and each of its direct runs made, from the state that it reaches at one age after the side move, the age at which its contour lies furthest out ([join [lmap {group age} $ages {expr {"$group at $age"}}] {, }])."
+        lappend lines "A side state that moves a pin is traced, and each of its direct runs made, from the state that it reaches at the age after the side move that its contour file gives ([join [lmap {group age} $ages {expr {"$group at $age"}}] {, }])."
     }
     return [join $lines " "]
 }
