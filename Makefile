@@ -7,7 +7,7 @@ TEAM_CELLS = dw_dfxtp_1 dw_edfxtp_1
 KIT_CELLS = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__edfxtp_1
 CELLS = $(TEAM_CELLS) $(KIT_CELLS)
 
-.PHONY: check qa contours library extract characterise write verilog path test own-check kit-check signoff clean
+.PHONY: check qa contours library extract characterise write verilog path ages test own-check kit-check signoff clean
 
 # FINDINGS ON THE KIT CELLS
 # The release record is checked first, so the committed contours belong to today's
@@ -58,6 +58,15 @@ path: extract
 	$(DOGWATCH) path -liberty liberty/$(CORNER)/dw_dfxtp_1.lib -corner $(CORNER)
 	$(DOGWATCH) path -liberty liberty/$(CORNER)/sky130_fd_sc_hd__dfxtp_1.lib -corner $(CORNER)
 
+# WRITTEN DE PAIRS OF THE ENABLE FLOPS AT EVERY SIDE-STATE AGE
+ENABLE_CELLS = dw_edfxtp_1 sky130_fd_sc_hd__edfxtp_1
+
+ages: extract
+	for cell in $(ENABLE_CELLS); do \
+		$(DOGWATCH) ages liberty/$(CORNER)/$$cell.lib -contours liberty/$(CORNER)/$$cell.contour.csv \
+			-cases tests/cases/side_ages.csv -report build/ages/$$cell.md -j $(JOBS) || exit 1; \
+	done
+
 # WHOLE LIBRARY, COMMITTED
 library: characterise write
 	mkdir -p liberty/$(CORNER)
@@ -73,6 +82,10 @@ library: characterise write
 	for cell in $(CELLS); do \
 		$(DOGWATCH) check liberty/$(CORNER)/$$cell.lib -contours liberty/$(CORNER)/$$cell.contour.csv \
 			-record build/records/$(CORNER)/$$cell.tcl -report reports/$(CORNER)/written/$$cell.md -own -j $(JOBS) || exit 1; \
+	done
+	for cell in $(filter $(ENABLE_CELLS),$(CELLS)); do \
+		$(DOGWATCH) ages liberty/$(CORNER)/$$cell.lib -contours liberty/$(CORNER)/$$cell.contour.csv \
+			-cases tests/cases/side_ages.csv -report reports/$(CORNER)/written/$$cell.ages.md -j $(JOBS) || exit 1; \
 	done
 
 clean:

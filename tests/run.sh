@@ -111,7 +111,8 @@ between_same() {
 }
 
 # The written DE pairs of both enable flops must hold from the side state at every age
-# of the grid, the DC state included, at the slews of tests/cases/side_ages.csv.
+# of the grid, the DC state included, at the slews of tests/cases/side_ages.csv, and
+# the committed results must be these.
 side_ages() {
     local cell status=0
     for cell in dw_edfxtp_1 sky130_fd_sc_hd__edfxtp_1; do
@@ -119,6 +120,7 @@ side_ages() {
             -cases tests/cases/side_ages.csv -report build/ages/$cell.md -j "$jobs" > build/ages_$cell.txt 2>&1 || status=1
         tail -n 1 build/ages_$cell.txt
         grep -E 'optimistic$' build/ages_$cell.txt || true
+        diff -u reports/$corner/written/$cell.ages.md build/ages/$cell.md || status=1
     done
     return $status
 }

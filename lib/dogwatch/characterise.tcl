@@ -474,9 +474,13 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     set state [dict create summaries {} failures {} rows {} probes 0 decks 0 seconds 0.0 cpu 0.0 traced {} joint {} inserted {} carries {}]
     set unresolved [dict create]
 
-    # contours on the start grid and clock-to-Q
+    # side-state ages, then contours on the start grid and clock-to-Q
     set grids [start_grids $cell]
-    set jobs [contour_batch $name $cell $corner $conventions $grids {} $runs $results]
+    set ages [age_scan $name $cell $corner $conventions $grids $runs $results $workers [file join $folder ages]]
+    dict for {group entry} $ages {
+        dogwatch::commands::say "side-state age of $name [join $group { }]: [dict get $entry age]"
+    }
+    set jobs [contour_batch $name $cell $corner $conventions $grids {} $runs $results $ages]
     set delay [dict merge [base_job $name $cell $corner $conventions] [dict create \
         title "$name clock to Q" index_1 [dict get $cell delay_index_1] index_2 [dict get $cell delay_index_2] \
         data [lindex [dict keys [dict get $cell constrained]] 0] workers [expr {min(4, $workers)}] \
@@ -520,7 +524,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
         if {[llength $added] == 0} {
             break
         }
-        set jobs [contour_batch $name $cell $corner $conventions $grids [dict get $state traced] $runs $results]
+        set jobs [contour_batch $name $cell $corner $conventions $grids [dict get $state traced] $runs $results $ages]
         set outcome [dogwatch::commands::run_jobs $jobs $workers [file join $folder round$round]]
         set state [collect $state $jobs $outcome $results [dict get $cell netlist] $corner_name]
         set state [joint $state $cell $corner $grids $results $runs $workers [file join $folder joint$round]]
@@ -564,6 +568,7 @@ proc dogwatch::characterise::run {name corner_name workers pushout} {
     }
     set record [with_constraints $record $cell $grids $state]
     dict set record grids $grids
+    dict set record ages $ages
     dict set record refinement $history
     dict set record carry_rounds $carried
     dict set record carries [dict get $state carries]
