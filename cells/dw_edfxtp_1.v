@@ -22,8 +22,8 @@ module dw_edfxtp_1 (CLK, D, DE, Q);
         // setup_rising and hold_rising fall_constraint at CLK 0.5000 ns, D 0.5000 ns
         $setuphold(posedge CLK, negedge D, 0.339, -0.028);
         // setup_rising rise_constraint at CLK 0.5000 ns, DE 1.0000 ns, hold_rising rise_constraint at CLK 0.2550 ns, DE 0.5000 ns
-        $setuphold(posedge CLK, posedge DE, 0.279, 0.060);
+        $setuphold(posedge CLK, posedge DE, 0.282, 0.056);
         // setup_rising fall_constraint at CLK 0.2550 ns, DE 0.5000 ns, hold_rising fall_constraint at CLK 0.5000 ns, DE 1.0000 ns
-        $setuphold(posedge CLK, negedge DE, 0.340, -0.103);
+        $setuphold(posedge CLK, negedge DE, 0.344, -0.103);
     endspecify
 endmodule
