@@ -150,7 +150,7 @@ done.
        either order of the states. ``tests/carry.test`` (``report-joint-*``): a grid
        pair loose in one state and tight in the other is tight, in either order, and
        one loose in both or failing in one is not. The characterisation of both
-       committed enable-flop libraries of 2026-12-22, in which every grid pair is tight,
+       committed enable-flop libraries of 2026-12-23, in which every grid pair is tight,
        each DE pair over its two side states (81 of 81 grid pairs of dw_edfxtp_1, 70 of 70 of
        the kit cell; ``doc/method.rst``, Enable flops), ``dogwatch check -own`` on both
        libraries, which names no finding, and the kit report
@@ -336,3 +336,21 @@ are written.
        ``carry-far-edge``, ``carry-concave``, ``carry-safe-table``,
        ``carry-safe-arc``). ``tests/between.test`` (``refine-limit``): needs of 2.01,
        2.0 and 1.99 ps.
+
+Found after the first release
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 12 38
+
+   * - case
+     - what the case showed
+     - state
+     - where
+   * - 6
+     - From a side state older than the relaxed time, three written DE pairs of the
+       enable flops failed, by up to 3 ps.
+     - fixed
+     - DE traced at its worst age (``doc/method.rst``, Side-state ages), ``dogwatch
+       ages`` in CI.

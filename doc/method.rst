@@ -160,10 +160,53 @@ pins at the level that takes D (DE = 1) and D at the old value, so it stores the
 that the side state names. Half the store hold after that pulse, the deck checks that
 Q sits within 10% of VDD of that value, and a point where it does not fails the whole
 trace by name (``preload``). The side pins then move to their side levels with 10 ps
-edges, and the data pin to its base level, and the setup edge comes no sooner than the
-relaxed time after that move. The relaxed time is therefore doubled with the side
-move, so the relaxed-time rule also covers how long before the pulse the side state
-must be set. D with DE = 1 moves nothing and is traced as on the D flip-flop.
+edges, and the data pin to its base level. D with DE = 1 moves nothing and is traced as
+on the D flip-flop.
+
+Side-state ages
+~~~~~~~~~~~~~~~
+
+With DE low, the series stacks of both enable flops' input muxes leave internal nodes
+floating, and those nodes settle by leakage for about a millisecond after the side
+move. The DE edge works through them, so the DE timing depends on how long the side
+state has stood. In dw_edfxtp_1, side state D0-Q1, the node between the data and select
+pull-ups and the keep and deselect pull-ups sits at 0.83 V 1 ns after the side move,
+0.71 V at 10 ns, 0.55 V at 1 us and 0.48 V from 100 us on, while the node between the
+data and select pull-downs recovers from 0.41 V below ground over the same time. A
+side state that moves a pin is therefore traced at its worst age, and a written pair
+must hold at every age.
+
+One aging run for each pin, edge pair and side state (``decks/aging.sp``) simulates the
+preload and the side move exactly as the contour deck places them and then waits 3 ms,
+with its largest step at 1% of its length, and a DC solution starts from its last state
+so that the latches keep the stored value. A deck that starts from an aged state sets
+every node of the cell and Q to that state's voltages with ``.ic``, holds the side pins
+at their side levels and the data pin at its base from the start, and gates the clock
+off until a quarter of the clock's low time after the storing pulse would have ended,
+so nothing stores again. Every later time of the stimulus is that of the contour deck,
+so the setup edge comes 1.6 to 2.1 ns after the aged state. The age grid is the
+relaxed side move itself, 10 ns to 3 ms after the side move in half decades, and DC.
+
+At the first slew pair of its grid (CLK and DE 0.01 ns) each side state is traced from
+every age of the grid (s0, h0 and the 45 degree ray), and the age whose 45 degree point
+has the largest setup plus hold is its age, the younger of two alike. Every contour of
+that pin, edge pair and side state, its between-point searches, its tightness runs and
+every direct run at it start from the state at that age, and the contour file gives the
+age in its column ``age`` (``none`` where the side state moves nothing). The contour
+bench takes the age from the file and runs the aging on the netlist and models that
+``signoff`` hands it.
+
+``dogwatch ages`` holds written pairs against every age: at each case of
+``tests/cases/side_ages.csv`` (DE of both enable flops, both edge pairs and side states,
+CLK and DE at 0.01 and 0.5 ns) it searches along 45 degrees through the written pair
+from the state at every age of the grid and makes the direct run at the pair. The
+margin is the time that can be taken off both setup and hold, and a negative margin
+fails. CI runs it on both committed enable-flop libraries.
+
+A start from an aged state agrees with the contour deck's own stimulus made as old by
+a pad: dw_edfxtp_1, DE ``rise_fall``, D0-Q1, at (198.0, -48.0) ps and 10 ps slews gave a
+clock-to-Q of 233.57 ps from the state 10 ns after the side move and 233.54 ps from the
+padded long transient (``tests/ages.test``).
 
 A must-stay point has no clock-to-Q. It passes while Q stays within 10% of VDD of its
 preload value from the side move to the end of the run, which ends 2 ns after the
@@ -1055,7 +1098,8 @@ Enable flops
 
 Both enable flops are characterised with the method of the D flip-flops: the search,
 refinement where a pair between grid points needs more than 2 ps, the carry, and the
-tightness run after the carry, with the side states and the preload above. Each DE grid
+tightness run after the carry, with the side states, the preload and the side-state
+ages above. Each DE grid
 pair is the knee of the intersection of both side states' pass regions, and its
 tightness run passes in both states and fails inwards in at least one. The committed
 libraries hold all eight constraint arcs of each cell (setup_rising and hold_rising,
@@ -1063,20 +1107,12 @@ rise_constraint and fall_constraint, for D and for DE), and none is left out.
 
 The kit cell is characterised on the load grid of its own Liberty tables, which ends
 at its max_capacitance of 0.171214 pF; the team's cell takes the grid of the D
-flip-flops, which ends at 0.162058 pF. A first run of the kit cell on the D flip-flops'
-grid (2026-12-22, beside the team's cell) wrote a library whose clock-to-Q tables end
-short of the kit's max_capacitance, so ``dogwatch check`` could not judge the kit's Q
-for dog nodes up to that load from dog-watch's own measurement and refused by name.
-That library was not kept.
+flip-flops, which ends at 0.162058 pF.
 
-dw_edfxtp_1 was characterised on 2026-12-22 from 20:43 to 21:45 UTC by ``dogwatch
-characterise dw_edfxtp_1 -j 8`` from the code of ee301cb (its ``lib/`` changed after
-only in the contour bench, the release record, the worker count's default, the
-command's printed lines and the report), beside the first run of the kit cell with
-eight workers of its own, on eight cores. sky130_fd_sc_hd__edfxtp_1 was characterised
-again on its own load grid from 21:50 to 22:30 UTC on 2026-12-22 by ``dogwatch
-characterise sky130_fd_sc_hd__edfxtp_1 -j 8`` from the code of 0380d41, with the machine
-to itself but for ``signoff run signoff/team-release.toml`` from 21:57 to 22:05.
+Both cells were characterised on 2026-12-23 from 09:34 UTC by ``dogwatch characterise
+CELL -j 8``, both at once on eight cores (16 processes), from the code of 4e3575b, so
+the CPU seconds a contour are those of a shared machine. The kit cell ended at 11:15
+UTC.
 
 .. list-table::
    :header-rows: 1
@@ -1088,29 +1124,78 @@ to itself but for ``signoff run signoff/team-release.toml`` from 21:57 to 22:05.
      - 122
      - 100
    * - probes, CPU seconds a contour
-     - 14650, 79.7
-     - 13810, 94.0
+     - 14653, 106.9
+     - 13822, 146.2
    * - searches between grid points (decks), CPU seconds a search
-     - 744 (193), 6.2
-     - 590 (153), 6.8
+     - 744 (193), 9.8
+     - 590 (153), 10.1
    * - refinement rounds, pairs checked and optimistic in the last
-     - 3; 264, 71, none over 2 ps
-     - 4; 206, 58, none over 2 ps
+     - 3; 264, 76, none over 2 ps
+     - 4; 206, 59, none over 2 ps
    * - carry rounds, pairs optimistic after them
      - 1; 0 of 264
      - 1; 0 of 206
    * - contours that took an inserted ray
      - 4
-     - 18
+     - 19
    * - worst unseen miss of the characterisation
-     - 1.417 ps (DE fall_rise, D1-Q0, CLK 0.01 ns, DE 1 ns, 7.5 degrees)
-     - 1.441 ps (D rise_fall, CLK 1.5 ns, D 1 ns, 4.5 degrees)
+     - 1.315 ps (DE fall_rise, D1-Q0, CLK 0.1325 ns, DE 1 ns)
+     - 1.498 ps (DE fall_rise, D1-Q0, CLK 1.5 ns, DE 1 ns)
    * - tightness runs tight; grid pairs tight over their side states
-     - 85 of 122; 81 of 81
+     - 88 of 122; 81 of 81
      - 71 of 100; 70 of 70
    * - wall time
-     - 3761 s
-     - 2396 s
+     - 6037 s
+     - 6082 s
+
+The age of each DE side state, and the setup plus hold of its 45 degree point at CLK
+and DE 0.01 ns from the relaxed side move and from that age:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, edges, side state
+     - age
+     - 45 degree sum, relaxed (ps)
+     - 45 degree sum at the age (ps)
+   * - dw_edfxtp_1, rise_fall, D1-Q0
+     - 3 us
+     - 118.87
+     - 119.57
+   * - dw_edfxtp_1, rise_fall, D0-Q1
+     - 30 us
+     - 154.90
+     - 161.32
+   * - dw_edfxtp_1, fall_rise, D1-Q0
+     - 300 us
+     - 125.83
+     - 126.30
+   * - dw_edfxtp_1, fall_rise, D0-Q1
+     - 300 us
+     - 144.85
+     - 147.78
+   * - sky130_fd_sc_hd__edfxtp_1, rise_fall, D1-Q0
+     - 10 us
+     - 149.09
+     - 149.70
+   * - sky130_fd_sc_hd__edfxtp_1, rise_fall, D0-Q1
+     - 3 us
+     - 319.36
+     - 321.43
+   * - sky130_fd_sc_hd__edfxtp_1, fall_rise, D1-Q0
+     - 1 ms
+     - 303.39
+     - 310.01
+   * - sky130_fd_sc_hd__edfxtp_1, fall_rise, D0-Q1
+     - 30 us
+     - 188.34
+     - 190.26
+
+``dogwatch ages`` on both committed libraries (2026-12-23) finds no optimistic run in
+112 of each, and
+``reports/tt_025C_1v80/written/dw_edfxtp_1.ages.md`` and ``sky130_fd_sc_hd__edfxtp_1.ages.md``
+give every run. The smallest margins are 0.85 ps (dw_edfxtp_1, DE fall_rise, D0-Q1,
+0.01 ns, from 1 ms on) and 1.00 ps (kit, DE fall_rise, D1-Q0, 0.01 ns, from 1 ms on).
 
 Every DE run that is loose in one side state belongs to a grid pair whose run in the
 other state fails inwards, so each such grid pair is tight by the joint rule: the joint
@@ -1137,12 +1222,12 @@ them with the carry at every grid point:
      - 1.75 ps
    * - dw_edfxtp_1, DE, rise_fall
      - 0.01, 0.255, 0.5, 1.5 by 0.01, 0.5, 1, 1.5
-     - 1.76 ps
-     - 1.52 ps
+     - 1.89 ps
+     - 1.58 ps
    * - dw_edfxtp_1, DE, fall_rise
      - 0.01, 0.1325, 0.255, 0.5, 1.5 by 0.01, 0.255, 0.5, 1, 1.5
      - 1.95 ps
-     - 1.44 ps
+     - 1.43 ps
    * - sky130_fd_sc_hd__edfxtp_1, D, rise_fall
      - 0.01, 0.1325, 0.255, 0.5, 1.5 by 0.01, 0.255, 0.5, 1, 1.5
      - 3.55 ps
@@ -1153,36 +1238,28 @@ them with the carry at every grid point:
      - 1.22 ps
    * - sky130_fd_sc_hd__edfxtp_1, DE, rise_fall
      - 0.01, 0.5, 1.5 by 0.01, 0.5, 0.75, 1, 1.5
-     - 0.93 ps
+     - 0.94 ps
      - 0.54 ps
    * - sky130_fd_sc_hd__edfxtp_1, DE, fall_rise
      - 0.01, 0.5, 1.5 by 0.01, 0.5, 0.75, 1, 1.5
-     - 1.24 ps
-     - 1.20 ps
+     - 1.10 ps
+     - 1.09 ps
 
 Per pin, edge pair and side state, the contours of dw_edfxtp_1 took these probes per
 traced point (from the committed contour file's probe counts): D rise_fall 5.42 and
-fall_rise 4.64 (DE1); DE rise_fall 5.22 (D1-Q0) and 5.14 (D0-Q1); DE fall_rise, where Q
-must stay, 9.20 (D1-Q0) and 9.86 (D0-Q1). A must-stay search bisects on the excursion
+fall_rise 4.64 (DE1); DE rise_fall 5.25 (D1-Q0) and 5.15 (D0-Q1); DE fall_rise, where Q
+must stay, 9.20 (D1-Q0) and 9.85 (D0-Q1). A must-stay search bisects on the excursion
 margin (under Side states), so it needs about twice the probes of a clock-to-Q search.
-The kit cell's took D rise_fall 7.08 and fall_rise 5.93; DE rise_fall 7.62 (D1-Q0) and
-6.09 (D0-Q1); DE fall_rise 10.54 (D1-Q0) and 9.96 (D0-Q1). Its inserted rays were all at
-4.5 degrees, on contours of the longest data slews, where the first fit missed by 1.58
+The kit cell's took D rise_fall 7.08 and fall_rise 5.93; DE rise_fall 7.64 (D1-Q0) and
+6.08 (D0-Q1); DE fall_rise 10.50 (D1-Q0) and 9.96 (D0-Q1). Its inserted rays were all at
+4.5 degrees, on contours of the longest data slews, where the first fit missed by 1.57
 to 2.01 ps.
-
-Earlier attempts, each with the search and decks of its day, are in the closing notes of
-the issues: on 2026-12-21 dw_edfxtp_1 traced 150 contours in 25074 CPU seconds (167.2 a
-contour) and left three arcs out between grid points, and one contour missed the contour
-limit at 15 degrees (2.539 ps by the bench's search). That contour took the 15 degree
-ray as an inserted ray in this run (it missed the first fit by 2.413 ps), and its worst
-unseen miss is now 0.957 ps, at 4.5 degrees.
 
 ``dogwatch check`` holds the kit's tt Liberty against the committed contours of
 sky130_fd_sc_hd__edfxtp_1 in ``reports/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.md``, every
 pair at the traced slew pairs and between the kit's grid points, in every side state,
-with dog nodes read from the record of the characterisation. The check of 2026-12-22
-(``dogwatch check`` with ``-record``, four workers beside ``signoff run
-signoff/kit-release.toml``, 298 s) found 141 findings. All 100 rows at the traced slew pairs are
+with dog nodes read from the record of the characterisation. The check of 2026-12-23
+(``dogwatch check`` with ``-record``, two workers beside other runs) found 141 findings. All 100 rows at the traced slew pairs are
 optimistic: 70 pairs of the file at the slew pairs that the characterisation traced (the
 kit's 3 x 3 grid of each pin and edge pair and the slews that refinement added, read from
 the file's tables as an analyser would), the 30 pairs of DE in both side states. So are
@@ -1191,8 +1268,8 @@ shows Q leaving its preload rail and ending at the other rail, and every other o
 wrong value captured, except pairs whose setup plus hold is not positive, which are not
 simulated. The largest time to add to both entries at a traced slew pair is 491.3 ps
 (D ``fall_rise``, CLK and D 1.5 ns), 343.2 ps (D ``rise_fall``, CLK 0.01 ns, D 1.5 ns),
-325.8 and 217.0 ps (DE ``rise_fall`` in D1-Q0 and D0-Q1, CLK and DE 1.5 ns) and 425.9 and
-248.9 ps (DE ``fall_rise`` in D1-Q0 and D0-Q1, CLK and DE 1.5 ns). The kit's setup and
+326.6 and 217.7 ps (DE ``rise_fall`` in D1-Q0 and D0-Q1, CLK and DE 1.5 ns) and 427.9 and
+249.8 ps (DE ``fall_rise`` in D1-Q0 and D0-Q1, CLK and DE 1.5 ns). The kit's setup and
 hold are each measured with the other relaxed, so a pair of both at once lies inside the
 contour wherever the two interact. The dog-node rule finds Q's rise_transition, by
 dog-watch's own measurement on the extracted netlist, at 1.813 ns at the kit's

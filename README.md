@@ -2,7 +2,7 @@
 
 dog-watch tells a library designer which setup and hold entries of a Liberty file are unsafe, and why. For each flip-flop it traces the interdependent setup-hold contour in ngspice at a stated clock-to-Q push-out, holds every (setup, hold) pair of the Liberty file against that contour and names each optimistic pair together with the direct transistor-level run that proves it. The same runs write Liberty models of the team's own cells and of the shipped sky130_fd_sc_hd cells, which OpenSTA and Yosys read.
 
-The first release covers the D flip-flops (the team's dw_dfxtp_1 and the kit's sky130_fd_sc_hd__dfxtp_1) and the enable flip-flops (dw_edfxtp_1 and sky130_fd_sc_hd__edfxtp_1) at tt_025C_1v80, each with a committed library, its contours and its between-point results. The enable flops' DE pin is traced in two side states, and its low pulse must leave Q alone (`doc/method.rst`, Side states). The findings on the kit's own dfxtp_1 and edfxtp_1 tables are in `reports/tt_025C_1v80/`. Everything else the specification names is listed, with its reason, in `signoff/pending`.
+The first release covers the D flip-flops (the team's dw_dfxtp_1 and the kit's sky130_fd_sc_hd__dfxtp_1) and the enable flip-flops (dw_edfxtp_1 and sky130_fd_sc_hd__edfxtp_1) at tt_025C_1v80, each with a committed library, its contours and its between-point results. The enable flops' DE pin is traced in two side states, each from the state that it reaches at its worst age after the side move, and its low pulse must leave Q alone (`doc/method.rst`, Side states). The findings on the kit's own dfxtp_1 and edfxtp_1 tables are in `reports/tt_025C_1v80/`. Everything else the specification names is listed, with its reason, in `signoff/pending`.
 
 ## Commands
 
@@ -13,7 +13,7 @@ Both commands do all set-up themselves on a fresh machine of this project's kind
 | `make qa` | checks the committed contours against today's netlists, code and device models (`dogwatch release verify`), then holds the kit's Liberty against the committed contours of each kit cell and writes `build/qa/tt_025C_1v80/CELL.md`: every pair at the grid points, safe or optimistic with its side state and the direct run at it, the optimistic pairs between the grid points with the time to add to both entries, and dog nodes from the file's tables and from dog-watch's own measurement, read back from the cell's committed library. It simulates only the direct runs and the searches between the grid points. A kit cell without committed contours is named, and `make contours` traces it |
 | `make check` | the test command: unit tests, the CI sample (both cells at tt), `dogwatch check` on every library, the counter mapped with each written library and its timed path against ngspice, and `signoff run` on both configurations |
 
-`make contours` traces the kit cells' contours again and writes the committed findings `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md` and `sky130_fd_sc_hd__edfxtp_1.md`; CI rebuilds the dfxtp_1 report byte for byte, and `make qa` writes the same reports from the committed contours. On 2026-12-22, on eight cores, `make qa` took 38 s for the dfxtp_1 cell alone with nothing kept from an earlier check (commit f47a74e), while tracing sky130_fd_sc_hd__dfxtp_1 took 897 s with three workers beside the team's cell (`doc/method.rst`, Runs) and its report 53 s more; tracing sky130_fd_sc_hd__edfxtp_1 took 2396 s with eight workers (`doc/method.rst`, Enable flops). `make library` (or `make library CELLS=dw_edfxtp_1` for one cell) rebuilds the committed libraries, contours and between-point results in `liberty/`, the kit report, and the reports on the written libraries in `reports/tt_025C_1v80/written/` with their final grids and carries. A constraint grid gains a slew where a pair between its points needs more than 2 ps, and the written pairs carry what is left (`doc/method.rst`, Between grid points). `dogwatch check` takes a result from `liberty/tt_025C_1v80/CELL.between.csv` beside the contours wherever the digest of its deck matches, so a check of a committed library runs ngspice only where something changed. `make verilog` writes the team's Verilog models in `cells/` from the written libraries, with a specify block. `make path` maps the counter in `tests/cases/` with Yosys, once with each written library and the kit's gates, times it in OpenSTA, writes and reads back SDF, and compares the arrival of one fixed path with an ngspice run of the same netlist (limit 10%). `dogwatch trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE]` traces one contour alone, with its adaptive rays, into `build/trace/`. The command line is `bin/dogwatch` (`characterise`, `trace`, `write`, `check`, `validate`, `verilog`, `path`, `release`); `tclsh bin/dogwatch` lists its options.
+`make contours` traces the kit cells' contours again and writes the committed findings `reports/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.md` and `sky130_fd_sc_hd__edfxtp_1.md`; CI rebuilds the dfxtp_1 report byte for byte, and `make qa` writes the same reports from the committed contours. On 2026-12-22, on eight cores, `make qa` took 38 s for the dfxtp_1 cell alone with nothing kept from an earlier check (commit f47a74e), while tracing sky130_fd_sc_hd__dfxtp_1 took 897 s with three workers beside the team's cell (`doc/method.rst`, Runs) and its report 53 s more; tracing sky130_fd_sc_hd__edfxtp_1 took 6082 s on 2026-12-23 with eight workers beside the team's enable flop, its age scan included (`doc/method.rst`, Enable flops). `make library` (or `make library CELLS=dw_edfxtp_1` for one cell) rebuilds the committed libraries, contours and between-point results in `liberty/`, the kit report, and the reports on the written libraries in `reports/tt_025C_1v80/written/` with their final grids and carries. A constraint grid gains a slew where a pair between its points needs more than 2 ps, and the written pairs carry what is left (`doc/method.rst`, Between grid points). `dogwatch check` takes a result from `liberty/tt_025C_1v80/CELL.between.csv` beside the contours wherever the digest of its deck matches, so a check of a committed library runs ngspice only where something changed. `make ages` holds the written DE pairs of both enable flops against direct runs from the side state at every age from the relaxed time to the DC state, at the cases of `tests/cases/side_ages.csv`, and writes `build/ages/CELL.md`; the committed results are `reports/tt_025C_1v80/written/CELL.ages.md`. `make verilog` writes the team's Verilog models in `cells/` from the written libraries, with a specify block. `make path` maps the counter in `tests/cases/` with Yosys, once with each written library and the kit's gates, times it in OpenSTA, writes and reads back SDF, and compares the arrival of one fixed path with an ngspice run of the same netlist (limit 10%). `dogwatch trace CELL -pin PIN -edges EDGES -clock NS -data NS [-side STATE] [-age AGE]` traces one contour alone, with its adaptive rays, into `build/trace/`, a side state that moves a pin at the age of the committed contours unless `-age` names one. The command line is `bin/dogwatch` (`characterise`, `trace`, `write`, `check`, `validate`, `ages`, `verilog`, `path`, `release`); `tclsh bin/dogwatch` lists its options.
 
 ## Sign-off
 
