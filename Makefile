@@ -100,7 +100,7 @@ clean:
 release:
 	mkdir -p build
 	signoff extract signoff/kit.toml $(KIT_CELLS)
-	-signoff run signoff/team-release.toml -j $(JOBS) > build/signoff_team-release.txt 2>&1
-	-signoff run signoff/kit-release.toml -j $(JOBS) > build/signoff_kit-release.txt 2>&1
-	tail -n 1 build/signoff_team-release.txt build/signoff_kit-release.txt
-	$(DOGWATCH) release record signoff/team-release.toml signoff/kit-release.toml
+	-signoff run signoff/team-tt.toml -j $(JOBS) > build/signoff_team-tt.txt 2>&1
+	-signoff run signoff/kit-tt.toml -j $(JOBS) > build/signoff_kit-tt.txt 2>&1
+	tail -n 1 build/signoff_team-tt.txt build/signoff_kit-tt.txt
+	$(DOGWATCH) release record signoff/team-tt.toml signoff/kit-tt.toml

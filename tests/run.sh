@@ -175,10 +175,10 @@ signoff_both() {
 }
 
 # The release record must name the current inputs of every committed library, the kit
-# cells extracted afresh. The extraction keeps out of build/signoff/kit-release, which
+# cells extracted afresh. The extraction keeps out of build/signoff/kit-tt, which
 # holds the report.json of the last release run.
 release_record() {
-    signoff extract signoff/kit-release.toml --out build/signoff/kit-release.extract || return 1
+    signoff extract signoff/kit-tt.toml --out build/signoff/kit-tt.extract || return 1
     tclsh bin/dogwatch release verify
 }
 
