@@ -5,22 +5,22 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | record | value |
 |---|---|
-| commit | 3779afc |
-| date | 2026-12-22 23:46:14 UTC |
+| commit | 60e3718 |
+| date | 2026-12-23 12:45:33 UTC |
 
-## team-release
+## team-tt
 
 | field | value |
 |---|---|
-| configuration | signoff/team-release.toml |
+| configuration | signoff/team-tt.toml |
 | verdict | SIGNOFF PASS |
 | run | signoff run |
 | signoff version | 1.6c |
-| spec.contour_error | 1.417 |
+| spec.contour_error | 1.372 |
 | spec.contour_points | 814.0 |
 | kit_median_error | not in report.json |
 
-### Open items of team-release
+### Open items of team-tt
 
 | check | item | status | pending row |
 |---|---|---|---|
@@ -30,14 +30,14 @@ Each committed library below was judged by `signoff run` on its release configur
 | input | value |
 |---|---|
 | liberty/tt_025C_1v80/dw_dfxtp_1.lib | 631705762dd5c6e5ad915cca2ec0481951a9bdf5aebd109f9cca1b7e6b0d7cac |
-| liberty/tt_025C_1v80/dw_dfxtp_1.contour.csv | 1ae76de693dedd2dc0adf39b4aa80a7826f3f4b7f63e6fd7a8e308578f79c7ad |
+| liberty/tt_025C_1v80/dw_dfxtp_1.contour.csv | 9957e0ea7aee977513ae79348d16029e4c022f9093429f6accb7e1dc7b9c5073 |
 | liberty/tt_025C_1v80/dw_dfxtp_1.between.csv | 75c185e08c93d93c5de5ecc0300ac6528fac98004449da2ad66cae9eec853c5b |
 | cells/dw_dfxtp_1.spice | 3830feac1e65821d07cf42ebfbd7a51adffa1fd6b47340c10e32391ed6b244bd |
 | config/dfxtp.tcl | add7d6fab4f22582f93a17c3a452b46019d84b5da73329e5c3f54aa6deff548b |
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
-| decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d90f84626353fa518ee5a31c85c8c0410aa90a356b7528c108e222a2a5054586 |
+| decks/ | ce35480f1099db4b88e944a9ecec83f2a5e4598e01f02d8e4cf0e74a765ba37f |
+| lib/dogwatch/ | 51ef5a74781068baee530ef7d98736cdaced5bf0241432dd156b60489ab92787 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
@@ -46,33 +46,33 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | input | value |
 |---|---|
-| liberty/tt_025C_1v80/dw_edfxtp_1.lib | b3fb95a7c712fc29cb79a7c29d5876ea9e8a6bfde40d5837fd06a57bccda457c |
-| liberty/tt_025C_1v80/dw_edfxtp_1.contour.csv | 00f470c735461409aee8f734e093318778b9f75b1bbd22f4609d6634d736648e |
-| liberty/tt_025C_1v80/dw_edfxtp_1.between.csv | 3827e21d2d9e56a3a33c458ebeab23e4e8e8d7758475b40af1133d5013cc97da |
+| liberty/tt_025C_1v80/dw_edfxtp_1.lib | 89775ad8bc13898472080bb058883b518b2d6aa53fbcb637826e665db2a06d57 |
+| liberty/tt_025C_1v80/dw_edfxtp_1.contour.csv | 882fb916706af3c674cad3107ef533a8e5d1c6f6a68c475d63459c3c9f0a8fd1 |
+| liberty/tt_025C_1v80/dw_edfxtp_1.between.csv | 6bfebb873640edf501439812f215f9e2aed53e693481b3a1ea9bed8a2f023708 |
 | cells/dw_edfxtp_1.spice | e17997afa5168ca6be333e04d0c7156e510d072209e1569b0f18533d3fd56464 |
 | config/edfxtp.tcl | a92a408aef1745346852462d0d97e3b76903a5f2ddb17a3b2d161a24bc3629a5 |
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
-| decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d90f84626353fa518ee5a31c85c8c0410aa90a356b7528c108e222a2a5054586 |
+| decks/ | ce35480f1099db4b88e944a9ecec83f2a5e4598e01f02d8e4cf0e74a765ba37f |
+| lib/dogwatch/ | 51ef5a74781068baee530ef7d98736cdaced5bf0241432dd156b60489ab92787 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
 
-## kit-release
+## kit-tt
 
 | field | value |
 |---|---|
-| configuration | signoff/kit-release.toml |
+| configuration | signoff/kit-tt.toml |
 | verdict | SIGNOFF PASS |
 | run | signoff run |
 | signoff version | 1.6c |
 | kit_median_error_tt_025C_1v80_constraints_pct | 99.67469774428008 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 5.913941394106508 |
-| spec.contour_error | 1.515 |
-| spec.contour_points | 718.0 |
+| spec.contour_error | 1.498 |
+| spec.contour_points | 719.0 |
 
-### Open items of kit-release
+### Open items of kit-tt
 
 | check | item | status | pending row |
 |---|---|---|---|
@@ -82,14 +82,14 @@ Each committed library below was judged by `signoff run` on its release configur
 | input | value |
 |---|---|
 | liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib | 743a3f89de0ece4be98c2267dd6c7fb0a3567744bd0a53283c7526fcf4ea7c23 |
-| liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.contour.csv | 9710a8957b6bd25fbd6ad92602f685663a06505b8e12c5d90ddc1d91d11a6b33 |
+| liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.contour.csv | bf940484dbedf6581561ea04a71acbaa99b841240839d50b1b4429c4f14efcec |
 | liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.between.csv | acc21aca406006b1eed461734c4293843a1e56f6fbd2626375767d783ee5012f |
 | build/extracted/sky130_fd_sc_hd__dfxtp_1.spice | 934a28e7c3a24bec9491dc0efab9596ee5e841e2ef32e890a73ec14197c902c2 |
 | config/dfxtp.tcl | add7d6fab4f22582f93a17c3a452b46019d84b5da73329e5c3f54aa6deff548b |
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
-| decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d90f84626353fa518ee5a31c85c8c0410aa90a356b7528c108e222a2a5054586 |
+| decks/ | ce35480f1099db4b88e944a9ecec83f2a5e4598e01f02d8e4cf0e74a765ba37f |
+| lib/dogwatch/ | 51ef5a74781068baee530ef7d98736cdaced5bf0241432dd156b60489ab92787 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
@@ -98,15 +98,15 @@ Each committed library below was judged by `signoff run` on its release configur
 
 | input | value |
 |---|---|
-| liberty/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.lib | 25b20651a463bde55afbad23a8177e0853f27d43899f38bb10bb32dd238f2708 |
-| liberty/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.contour.csv | 386176da1df9da424a1ec81fd20cf7f43914ce914c55a096b8f53ed38e48abb8 |
-| liberty/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between.csv | 8db85e972f24d3c68c62551b2abd09a19bd3a5e685fca027b29a9333d8bd8bd4 |
+| liberty/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.lib | b934fb101d0660d4b20d1c8e02a6928d41f074ebbd51f9257ce5943848bba125 |
+| liberty/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.contour.csv | 98e4235f8e9b71d886b23d9a0ec43b741a543d258eba6d825e40cf9825bec22a |
+| liberty/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1.between.csv | bf0a9e2c120065fef8e47cb666d8f31912c9cb080bb83dce84dce0bf1096dc40 |
 | build/extracted/sky130_fd_sc_hd__edfxtp_1.spice | cc05351086b6cf47b5cd4722c4656325bf886daebb821888972fe56c6024817b |
 | config/edfxtp.tcl | a92a408aef1745346852462d0d97e3b76903a5f2ddb17a3b2d161a24bc3629a5 |
 | config/corners.tcl | ff63edcd8f9b0f4a93549bff46995210490823a00c31ac7943e6c26d1453edc1 |
 | liberty/header.lib | 21b5f9af65c8217118f9ab0dd957de78ca2e7338843efd1dc2c78a74da226cbd |
-| decks/ | 9d5e0e7bc8e2edbe644b70d13cddf3b199c8b8bca358e4d0266e9a0439c0a2e9 |
-| lib/dogwatch/ | d90f84626353fa518ee5a31c85c8c0410aa90a356b7528c108e222a2a5054586 |
+| decks/ | ce35480f1099db4b88e944a9ecec83f2a5e4598e01f02d8e4cf0e74a765ba37f |
+| lib/dogwatch/ | 51ef5a74781068baee530ef7d98736cdaced5bf0241432dd156b60489ab92787 |
 | $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b |
 | $PDK_ROOT/sky130A/libs.tech/combined sources of section tt | 95d1d2f8b6b9e6f152f8e042787d35a9996d63f3c191f13c5ce963aee3a5d156 |
 | ngspice -v | ngspice-45 : Circuit level simulation program |
