@@ -1283,60 +1283,22 @@ tables at a median of 5.91% over all delays and slews.
 Release sign-off
 ----------------
 
-In 3014310 ``signoff run signoff/team-release.toml`` and ``signoff run
-signoff/kit-release.toml`` ended SIGNOFF PASS with contour_error 1.367 ps (dw_dfxtp_1)
-and 1.459 ps (sky130_fd_sc_hd__dfxtp_1), the contour bench then starting at the fit.
+The whole library is signed off by ``signoff/team-tt.toml`` (dw_dfxtp_1 and dw_edfxtp_1)
+and ``signoff/kit-tt.toml`` (sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__edfxtp_1). The
+cells have libraries at tt only, so both include the tt pair of locked limits, and the
+locked release pair, with the contour rows at all three corners, waits for the ss and ff
+libraries. Each configuration runs one contour bench over every committed contour of its
+cells in one pool with a worker a core. Signoff sets OMP_NUM_THREADS=1 for its benches,
+and the pool counts cores without that variable (``tests/pool.test``,
+cores-thread-count).
 
-The change after it starts the bench at the characterised radius (under Fit), so both
-ran again on 2026-12-21 on its working tree, with its final ``lib/`` and ``decks/``,
-one after the other and each beside the enable flops' characterisations: kit-release
-from 20:11 UTC (its spec check 629 s) and team-release from 20:36 UTC. Both ended
-SIGNOFF PASS with no open item: contour_error 1.372 ps (dw_dfxtp_1) and 1.448 ps
-(sky130_fd_sc_hd__dfxtp_1) over 250 unseen points each, and a kit median error of
-5.20%. ``dogwatch release record`` wrote ``reports/signoff.md`` from their reports.
-They hold the two dfxtp_1 libraries only, the committed ones.
-
-The change that brought the trimmed models, the shared between-point decks, the
-adaptive rays and the roles of the contour rows rewrote the code and the contour files,
-so both ran again on 2026-12-22 with ``make release``, one after the other with eight
-workers and the machine to themselves. The contour bench now reads its own trimmed
-file, cut from the header that ``signoff`` hands it. On commit 5029760 team-release
-took 286 s in its spec check and kit-release 327 s. Each later code change of the same
-work needed both again: a0b5ebd (trimmed files written under a name of each process),
-274 s and 298 s, and c0612b7 (``dogwatch check -measured`` for ``make qa``, and one
-reader of the config files in the release record), 255 s and 283 s, and aa5ec3f (one
-comment in the model trimmer), 277 s and 300 s. Each time both ended SIGNOFF PASS with
-no open item: contour_error 1.372 ps (dw_dfxtp_1) and 1.448 ps
-(sky130_fd_sc_hd__dfxtp_1) over 250 unseen points each, the same as before, as the
-contours are, and a kit median error of 5.20%. The record of the last run was written
-on the commit after aa5ec3f, which changed only this note, so that its commit is not a
-dirty tree.
-
-With the enable flops committed, each release configuration names both cells of its
-side, and one contour bench searches every committed contour of both, in one pool with
-a worker a core. Signoff sets OMP_NUM_THREADS=1 for its benches, one thread a
-simulator process, and ``nproc`` takes that variable for the core count, so until this
-change the bench's pool ran a single worker; it now counts cores without it
-(``tests/pool.test``, cores-thread-count). Both configurations ran on 2026-12-22 on the
-code of 0380d41 (``lib/``, ``decks/`` and ``config/`` unchanged since): team-release from
-21:57 UTC beside the characterisation of the kit's enable flop, its spec check 464 s and
-the whole run 465 s, and kit-release from 22:34 UTC beside the kit report's check, its
-spec check 378 s and the whole run 379 s. Both ended SIGNOFF PASS. Team-release gave
-contour_error 1.417 ps over 814 unseen points (200 of dw_dfxtp_1 and 614 of
-dw_edfxtp_1; the worst on DE fall_rise in side state D1-Q0 at CLK 0.01 ns and DE 1 ns,
-7.5 degrees). Kit-release gave 1.515 ps over 718 unseen points (200 of
-sky130_fd_sc_hd__dfxtp_1 and 518 of sky130_fd_sc_hd__edfxtp_1; the worst on DE
-fall_rise in side state D1-Q0 at CLK 0.5 ns and DE 1.5 ns, 4.5 degrees, on signoff's own
-extraction, where the characterisation's unseen search had found less) and a kit median
-error of 5.91% over both cells' delays and slews. ``dogwatch release record`` wrote
-``reports/signoff.md`` from their reports, for the four committed libraries.
-
-The review mend after it (the bench refuses a contour of a pin that its cell does not
-constrain) changed ``lib/dogwatch/``, so ``make release`` ran both again on 2026-12-22
-from 23:35 UTC on df67123, one after the other with the machine to themselves: spec
-checks 219 s (team) and 211 s (kit), the same verdicts and figures (1.417 ps over 814
-points, 1.515 ps over 718 points, kit median 5.91%). The record was written on the
-commit after df67123, which changed only this note and ``signoff/pending``.
+``make release`` ran both on 2026-12-23 from 12:34 UTC on the code of 60e3718, one after
+the other with the machine to themselves. team-tt ended SIGNOFF PASS with contour_error
+1.372 ps over 814 unseen points (spec check 354 s). kit-tt ended SIGNOFF PASS with
+contour_error 1.498 ps over 719 unseen points and a kit median error of 5.91% over both
+cells' delays and slews on the extracted netlists (spec check 340 s). ``dogwatch release
+record`` wrote ``reports/signoff.md`` from their reports, for the four committed
+libraries.
 
 CI
 --

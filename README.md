@@ -21,7 +21,7 @@ The project needs the `signoff` tool on the machine. `signoff run signoff/team.t
 
 ## Release sign-off
 
-CI signs off only its fixed sample. The whole library is signed off by two release configurations, `signoff/team-release.toml` for the team's cells (dw_dfxtp_1 and dw_edfxtp_1) and `signoff/kit-release.toml` for the kit cells (sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__edfxtp_1), which take every committed library of their cells. Each runs one contour bench over every committed contour of all its cells: signoff hands the bench one netlist that holds every cell it names, and the locked contour rows judge the worst distance and the count over all of them. `make release`, run after `make library`, extracts the kit cells, runs `signoff run` on both configurations one after the other, each bench with a worker a core (logs in `build/signoff_team-release.txt` and `build/signoff_kit-release.txt`), and then `dogwatch release record`, which writes `reports/signoff.md`. A cell of a release configuration without a library fails the record by name, and so does a library that the last `signoff run` did not read as it now stands.
+CI signs off only its fixed sample. The whole library is signed off by two configurations, `signoff/team-tt.toml` for the team's cells (dw_dfxtp_1 and dw_edfxtp_1) and `signoff/kit-tt.toml` for the kit cells (sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__edfxtp_1), which take every committed library of their cells. The cells have libraries at tt only, so both include the tt pair of locked limits; the locked `team-release.limits.toml` and `kit-release.limits.toml`, with the contour rows at all three corners, are included once every cell has its ss and ff libraries. Each runs one contour bench over every committed contour of all its cells: signoff hands the bench one netlist that holds every cell it names, and the locked contour rows judge the worst distance and the count over all of them. `make release`, run after `make library`, extracts the kit cells, runs `signoff run` on both configurations one after the other, each bench with a worker a core (logs in `build/signoff_team-tt.txt` and `build/signoff_kit-tt.txt`), and then `dogwatch release record`, which writes `reports/signoff.md`. A cell of a release configuration without a library fails the record by name, and so does a library that the last `signoff run` did not read as it now stands.
 
 For every committed library the record holds the sha256 of the library, its contours and its between-point results, and of each input that makes it:
 
